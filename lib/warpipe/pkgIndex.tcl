@@ -1,0 +1,1 @@
+package ifneeded warpipe 0.1 [list source [file join $dir warpipe.tcl]]

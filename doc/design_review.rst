@@ -1,0 +1,260 @@
+Design review findings
+======================
+
+This document lists the findings of the design review of the stage-1 plan, with
+the failing case behind each, its severity, the change it made to the design and
+the test or run that covers it. The design as it stands after these changes is
+described in the architecture of the stage.
+
+The first block is the op-amp cell with its open-loop bench, its common-mode
+loop bench, its guard-ring check and the specification reader. It is being built
+now, and L2 and L4 are covered by its tests. No bench, fault or run that covers
+any other finding has run yet.
+
+Ordinary operation
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 7 31 24 18
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - O1
+     - The reconstruction filter was fitted to the wrong path.
+     - high
+     - H(s) was fitted to an .ac driven at the stage input, so it contained the
+       6.75 ns delay of the lattice, which the DAC current never passes through.
+       A behavioural model reached 13.7 dB of suppression against the 30 dB row,
+       and a hand estimate put the leak at -13.6 dB.
+     - H_F(s) is fitted to an .ac whose only source is an AC voltage on vrefp
+       with the DAC held at code 8, and it is normalised to unity at DC.
+     - The reconstruct bench at three corners, and a transient of a single DAC
+       pulse compared with the impulse response of H_d(z). Not run yet.
+   * - O2
+     - The suppression figure included DC and the signal bin.
+     - high
+     - With O1 fixed, the model gave 26.1 dB with the delay matched exactly and
+       11.6 dB at the 0.55 ns delay allowance, because the signal path and the
+       DAC path differ at the input tone. With bins 0 and 3 left out it gave 40
+       to 43 dB.
+     - Bins 0 and 3 are excluded from suppression_db.
+     - A test that plants a 0.3 ns delay error, which must move suppression_db by
+       no more than 1 dB. Not run yet.
+   * - O3
+     - Two clock cycles of transient do not leave the latch state in place for
+       .ac and .noise.
+     - medium, high as part of L1
+     - ngspice solves a new operating point for .ac and .noise. In a probe, a
+       NAND SR latch ended its transient at 1.79 V and the .ac that followed
+       used 0.88 V, so the DAC unit injected 0.23 uA instead of 3.46 uA.
+     - As for L1.
+     - As for L1.
+   * - O4
+     - The prediction of t_d left out the bench load on d[14:0], and the
+       overrange budget had no margin.
+     - medium
+     - With 0.5 pF on its output a NAND SR latch slowed from 63 ps to 1.40 ns,
+       which is 9.6 mV of residue error against 4 mV allowed. The Butterworth
+       filter raises a held staircase by 1.09 rather than 1.04, and with that
+       factor the errors summed to 57.9 mV against 56.25 mV.
+     - Each latch drives its DAC unit directly and d[k] leaves through its own
+       buffer. t_d is predicted with the bench load on d[k]. Every held error
+       counts 1.09 times in the budget, the offset row is tightened to 10 mV at
+       3 sigma with a sizing target of LSB/25, and kickback is allowed 2 mV.
+     - The residue bench at three corners and over 30 samples, and the
+       predicted t_d compared with the DAC timing measured in the residue bench.
+       Not run yet.
+   * - O5
+     - The kickback bench sampled 50 ps before the clock edge, where no kick is
+       left.
+     - medium
+     - The last clock transition comes 6.2 ns before that sample point and the
+       taps settle in about 0.4 ns, so kick_mv would read about 0 for any
+       comparator size.
+     - kick_mv is the difference between a run with the clock running and a run
+       with it held low, within the 300 ps after each internal clock edge.
+     - The kickback bench, and the fault clock_onto_tap, which must fail the
+       kickback row. Not run yet.
+
+Limits, errors and mode changes
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 7 31 24 18
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - L1
+     - The ac, noise and reconstruct benches did not see the intended latch
+       state.
+     - high
+     - In a probe of a NAND SR latch driving a DAC unit, op and .ac both solved
+       to the metastable point q = qb = 0.84 V. The DAC then supplied almost no
+       current instead of code 8, and the output carried an offset of 250 mV.
+       An extracted netlist that is not symmetric could settle at another code
+       and saturate the op-amps.
+     - A .nodeset sets code 8 on the latch outputs, which are labelled in the
+       top cell. The benches print code_ok, and a run taken in any other state
+       is void.
+     - The ac, noise, thd and reconstruct benches, and a test deck without the
+       .nodeset, which must report code_ok = 0. Not run yet.
+   * - L2
+     - The common mode of the op-amp's first stage was not controlled.
+     - high
+     - With mirrored pfet loads and a mirrored tail, a probe put the first-stage
+       output at 1.00, 1.05 and 1.11 V over the corners, where the second stage
+       needs 0.53, 0.46 and 0.65 V. Each 1 % of mirror error moved it by 0.2 V.
+     - The first-stage pfet loads take their gates from a resistive sense of
+       their own drains, which holds the first-stage common mode one V_SG below
+       vdd.
+     - The op-amp bench rows on both common-mode loops at tt, ss_hot and ff_cold
+       (the opamp rows in signoff/stage1.toml). For mismatch, only the
+       differential rows run over 30 samples.
+   * - L3
+     - The quartered input pair does not fail the THD row through THD.
+     - medium
+     - Dividing the input pair W by 4 cost 4.6 dB of gm and of loop gain, which
+       moves THD by about 5 dB against a planned margin of 10 dB.
+     - None. The design is not weakened to catch a fault. The fault stays in the
+       list, and if its run does not fail the row it is recorded as a miss with
+       the figure reached.
+     - The fault quarter_input_pair_thd. Not run yet.
+   * - L4
+     - Tcl 8.6's own number tests accept bad values.
+     - medium
+     - ``string is double -strict 010`` is true and expr reads the value as
+       octal 8. NaN passes and then fails every comparison, Inf passes a lower
+       bound, and the empty string passes when -strict is left out.
+     - Values must match a decimal-only pattern and are converted once with
+       scan. NaN and Inf are rejected explicitly, and OSR is compared with a
+       relative tolerance.
+     - The specification reader tests in tests/spec.test, with cases for 010,
+       NaN, Inf, the empty string and a value just past each limit. Each case
+       must stop the tool with a message that names the key.
+   * - L5
+     - The zero-delay fault is caught only narrowly.
+     - medium
+     - A behavioural model gave a peak_fraction of 0.371 with the nominal delay
+       and 0.883 with zero delay at tt, which passes the 0.90 row. It failed
+       with the 0.9 ns t_d of ss_hot (0.917) and in 9 of 30 offset samples.
+     - None. The fault is watched, and a miss is listed with its figure.
+     - The fault zero_delay. Not run yet.
+
+Budgets
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 7 31 24 18
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - B1
+     - Kickback from dynamic latches is about 100 times its allowance, and the
+       planned bench measured after it had gone.
+     - high
+     - A probe flash of 15 StrongARM latches with 10 um^2 input devices, an
+       8 kohm ladder and a 50 ohm source was run. 200 ps after the edge the taps
+       of comparator 1 were 103 and 281 mV low and the inputs 77 and 192 mV
+       low. On a slow ramp comparators 1 to 4 never flipped. 50 ps before the
+       edge every node was within 2 mV, so the planned row would have passed.
+     - A static preamplifier with a gain of about 4 is placed in front of every
+       latch, about 0.75 mA for all fifteen. kick_mv is the change of input
+       minus reference between a clocked and an unclocked run, within the
+       300 ps after each edge.
+     - The kickback bench at three corners, and the fault clock_onto_tap. Not
+       run yet.
+   * - B2
+     - CI cannot end within 60 minutes on 2 cores, and had little margin on 8.
+     - high
+     - The bare flash took 2.1 CPU-minutes for 500 ns of transient, so a
+       residue run takes about 2.7 CPU-minutes rather than the planned 1. The
+       plan came to about 310 CPU-minutes, which is 155 minutes on 2 cores and
+       52 on 8.
+     - The budget is counted in CPU-minutes with a target of about 225.
+       Residue settling is cut to 100 ns, each fault re-runs its row at three
+       corners only, and the benches use KLU and Gear integration. The CI
+       budget document holds measured 8-core and 2-core lines and states the
+       2-core shortfall plainly.
+     - The CI budget document, filled in from the first stage-level CI run.
+       Not run yet.
+   * - B3
+     - The quartered input pair cannot fail the THD row while the op-amp meets
+       its own targets.
+     - high
+     - Quartering W at the same current took gm/ID from 14.4 to 7.9, a loss of
+       5.2 dB of loop gain at 1 MHz. THD comes from the output stages divided
+       by the loop gain, so about -68 dBc becomes about -63 dBc, still 8 dB
+       inside the -55 dBc row. The same patch does fail noise, which rises from
+       51 to 106 uVrms for one device.
+     - None, as for L3. The fault stays and a miss is listed with its figure.
+     - The fault quarter_input_pair_thd. Not run yet.
+   * - B4
+     - The zero-delay fault is caught only through mismatch draws.
+     - medium
+     - An ideal-stage model gave 0.371 with the delay matched and 0.882 with
+       zero delay at input phase 0. Over input phase it ranged from 0.82 to
+       0.98 and stayed below 0.90 in 18 of 36 phases. With an offset sigma of
+       3.1 mV, 16 of 30 seeds went above 0.90.
+     - None to the design or to the CI budget for now. The fault runs the
+       residue row at three corners, where the longer t_d of ss_hot helps, and
+       a miss is listed with its figure.
+     - The fault zero_delay. Not run yet.
+
+The review also showed estimates that hold without change. The supply current
+closes at about 3.2 mA with the preamplifiers included. Input-referred noise
+comes to about 147 uVrms against 200 uVrms, with the op-amp noise raised 1.78
+times at its virtual ground. Two input pairs of 10/1 or 20/0.5 give an offset
+sigma of 2.2 to 2.4 mV, and the bandwidth stays within 6 % over the corners.
+The op-amp needs 0.69 to 0.80 mA for 200 MHz and 60 ° at ss_hot, so its own row
+allows 0.8 mA. The kit gives the contact heads of res_high_po no temperature
+coefficient, which moves the ratio of DAC to input resistance by 0.6 % at
+125 °C, so every ratioed resistor is built from one unit strip.
+
+Found while checking the findings
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 7 31 24 18
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - S1
+     - A row with samples is run only at the typical corner.
+     - high
+     - The spec check of signoff judges a row that has samples and no corner
+       list at the typical corner alone, so the six rows as first written would
+       never have been judged at ss_hot or ff_cold.
+     - Each of the six rows is split into a corner row and a twin with the
+       suffix _mc that holds the same limit over 30 samples at tt.
+     - The locked limits file, which holds the split rows, and a report.json
+       that shows three corners for every corner row. No sign-off run has
+       produced that report yet.
+   * - S2
+     - The RC process spread cannot be trimmed in the lattice at 1.62 V.
+     - medium
+     - The lattice nodes swing 0.9 V +/- 0.22 V, and an nfet_01v8 switch with
+       its gate at 1.62 V is off at the top of that swing.
+     - The sign-off corners take typical R and C, as the specification names
+       them. The RC spread study, with filter trim and a calibrated DAC timing
+       delay, is a later step, and the datasheet says so plainly.
+     - The RC spread study, a later step. Not run yet.

@@ -14,8 +14,8 @@ proc ::warpipe::opamp::devices {z} {
         mt  $n {d tail g nb s vss b vss}       tail   bias \
         m1  $n {d c1p g inp s tail b vss}      pair   pair \
         m2  $n {d c1n g inn s tail b vss}      pair   pair \
-        md1 $n {d vss g vss s vss b vss}       dummy  pair \
-        md2 $n {d vss g vss s vss b vss}       dummy  pair \
+        md1 $n {d vss g vss s vss b vss}       dummy  dummy \
+        md2 $n {d vss g vss s vss b vss}       dummy  dummy \
         mc1 $n {d x1p g ibias s c1p b vss}     cascode first \
         mc2 $n {d x1n g ibias s c1n b vss}     cascode first \
         m3  $p {d x1p g cmfb1 s vdd b vdd}     load   first \

@@ -1,0 +1,4 @@
+guard_case::finger -1.5 bias1
+guard_case::finger 1.5 bias2
+guard_case::ring -3.5 -2.5 3.5 2.5
+guard_case::tap_contact -3.25 0 vss

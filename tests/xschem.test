@@ -52,16 +52,54 @@ proc write_text {path text} {
     ::warpipe::files::write_all [list $path $text]
 }
 
-# sizes of the current design point, from the size command
+# The provisional design point that the size command gave before the gm/ID
+# sizing, written out so that the tests need neither the command nor its
+# tables.
+set design_point {
+opamp {
+    ports {vdd vss inp inn outp outn vcm ibias}
+    devices {
+        {w 8 l 1 nf 2 mult 1 name mb model nfet_01v8 pins {d nb g nb s vss b vss} role bias}
+        {w 40 l 1 nf 8 mult 1 name mt model nfet_01v8 pins {d tail g nb s vss b vss} role bias}
+        {w 40 l 0.25 nf 8 mult 1 name m1 model nfet_01v8 pins {d c1p g inp s tail b vss} role pair}
+        {w 40 l 0.25 nf 8 mult 1 name m2 model nfet_01v8 pins {d c1n g inn s tail b vss} role pair}
+        {w 5 l 0.25 nf 1 mult 1 name md1 model nfet_01v8 pins {d vss g vss s vss b vss} role dummy}
+        {w 5 l 0.25 nf 1 mult 1 name md2 model nfet_01v8 pins {d vss g vss s vss b vss} role dummy}
+        {w 20 l 0.25 nf 4 mult 1 name mc1 model nfet_01v8 pins {d x1p g ibias s c1p b vss} role first}
+        {w 20 l 0.25 nf 4 mult 1 name mc2 model nfet_01v8 pins {d x1n g ibias s c1n b vss} role first}
+        {w 30 l 0.35 nf 6 mult 1 name m3 model pfet_01v8 pins {d x1p g cmfb1 s vdd b vdd} role first}
+        {w 30 l 0.35 nf 6 mult 1 name m4 model pfet_01v8 pins {d x1n g cmfb1 s vdd b vdd} role first}
+        {w 150 l 0.35 nf 30 mult 1 name m5 model pfet_01v8 pins {d outp g x1p s vdd b vdd} role second}
+        {w 150 l 0.35 nf 30 mult 1 name m6 model pfet_01v8 pins {d outn g x1n s vdd b vdd} role second}
+        {w 30 l 0.5 nf 6 mult 1 name m7 model nfet_01v8 pins {d outp g cmfb2 s vss b vss} role second}
+        {w 30 l 0.5 nf 6 mult 1 name m8 model nfet_01v8 pins {d outn g cmfb2 s vss b vss} role second}
+        {w 4 l 0.5 nf 1 mult 1 name m9 model nfet_01v8 pins {d e1 g cms s etail b vss} role cmfb}
+        {w 4 l 0.5 nf 1 mult 1 name m10 model nfet_01v8 pins {d vdd g vcm s etail b vss} role cmfb}
+        {w 8 l 1 nf 2 mult 1 name m11 model nfet_01v8 pins {d etail g nb s vss b vss} role cmfb}
+        {w 4 l 0.5 nf 1 mult 1 name m12 model pfet_01v8 pins {d e1 g e1 s vdd b vdd} role cmfb}
+        {w 4 l 0.5 nf 1 mult 1 name m13 model pfet_01v8 pins {d cmfb2 g e1 s vdd b vdd} role cmfb}
+        {w 1.2 l 0.5 nf 1 mult 1 name m14 model nfet_01v8 pins {d cmfb2 g cmfb2 s vss b vss} role cmfb}
+        {w 0.35 l 4 mult 1 name rb model res_high_po_0p35 pins {p ibias m nb b vss} role bias}
+        {w 0.35 l 175 mult 1 name r1 model res_high_po_0p35 pins {p x1p m cmfb1 b vss} role first}
+        {w 0.35 l 175 mult 1 name r2 model res_high_po_0p35 pins {p x1n m cmfb1 b vss} role first}
+        {w 0.35 l 0.5 mult 1 name r3 model res_high_po_0p35 pins {p zp m x1p b vss} role second}
+        {w 0.35 l 0.5 mult 1 name r4 model res_high_po_0p35 pins {p zn m x1n b vss} role second}
+        {w 0.35 l 50 mult 1 name r5 model res_high_po_0p35 pins {p outp m cms b vss} role cmfb}
+        {w 0.35 l 50 mult 1 name r6 model res_high_po_0p35 pins {p outn m cms b vss} role cmfb}
+        {w 16 l 16 mult 1 name c1 model cap_mim_m3_1 pins {c0 zp c1 outp} role second}
+        {w 16 l 16 mult 1 name c2 model cap_mim_m3_1 pins {c0 zn c1 outn} role second}
+        {w 6 l 6 mult 1 name c3 model cap_mim_m3_1 pins {c0 cmfb1 c1 x1p} role first}
+        {w 6 l 6 mult 1 name c4 model cap_mim_m3_1 pins {c0 cmfb1 c1 x1n} role first}
+        {w 3 l 3 mult 1 name c5 model cap_mim_m3_1 pins {c0 cms c1 outp} role cmfb}
+        {w 3 l 3 mult 1 name c6 model cap_mim_m3_1 pins {c0 cms c1 outn} role cmfb}
+    }
+}
+}
+
 proc fresh_sizes {} {
     set path [file join $::scratch build size stage1.tcl]
     if {![file exists $path]} {
-        set ::env(WARPIPE_BUILD) [file join $::scratch build]
-        try {
-            ::warpipe::opamp::size_command
-        } finally {
-            restore
-        }
+        write_text $path "# design point for a test\n[::warpipe::opamp::format_sizes $::design_point]"
     }
     return $path
 }
@@ -155,7 +193,29 @@ test xschem-1.2 {xschem keeps the marker as the header of both files} -body {
     set headers
 } -result [list $marker $marker]
 
-# netlist of the current design point
+# commands
+
+test xschem-1.3 {the schematic and netlist commands write under the build folder only} -setup {
+    set root [file join $scratch tool]
+    file mkdir $root
+    foreach folder {bin lib scripts} {
+        file copy [file join $repository $folder] [file join $root $folder]
+    }
+    set build [file join $scratch command_build]
+    file mkdir [file join $build size]
+    file copy [fresh_sizes] [file join $build size stage1.tcl]
+    set ::env(WARPIPE_BUILD) $build
+} -body {
+    exec tclsh [file join $root bin warpipe] schematic 2>@1
+    set output [exec tclsh [file join $root scripts netlist.tcl] 2>@1]
+    list [lsort [glob -tails -directory [file join $build xschem] *]] \
+        [lsort [glob -tails -directory [file join $build netlist] *]] \
+        [file exists [file join $root xschem]] \
+        [expr {$output eq "[file join $build netlist opamp.spice]: [llength [dict get \
+            [::warpipe::opamp::load_sizes [fresh_sizes]] opamp devices]] devices, as in the size file"}]
+} -cleanup restore -result {{opamp.sch opamp.sym} opamp.spice 0 1}
+
+# netlist of the design point
 
 test xschem-2.1 {the .subckt line has the cell's port order} -body {
     lassign [::warpipe::xschem::read_netlist [fresh_netlist]] name subckt_ports
@@ -172,10 +232,10 @@ test xschem-2.3 {device lines carry the sizes of the size file} -body {
     set problems {}
     foreach device [dict get [::warpipe::opamp::load_sizes [fresh_sizes]] opamp devices] {
         set values [lindex [dict get $devices [dict get $device name]] 2]
-        switch -- [dict get $device model] {
-            res_high_po_0p35 { set expected {l l mult mult m mult} }
-            cap_mim_m3_1     { set expected {w w l l mf mult m mult} }
-            default          { set expected {w w l l nf nf mult mult m mult} }
+        switch -glob -- [dict get $device model] {
+            res_high_po_* { set expected {l l mult mult m mult} }
+            cap_mim_m3_1  { set expected {w w l l mf mult m mult} }
+            default       { set expected {w w l l nf nf mult mult m mult} }
         }
         foreach {parameter key} $expected {
             if {[dict get $values $parameter] != [dict get $device $key]} {
@@ -189,7 +249,7 @@ test xschem-2.3 {device lines carry the sizes of the size file} -body {
 test xschem-2.4 {changed sizes reach the schematic and the netlist} -body {
     set path [edited_sizes changed {
         m1 {w 37.5 l 0.3 nf 5 mult 2}
-        r1 {l 123 mult 3}
+        r1 {l 123}
         c1 {w 11 l 9 mult 4}
     }]
     set netlist [build changed $path]
@@ -203,7 +263,7 @@ test xschem-2.4 {changed sizes reach the schematic and the netlist} -body {
         }
     }
     set result
-} -result {37.5 0.3 5 2 2 123 3 3 11 9 4 4}
+} -result {37.5 0.3 5 2 2 123 1 1 11 9 4 4}
 
 test xschem-2.5 {a user of the symbol connects its pins in the .subckt order} -body {
     fresh_netlist
@@ -226,9 +286,10 @@ test xschem-2.5 {a user of the symbol connects its pins in the .subckt order} -b
     expr {$line eq $expected ? "ok" : "line '$line'"}
 } -result ok
 
-test xschem-2.6 {ngspice solves the operating point with every device of the size file} -body {
-    set netlist [fresh_netlist]
-    set directory [file join $scratch ngspice]
+# Solves the operating point of a netlist in ngspice. Returns ok when
+# every device of the size file was expanded under the instance.
+proc operating_point {folder netlist sizes_path} {
+    set directory [file join $::scratch ngspice $folder]
     file mkdir $directory
     set deck [file join $directory op.sp]
     set listing [file join $directory expanded.txt]
@@ -267,29 +328,45 @@ test xschem-2.6 {ngspice solves the operating point with every device of the siz
         }
     }
     set expected {}
-    foreach device [dict get [::warpipe::opamp::load_sizes [fresh_sizes]] opamp devices] {
+    foreach device [dict get [::warpipe::opamp::load_sizes $sizes_path] opamp devices] {
         lappend expected [string tolower [dict get $device name]]
     }
     expr {[lsort [dict keys $names]] eq [lsort $expected]
         ? "ok" : "ngspice has [lsort [dict keys $names]]"}
+}
+
+test xschem-2.6 {ngspice solves the operating point with every device of the size file} -body {
+    operating_point fresh [fresh_netlist] [fresh_sizes]
+} -result ok
+
+test xschem-2.7 {ngspice solves the operating point with res_high_po_1p41 nulling resistors} -body {
+    set path [edited_sizes wide_nulling {
+        r3 {model res_high_po_1p41 w 1.41 l 3}
+        r4 {model res_high_po_1p41 w 1.41 l 3}
+    }]
+    operating_point wide_nulling [build wide_nulling $path] $path
 } -result ok
 
 # size files that must fail
 
 test xschem-3.1 {a missing size file fails, names it and replaces no file} -setup {
     set root [file join $scratch root]
-    file mkdir [file join $root xschem]
-    write_text [file join $root xschem opamp.sch] "old schematic\n"
-    write_text [file join $root xschem opamp.sym] "old symbol\n"
+    write_text [file join $root xschem opamp.sch] "committed schematic\n"
+    set build [file join $scratch empty_build]
+    write_text [file join $build xschem opamp.sch] "old schematic\n"
+    write_text [file join $build xschem opamp.sym] "old symbol\n"
     set ::warpipe::root $root
-    set ::env(WARPIPE_BUILD) [file join $scratch empty_build]
+    set ::env(WARPIPE_BUILD) $build
 } -body {
-    set missing [file join $scratch empty_build size stage1.tcl]
+    set missing [file join $build size stage1.tcl]
     list [refused {::warpipe::xschem::schematic_command} [list WARPIPE SIZES $missing] $missing] \
-        [read_text [file join $root xschem opamp.sch]] \
-        [read_text [file join $root xschem opamp.sym]] \
-        [lsort [glob -tails -directory [file join $root xschem] *]]
-} -cleanup restore -result [list ok "old schematic\n" "old symbol\n" {opamp.sch opamp.sym}]
+        [read_text [file join $build xschem opamp.sch]] \
+        [read_text [file join $build xschem opamp.sym]] \
+        [lsort [glob -tails -directory [file join $build xschem] *]] \
+        [lsort [glob -tails -directory [file join $root xschem] *]] \
+        [read_text [file join $root xschem opamp.sch]]
+} -cleanup restore -result [list ok "old schematic\n" "old symbol\n" {opamp.sch opamp.sym} \
+    opamp.sch "committed schematic\n"]
 
 test xschem-3.2 {a garbled size file fails and replaces no file} -setup {
     set directory [file join $scratch garbled]
@@ -387,6 +464,47 @@ test xschem-3.11 {a device name used twice fails} -body {
     refused {::warpipe::xschem::write $path [file join $scratch twice]} \
         [list WARPIPE SIZES $path] "'M1'" twice
 } -result ok
+
+test xschem-3.12 {every res_high_po width reaches the netlist with its own subcircuit} -body {
+    set path [edited_sizes widths {
+        rb {model res_high_po_0p69 w 0.69}
+        r1 {model res_high_po_2p85 w 2.85}
+        r3 {model res_high_po_1p41 w 1.41 l 3}
+        r5 {model res_high_po_5p73 w 5.73}
+    }]
+    set netlist [build widths $path]
+    set count [::warpipe::xschem::check_netlist $netlist $path]
+    set devices [lindex [::warpipe::xschem::read_netlist $netlist] 2]
+    set result [list $count]
+    foreach name {rb r1 r3 r5 r6} {
+        lappend result [lindex [dict get $devices $name] 0]
+    }
+    set result
+} -result {33 sky130_fd_pr__res_high_po_0p69 sky130_fd_pr__res_high_po_2p85\
+    sky130_fd_pr__res_high_po_1p41 sky130_fd_pr__res_high_po_5p73 sky130_fd_pr__res_high_po_0p35}
+
+test xschem-3.13 {a width just off a wider model's fails, naming the device} -body {
+    set result {}
+    foreach {name edit} {
+        r1p41_wide   {r3 {model res_high_po_1p41 w 1.4100001}}
+        r1p41_narrow {r3 {model res_high_po_1p41 w 1.4099999}}
+        r5p73_narrow {r5 {model res_high_po_5p73 w 0.35}}
+    } {
+        set path [edited_sizes $name $edit]
+        lappend result [refused {::warpipe::xschem::write $path [file join $scratch $name]} \
+            [list WARPIPE SIZES $path] "device '[lindex $edit 0]'" [dict get [lindex $edit 1] model] \
+            "key 'w'"]
+    }
+    set result
+} -result {ok ok ok}
+
+test xschem-3.14 {mult 2 on a resistor fails and says why, mult 2 on a MIM passes} -body {
+    set resistor [edited_sizes r_mult {r3 {mult 2}}]
+    set mim [edited_sizes c_mult {c3 {mult 2}}]
+    list [refused {::warpipe::xschem::write $resistor [file join $scratch r_mult]} \
+            [list WARPIPE SIZES $resistor] "device 'r3'" "ngspice ignores mult" "separate devices"] \
+        [::warpipe::xschem::write $mim [file join $scratch c_mult]]
+} -result {ok {}}
 
 # netlists that must fail the check
 

@@ -31,9 +31,28 @@ namespace eval ::warpipe::magic {
     variable models {
         nfet_01v8        {kind mos polarity n generator sky130_fd_pr__nfet_01v8}
         pfet_01v8        {kind mos polarity p generator sky130_fd_pr__pfet_01v8}
-        res_high_po_0p35 {kind resistor generator sky130_fd_pr__res_high_po_0p35}
         cap_mim_m3_1     {kind mim generator sky130_fd_pr__cap_mim_m3_1}
     }
+
+    # Each res_high_po width has a generator of its own. The kit's
+    # generators draw the body 0.16 um shorter than the device length, and
+    # Magic's P+ poly.1a asks for 0.35 um of body, which sets the shortest
+    # length of every width. The loop runs in a lambda because loop
+    # variables in namespace eval would write to globals of the same name.
+    apply {{} {
+        variable models
+        foreach {model width shortest} {
+            res_high_po_0p35 0.35 0.51
+            res_high_po_0p69 0.69 0.51
+            res_high_po_1p41 1.41 0.51
+            res_high_po_2p85 2.85 0.51
+            res_high_po_5p73 5.73 0.51
+        } {
+            dict set models $model [list kind resistor generator sky130_fd_pr__$model \
+                width $width shortest $shortest]
+        }
+    } ::warpipe::magic}
+
     variable number_pattern {^(0|[1-9][0-9]*)(\.[0-9]+)?([eE][-+]?[0-9]+)?$}
 }
 
@@ -78,10 +97,17 @@ proc ::warpipe::magic::model {device} {
     if {![dict exists $models $name]} {
         fail "device '[dict get $device name]': model '$name' has no generator here"
     }
+    set info [dict get $models $name]
     if {[size $device mult] != 1} {
+        if {[dict get $info kind] eq "resistor"} {
+            fail "device '[dict get $device name]': mult [dict get $device mult] is refused on a resistor,\
+                because ngspice ignores mult and m on the kit's res_high_po subcircuits\
+                (sky130_fd_pr__res_high_po_0p35 with L=1 gave 1.958 kohm with mult 1, 2 and 4 alike),\
+                so parallel resistors must be separate devices"
+        }
         fail "device '[dict get $device name]': mult [dict get $device mult] is not drawn, only 1"
     }
-    dict get $models $name
+    return $info
 }
 
 # shapes of the block being built
@@ -516,16 +542,20 @@ proc ::warpipe::magic::resistor_block {device phase} {
 
     set info [model $device]
     set name [dict get $device name]
-    if {abs([size $device w] - 0.35) > 1e-9} {
-        fail "device '$name': res_high_po_0p35 is 0.35 um wide, not [dict get $device w]"
+    set model [dict get $device model]
+    set width [dict get $info width]
+    if {abs([size $device w] - $width) > 1e-9 * $width} {
+        fail "device '$name': $model is $width um wide, not [dict get $device w]"
     }
     set total [size $device l]
+    set shortest [dict get $info shortest]
+    if {$total < $shortest - 1e-9} {
+        fail "device '$name': length [dict get $device l] um is below $shortest um,\
+            the shortest $model that passes Magic's DRC (P+ poly.1a)"
+    }
     set count [expr {max(1, int(ceil($total / $strip_length - 1e-9)))}]
     set length [even [expr {$total / $count}]]
-    if {$length < [units 0.5]} {
-        fail "device '$name': strip length [microns $length] um is below the kit's 0.5 um"
-    }
-    set pitch [units 0.83]
+    set pitch [expr {[units $width] + [units 0.48]}]
     set body [expr {($length - [units 0.16]) / 2}]
     set head [units 2.16]
     set xs {}
@@ -554,12 +584,12 @@ proc ::warpipe::magic::resistor_block {device phase} {
         dict lappend attaches [dict get $pins $key] [list m2 $y [expr {$x - $reach}] [expr {$x + $reach}]]
     }
 
-    set outer_x [expr {[lindex $xs end] + [units 0.175] + [units 0.6]}]
+    set outer_x [expr {[lindex $xs end] + [units $width] / 2 + [units 0.6]}]
     set outer_y [expr {$body + $head + [units 0.3]}]
     set cell opamp_$name
     set block [dict create name $name bbox [list -$outer_x -$outer_y $outer_x $outer_y] \
         cells [list $cell [list [dict get $info generator] \
-            [list w 0.350 l [microns $length] nx $count m 1 guard 0]]] \
+            [list w [format %.3f $width] l [microns $length] nx $count m 1 guard 0]]] \
         instances [list [list $cell $name 0 0]]]
     finish $block $attaches [order $pins {p m}] $phase
 }
@@ -1098,9 +1128,11 @@ proc write_gds {output} {
 set output build/gds
 if {[info exists env(WARPIPE_GDS)] && $env(WARPIPE_GDS) ne ""} {
     set output $env(WARPIPE_GDS)
+} elseif {[info exists env(WARPIPE_BUILD)] && $env(WARPIPE_BUILD) ne ""} {
+    set output [file join $env(WARPIPE_BUILD) gds]
 }
 if {[catch {draw; write_gds $output} message]} {
-    puts stderr "layout/opamp.tcl: $message"
+    puts stderr "[info script]: $message"
     exit 1
 }
 quit -noprompt
@@ -1114,5 +1146,5 @@ proc ::warpipe::magic::layout_command {args} {
     }
     set sizes [::warpipe::opamp::load_sizes]
     ::warpipe::files::write_all [list \
-        [file join $::warpipe::root layout opamp.tcl] [script [plan $sizes]]]
+        [file join [::warpipe::spec::build_dir] layout opamp.tcl] [script [plan $sizes]]]
 }

@@ -17,18 +17,29 @@ namespace eval ::warpipe::xschem {
             pins {s {20 -30 up} g {-20 0 left} d {20 30 down} b {20 0 right}}
             order {d g s b}
         }
-        res_high_po_0p35 {
-            kind resistor
-            width 0.35
-            pins {p {0 -30 up} m {0 30 down} b {-20 0 left}}
-            order {m p b}
-        }
         cap_mim_m3_1 {
             kind mim
             pins {c0 {0 -30 up} c1 {0 30 down}}
             order {c0 c1}
         }
     }
+
+    # The kit's res_high_po symbols differ only in their fixed width. The
+    # loop runs in a lambda because loop variables in namespace eval would
+    # write to globals of the same name.
+    apply {{} {
+        variable symbols
+        foreach {model width} {
+            res_high_po_0p35 0.35
+            res_high_po_0p69 0.69
+            res_high_po_1p41 1.41
+            res_high_po_2p85 2.85
+            res_high_po_5p73 5.73
+        } {
+            dict set symbols $model [list kind resistor width $width \
+                pins {p {0 -30 up} m {0 30 down} b {-20 0 left}} order {m p b}]
+        }
+    } ::warpipe::xschem}
 
     # size keys of each kind
     variable keys {
@@ -164,6 +175,15 @@ proc ::warpipe::xschem::check_device {path device} {
         if {$key eq "w" && [dict exists $symbol width] && ![agree $value [dict get $symbol width]]} {
             fail SIZES $path "device '$name': key 'w': [dict get $device w] is not the width [dict get $symbol width] of $model"
         }
+    }
+
+    # ngspice ignores mult and m on the kit's res_high_po subcircuits, so a
+    # resistor with mult 2 would simulate as one.
+    if {[dict get $symbol kind] eq "resistor" && [dict get $device mult] != 1} {
+        fail SIZES $path "device '$name': key 'mult': [dict get $device mult] is refused on a resistor,\
+            because ngspice ignores mult and m on the kit's res_high_po subcircuits\
+            (sky130_fd_pr__res_high_po_0p35 with L=1 gave 1.958 kohm with mult 1, 2 and 4 alike),\
+            so parallel resistors must be separate devices"
     }
 }
 
@@ -335,8 +355,8 @@ proc ::warpipe::xschem::schematic_command {args} {
     if {[llength $args] != 0} {
         return -code error -errorcode {WARPIPE USAGE} "usage: warpipe schematic"
     }
-    write [file join [::warpipe::spec::build_dir] size stage1.tcl] \
-        [file join $::warpipe::root xschem]
+    set build [::warpipe::spec::build_dir]
+    write [file join $build size stage1.tcl] [file join $build xschem]
 }
 
 # netlist
@@ -526,8 +546,8 @@ proc ::warpipe::xschem::check_netlist {netlist_path sizes_path} {
 }
 
 proc ::warpipe::xschem::netlist_command {} {
-    set output [netlist [file join $::warpipe::root xschem opamp.sch] \
-        [file join [::warpipe::spec::build_dir] netlist]]
-    set count [check_netlist $output [file join [::warpipe::spec::build_dir] size stage1.tcl]]
+    set build [::warpipe::spec::build_dir]
+    set output [netlist [file join $build xschem opamp.sch] [file join $build netlist]]
+    set count [check_netlist $output [file join $build size stage1.tcl]]
     puts "$output: $count devices, as in the size file"
 }

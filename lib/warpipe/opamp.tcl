@@ -31,8 +31,8 @@ proc ::warpipe::opamp::devices {z} {
         m13 $p {d cmfb2 g e1 s vdd b vdd}      cmload cmfb \
         m14 $n {d cmfb2 g cmfb2 s vss b vss}   cmdiode cmfb \
     ] {
-        lappend list [dict merge [dict get $z $key] \
-            [dict create name $name model $model pins $pins role $role]]
+        lappend list [dict merge [dict create model $model] [dict get $z $key] \
+            [dict create name $name pins $pins role $role]]
     }
     foreach {name model pins key role} [list \
         rb  $r {p ibias m nb b vss}      rbias     bias \
@@ -49,35 +49,222 @@ proc ::warpipe::opamp::devices {z} {
         c5  $c {c0 cms c1 outp}          csense2   cmfb \
         c6  $c {c0 cms c1 outn}          csense2   cmfb \
     ] {
-        lappend list [dict merge [dict get $z $key] \
-            [dict create name $name model $model pins $pins role $role]]
+        lappend list [dict merge [dict create model $model] [dict get $z $key] \
+            [dict create name $name pins $pins role $role]]
     }
     return $list
 }
 
-# design point while the gm/ID sizing is written
-proc ::warpipe::opamp::choose {spec} {
-    return {
-        bias    {w 8 l 1 nf 2 mult 1}
-        tail    {w 40 l 1 nf 8 mult 1}
-        pair    {w 40 l 0.25 nf 8 mult 1}
-        dummy   {w 5 l 0.25 nf 1 mult 1}
-        cascode {w 20 l 0.25 nf 4 mult 1}
-        load    {w 30 l 0.35 nf 6 mult 1}
-        driver  {w 150 l 0.35 nf 30 mult 1}
-        sink    {w 30 l 0.5 nf 6 mult 1}
-        cmpair  {w 4 l 0.5 nf 1 mult 1}
-        cmtail  {w 8 l 1 nf 2 mult 1}
-        cmload  {w 4 l 0.5 nf 1 mult 1}
-        cmdiode {w 1.2 l 0.5 nf 1 mult 1}
-        rbias   {w 0.35 l 4 mult 1}
-        rsense1 {w 0.35 l 175 mult 1}
-        rzero   {w 0.35 l 0.5 mult 1}
-        rsense2 {w 0.35 l 50 mult 1}
-        cmiller {w 16 l 16 mult 1}
-        csense1 {w 6 l 6 mult 1}
-        csense2 {w 3 l 3 mult 1}
+# design choices that the sizing starts from
+namespace eval ::warpipe::opamp {
+    variable plan {
+        tail_ratio      5.5
+        pair_l          0.25
+        pair_gm_id      21.2
+        cascode_l       0.25
+        cascode_gm_id   18.7
+        load_l          0.27
+        load_gm_id      12.25
+        sink_l          0.5
+        sink_gm_id      10
+        mirror_l        1
+        mirror_gm_id    15.9
+        cmfb_l          0.5
+        cmfb_gm_id      15.7
+        cmfb_load_gm_id 9.6
+        ugf_margin      1.6
+        pole_ratio      1.0
+        output_pf       0.12
+        x1_extra_pf     0.08
+        cascode_vds     0.2
+        rsense1_kohm    300
+        rsense2_kohm    150
+        csense1_pf      0.04
+        csense2_pf      0.02
+        finger_um       5
     }
+
+    # res_high_po at tt and 27 C, read off ngspice: ohm per um of length and
+    # the two contact heads together
+    variable resistors {
+        res_high_po_0p35 {w 0.35 per_um 995.6 heads 962}
+        res_high_po_1p41 {w 1.41 per_um 230.0 heads 278}
+    }
+
+    # cap_mim_m3_1 at tt, read off ngspice: F per um2 and per um of edge
+    variable mim {area 2.0e-15 edge 0.151e-15}
+}
+
+proc ::warpipe::opamp::lookup {device l column by value} {
+    ::warpipe::gmid::lookup $device $l $column by $by $value
+}
+
+proc ::warpipe::opamp::round_to {value step} {
+    expr {[format %.3f [expr {max($step, $step * round(double($value) / $step))}]] + 0}
+}
+
+# a MOS of total width w in fingers of at most finger_um
+proc ::warpipe::opamp::mos {w l {even 0}} {
+    variable plan
+    set w [round_to $w 0.1]
+    set nf [expr {int(ceil($w / [dict get $plan finger_um]))}]
+    if {$even && $nf % 2} {
+        incr nf
+    }
+    set w [round_to [expr {$nf * [round_to [expr {$w / $nf}] 0.01]}] 0.01]
+    dict create w $w l $l nf $nf mult 1
+}
+
+proc ::warpipe::opamp::resistor {model ohms} {
+    variable resistors
+    set r [dict get $resistors $model]
+    set l [expr {($ohms - [dict get $r heads]) / [dict get $r per_um]}]
+    dict create model $model w [dict get $r w] l [expr {max(0.6, [round_to $l 0.01])}] mult 1
+}
+
+proc ::warpipe::opamp::resistance {device} {
+    variable resistors
+    set r [dict get $resistors [dict get $device model]]
+    expr {[dict get $r heads] + [dict get $r per_um] * [dict get $device l]}
+}
+
+proc ::warpipe::opamp::capacitor {farads} {
+    variable mim
+    set a [dict get $mim area]
+    set e [dict get $mim edge]
+    # square side from a s^2 + 4 e s = C
+    set side [expr {(-4 * $e + sqrt(16 * $e * $e + 4 * $a * $farads)) / (2 * $a)}]
+    set side [round_to $side 0.1]
+    dict create w $side l $side mult 1
+}
+
+proc ::warpipe::opamp::capacitance {device} {
+    variable mim
+    set w [dict get $device w]
+    set l [dict get $device l]
+    expr {[dict get $mim area] * $w * $l + [dict get $mim edge] * 2 * ($w + $l)}
+}
+
+# sizes and predictions from the specification and the gm/ID tables
+proc ::warpipe::opamp::design {spec} {
+    variable plan
+    dict with plan {}
+    set pi 3.141592653589793
+    set n nfet_01v8
+    set p pfet_01v8
+
+    set ibias [expr {[dict get $spec ibias_ua] * 1e-6}]
+    set load_c [expr {([dict get $spec opamp_load_pf] + [dict get $spec load_pf] + $output_pf) * 1e-12}]
+    set feedback_r [expr {[dict get $spec opamp_feedback_kohm] * 1e3}]
+    set ugf_target [expr {$ugf_margin * [dict get $spec opamp_ugf_mhz] * 1e6}]
+
+    # first stage
+    set tail_i [expr {$tail_ratio * $ibias}]
+    set half_i [expr {$tail_i / 2}]
+    set pair [mos [expr {$half_i / [lookup $n $pair_l id_per_w gm_id $pair_gm_id]}] $pair_l 1]
+    set gm1 [expr {$pair_gm_id * $half_i}]
+    set cascode [mos [expr {$half_i / [lookup $n $cascode_l id_per_w gm_id $cascode_gm_id]}] $cascode_l]
+    set load [mos [expr {$half_i / [lookup $p $load_l id_per_w gm_id $load_gm_id]}] $load_l]
+    set gm3 [expr {$load_gm_id * $half_i}]
+    set gds3 [expr {$gm3 / [lookup $p $load_l gm_gds gm_id $load_gm_id]}]
+
+    # Miller capacitor for the unity-gain target at tt
+    set cmiller [capacitor [expr {$gm1 / (2 * $pi * $ugf_target)}]]
+    set cc [capacitance $cmiller]
+
+    # second stage: the pfet runs at the load's current density, so its
+    # current follows the width ratio; its gm sets the output pole
+    set cgg_per_w [lookup $p $load_l cgg_per_w gm_id $load_gm_id]
+    set id_per_w [lookup $p $load_l id_per_w gm_id $load_gm_id]
+    set gm5 0.0
+    set c1 [expr {$x1_extra_pf * 1e-12}]
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set gm5 [expr {2 * $pi * $pole_ratio * $ugf_target * ($load_c + $c1 + $c1 * $load_c / $cc)}]
+        set drive_i [expr {$gm5 / $load_gm_id}]
+        set c1 [expr {$drive_i / $id_per_w * $cgg_per_w + $x1_extra_pf * 1e-12}]
+    }
+    set ratio [expr {$drive_i / $half_i}]
+    set driver [mos [expr {[dict get $load w] * $ratio}] $load_l]
+    set drive_i [expr {$half_i * [dict get $driver w] / [dict get $load w]}]
+    set gm5 [expr {$load_gm_id * $drive_i}]
+    set gds5 [expr {$gm5 / [lookup $p $load_l gm_gds gm_id $load_gm_id]}]
+    set sink [mos [expr {$drive_i / [lookup $n $sink_l id_per_w gm_id $sink_gm_id]}] $sink_l]
+    set gds7 [expr {$sink_gm_id * $drive_i / [lookup $n $sink_l gm_gds gm_id $sink_gm_id]}]
+
+    # nulling resistor that puts the zero on the output pole
+    set rzero [resistor res_high_po_1p41 [expr {(1 + ($load_c + $c1) / $cc) / $gm5}]]
+
+    # bias: the resistor on top of the bias diode lifts the ibias port to the cascode gate
+    set bias [mos [expr {$ibias / [lookup $n $mirror_l id_per_w gm_id $mirror_gm_id]}] $mirror_l]
+    set tail [mos [expr {[dict get $bias w] * $tail_ratio}] $mirror_l]
+    set vgs_pair [lookup $n $pair_l vgs gm_id $pair_gm_id]
+    set vgs_cascode [lookup $n $cascode_l vgs gm_id $cascode_gm_id]
+    set vgs_bias [lookup $n $mirror_l vgs gm_id $mirror_gm_id]
+    set vcascode [expr {[dict get $spec vcm] - $vgs_pair + $cascode_vds + $vgs_cascode}]
+    set rbias [resistor res_high_po_0p35 [expr {($vcascode - $vgs_bias) / $ibias}]]
+
+    # output common-mode loop: error pair on the bias current, nfet diode
+    # mirrored into the sinks
+    set cmfb_i $ibias
+    set cmpair [mos [expr {$cmfb_i / 2 / [lookup $n $cmfb_l id_per_w gm_id $cmfb_gm_id]}] $cmfb_l]
+    set cmtail [mos [dict get $bias w] $mirror_l]
+    set cmload [mos [expr {$cmfb_i / 2 / [lookup $p $cmfb_l id_per_w gm_id $cmfb_load_gm_id]}] $cmfb_l]
+    set cmdiode [mos [expr {[dict get $sink w] * $cmfb_i / 2 / $drive_i}] $sink_l]
+
+    set rsense1 [resistor res_high_po_0p35 [expr {$rsense1_kohm * 1e3}]]
+    set rsense2 [resistor res_high_po_0p35 [expr {$rsense2_kohm * 1e3}]]
+    set csense1 [capacitor [expr {$csense1_pf * 1e-12}]]
+    set csense2 [capacitor [expr {$csense2_pf * 1e-12}]]
+
+    set sizes [dict create \
+        bias $bias tail $tail pair $pair \
+        dummy [dict create w [round_to [expr {[dict get $pair w] / [dict get $pair nf]}] 0.01] l $pair_l nf 1 mult 1] \
+        cascode $cascode load $load driver $driver sink $sink \
+        cmpair $cmpair cmtail $cmtail cmload $cmload cmdiode $cmdiode \
+        rbias $rbias rsense1 $rsense1 rzero $rzero rsense2 $rsense2 \
+        cmiller $cmiller csense1 $csense1 csense2 $csense2]
+
+    # predictions at tt from the same tables
+    set r1 [resistance $rsense1]
+    set r5 [resistance $rsense2]
+    set rz [resistance $rzero]
+    set gain1 [expr {$gm1 / ($gds3 + 1.0 / $r1)}]
+    set gain2 [expr {$gm5 / ($gds5 + $gds7 + 1.0 / $feedback_r + 1.0 / $r5)}]
+    set gain_db [expr {20 * log10($gain1 * $gain2)}]
+    set gbw [expr {$gm1 / (2 * $pi * $cc)}]
+    set p2 [expr {$gm5 / (2 * $pi * ($load_c + $c1 + $c1 * $load_c / $cc))}]
+    set zero [expr {1.0 / (2 * $pi * $cc * ($rz - 1.0 / $gm5))}]
+    set p3 [expr {1.0 / (2 * $pi * $rz * $c1)}]
+    set ugf [unity $gbw $p2 $zero $p3]
+    set pm [expr {90 - atan($ugf / $p2) * 180 / $pi + atan($ugf / $zero) * 180 / $pi
+        - atan($ugf / $p3) * 180 / $pi}]
+    # thermal noise of the pair and loads, both halves, input-referred
+    set k 1.380649e-23
+    set psd [expr {2 * 4 * $k * 300.15 * (2.0 / 3) / $gm1 * (1 + $gm3 / $gm1)}]
+    set noise [expr {sqrt($psd * (10e6 - 1e3)) * 1e6}]
+    set supply [expr {($ibias + $tail_i + 2 * $drive_i + $cmfb_i + $cmfb_i / 2) * 1e3}]
+    set predictions [dict create \
+        dc_gain_db $gain_db gbw_mhz [expr {$gbw / 1e6}] ugf_mhz [expr {$ugf / 1e6}] \
+        pm_deg $pm p2_mhz [expr {$p2 / 1e6}] zero_mhz [expr {$zero / 1e6}] \
+        noise_uvrms $noise supply_ma $supply]
+    list $sizes $predictions
+}
+
+# unity-gain frequency of a dominant-pole response with p2, a zero and p3
+proc ::warpipe::opamp::unity {gbw p2 zero p3} {
+    set low 1e6
+    set high 1e11
+    for {set i 0} {$i < 200} {incr i} {
+        set f [expr {sqrt($low * $high)}]
+        set magnitude [expr {$gbw / $f * sqrt(1 + ($f / $zero) ** 2)
+            / sqrt(1 + ($f / $p2) ** 2) / sqrt(1 + ($f / $p3) ** 2)}]
+        if {$magnitude > 1} {
+            set low $f
+        } else {
+            set high $f
+        }
+    }
+    return $f
 }
 
 proc ::warpipe::opamp::size_command {args} {
@@ -86,14 +273,33 @@ proc ::warpipe::opamp::size_command {args} {
     }
     set path [expr {[llength $args] ? [lindex $args 0] : [::warpipe::spec::default_path]}]
     set spec [::warpipe::spec::read $path]
+    lassign [design $spec] chosen predictions
     set sizes [dict create opamp [dict create \
-        ports $::warpipe::opamp::ports devices [devices [choose $spec]]]]
+        ports $::warpipe::opamp::ports devices [devices $chosen]]]
     set build [::warpipe::spec::build_dir]
     set text "# generated by bin/warpipe size from [file tail $path], do not edit\n"
     append text [format_sizes $sizes]
     ::warpipe::files::write_all [list \
         [file join $build size stage1.tcl] $text \
-        [file join $build size predictions.json] "{}\n"]
+        [file join $build size predictions.json] [predictions_json $predictions]]
+    print_predictions $predictions
+}
+
+proc ::warpipe::opamp::predictions_json {predictions} {
+    set items {}
+    dict for {key value} $predictions {
+        lappend items [format {    "%s": %.4g} $key $value]
+    }
+    return "\{\n  \"opamp\": \{\n[join $items ,\n]\n  \}\n\}\n"
+}
+
+proc ::warpipe::opamp::print_predictions {predictions} {
+    set units {dc_gain_db dB gbw_mhz MHz ugf_mhz MHz pm_deg degrees p2_mhz MHz
+        zero_mhz MHz noise_uvrms uVrms supply_ma mA}
+    puts "opamp predictions at tt, 27 C:"
+    dict for {key value} $predictions {
+        puts [format "  %-12s %8.3g %s" $key $value [dict get $units $key]]
+    }
 }
 
 proc ::warpipe::opamp::format_sizes {sizes} {

@@ -1,0 +1,43 @@
+# Warpipe
+
+Warpipe is a sizing tool in Tcl 8.6. It reads a converter specification and writes sized xschem schematics and Magic layout scripts for the continuous-time first stage of a pipeline ADC on SKY130: a 4-bit flash sub-ADC, a 16-level unary DAC, an RC-lattice delay and an active-RC residue filter with a gain of 8, for an 80 MHz clock, a 10 MHz band and 1 Vppd full scale. Every block it builds is laid out, checked in DRC and LVS, extracted and simulated again over corners and mismatch by the sign-off command.
+
+The first block is the fully differential two-stage Miller op-amp of the residue filter (cell `opamp`). The other cells of the stage are not built yet; signoff/pending lists them.
+
+## Use
+
+    make          # gm/ID tables, sizes, schematics, netlists and layouts from spec/stage1.spec
+    make test     # Tcl and Python tests, own checks and signoff run signoff/stage1.toml
+
+`make` runs, in order:
+
+| step | command | writes |
+|---|---|---|
+| gm/ID tables | `bin/warpipe tables` | build/tables/nfet_01v8.csv, pfet_01v8.csv |
+| sizing | `bin/warpipe size spec/stage1.spec` | build/size/stage1.tcl, build/size/predictions.json, printed predictions |
+| schematic | `bin/warpipe schematic` | build/xschem/opamp.sch, opamp.sym |
+| netlist | `tclsh scripts/netlist.tcl` | build/netlist/opamp.spice |
+| layout | `bin/warpipe layout` | build/layout/opamp.tcl |
+| GDS | Magic runs build/layout/opamp.tcl | build/gds/opamp.gds |
+
+The schematics in xschem/ and the layout scripts in layout/ are generated, committed copies of build/xschem and build/layout. After a change that moves them, `make views` copies the new ones, and sign-off fails while the committed and the built views differ.
+
+A specification is a Tcl dict file. An unknown, missing or duplicated key, a value that is not a plain decimal number, a value out of its range or an inconsistent set (for example an OSR that does not equal the clock over twice the band) stops the tool with a message naming the key, and no output file is replaced.
+
+## Sign-off
+
+`signoff run signoff/stage1.toml`, called by `make test`, is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which names every unmet figure and every cell, fault and check not built yet.
+
+## Tools
+
+| tool | version |
+|---|---|
+| tclsh with tcllib | 8.6 |
+| ngspice | 45 |
+| xschem | 3.4 |
+| Magic | 8.3 |
+| netgen | 1.5 |
+| python3 with numpy, scipy and pytest | 3.11 |
+| signoff | the machine's sign-off command |
+
+The SKY130 kit is read from $PDK_ROOT/sky130A. `.ci/run` installs the Python packages into build/venv, creates $HOME/.xschem, runs `make test` and prints signoff/pending.

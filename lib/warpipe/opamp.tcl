@@ -63,23 +63,25 @@ namespace eval ::warpipe::opamp {
         pair_gm_id      21.2
         cascode_l       0.25
         cascode_gm_id   18.7
-        load_l          0.27
-        load_gm_id      12.25
+        load_l          0.25
+        load_gm_id      9
         sink_l          0.5
         sink_gm_id      10
         mirror_l        1
         mirror_gm_id    15.9
+        cmfb_ratio      2
         cmfb_l          0.5
         cmfb_gm_id      15.7
         cmfb_load_gm_id 9.6
-        ugf_margin      1.6
-        pole_ratio      1.0
+        ugf_margin      1.65
+        pole_ratio      0.85
         output_pf       0.12
         x1_extra_pf     0.08
-        cascode_vds     0.2
+        cascode_vds     0.28
+        drive_share     0.9
         rsense1_kohm    300
         rsense2_kohm    150
-        csense1_pf      0.04
+        csense1_pf      0.03
         csense2_pf      0.02
         finger_um       5
     }
@@ -205,11 +207,13 @@ proc ::warpipe::opamp::design {spec} {
 
     # output common-mode loop: error pair on the bias current, nfet diode
     # mirrored into the sinks
-    set cmfb_i $ibias
+    set cmfb_i [expr {$cmfb_ratio * $ibias}]
     set cmpair [mos [expr {$cmfb_i / 2 / [lookup $n $cmfb_l id_per_w gm_id $cmfb_gm_id]}] $cmfb_l]
-    set cmtail [mos [dict get $bias w] $mirror_l]
+    set cmtail [mos [expr {[dict get $bias w] * $cmfb_ratio}] $mirror_l]
     set cmload [mos [expr {$cmfb_i / 2 / [lookup $p $cmfb_l id_per_w gm_id $cmfb_load_gm_id]}] $cmfb_l]
-    set cmdiode [mos [expr {[dict get $sink w] * $cmfb_i / 2 / $drive_i}] $sink_l]
+    # The second-stage pfet runs at a lower V_SD than its diode-like load, so
+    # it carries less than its width ratio; the diode is widened to match.
+    set cmdiode [mos [expr {[dict get $sink w] * $cmfb_i / 2 / ($drive_share * $drive_i)}] $sink_l]
 
     set rsense1 [resistor res_high_po_0p35 [expr {$rsense1_kohm * 1e3}]]
     set rsense2 [resistor res_high_po_0p35 [expr {$rsense2_kohm * 1e3}]]

@@ -16,16 +16,27 @@ namespace eval ::warpipe::magic {
     variable track_spacing 0.4
     variable channel_margin 0.6
     variable strip_length 12.0
+    variable mim_contact_width 1.0
     variable supplies {vdd vss}
+    variable rails {top vdd bottom vss}
+    variable rail_roles {second}
+    variable rail_width 3.0
+    variable rail_spacing 0.6
+    variable full_column_roles {second bias}
     variable twins {inp inn inn inp c1p c1n c1n c1p x1p x1n x1n x1p zp zn zn zp outp outn outn outp}
 
-    # Blocks left to right, the top row mirrored. Each block sends one
-    # metal3 strap per net to that net's metal2 track in the channel
-    # between the rows.
+    # Blocks left to right, the top row upside down, each row about its
+    # centre block. Each block sends one metal3 strap per net to that net's
+    # metal2 track in the channel between the rows. The cascodes stand
+    # either side of the input pair and the first-stage loads, second stage
+    # and nulling resistors above them, so that the first-stage nets stay
+    # short. Every device on vdd lies in the top row, where the vdd rail
+    # reaches them all.
     variable rows {
-        top    {c1 r3 m5 r1 m3 m12 m13 m4 r2 m6 r4 c2}
-        bottom {c5 r5 c3 mc1 m9 rb mb m7 pair m8 m14 mt m11 m10 mc2 c4 r6 c6}
+        top    {c1 m10 m12 m5 r3 m3 mt m4 r4 m6 m13 m9 c2}
+        bottom {rb mb c5 r5 m7 r1 c3 mc1 pair mc2 c4 r2 m8 r6 c6 m11 m14}
     }
+    variable centres {top mt bottom pair}
     variable pair_order {md1 m1 m2 m2 m1 md2}
 
     variable models {
@@ -131,9 +142,12 @@ proc ::warpipe::magic::via3 {x y} { square via3 $x $y 0.32 }
 
 # MOS columns and resistor heads are narrower than via1 in metal1, so the
 # via gets a metal1 pad that covers it by 0.03 um at both ends.
-proc ::warpipe::magic::column_via {x y} {
+proc ::warpipe::magic::column_via {x y {column_metal full}} {
     paint metal1 [expr {$x - [units 0.13]}] [expr {$y - [units 0.16]}] \
         [expr {$x + [units 0.13]}] [expr {$y + [units 0.16]}]
+    if {$column_metal eq "via"} {
+        square viali $x $y 0.17
+    }
     via1 $x $y
 }
 
@@ -188,10 +202,11 @@ proc ::warpipe::magic::ring_rows {rx ry layer} {
 
 # MOS devices
 
-# Places in the kit's MOS generator cell, drawn with guard 0 and gate
-# contacts at both ends. The generator puts the drain left of the first
-# finger and alternates, so even columns are drains.
-proc ::warpipe::magic::mos_geometry {device polarity} {
+# Places in the kit's MOS generator cell, drawn with guard 0. The
+# generator puts the drain left of the first finger and alternates, so even
+# columns are drains. Gate contacts are drawn on the given ends only, and
+# columns of via mode carry metal1 only under their bar vias.
+proc ::warpipe::magic::mos_geometry {device polarity {ends {top bottom}} {column_metal full}} {
     set nf [size $device nf]
     if {$nf != int($nf)} {
         fail "device '[dict get $device name]': nf $nf is not a whole number"
@@ -217,31 +232,56 @@ proc ::warpipe::magic::mos_geometry {device polarity} {
     for {set j 0} {$j <= $nf} {incr j} {
         lappend columns [expr {(2 * $j - $nf) * $pitch / 2}]
     }
+    if {$interleave} {
+        set ends {top bottom}
+    }
     set pads {top {} bottom {}}
     for {set k 0} {$k < $nf} {incr k} {
         set x [expr {(2 * $k + 1 - $nf) * $pitch / 2}]
-        if {!$interleave || $k % 2 == 1} {
+        if {"top" in $ends && (!$interleave || $k % 2 == 1)} {
             dict lappend pads top $x
         }
-        if {!$interleave || $k % 2 == 0} {
+        if {"bottom" in $ends && (!$interleave || $k % 2 == 0)} {
             dict lappend pads bottom $x
         }
     }
+    set parameters [list w [microns $width] l [microns $length] nf $nf m 1 guard 0 \
+        topc [expr {"top" in $ends}] botc [expr {"bottom" in $ends}] min_allc 0.25]
+    if {$column_metal eq "via"} {
+        lappend parameters viasrc 0 viadrn 0
+    }
     set gate_row [expr {$half_width + [units [expr {$polarity eq "n" ? 0.275 : 0.32}]]}]
-    dict create name [dict get $device name] polarity $polarity \
+
+    # The kit centres the cell on its bounding box, which reaches the gate
+    # contact at a contacted end and the poly end cap, 0.13 um past the
+    # diffusion, at the other. The cell origin is moved by half the
+    # difference so that the diffusion stays centred on the block.
+    set reach [expr {$gate_row + [units 0.165] - $half_width - [units 0.13]}]
+    set origin [expr {("top" in $ends) - ("bottom" in $ends)}]
+    set origin [expr {$origin * int(round($reach / 2.0))}]
+
+    dict create name [dict get $device name] polarity $polarity origin $origin \
         nf $nf width $width length $length pitch $pitch half_width $half_width \
-        interleave $interleave columns $columns pads $pads \
+        interleave $interleave columns $columns column_metal $column_metal pads $pads \
         pad_half [expr {(max($length - [units 0.16], [units 0.17]) + [units 0.12]) / 2}] \
         diffusion_half [expr {$nf * $pitch / 2 + [units 0.145]}] \
         gate_row $gate_row \
         poly_top [expr {$gate_row + [units 0.165]}] \
-        parameters [list w [microns $width] l [microns $length] nf $nf m 1 \
-            guard 0 topc 1 botc 1 min_allc 0.25]
+        parameters $parameters
 }
 
-# gate bars of a device at x, with vias at the given ends
-proc ::warpipe::magic::gate_bars {geometry x vias} {
-    set rows {}
+# Metal1 runs along the whole source and drain columns of the output
+# stage, which carries the largest current, and of the bias devices, whose
+# mirror ratio a drop along the columns would shift. Elsewhere it only
+# couples drain to source, so it is drawn under the bar vias alone.
+proc ::warpipe::magic::column_metal {device} {
+    variable full_column_roles
+    expr {[dict exists $device role] && [dict get $device role] in $full_column_roles ? "full" : "via"}
+}
+
+# metal1 gate bars of a device at x, by end, each as its via row and extent
+proc ::warpipe::magic::gate_bars {geometry x} {
+    set bars {}
     foreach end {top bottom} sign {1 -1} {
         set pads [dict get $geometry pads $end]
         if {[llength $pads] == 0} {
@@ -258,17 +298,9 @@ proc ::warpipe::magic::gate_bars {geometry x vias} {
         set row [dict get $geometry gate_row]
         paint metal1 $x0 [expr {$sign * ($row - [units 0.115])}] \
             $x1 [expr {$sign * ($row + [units 0.245])}]
-        if {$end in $vias} {
-            set y [expr {$sign * ($row + [units 0.065])}]
-            set xs {}
-            foreach pad $pads {
-                via1 [expr {$x + $pad}] $y
-                lappend xs [expr {$x + $pad}]
-            }
-            lappend rows [list $end $y $x0 $x1 $xs]
-        }
+        dict set bars $end [list [expr {$sign * ($row + [units 0.065])}] $x0 $x1]
     }
-    return $rows
+    return $bars
 }
 
 # source and drain bar rows, from the bottom
@@ -291,54 +323,72 @@ proc ::warpipe::magic::check_bars {geometry count} {
     }
 }
 
-proc ::warpipe::magic::mos_block {device phase} {
+proc ::warpipe::magic::mos_block {device phase options} {
     variable shapes {}
     variable clearance
     variable ring_width
     variable slot_pitch
     variable strap_width
+    variable supplies
 
     set info [model $device]
     set polarity [dict get $info polarity]
-    set geometry [mos_geometry $device $polarity]
+    set geometry [mos_geometry $device $polarity {top} [column_metal $device]]
     set pins [dict get $device pins]
     set name [dict get $device name]
 
-    # source and drain bars
+    # Source and drain bars, a supply bar on the far side. With an even
+    # finger count the outer columns go to the supply, which leaves the
+    # signal the smaller diffusion.
     set d [dict get $pins d]
     set s [dict get $pins s]
     set nets [lsort -unique [list $s $d]]
     if {$s ne $d} {
-        set nets [list $s $d]
+        set nets [expr {$d in $supplies && $s ni $supplies ? [list $d $s] : [list $s $d]}]
+    }
+    set outer $d
+    set inner $s
+    if {[dict get $geometry nf] % 2 == 0 && [lindex $nets 0] in $supplies} {
+        set outer [lindex $nets 0]
+        set inner [lindex $nets end]
     }
     check_bars $geometry [llength $nets]
     set rows [bar_rows [dict get $geometry half_width] [dict get $geometry width] $nets]
+
+    # A bar that leaves for a neighbour runs through the middle of the
+    # block, and the other bar lies on the channel side, or on the far side
+    # when it is a supply. The input pair's drain bars lie a third of the
+    # finger above and below its middle, so the two cascodes, drawn alike,
+    # meet them with jogs of one length.
+    set exits [option $options exits]
+    set leaving [lmap net $nets {expr {[dict exists $exits $net] ? $net : [continue]}}]
+    if {[llength $nets] == 2 && [llength $leaving] == 1} {
+        set other [lsearch -inline -exact -not $nets [lindex $leaving 0]]
+        set offset [expr {[dict get $geometry width] / 4}]
+        dict set rows [lindex $leaving 0] 0
+        dict set rows $other [expr {$other in $supplies ? -$offset : $offset}]
+    }
+
     set attaches {}
     set reach [units 0.17]
+    set bar_columns {}
     foreach net $nets {
         set y [dict get $rows $net]
         set xs {}
         set j 0
         foreach x [dict get $geometry columns] {
-            if {($j % 2 == 0 ? $d : $s) eq $net} {
-                column_via $x $y
+            if {($j % 2 == 0 ? $outer : $inner) eq $net} {
+                column_via $x $y [dict get $geometry column_metal]
                 lappend xs $x
             }
             incr j
         }
         dict lappend attaches $net [list m2 $y [expr {[lindex $xs 0] - $reach}] [expr {[lindex $xs end] + $reach}]]
-    }
-
-    # gate bars, vias on the channel end and on both when the contacts alternate
-    set ends [expr {[dict get $geometry interleave] ? {top bottom} : {top}}]
-    foreach row [gate_bars $geometry 0 $ends] {
-        lassign $row end y x0 x1 xs
-        dict lappend attaches [dict get $pins g] \
-            [list m2 $y [expr {[lindex $xs 0] - $reach}] [expr {[lindex $xs end] + $reach}]]
+        dict set bar_columns $net $xs
     }
 
     # ring, wide enough for one strap slot per net
-    set count [llength [dict keys [dict merge $attaches [list [dict get $pins b] {}]]]]
+    set count [llength [order $pins {d g s b}]]
     set band [units $ring_width]
     set rx [expr {[dict get $geometry diffusion_half] + [units $clearance]}]
     set inset [units $strap_width]
@@ -348,6 +398,13 @@ proc ::warpipe::magic::mos_block {device phase} {
     set ry [expr {[dict get $geometry poly_top] + [units 0.4]}]
     ring $rx $ry $polarity
     dict lappend attaches [dict get $pins b] [list ring [expr {$ry + $band / 2}]]
+
+    # gate bars, on the channel end and on both when the contacts alternate,
+    # free to run on towards the ring
+    set limit [expr {$rx - [units 0.14]}]
+    dict for {end bar} [gate_bars $geometry 0] {
+        dict lappend attaches [dict get $pins g] [list m1 {*}$bar -$limit $limit]
+    }
 
     set outer_x [expr {$rx + $band}]
     set outer_y [expr {$ry + $band}]
@@ -359,11 +416,60 @@ proc ::warpipe::magic::mos_block {device phase} {
     }
     set bbox [list -$outer_x -$outer_y $outer_x $outer_y]
 
+    # The supply bar of a device on the row's rail goes up to the rail
+    # alone. The ring keeps its strap when the supply also has a track, and
+    # otherwise reaches the rail through the far side. The bar runs 0.2 um
+    # past its end columns, where the plate vias need 0.085 um of cover.
+    set rail [option $options rail]
+    if {$rail ne ""} {
+        if {$rail ne [lindex $nets 0] || [llength $nets] != 2} {
+            fail "device '$name': no bar of its own on $rail for the rail to reach"
+        }
+        lassign [lindex [dict get $attaches $rail] 0] kind y x0 x1
+        bar metal2 [expr {$x0 - [units 0.03]}] [expr {$x1 + [units 0.03]}] $y
+        dict unset attaches $rail
+        if {[dict get $pins b] eq $rail && [option $options track] == 1} {
+            dict lappend attaches $rail [list ring [expr {$ry + $band / 2}]]
+        }
+    }
+
     set cell opamp_$name
     set block [dict create name $name bbox $bbox \
         cells [list $cell [list [dict get $info generator] [dict get $geometry parameters]]] \
-        instances [list [list $cell $name 0 0]]]
-    finish $block $attaches [order $pins {d g s b}] $phase
+        instances [list [list $cell $name 0 [dict get $geometry origin]]]]
+    set order [lmap net [order $pins {d g s b}] {
+        expr {[dict exists $attaches $net] ? $net : [continue]}
+    }]
+    set block [finish $block $attaches $order $phase $options]
+
+    # The plate of a railed device, metal3 from the far edge to the supply
+    # bar and clear of every other strap, with vias on the bar and on the
+    # far side of the ring when the ring is on the supply too.
+    if {$rail ne ""} {
+        set y [dict get $rows $rail]
+        set top [expr {$y + [units 0.2]}]
+        foreach strap [dict get $block straps] {
+            lassign $strap net x low
+            if {$low < $top + [units 0.3]} {
+                fail "device '$name': the strap of '$net' crosses the way from the $rail bar to the rail"
+            }
+        }
+        set columns [dict get $bar_columns $rail]
+        set x0 [expr {[lindex $columns 0] - [units 0.2]}]
+        set x1 [expr {[lindex $columns end] + [units 0.2]}]
+        set vias [lmap x $columns {list $x $y}]
+        if {[dict get $pins b] eq $rail} {
+            set y_ring [expr {-($ry + $band / 2)}]
+            foreach x [list [expr {$x0 + [units 0.2]}] [expr {$x1 - [units 0.2]}]] {
+                via1 $x $y_ring
+                square metal2 $x $y_ring 0.4
+                lappend vias [list $x $y_ring]
+            }
+            dict set block shapes $shapes
+        }
+        dict set block plate [dict create net $rail y $y top $top x0 $x0 x1 $x1 vias $vias]
+    }
+    return $block
 }
 
 # nets of the given pins, first appearance first
@@ -379,10 +485,10 @@ proc ::warpipe::magic::order {pins keys} {
 }
 
 # The input pair: dummy, m1 half, m2, m2, m1 half, dummy in one row inside
-# a closed p+ tap ring on vss. The m1 halves take their gate vias on the
-# channel end and the m2 halves on the far end, so each gate net has one
-# metal2 bar along the array.
-proc ::warpipe::magic::pair_block {devices phase} {
+# a closed p+ tap ring on vss. The m1 halves have their gate contacts on
+# the channel end and the m2 halves on the far end, and one metal1 bar on
+# each end joins the halves of a gate.
+proc ::warpipe::magic::pair_block {devices phase options} {
     variable shapes {}
     variable pair_order
     variable clearance
@@ -408,10 +514,11 @@ proc ::warpipe::magic::pair_block {devices phase} {
         fail "device 'm1': nf $nf does not split into two equal halves"
     }
     set half [dict merge $m1 [list w [expr {[size $m1 w] / 2.0}] nf [expr {int($nf) / 2}]]]
-    set half_geometry [mos_geometry $half n]
+    set half_geometry [mos_geometry $half n {top} via]
     if {[dict get $half_geometry interleave]} {
         fail "device 'm1': gate length below 0.25 um needs alternating gate contacts, which the pair array does not draw"
     }
+    set halves [dict create m1 $half_geometry m2 [mos_geometry $half n {bottom} via]]
 
     # places along the row
     set gap [units 0.5]
@@ -419,7 +526,11 @@ proc ::warpipe::magic::pair_block {devices phase} {
     set x 0
     set counts [dict create]
     foreach key $pair_order {
-        set geometry [expr {$key in {m1 m2} ? $half_geometry : [mos_geometry [dict get $devices $key] n]}]
+        if {$key in {m1 m2}} {
+            set geometry [dict get $halves $key]
+        } else {
+            set geometry [mos_geometry [dict get $devices $key] n]
+        }
         set extent [dict get $geometry diffusion_half]
         if {[llength $places] > 0} {
             incr x [expr {$gap + $extent}]
@@ -448,7 +559,7 @@ proc ::warpipe::magic::pair_block {devices phase} {
     set cells {}
     set instances {}
     set reach [units 0.17]
-    set gate_rows {}
+    set gate_bars {}
     set columns {}
     foreach place $places {
         lassign $place key index x geometry
@@ -461,15 +572,13 @@ proc ::warpipe::magic::pair_block {devices phase} {
             set instance $key
         }
         dict set cells $cell [list sky130_fd_pr__nfet_01v8 [dict get $geometry parameters]]
-        lappend instances [list $cell $instance $x 0]
+        lappend instances [list $cell $instance $x [dict get $geometry origin]]
 
         switch -- $key {
             m1 - m2 {
                 check_bars $geometry 3
-                set end [expr {$key eq "m1" ? "top" : "bottom"}]
-                foreach row [gate_bars $geometry $x [list $end]] {
-                    lassign $row end y x0 x1 xs
-                    dict lappend gate_rows [dict get $devices $key pins g] [list $y {*}$xs]
+                dict for {end bar} [gate_bars $geometry $x] {
+                    dict lappend gate_bars [dict get $devices $key pins g] $bar
                 }
                 set d [dict get $devices $key pins d]
                 set s [dict get $devices $key pins s]
@@ -481,7 +590,7 @@ proc ::warpipe::magic::pair_block {devices phase} {
             }
             default {
                 # every terminal of a dummy is tied to the ring in metal1
-                gate_bars $geometry $x {}
+                gate_bars $geometry $x
                 set outward [expr {$x < 0 ? -1 : 1}]
                 set row [dict get $geometry gate_row]
                 set inner [expr {$x - $outward * ([dict get $geometry diffusion_half] - [units 0.03])}]
@@ -507,18 +616,16 @@ proc ::warpipe::magic::pair_block {devices phase} {
         set y [dict get $rows $net]
         set xs [lsort -integer [dict get $columns $net]]
         foreach x $xs {
-            column_via $x $y
+            column_via $x $y via
         }
         dict lappend attaches $net [list m2 $y [expr {[lindex $xs 0] - $reach}] [expr {[lindex $xs end] + $reach}]]
     }
-    dict for {net rows_of_net} $gate_rows {
-        set y [lindex $rows_of_net 0 0]
-        set xs {}
-        foreach row $rows_of_net {
-            lappend xs {*}[lrange $row 1 end]
-        }
-        set xs [lsort -integer $xs]
-        dict lappend attaches $net [list m2 $y [expr {[lindex $xs 0] - $reach}] [expr {[lindex $xs end] + $reach}]]
+    dict for {net bars} $gate_bars {
+        set y [lindex $bars 0 0]
+        set x0 [tcl::mathfunc::min {*}[lmap bar $bars {lindex $bar 1}]]
+        set x1 [tcl::mathfunc::max {*}[lmap bar $bars {lindex $bar 2}]]
+        paint metal1 $x0 [expr {$y - [units 0.18]}] $x1 [expr {$y + [units 0.18]}]
+        dict lappend attaches $net [list m1 $y $x0 $x1 $x0 $x1]
     }
 
     # p+ tap ring on vss
@@ -532,11 +639,13 @@ proc ::warpipe::magic::pair_block {devices phase} {
         cells $cells instances $instances]
     set order [list [dict get $m1_pins g] [dict get $m1_pins d] [dict get $m1_pins s] \
         $vss [dict get $m2_pins d] [dict get $m2_pins g]]
-    finish $block $attaches $order $phase
+    finish $block $attaches $order $phase $options
 }
 
-# equal series strips joined at alternate ends
-proc ::warpipe::magic::resistor_block {device phase} {
+# Equal series strips joined at alternate ends. The p terminal is on the
+# right strip, which faces the row centre in the left half of a row and,
+# drawn mirrored, in the right half too.
+proc ::warpipe::magic::resistor_block {device phase options} {
     variable shapes {}
     variable strip_length
 
@@ -560,7 +669,7 @@ proc ::warpipe::magic::resistor_block {device phase} {
     set head [units 2.16]
     set xs {}
     for {set i 0} {$i < $count} {incr i} {
-        lappend xs [expr {(2 * $i + 1 - $count) * $pitch / 2}]
+        lappend xs [expr {($count - 1 - 2 * $i) * $pitch / 2}]
     }
 
     # joins at the head centres, the first at the far end
@@ -569,36 +678,44 @@ proc ::warpipe::magic::resistor_block {device phase} {
     set half_join [units 0.15]
     for {set i 0} {$i < $count - 1} {incr i} {
         set y [expr {$i % 2 == 0 ? -$middle : $middle}]
-        paint metal1 [expr {[lindex $xs $i] - $half_pad}] [expr {$y - $half_join}] \
-            [expr {[lindex $xs $i+1] + $half_pad}] [expr {$y + $half_join}]
+        paint metal1 [expr {[lindex $xs $i+1] - $half_pad}] [expr {$y - $half_join}] \
+            [expr {[lindex $xs $i] + $half_pad}] [expr {$y + $half_join}]
     }
 
-    # terminal vias, p on the outer part of its head and m on the inner part
+    # Terminal vias, p on the outer part of its head and m on the inner
+    # part. A single strip turns the terminal whose net reaches more blocks
+    # to the channel end.
     set pins [dict get $device pins]
     set reach [units 0.17]
     set p_y [expr {$body + [units 1.75]}]
     set m_y [expr {$count % 2 == 0 ? $body + [units 0.45] : -($body + [units 1.75])}]
+    set fanout [option $options fanout]
+    if {$count == 1 && [dict exists $fanout [dict get $pins m]] && [dict exists $fanout [dict get $pins p]]
+            && [dict get $fanout [dict get $pins m]] > [dict get $fanout [dict get $pins p]]} {
+        lassign [list $m_y $p_y] p_y m_y
+    }
     set attaches {}
     foreach key {p m} x [list [lindex $xs 0] [lindex $xs end]] y [list $p_y $m_y] {
         column_via $x $y
         dict lappend attaches [dict get $pins $key] [list m2 $y [expr {$x - $reach}] [expr {$x + $reach}]]
     }
 
-    set outer_x [expr {[lindex $xs end] + [units $width] / 2 + [units 0.6]}]
+    set outer_x [expr {[lindex $xs 0] + [units $width] / 2 + [units 0.6]}]
     set outer_y [expr {$body + $head + [units 0.3]}]
     set cell opamp_$name
     set block [dict create name $name bbox [list -$outer_x -$outer_y $outer_x $outer_y] \
         cells [list $cell [list [dict get $info generator] \
             [list w [format %.3f $width] l [microns $length] nx $count m 1 guard 0]]] \
         instances [list [list $cell $name 0 0]]]
-    finish $block $attaches [order $pins {p m}] $phase
+    finish $block $attaches [order $pins {p m}] $phase $options
 }
 
 # MIM capacitors from the kit's generator. It centres the bounding box of
 # the metal3 plate, so the capacitor sits 0.73 um left of the origin and
 # the bottom plate contact column on the right.
-proc ::warpipe::magic::mim_block {device phase} {
+proc ::warpipe::magic::mim_block {device phase options} {
     variable shapes {}
+    variable mim_contact_width
 
     set info [model $device]
     set name [dict get $device name]
@@ -611,8 +728,14 @@ proc ::warpipe::magic::mim_block {device phase} {
     set centre [units -0.73]
     set plate_x [expr {$w / 2 + [units 0.93]}]
     set plate_y [expr {$l / 2 + [units 0.2]}]
-    set top_x0 [expr {$centre - $w / 2 + [units 0.195]}]
-    set top_x1 [expr {$centre + $w / 2 - [units 0.195]}]
+
+    # Magic extracts metal4 over the capacitor as coupling to the bottom
+    # plate, 26 fF on a 16.9 um square with the kit's full cover, so the
+    # top plate is contacted along a central strip only.
+    set strip [expr {min([units $mim_contact_width], $w - [units 0.4])}]
+    set cover [expr {100.0 * $strip / ($w - [units 0.4])}]
+    set top_x0 [expr {$centre - $strip / 2}]
+    set top_x1 [expr {$centre + $strip / 2}]
     set top_y [expr {$l / 2 - [units 0.195]}]
     # Metal3 that is not the bottom plate keeps 1.34 um from the capacitor.
     set via_y [expr {$l / 2 + [units 1.6]}]
@@ -626,15 +749,40 @@ proc ::warpipe::magic::mim_block {device phase} {
     set block [dict create name $name bbox \
         [list -$outer_x -$plate_y $outer_x [expr {$via_y + [units 0.4]}]] \
         cells [list $cell [list [dict get $info generator] \
-            [list w [microns $w] l [microns $l] m 1]]] \
+            [list w [microns $w] l [microns $l] m 1 ccov [format %.6g $cover]]]] \
         instances [list [list $cell $name 0 0]]]
-    finish $block $attaches [order $pins {c0 c1}] $phase
+    finish $block $attaches [order $pins {c0 c1}] $phase $options
 }
 
 # straps
 
-# a strap slot for each net, narrow ranges first
-proc ::warpipe::magic::assign {block ranges order phase} {
+proc ::warpipe::magic::option {options key} {
+    expr {[dict exists $options $key] ? [dict get $options $key] : {}}
+}
+
+# the extent of the bars and plates of each net, where a strap needs no
+# bar extension
+proc ::warpipe::magic::reaches {attaches nets} {
+    set reaches {}
+    foreach net $nets {
+        set xs {}
+        foreach attach [dict get $attaches $net] {
+            if {[lindex $attach 0] ne "ring"} {
+                lappend xs {*}[lrange $attach 2 3]
+            }
+        }
+        if {[llength $xs] > 0} {
+            dict set reaches $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
+    }
+    return $reaches
+}
+
+# A strap slot for each net, narrow ranges first. A net goes to the slot
+# nearest its wanted place, which by default spreads the nets about the
+# block centre in the given order. The place is kept within the net's own
+# bars, so that no bar grows across the block to move a strap.
+proc ::warpipe::magic::assign {block ranges order phase wants reaches} {
     variable slot_pitch
     set pitch [units $slot_pitch]
     set count [llength $order]
@@ -645,7 +793,15 @@ proc ::warpipe::magic::assign {block ranges order phase} {
     set slots {}
     foreach net $sorted {
         lassign [dict get $ranges $net] lo hi
-        set want [expr {$centre + ([lsearch $order $net] - ($count - 1) / 2.0) * $pitch}]
+        if {[dict exists $wants $net]} {
+            set want [dict get $wants $net]
+        } else {
+            set want [expr {$centre + ([lsearch $order $net] - ($count - 1) / 2.0) * $pitch}]
+        }
+        if {[dict exists $reaches $net]} {
+            lassign [dict get $reaches $net] x0 x1
+            set want [expr {max($x0, min($x1, $want))}]
+        }
         set best {}
         for {set k [expr {int(ceil(double($lo - $phase) / $pitch))}]} \
                 {$phase + $k * $pitch <= $hi} {incr k} {
@@ -672,17 +828,26 @@ proc ::warpipe::magic::narrower {ranges a b} {
     expr {$wa < $wb ? -1 : ($wa > $wb ? 1 : 0)}
 }
 
-# vias and bar extensions at the slots, straps from the lowest attach
-proc ::warpipe::magic::finish {block attaches order phase} {
+# Vias and bar extensions at the slots, straps from the lowest attach. A
+# net given an exit gets no strap. Its metal2 bar runs on to the block
+# edge on that side instead, where the neighbour's bar meets it.
+proc ::warpipe::magic::finish {block attaches order phase options} {
     variable shapes
     variable strap_width
     variable slot_pitch
     set inset [units $strap_width]
     set half [expr {$inset / 2}]
+    set exits [option $options exits]
+    set strapped {}
+    foreach net $order {
+        if {![dict exists $exits $net]} {
+            lappend strapped $net
+        }
+    }
 
-    # a block wide enough for one slot per net
+    # a block wide enough for one slot per strap
     lassign [dict get $block bbox] bx0 by0 bx1 by1
-    set short [expr {[llength $order] * [units $slot_pitch] + 2 * $inset - ($bx1 - $bx0)}]
+    set short [expr {[llength $strapped] * [units $slot_pitch] + 2 * $inset - ($bx1 - $bx0)}]
     if {$short > 0} {
         set grow [expr {($short + 1) / 2}]
         set bx0 [expr {$bx0 - $grow}]
@@ -690,22 +855,52 @@ proc ::warpipe::magic::finish {block attaches order phase} {
         dict set block bbox [list $bx0 $by0 $bx1 $by1]
     }
 
+    # a metal1 bar runs on to the via, within its own limits
     set ranges {}
-    foreach net $order {
+    set cover [units 0.16]
+    foreach net $strapped {
         set lo [expr {$bx0 + $inset}]
         set hi [expr {$bx1 - $inset}]
         foreach attach [dict get $attaches $net] {
-            if {[lindex $attach 0] eq "m3"} {
-                set lo [expr {max($lo, [lindex $attach 2] + $inset)}]
-                set hi [expr {min($hi, [lindex $attach 3] - $inset)}]
+            switch -- [lindex $attach 0] {
+                m3 {
+                    lassign $attach kind y x0 x1
+                    set lo [expr {max($lo, $x0 + $inset)}]
+                    set hi [expr {min($hi, $x1 - $inset)}]
+                }
+                m1 {
+                    lassign $attach kind y x0 x1 least most
+                    set lo [expr {max($lo, $least + $cover)}]
+                    set hi [expr {min($hi, $most - $cover)}]
+                }
             }
         }
         dict set ranges $net [list $lo $hi]
     }
-    set slots [assign $block $ranges $order $phase]
+    set slots [assign $block $ranges $strapped $phase [option $options wants] \
+        [reaches $attaches $strapped]]
 
     set straps {}
+    set sides {}
     foreach net $order {
+        if {[dict exists $exits $net]} {
+            set side [dict get $exits $net]
+            set edge [expr {$side eq "left" ? $bx0 : $bx1}]
+            set rows {}
+            foreach attach [dict get $attaches $net] {
+                lassign $attach kind y x0 x1
+                if {$kind ne "m2"} {
+                    fail "block '[dict get $block name]': net '$net' has no metal2 bar to leave by"
+                }
+                bar metal2 [expr {min($x0, $edge)}] [expr {max($x1, $edge)}] $y
+                lappend rows $y
+            }
+            if {[llength $rows] != 1} {
+                fail "block '[dict get $block name]': net '$net' would leave from [llength $rows] bars"
+            }
+            dict set sides $net [list $side [lindex $rows 0]]
+            continue
+        }
         set x [dict get $slots $net]
         set low $by1
         foreach attach [dict get $attaches $net] {
@@ -716,8 +911,12 @@ proc ::warpipe::magic::finish {block attaches order phase} {
                     via2 $x $y
                     set low [expr {min($low, $y - $half)}]
                 }
-                ring {
-                    lassign $attach kind y
+                m1 - ring {
+                    lassign $attach kind y x0 x1
+                    if {$kind eq "m1"} {
+                        paint metal1 [expr {min($x0, $x - $cover)}] [expr {$y - [units 0.18]}] \
+                            [expr {max($x1, $x + $cover)}] [expr {$y + [units 0.18]}]
+                    }
                     via1 $x $y
                     square metal2 $x $y 0.4
                     via2 $x $y
@@ -747,6 +946,7 @@ proc ::warpipe::magic::finish {block attaches order phase} {
     }
     dict set block shapes $shapes
     dict set block straps $straps
+    dict set block exits $sides
     return $block
 }
 
@@ -777,27 +977,95 @@ proc ::warpipe::magic::check_cell {sizes} {
     return $devices
 }
 
-proc ::warpipe::magic::block {devices name phase} {
+proc ::warpipe::magic::block {devices name phase {options {}}} {
     if {$name eq "pair"} {
-        return [pair_block $devices $phase]
+        return [pair_block $devices $phase $options]
     }
     set device [dict get $devices $name]
     switch -- [dict get [model $device] kind] {
-        mos      { return [mos_block $device $phase] }
-        resistor { return [resistor_block $device $phase] }
-        mim      { return [mim_block $device $phase] }
+        mos      { return [mos_block $device $phase $options] }
+        resistor { return [resistor_block $device $phase $options] }
+        mim      { return [mim_block $device $phase $options] }
     }
+}
+
+# a block mirrored left to right about its origin
+proc ::warpipe::magic::mirror {block} {
+    lassign [dict get $block bbox] x0 y0 x1 y1
+    dict set block bbox [list [expr {-$x1}] $y0 [expr {-$x0}] $y1]
+    dict set block shapes [lmap shape [dict get $block shapes] {
+        lassign $shape layer x0 y0 x1 y1
+        list $layer [expr {-$x1}] $y0 [expr {-$x0}] $y1
+    }]
+    dict set block instances [lmap instance [dict get $block instances] {
+        lassign $instance cell name x y
+        list $cell $name [expr {-$x}] $y
+    }]
+    dict set block straps [lmap strap [dict get $block straps] {
+        lassign $strap net x low
+        list $net [expr {-$x}] $low
+    }]
+    set exits {}
+    dict for {net exit} [dict get $block exits] {
+        lassign $exit side y
+        dict set exits $net [list [dict get {left right right left} $side] $y]
+    }
+    dict set block exits $exits
+    if {[dict exists $block plate]} {
+        set plate [dict get $block plate]
+        dict set plate x0 [expr {-[dict get $block plate x1]}]
+        dict set plate x1 [expr {-[dict get $block plate x0]}]
+        dict set plate vias [lmap via [dict get $plate vias] {
+            lassign $via x y
+            list [expr {-$x}] $y
+        }]
+        dict set block plate $plate
+    }
+    dict set block mirrored 1
+    return $block
+}
+
+# drawn nets of each block of the rows, without the substrate of resistors
+proc ::warpipe::magic::block_nets {devices} {
+    variable rows
+    variable pair_order
+    set members [dict create]
+    foreach {row names} $rows {
+        foreach name $names {
+            set keys [expr {$name eq "pair" ? [lsort -unique $pair_order] : [list $name]}]
+            set nets {}
+            foreach key $keys {
+                set device [dict get $devices $key]
+                set pins [dict get $device pins]
+                if {[dict get [model $device] kind] eq "resistor"} {
+                    dict unset pins b
+                }
+                foreach net [dict values $pins] {
+                    if {$net ni $nets} {
+                        lappend nets $net
+                    }
+                }
+            }
+            dict set members $name $nets
+        }
+    }
+    return $members
 }
 
 proc ::warpipe::magic::plan {sizes} {
     variable rows
+    variable rails
+    variable rail_roles
+    variable centres
     variable pair_order
     variable block_gap
     variable slot_pitch
+    variable supplies
 
     set devices [check_cell $sizes]
     set ports [dict get $sizes opamp ports]
     set pitch [units $slot_pitch]
+    set gap [units $block_gap]
 
     set placed {}
     foreach {row names} $rows {
@@ -820,32 +1088,129 @@ proc ::warpipe::magic::plan {sizes} {
         }
     }
 
-    # Blocks of each row, left to right. A block's width does not depend on
-    # where its slots fall, so it is built once to find its place and again
-    # with the slot phase of that place.
+    set members [block_nets $devices]
+    set users [dict create]
+    dict for {name nets} $members {
+        foreach net $nets {
+            dict lappend users $net $name
+        }
+    }
+    set fanout [dict map {net names} $users {llength $names}]
+
+    # A net of two neighbours and of no other block crosses the gap
+    # between them in metal2 and stays out of the channel.
+    set exits [dict create]
+    foreach {row names} $rows {
+        foreach left [lrange $names 0 end-1] right [lrange $names 1 end] {
+            foreach net [dict get $members $left] {
+                if {$net in $ports || $net in $supplies} {
+                    continue
+                }
+                if {[lsort [dict get $users $net]] eq [lsort [list $left $right]]} {
+                    dict set exits $left $net right
+                    dict set exits $right $net left
+                }
+            }
+        }
+    }
+
+    # Devices reach the rail of their row by metal3 plates and get no strap
+    # on its supply: the output stage, which carries the largest current,
+    # and every device of a supply whose devices all lie in that row, which
+    # then has no track.
+    set railed [dict create]
+    dict for {row net} $rails {
+        if {![dict exists $users $net]} {
+            continue
+        }
+        set alone 1
+        foreach name [dict get $users $net] {
+            if {$name ni [dict get $rows $row] || $name eq "pair"
+                    || [dict get [model [dict get $devices $name]] kind] ne "mos"} {
+                set alone 0
+            }
+        }
+        foreach name [dict get $users $net] {
+            if {$name in [dict get $rows $row] && $name ne "pair"
+                    && [dict get [model [dict get $devices $name]] kind] eq "mos"
+                    && ($alone || ([dict exists $devices $name role]
+                        && [dict get $devices $name role] in $rail_roles))} {
+                dict set railed $name [list $net [expr {!$alone}]]
+            }
+        }
+    }
+
+    # Places. The centre block of each row lies on the axis and the others
+    # follow outwards from it, the blocks at the same rank either side
+    # taking the wider of their two places. Blocks right of the centre are
+    # built as on the left and mirrored, so both halves are drawn alike.
+    set places [dict create]
+    foreach {row names} $rows {
+        set centre [lsearch -exact $names [dict get $centres $row]]
+        if {$centre < 0} {
+            fail "the centre block '[dict get $centres $row]' is not in the $row row"
+        }
+        set widths {}
+        set index 0
+        foreach name $names {
+            set mirrored [expr {$index > $centre}]
+            set built [block $devices $name 0 \
+                [dict merge [block_options $exits $railed $name $mirrored] [list fanout $fanout]]]
+            lassign [dict get $built bbox] bx0 by0 bx1 by1
+            lappend widths [expr {$bx1 - $bx0}]
+            incr index
+        }
+        dict set places [lindex $names $centre] [list 0 0]
+        set left [expr {-[lindex $widths $centre] / 2 - $gap}]
+        set right [expr {[lindex $widths $centre] / 2 + $gap}]
+        set count [expr {max($centre, [llength $names] - 1 - $centre)}]
+        for {set rank 1} {$rank <= $count} {incr rank} {
+            set width 0
+            foreach i [list [expr {$centre - $rank}] [expr {$centre + $rank}]] {
+                if {$i >= 0 && $i < [llength $names]} {
+                    set width [expr {max($width, [lindex $widths $i])}]
+                }
+            }
+            if {$centre - $rank >= 0} {
+                dict set places [lindex $names $centre-$rank] [list [expr {$left - $width / 2}] 0]
+            }
+            if {$centre + $rank < [llength $names]} {
+                dict set places [lindex $names $centre+$rank] [list [expr {$right + $width / 2}] 1]
+            }
+            set left [expr {$left - $width - $gap}]
+            set right [expr {$right + $width + $gap}]
+        }
+    }
+
+    # Each strap goes to the slot nearest the mean place of the other blocks
+    # on its net, and the blocks are built again with their slot phase.
     set blocks {top {} bottom {}}
     foreach {row names} $rows {
         set row_phase [expr {$row eq "bottom" ? $pitch / 2 : 0}]
-        set cursor 0
-        set list {}
         foreach name $names {
-            set block [block $devices $name 0]
-            lassign [dict get $block bbox] bx0 by0 bx1 by1
-            set x [expr {$cursor - $bx0}]
-            set phase [expr {($row_phase - $x) % $pitch}]
-            set block [block $devices $name $phase]
-            dict set block x $x
-            set cursor [expr {$x + $bx1 + [units $block_gap]}]
-            lappend list $block
+            lassign [dict get $places $name] x mirrored
+            set wants {}
+            foreach net [dict get $members $name] {
+                set others [lsearch -all -inline -exact -not [dict get $users $net] $name]
+                if {$net in $supplies || [llength $others] == 0} {
+                    continue
+                }
+                set sum 0
+                foreach other $others {
+                    incr sum [lindex [dict get $places $other] 0]
+                }
+                set target [expr {double($sum) / [llength $others]}]
+                dict set wants $net [expr {$mirrored ? $x - $target : $target - $x}]
+            }
+            set phase [expr {($mirrored ? $x - $row_phase : $row_phase - $x) % $pitch}]
+            set built [block $devices $name $phase [dict merge \
+                [block_options $exits $railed $name $mirrored] [list wants $wants fanout $fanout]]]
+            if {$mirrored} {
+                set built [mirror $built]
+            }
+            dict set built x $x
+            dict lappend blocks $row $built
         }
-        set width [expr {$cursor - [units $block_gap]}]
-        set shift [expr {int(round($width / 2.0 / $pitch)) * $pitch}]
-        set moved {}
-        foreach block $list {
-            dict set block x [expr {[dict get $block x] - $shift}]
-            lappend moved $block
-        }
-        dict set blocks $row $moved
     }
 
     # straps in global x, and the tracks they land on
@@ -854,15 +1219,36 @@ proc ::warpipe::magic::plan {sizes} {
         foreach block [dict get $blocks $row] {
             foreach strap [dict get $block straps] {
                 lassign $strap net x low
-                lappend straps [list $net [expr {$x + [dict get $block x]}]]
+                lappend straps [list $net [expr {$x + [dict get $block x]}] $row]
             }
         }
     }
     return [assemble $blocks [tracks $straps] $ports]
 }
 
+# exits of a block as it is built, before any mirroring, and its rail
+proc ::warpipe::magic::block_options {exits railed name mirrored} {
+    set sides {}
+    if {[dict exists $exits $name]} {
+        dict for {net side} [dict get $exits $name] {
+            if {$mirrored} {
+                set side [dict get {left right right left} $side]
+            }
+            dict set sides $net $side
+        }
+    }
+    set options [list exits $sides]
+    if {[dict exists $railed $name]} {
+        lassign [dict get $railed $name] net track
+        lappend options rail $net track $track
+    }
+    return $options
+}
+
 # Left-edge channel assignment. The two nets of a differential pair go
-# into one row where they can, so that both see the same channel.
+# into one row where they can, so that both see the same channel. Rows of
+# nets strapped mostly from the bottom row lie low in the channel, and
+# those of the top row high, to keep straps short.
 proc ::warpipe::magic::tracks {straps} {
     variable twins
     variable track_width
@@ -872,14 +1258,16 @@ proc ::warpipe::magic::tracks {straps} {
     variable supplies
 
     set spans {}
+    set tops {}
     foreach strap $straps {
-        lassign $strap net x
+        lassign $strap net x row
         if {[dict exists $spans $net]} {
             lassign [dict get $spans $net] lo hi
             dict set spans $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
         } else {
             dict set spans $net [list $x $x]
         }
+        dict lappend tops $net [expr {$row eq "top"}]
     }
     set half [expr {[units $strap_width] / 2}]
     set space [units $track_spacing]
@@ -919,14 +1307,18 @@ proc ::warpipe::magic::tracks {straps} {
     set result {}
     foreach row $rows {
         set height [units $track_width]
+        set share 0.0
         foreach item $row {
-            if {[lindex $item 0] in $supplies} {
+            set net [lindex $item 0]
+            if {$net in $supplies} {
                 set height [units $supply_track_width]
             }
+            set flags [dict get $tops $net]
+            set share [expr {$share + double([tcl::mathop::+ {*}$flags]) / [llength $flags]}]
         }
-        lappend result [list $height $row]
+        lappend result [list [expr {$share / [llength $row]}] $height $row]
     }
-    return $result
+    lmap row [lsort -real -index 0 $result] {lrange $row 1 end}
 }
 
 # true when an item keeps the spacing from every item of a row
@@ -941,6 +1333,47 @@ proc ::warpipe::magic::apart {row item space} {
     return 1
 }
 
+# metal2 across the gap from each exit of a block to the same net's exit of
+# its right neighbour, with a jog in the middle when their bars differ in
+# height. Returns the shapes and a label place for each net.
+proc ::warpipe::magic::links {left right} {
+    variable bar_height
+    set half [expr {[units $bar_height] / 2}]
+    set shapes {}
+    set places {}
+    set wanted [dict create]
+    dict for {net exit} [dict get $right exits] {
+        if {[lindex $exit 0] eq "left"} {
+            dict set wanted $net [lindex $exit 1]
+        }
+    }
+    set edge_left [expr {[dict get $left x] + [lindex [dict get $left bbox] 2]}]
+    set edge_right [expr {[dict get $right x] + [lindex [dict get $right bbox] 0]}]
+    set middle [expr {($edge_left + $edge_right) / 2}]
+    dict for {net exit} [dict get $left exits] {
+        lassign $exit side y
+        if {$side ne "right"} {
+            continue
+        }
+        if {![dict exists $wanted $net]} {
+            fail "net '$net' leaves block '[dict get $left name]' to the right, and block '[dict get $right name]' does not take it"
+        }
+        set y0 [expr {[dict get $left dy] + [dict get $left sign] * $y}]
+        set y1 [expr {[dict get $right dy] + [dict get $right sign] * [dict get $wanted $net]}]
+        dict unset wanted $net
+        set low [expr {min($y0, $y1) - $half}]
+        set high [expr {max($y0, $y1) + $half}]
+        lappend shapes [list metal2 $edge_left [expr {$y0 - $half}] [expr {$middle + $half}] [expr {$y0 + $half}]]
+        lappend shapes [list metal2 [expr {$middle - $half}] $low [expr {$middle + $half}] $high]
+        lappend shapes [list metal2 [expr {$middle - $half}] [expr {$y1 - $half}] $edge_right [expr {$y1 + $half}]]
+        dict set places $net [list metal2 [expr {$middle - $half}] $low [expr {$middle + $half}] $high]
+    }
+    if {[dict size $wanted] > 0} {
+        fail "net '[lindex [dict keys $wanted] 0]' leaves block '[dict get $right name]' to the left, and block '[dict get $left name]' does not take it"
+    }
+    list $shapes $places
+}
+
 proc ::warpipe::magic::assemble {blocks tracks ports} {
     variable channel_margin
     variable track_spacing
@@ -948,12 +1381,15 @@ proc ::warpipe::magic::assemble {blocks tracks ports} {
     variable track_width
     variable supplies
     variable supply_track_width
+    variable rails
+    variable rail_width
+    variable rail_spacing
 
     set half [expr {[units $strap_width] / 2}]
     set cells {}
     set instances {}
     set shapes {}
-    set labels {}
+    set places {}
 
     # tracks from the bottom row's edge at y = 0 upwards
     set y [units $channel_margin]
@@ -973,7 +1409,9 @@ proc ::warpipe::magic::assemble {blocks tracks ports} {
     }
     set channel_top [expr {$y - [units $track_spacing] + [units $channel_margin]}]
 
+    set placed {top {} bottom {}}
     foreach row {bottom top} {
+        set previous {}
         foreach block [dict get $blocks $row] {
             lassign [dict get $block bbox] bx0 by0 bx1 by1
             set dx [dict get $block x]
@@ -984,13 +1422,14 @@ proc ::warpipe::magic::assemble {blocks tracks ports} {
                 set sign -1
                 set dy [expr {$channel_top + $by1}]
             }
+            set mirrored [dict exists $block mirrored]
+            set orientation [lindex {{} h v 180} [expr {($sign < 0) * 2 + $mirrored}]]
             dict for {cell generator} [dict get $block cells] {
                 dict set cells $cell $generator
             }
             foreach instance [dict get $block instances] {
                 lassign $instance cell name x y
-                lappend instances [list $cell $name [expr {$dx + $x}] [expr {$dy + $sign * $y}] \
-                    [expr {$sign < 0 ? "v" : ""}]]
+                lappend instances [list $cell $name [expr {$dx + $x}] [expr {$dy + $sign * $y}] $orientation]
             }
             foreach shape [dict get $block shapes] {
                 lassign $shape layer x0 y0 x1 y1
@@ -1009,19 +1448,98 @@ proc ::warpipe::magic::assemble {blocks tracks ports} {
                 lappend shapes [list via2 [expr {$x - $size / 2}] [expr {$track - $size / 2}] \
                     [expr {$x + $size / 2}] [expr {$track + $size / 2}]]
             }
+            dict set block dy $dy
+            dict set block sign $sign
+            if {$previous ne ""} {
+                lassign [links $previous $block] linked labelled
+                lappend shapes {*}$linked
+                set places [dict merge $labelled $places]
+            }
+            set previous $block
+            dict lappend placed $row $block
+        }
+        if {$previous ne ""} {
+            dict for {net exit} [dict get $previous exits] {
+                if {[lindex $exit 0] eq "right"} {
+                    fail "net '$net' leaves block '[dict get $previous name]' to the right, where no block is"
+                }
+            }
+            set first [lindex [dict get $placed $row] 0]
+            dict for {net exit} [dict get $first exits] {
+                if {[lindex $exit 0] eq "left"} {
+                    fail "net '$net' leaves block '[dict get $first name]' to the left, where no block is"
+                }
+            }
         }
     }
 
-    # one label on the left end of each track, ports numbered in port order
+    # Supply rails in metal3 beyond the far edge of each row. The railed
+    # devices reach the rail through plates over their supply bars, and the
+    # supply's label lies in the middle of the rail, so that the largest
+    # currents take short and wide paths.
+    foreach row {bottom top} {
+        set net [dict get $rails $row]
+        set plated {}
+        foreach block [dict get $placed $row] {
+            if {[dict exists $block plate] && [dict get $block plate net] eq $net} {
+                lappend plated $block
+            }
+        }
+        if {[llength $plated] == 0} {
+            continue
+        }
+        set sign [expr {$row eq "bottom" ? 1 : -1}]
+        set x0 [tcl::mathfunc::min {*}[lmap block $plated {expr {[dict get $block x] + [dict get $block plate x0]}}]]
+        set x1 [tcl::mathfunc::max {*}[lmap block $plated {expr {[dict get $block x] + [dict get $block plate x1]}}]]
+        set edge [expr {$row eq "bottom" ? 0 : $channel_top}]
+        foreach block [dict get $placed $row] {
+            lassign [dict get $block bbox] bx0 by0 bx1 by1
+            set dx [dict get $block x]
+            if {$dx + $bx1 > $x0 && $dx + $bx0 < $x1} {
+                set far [expr {[dict get $block dy] + $sign * $by0}]
+                set edge [expr {$sign > 0 ? min($edge, $far) : max($edge, $far)}]
+            }
+        }
+        set base [expr {$edge - $sign * [units $rail_spacing]}]
+        set outer [expr {$base - $sign * [units $rail_width]}]
+        lappend shapes [list metal3 $x0 [expr {min($base, $outer)}] $x1 [expr {max($base, $outer)}]]
+        foreach block $plated {
+            set dx [dict get $block x]
+            set dy [dict get $block dy]
+            set plate [dict get $block plate]
+            set size [units 0.28]
+            foreach via [dict get $plate vias] {
+                lassign $via x y
+                set x [expr {$dx + $x}]
+                set y [expr {$dy + $sign * $y}]
+                lappend shapes [list via2 [expr {$x - $size / 2}] [expr {$y - $size / 2}] \
+                    [expr {$x + $size / 2}] [expr {$y + $size / 2}]]
+            }
+            set inner [expr {$dy + $sign * [dict get $plate top]}]
+            lappend shapes [list metal3 [expr {$dx + [dict get $plate x0]}] [expr {min($inner, $base)}] \
+                [expr {$dx + [dict get $plate x1]}] [expr {max($inner, $base)}]]
+        }
+        set middle [expr {($x0 + $x1) / 2}]
+        dict set places $net [list metal3 [expr {$middle - [units 0.2]}] [expr {min($base, $outer)}] \
+            [expr {$middle + [units 0.2]}] [expr {max($base, $outer)}]]
+    }
+
+    # One label for each net: on its rail, on its link or on the left end
+    # of its track. Ports are numbered in port order.
     dict for {net span} $track_span {
-        lassign $span x0 y0 x1 y1
-        set index [expr {[lsearch $ports $net] + 1}]
-        lappend labels [list $net $index metal2 $x0 $y0 [expr {min($x1, $x0 + [units 0.4])}] $y1]
+        if {![dict exists $places $net]} {
+            lassign $span x0 y0 x1 y1
+            dict set places $net [list metal2 $x0 $y0 [expr {min($x1, $x0 + [units 0.4])}] $y1]
+        }
     }
     foreach port $ports {
-        if {![dict exists $track_span $port]} {
+        if {![dict exists $places $port]} {
             fail "port '$port' is not connected to any device"
         }
+    }
+    set labels {}
+    dict for {net place} $places {
+        lappend labels [list $net [expr {[lsearch $ports $net] + 1}] {*}$place]
     }
     set labels [lsort -integer -index 1 [lsort -index 0 $labels]]
     set numbered {}

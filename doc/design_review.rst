@@ -6,10 +6,12 @@ the failing case behind each, its severity, the change it made to the design and
 the test or run that covers it. The design as it stands after these changes is
 described in the architecture of the stage.
 
-The first block is the op-amp cell with its open-loop bench, its common-mode
-loop bench, its guard-ring check and the specification reader. It is being built
-now, and L2 and L4 are covered by its tests. No bench, fault or run that covers
-any other finding has run yet.
+The first block, the op-amp cell, is built and signed off with its open-loop
+bench, its common-mode loop bench, its guard-ring check and the specification
+reader. L2 and L4 are covered by its rows and tests. No bench, fault or run that
+covers any other finding of the plan has run yet. The findings of a review of
+the op-amp as built, and of a second reading of the plan, follow the plan's
+findings.
 
 Ordinary operation
 ------------------
@@ -117,9 +119,9 @@ Limits, errors and mode changes
      - The first-stage pfet loads take their gates from a resistive sense of
        their own drains, which holds the first-stage common mode one V_SG below
        vdd.
-     - The op-amp bench rows on both common-mode loops at tt, ss_hot and ff_cold
-       (the opamp rows in signoff/stage1.toml). For mismatch, only the
-       differential rows run over 30 samples.
+     - The rows opamp_cm_first_pm and opamp_cm_output_pm at tt, ss_hot and
+       ff_cold on the extracted netlist (figures in the op-amp document). For
+       mismatch, only the differential rows run over 30 samples.
    * - L3
      - The quartered input pair does not fail the THD row through THD.
      - medium
@@ -258,3 +260,119 @@ Found while checking the findings
        them. The RC spread study, with filter trim and a calibrated DAC timing
        delay, is a later step, and the datasheet says so plainly.
      - The RC spread study, a later step. Not run yet.
+
+Review of the op-amp as built
+-----------------------------
+
+A reviewer who saw only the plan, the specification and the op-amp change
+simulated the schematic netlist. The findings and what was done about them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 7 31 24 18
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - A1
+     - The differential phase margin had about 1 degree to spare.
+     - high
+     - With 20 fF added on x1p and x1n and 50 fF on each output, the
+       schematic gave 59.2 degrees at ss_hot and 59.8 at tt. The extracted
+       netlist of the first layout gave 55.3 degrees.
+     - The sizing was retuned against the extracted netlist (second-stage
+       pfets at gm/ID 9 and L 0.25, smaller c3 and c4, a higher unity-gain
+       target), and the layout places the cascodes beside the input pair and
+       keeps the first-stage outputs short.
+     - The rows opamp_pm and opamp_pm_mc on the extracted netlist.
+   * - A2
+     - The unity-gain frequency had 4.8 % margin at ss_hot and follows the
+       bias current.
+     - medium
+     - With ibias at 19.2 uA the schematic gave 198.7 MHz at ss_hot.
+     - The unity-gain target was raised; the extracted op-amp gives about
+       7 % margin at ss_hot. A bench case with a low bias current is not
+       added, because the bias source of the stage is not built yet.
+     - The rows opamp_ugf and opamp_ugf_mc. The low-bias case is not run.
+   * - A3
+     - The input common-mode range at ss_hot was 0.79 V to 0.94 V.
+     - medium
+     - At 0.968 V input common mode the schematic gave 189.6 MHz and 61.0 dB,
+       because the cascode gate left the input pair 0.148 V of V_DS.
+     - The cascode gate target was raised by 0.08 V (rb longer).
+     - The op-amp rows at 0.9 V input common mode. No bench sweeps the input
+       common mode yet.
+   * - A4
+     - The ibias port leaves about 0.48 V for its source at ss_hot.
+     - low
+     - At 1.62 V the port sits near 1.14 V, so a cascoded pfet source does not
+       fit. A plain pfet mirror of W/L 20/1 delivers the current within a few
+       percent.
+     - None in the op-amp. The op-amp document states the port voltage, and
+       the bias source of the stage must be a plain pfet mirror.
+     - Not run; the bias source is not built.
+   * - A5
+     - The open-loop bench loads the op-amp as the second biquad op-amp is
+       loaded, not the first.
+     - medium
+     - With R_q parallel to R_2 (about 15 kohm per side) as the load, the
+       schematic gain at ss_hot was 60.6 dB.
+     - None yet. The rule is written into the pending row of the residue
+       filter, whose bench must load the first op-amp as the biquad does.
+     - The residue filter bench. Not run yet.
+   * - A6
+     - The op-amp offset is missing from the overrange budget.
+     - medium
+     - Over 30 mismatch samples at tt the input offset sigma was 2.49 mV, and
+       the biquad multiplies it by about 14 at the output, so 3 sigma is
+       about 105 mV of output, or 0.21 of the back end's range.
+     - None yet. The pending row of the residue filter carries it; enlarging
+       m3 and m4, the main source, costs phase margin.
+     - The rows residue and residue_mc. Not run yet.
+   * - A7
+     - The output common mode sat 14 to 34 mV below vcm.
+     - low
+     - The common-mode loop gain was 26 to 27 dB, and the sinks were sized
+       for 10 % more current than the second-stage pfets carry.
+     - The nfet diode m14 is widened by the pfet's share (0.9), and the
+       common-mode loop runs at twice the bias current.
+     - The operating point of the open-loop bench; no row.
+   * - A8
+     - The quartered input pair will not fail the noise row.
+     - low
+     - The stage noise came to 115.6 uVrms at ss_hot, and 167.6 uVrms with
+       the pair at a quarter of its width, both under 200 uVrms.
+     - None. The design is not weakened to catch a fault; the fault will be
+       listed as a miss with its figure.
+     - The fault quarter_input_pair_noise. Not written yet.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 7 31 24 18
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - P1
+     - The lattice delay leaves out the lag of the comparator preamplifier,
+       and no row sees the error.
+     - medium
+     - A preamplifier with 50 uA and a gain of 4 on about 60 fF lags by about
+       1 ns, against a delay allowance of 0.55 ns. At 2.3 MHz this adds only
+       7 mV, but a full-scale 10 MHz tone would raise the filtered error from
+       about 11 to 27 mV. Nothing was simulated, because the comparator is
+       not built.
+     - The rule is written into the pending row of the delay lattice: its
+       target is T/2 + t_d + the preamplifier delay measured with a ramp, and
+       a project row must hold the delay mismatch between the flash-DAC path
+       and the lattice within 0.55 ns at every corner.
+     - The delay lattice and comparator benches. Not run yet.

@@ -1,0 +1,224 @@
+Op-amp
+======
+
+The cell ``opamp`` is the fully differential two-stage Miller op-amp of the
+residue filter. Both biquad op-amps use it. It is sized by ``bin/warpipe size``
+from the specification and the gm/ID tables, drawn by the generated Magic
+script ``layout/opamp.tcl`` and signed off on its extracted netlist at the
+three corners of the specification.
+
+Circuit
+-------
+
+The first stage is an nfet input pair (m1, m2) on a tail mirrored from the bias
+diode (mb, mt), with nfet cascodes (mc1, mc2) on its drains. The pfet loads (m3,
+m4) take their gates from the common mode of their own drains through the
+res_high_po pair r1, r2, bypassed by the MIM capacitors c3, c4. This fixes the
+first-stage outputs x1p and x1n at one V_SG below vdd, and the second-stage
+pfets (m5, m6), whose gates sit at the same voltage, carry a current set by
+their width ratio to the loads. The second-stage nfet sinks (m7, m8) are driven
+by the output common-mode loop: r5, r6 and c5, c6 sense the output common mode,
+the error pair m9, m10 compares it with vcm, and the pfet mirror m12, m13 feeds
+the nfet diode m14, which mirrors into the sinks. The Miller capacitors c1, c2
+with the nulling resistors r3, r4 (res_high_po_1p41) close each half of the
+second stage.
+
+The cascode gates are tied to the ibias port. The bias current flows through
+rb into the bias diode, so the port sits at V_GS of mb plus the drop on rb,
+about 1.22 V to 1.26 V over the corners (schematic), which is the cascode gate voltage that the sizing asks
+for. At 1.62 V this leaves less than 0.5 V for the source that drives ibias,
+so that source must be a plain pfet mirror, not a cascoded one.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.8 V (1.62 V to 1.98 V) and ground
+   * - inp, inn
+     - input
+     - differential input, common mode 0.9 V
+   * - outp, outn
+     - output
+     - differential output, common mode set to vcm
+   * - vcm
+     - input
+     - output common-mode reference, 0.9 V
+   * - ibias
+     - input
+     - 20 uA sunk into the cell, port voltage about 1.22 V to 1.26 V
+
+Sizing
+------
+
+``bin/warpipe size`` reads the specification and the tt tables of
+``bin/warpipe tables``. The tail current is a fixed multiple of ibias, and
+each device width follows from its current and a chosen gm/ID at a chosen
+length (the ``plan`` in ``lib/warpipe/opamp.tcl``). The Miller capacitor is
+set by gm1 and a unity-gain target at tt that lies above the specification's
+200 MHz by ``ugf_margin``, because gm1 falls by about a quarter at ss_hot. The
+second-stage transconductance is found by iteration for an output pole at
+``pole_ratio`` times that target, with the first-stage output capacitance
+taken from the tables, and the nulling resistor puts the zero on that pole.
+The cascode gate voltage sets the length of rb. The resistor values come from
+the kit's res_high_po model at tt (ohms per micron of length plus the two
+contact heads), and the MIM sides from its area and edge capacitance.
+
+ngspice ignores ``mult`` and ``m`` on the kit's res_high_po subcircuits, so
+every resistor is a single device of ``mult`` 1; the layout may draw a long
+one as equal strips in series.
+
+The common-mode loop runs at twice the bias current (m11), and the nfet diode
+m14 is sized for the second-stage pfet's current, which is about 0.9 of its
+width ratio to the load because it runs at a lower V_SD.
+
+Layout
+------
+
+The generated script places two rows of devices about a routing channel. The
+input pair is a common-centroid array (dummy, m1, m2, m2, m1, dummy) in the
+middle of the bottom row inside a closed p+ tap ring on vss, with the cascodes
+directly beside the ring. The loads, the nulling resistors and the second
+stage sit above the cascodes, the tail source is in the middle of the top row,
+and the two halves are mirror images. Supply rails of metal3 run outside each
+row. Every port is labelled on metal in the top cell. ``make check-guard-ring``
+runs ``scripts/check_guard_ring.tcl`` in Magic, which fails unless a closed
+ring of p+ tap on vss encloses every transistor whose gate is on inp or inn.
+
+Benches
+-------
+
+``benches/opamp_open_loop.sp`` loads each output with the biquad's load (36
+kohm to 0.9 V, 0.44 pF and the 0.5 pF bench load), closes the differential
+loop at DC through large inductors from each output to the opposite input, and
+drives the inputs through large capacitors. The open-loop gain is the ratio of
+the output and input differences, so it does not depend on the DC loop.
+``benches/opamp_figures.py`` takes the DC gain at 1 kHz, the first unity-gain
+crossing and the phase margin there, and the supply current (vdd plus the 20
+uA of ibias).
+
+``benches/opamp_cm_loops.py`` copies the extracted netlist, breaks the
+first-stage common-mode loop at the gates of m3 and m4 and the output loop at
+the gates of m7 and m8, and measures each return ratio by double injection
+(a probe voltage source in series and a probe current source into the gate
+side, two AC runs). The probes are test equipment in the copy only.
+
+Results
+-------
+
+The figures below come from the sign-off run of commit 285932a
+(``HOME=$(mktemp -d) bash .ci/run`` in a fresh clone, which runs ``signoff run
+signoff/stage1.toml``), on the extracted netlist with RC parasitics and typical
+R and C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - 30 samples at tt
+   * - DC gain (dB)
+     - at least 60
+     - 63.90
+     - 61.26
+     - 64.96
+     - 63.80 to 63.98
+   * - Unity-gain frequency (MHz)
+     - at least 200
+     - 274.3
+     - 214.6
+     - 340.1
+     - 262.6 to 288.4
+   * - Phase margin (degrees)
+     - at least 60
+     - 61.98
+     - 62.36
+     - 61.49
+     - 61.14 to 62.84
+   * - First-stage common-mode loop margin (degrees)
+     - at least 45
+     - 60.82
+     - 60.35
+     - 61.88
+     -
+   * - Output common-mode loop margin (degrees)
+     - at least 45
+     - 66.18
+     - 66.50
+     - 66.40
+     -
+   * - Supply current (mA)
+     - at most 0.8
+     - 0.686
+     - 0.741
+     - 0.641
+     -
+
+The cell measures 9402 um2, with 433 fF of extracted wiring capacitance. The
+margins are thin: about 1.5 degrees of phase margin at ff_cold and 7 % of
+unity-gain frequency at ss_hot. Wiring capacitance on the cascode sources and
+the first-stage outputs costs most of the phase, which is why the cascodes sit
+beside the input pair.
+
+Predictions
+-----------
+
+``bin/warpipe size`` prints its predictions at tt from the tables. Against the
+extracted op-amp at tt in the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Predicted
+     - Extracted, tt
+     - Ratio
+   * - DC gain
+     - 62.68 dB
+     - 63.90 dB
+     - 1.02
+   * - Unity-gain frequency
+     - 282 MHz
+     - 274.3 MHz
+     - 0.97
+   * - Phase margin
+     - 64.3 degrees
+     - 62.0 degrees
+     - 0.96
+   * - Supply current
+     - 0.796 mA
+     - 0.686 mA
+     - 0.86
+   * - Input-referred noise, 1 kHz to 10 MHz
+     - 16.4 uVrms
+     - 46.7 uVrms (schematic)
+     - 2.8
+
+The supply prediction sums the nominal branch currents; the second-stage
+pfets run at a lower V_SD than their loads and carry less. The noise
+prediction counts only the thermal noise of the pair and the loads, because
+the tables hold no flicker coefficients. An ngspice .noise run of the
+schematic netlist at tt in the open-loop test set-up (referred to the
+differential input, 1 kHz to 10 MHz) gave 46.7 uVrms, with 10.6 nV/rtHz at 5
+MHz and flicker noise of the input pair above that below 1 MHz. This figure is
+outside the 0.77 to 1.3 band of the prediction, and the noise bench of the
+stage, not built yet, is where it will be signed off.
+
+Limits of this sign-off
+-----------------------
+
+Resistors and capacitors are at their typical models; the RC process spread is
+not signed off. The bench loads the op-amp as the second biquad op-amp is
+loaded; the first one drives about 15 kohm per side, where the gain falls by
+about 0.6 dB at ss_hot on the schematic, and the residue filter's own bench
+must cover it. The op-amp offset (sigma about 2.5 mV at its input over 30
+samples of the schematic) is not in the overrange budget yet.

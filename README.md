@@ -41,3 +41,11 @@ A specification is a Tcl dict file. An unknown, missing or duplicated key, a val
 | signoff | the machine's sign-off command |
 
 The SKY130 kit is read from $PDK_ROOT/sky130A. `.ci/run` installs the Python packages into build/venv, creates $HOME/.xschem, runs `make test` and prints signoff/pending.
+
+## Documents
+
+| document | contents |
+|---|---|
+| doc/opamp.rst | the op-amp cell: circuit, sizing, layout, benches and signed-off figures |
+| doc/design_review.rst | design review findings and the test or run that covers each |
+| doc/ci_budget.rst | measured time of each CI step |

@@ -93,6 +93,9 @@ namespace eval ::warpipe::opamp {
         res_high_po_1p41 {w 1.41 per_um 230.0 heads 278}
     }
 
+    # shortest res_high_po strip that is clean in Magic's DRC
+    variable shortest_resistor 0.51
+
     # cap_mim_m3_1 at tt, read off ngspice: F per um2 and per um of edge
     variable mim {area 2.0e-15 edge 0.151e-15}
 }
@@ -117,11 +120,19 @@ proc ::warpipe::opamp::mos {w l {even 0}} {
     dict create w $w l $l nf $nf mult 1
 }
 
-proc ::warpipe::opamp::resistor {model ohms} {
+# A resistor shorter than the shortest DRC-clean strip is refused rather
+# than lengthened, because a longer one would move the pole or zero it sets.
+proc ::warpipe::opamp::resistor {role model ohms} {
     variable resistors
+    variable shortest_resistor
     set r [dict get $resistors $model]
-    set l [expr {($ohms - [dict get $r heads]) / [dict get $r per_um]}]
-    dict create model $model w [dict get $r w] l [expr {max(0.6, [round_to $l 0.01])}] mult 1
+    set l [round_to [expr {($ohms - [dict get $r heads]) / [dict get $r per_um]}] 0.01]
+    if {$l < $shortest_resistor} {
+        return -code error -errorcode [list WARPIPE SIZE $role] [format \
+            "sizing: %s needs %.0f ohm, which is %.2f um of %s, below the shortest strip of %.2f um" \
+            $role $ohms $l $model $shortest_resistor]
+    }
+    dict create model $model w [dict get $r w] l $l mult 1
 }
 
 proc ::warpipe::opamp::resistance {device} {
@@ -194,7 +205,7 @@ proc ::warpipe::opamp::design {spec} {
     set gds7 [expr {$sink_gm_id * $drive_i / [lookup $n $sink_l gm_gds gm_id $sink_gm_id]}]
 
     # nulling resistor that puts the zero on the output pole
-    set rzero [resistor res_high_po_1p41 [expr {(1 + ($load_c + $c1) / $cc) / $gm5}]]
+    set rzero [resistor rzero res_high_po_1p41 [expr {(1 + ($load_c + $c1) / $cc) / $gm5}]]
 
     # bias: the resistor on top of the bias diode lifts the ibias port to the cascode gate
     set bias [mos [expr {$ibias / [lookup $n $mirror_l id_per_w gm_id $mirror_gm_id]}] $mirror_l]
@@ -203,7 +214,7 @@ proc ::warpipe::opamp::design {spec} {
     set vgs_cascode [lookup $n $cascode_l vgs gm_id $cascode_gm_id]
     set vgs_bias [lookup $n $mirror_l vgs gm_id $mirror_gm_id]
     set vcascode [expr {[dict get $spec vcm] - $vgs_pair + $cascode_vds + $vgs_cascode}]
-    set rbias [resistor res_high_po_0p35 [expr {($vcascode - $vgs_bias) / $ibias}]]
+    set rbias [resistor rbias res_high_po_0p35 [expr {($vcascode - $vgs_bias) / $ibias}]]
 
     # output common-mode loop: error pair on the bias current, nfet diode
     # mirrored into the sinks
@@ -215,8 +226,8 @@ proc ::warpipe::opamp::design {spec} {
     # it carries less than its width ratio; the diode is widened to match.
     set cmdiode [mos [expr {[dict get $sink w] * $cmfb_i / 2 / ($drive_share * $drive_i)}] $sink_l]
 
-    set rsense1 [resistor res_high_po_0p35 [expr {$rsense1_kohm * 1e3}]]
-    set rsense2 [resistor res_high_po_0p35 [expr {$rsense2_kohm * 1e3}]]
+    set rsense1 [resistor rsense1 res_high_po_0p35 [expr {$rsense1_kohm * 1e3}]]
+    set rsense2 [resistor rsense2 res_high_po_0p35 [expr {$rsense2_kohm * 1e3}]]
     set csense1 [capacitor [expr {$csense1_pf * 1e-12}]]
     set csense2 [capacitor [expr {$csense2_pf * 1e-12}]]
 

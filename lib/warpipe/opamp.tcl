@@ -10,32 +10,40 @@ proc ::warpipe::opamp::devices {z} {
     set c cap_mim_m3_1
     set list {}
     foreach {name model pins key role} [list \
-        mb  $n {d nb g nb s vss b vss}         bias   bias \
-        mt  $n {d tail g nb s vss b vss}       tail   bias \
+        mb  $n {d ibias g ibias s vss b vss}   bias   bias \
+        mt  $n {d tail g ibias s vss b vss}    tail   bias \
         m1  $n {d c1p g inp s tail b vss}      pair   pair \
         m2  $n {d c1n g inn s tail b vss}      pair   pair \
         md1 $n {d vss g vss s vss b vss}       dummy  dummy \
         md2 $n {d vss g vss s vss b vss}       dummy  dummy \
-        mc1 $n {d x1p g ibias s c1p b vss}     cascode first \
-        mc2 $n {d x1n g ibias s c1n b vss}     cascode first \
+        mc1 $n {d x1p g casc s c1p b vss}      cascode first \
+        mc2 $n {d x1n g casc s c1n b vss}      cascode first \
         m3  $p {d x1p g cmfb1 s vdd b vdd}     load   first \
         m4  $p {d x1n g cmfb1 s vdd b vdd}     load   first \
+        md3 $p {d vdd g vdd s vdd b vdd}       load_dummy dummy \
+        md4 $p {d vdd g vdd s vdd b vdd}       load_dummy dummy \
         m5  $p {d outp g x1p s vdd b vdd}      driver second \
         m6  $p {d outn g x1n s vdd b vdd}      driver second \
+        md5 $p {d vdd g vdd s vdd b vdd}       driver_dummy dummy \
+        md6 $p {d vdd g vdd s vdd b vdd}       driver_dummy dummy \
         m7  $n {d outp g cmfb2 s vss b vss}    sink   second \
         m8  $n {d outn g cmfb2 s vss b vss}    sink   second \
         m9  $n {d e1 g cms s etail b vss}      cmpair cmfb \
         m10 $n {d vdd g vcm s etail b vss}     cmpair cmfb \
-        m11 $n {d etail g nb s vss b vss}      cmtail cmfb \
+        m11 $n {d etail g ibias s vss b vss}   cmtail cmfb \
         m12 $p {d e1 g e1 s vdd b vdd}         cmload cmfb \
         m13 $p {d cmfb2 g e1 s vdd b vdd}      cmload cmfb \
         m14 $n {d cmfb2 g cmfb2 s vss b vss}   cmdiode cmfb \
+        mr3 $p {d rd g rd s vdd b vdd}         replica_load replica \
+        mrp $p {d casc g rd s vdd b vdd}       replica_load replica \
+        mrc $n {d casc g casc s ra b vss}      replica_cascode replica \
+        mrs $n {d ra g ibias s vss b vss}      replica_sink replica \
     ] {
         lappend list [dict merge [dict create model $model] [dict get $z $key] \
             [dict create name $name pins $pins role $role]]
     }
     foreach {name model pins key role} [list \
-        rb  $r {p ibias m nb b vss}      rbias     bias \
+        rr  $r {p rd m ra b vss}         rreplica  replica \
         r1  $r {p x1p m cmfb1 b vss}     rsense1   first \
         r2  $r {p x1n m cmfb1 b vss}     rsense1   first \
         r3  $r {p zp m x1p b vss}        rzero     second \
@@ -60,11 +68,13 @@ namespace eval ::warpipe::opamp {
     variable plan {
         tail_ratio      5.5
         pair_l          0.25
-        pair_gm_id      21.2
+        pair_gm_id      22.0
         cascode_l       0.25
         cascode_gm_id   18.7
-        load_l          0.25
-        load_gm_id      9
+        load_l          0.5
+        load_gm_id      12.3
+        driver_l        0.25
+        drain_pf_per_um 0.0008
         sink_l          0.5
         sink_gm_id      10
         mirror_l        1
@@ -77,7 +87,8 @@ namespace eval ::warpipe::opamp {
         pole_ratio      0.85
         output_pf       0.12
         x1_extra_pf     0.08
-        cascode_vds     0.28
+        cascode_vds     0.15
+        replica_ua      5
         drive_share     0.9
         rsense1_kohm    300
         rsense2_kohm    150
@@ -92,6 +103,10 @@ namespace eval ::warpipe::opamp {
         res_high_po_0p35 {w 0.35 per_um 995.6 heads 962}
         res_high_po_1p41 {w 1.41 per_um 230.0 heads 278}
     }
+
+    # threshold mismatch of a device pair, V um, read off 60 mismatch
+    # samples of the op-amp schematic at tt
+    variable avt {nfet_01v8 6.9e-3 pfet_01v8 6.7e-3}
 
     # shortest res_high_po strip that is clean in Magic's DRC
     variable shortest_resistor 0.51
@@ -151,6 +166,12 @@ proc ::warpipe::opamp::capacitor {farads} {
     dict create w $side l $side mult 1
 }
 
+# one finger of a device, for its dummies
+proc ::warpipe::opamp::finger {device} {
+    dict create w [round_to [expr {[dict get $device w] / [dict get $device nf]}] 0.01] \
+        l [dict get $device l] nf 1 mult 1
+}
+
 proc ::warpipe::opamp::capacitance {device} {
     variable mim
     set w [dict get $device w]
@@ -161,7 +182,10 @@ proc ::warpipe::opamp::capacitance {device} {
 # sizes and predictions from the specification and the gm/ID tables
 proc ::warpipe::opamp::design {spec} {
     variable plan
+    variable avt
     dict with plan {}
+    set nfet_avt [dict get $avt nfet_01v8]
+    set pfet_avt [dict get $avt pfet_01v8]
     set pi 3.141592653589793
     set n nfet_01v8
     set p pfet_01v8
@@ -177,44 +201,52 @@ proc ::warpipe::opamp::design {spec} {
     set pair [mos [expr {$half_i / [lookup $n $pair_l id_per_w gm_id $pair_gm_id]}] $pair_l 1]
     set gm1 [expr {$pair_gm_id * $half_i}]
     set cascode [mos [expr {$half_i / [lookup $n $cascode_l id_per_w gm_id $cascode_gm_id]}] $cascode_l]
-    set load [mos [expr {$half_i / [lookup $p $load_l id_per_w gm_id $load_gm_id]}] $load_l]
+    set load [mos [expr {$half_i / [lookup $p $load_l id_per_w gm_id $load_gm_id]}] $load_l 1]
     set gm3 [expr {$load_gm_id * $half_i}]
     set gds3 [expr {$gm3 / [lookup $p $load_l gm_gds gm_id $load_gm_id]}]
+    set vsg_load [lookup $p $load_l vgs gm_id $load_gm_id]
 
     # Miller capacitor for the unity-gain target at tt
     set cmiller [capacitor [expr {$gm1 / (2 * $pi * $ugf_target)}]]
     set cc [capacitance $cmiller]
 
-    # second stage: the pfet runs at the load's current density, so its
-    # current follows the width ratio; its gm sets the output pole
-    set cgg_per_w [lookup $p $load_l cgg_per_w gm_id $load_gm_id]
-    set id_per_w [lookup $p $load_l id_per_w gm_id $load_gm_id]
+    # Second stage. The driver's gate sits at the load's V_SG, so its
+    # current density is read off its own length at that voltage; its gm
+    # sets the output pole.
+    set driver_gm_id [lookup $p $driver_l gm_id vgs $vsg_load]
+    set cgg_per_w [lookup $p $driver_l cgg_per_w vgs $vsg_load]
+    set id_per_w [lookup $p $driver_l id_per_w vgs $vsg_load]
+    set load_drain_c [expr {[dict get $load w] * $drain_pf_per_um * 1e-12}]
     set gm5 0.0
-    set c1 [expr {$x1_extra_pf * 1e-12}]
+    set c1 [expr {$x1_extra_pf * 1e-12 + $load_drain_c}]
     for {set pass 0} {$pass < 4} {incr pass} {
         set gm5 [expr {2 * $pi * $pole_ratio * $ugf_target * ($load_c + $c1 + $c1 * $load_c / $cc)}]
-        set drive_i [expr {$gm5 / $load_gm_id}]
-        set c1 [expr {$drive_i / $id_per_w * $cgg_per_w + $x1_extra_pf * 1e-12}]
+        set drive_i [expr {$gm5 / $driver_gm_id}]
+        set c1 [expr {$drive_i / $id_per_w * $cgg_per_w + $x1_extra_pf * 1e-12 + $load_drain_c}]
     }
-    set ratio [expr {$drive_i / $half_i}]
-    set driver [mos [expr {[dict get $load w] * $ratio}] $load_l]
-    set drive_i [expr {$half_i * [dict get $driver w] / [dict get $load w]}]
-    set gm5 [expr {$load_gm_id * $drive_i}]
-    set gds5 [expr {$gm5 / [lookup $p $load_l gm_gds gm_id $load_gm_id]}]
+    set driver [mos [expr {$drive_i / $id_per_w}] $driver_l 1]
+    set drive_i [expr {[dict get $driver w] * $id_per_w}]
+    set gm5 [expr {$driver_gm_id * $drive_i}]
+    set gds5 [expr {$gm5 / [lookup $p $driver_l gm_gds vgs $vsg_load]}]
     set sink [mos [expr {$drive_i / [lookup $n $sink_l id_per_w gm_id $sink_gm_id]}] $sink_l]
     set gds7 [expr {$sink_gm_id * $drive_i / [lookup $n $sink_l gm_gds gm_id $sink_gm_id]}]
 
     # nulling resistor that puts the zero on the output pole
     set rzero [resistor rzero res_high_po_1p41 [expr {(1 + ($load_c + $c1) / $cc) / $gm5}]]
 
-    # bias: the resistor on top of the bias diode lifts the ibias port to the cascode gate
+    # bias diode and tail, mirrored from the ibias port
     set bias [mos [expr {$ibias / [lookup $n $mirror_l id_per_w gm_id $mirror_gm_id]}] $mirror_l]
     set tail [mos [expr {[dict get $bias w] * $tail_ratio}] $mirror_l]
-    set vgs_pair [lookup $n $pair_l vgs gm_id $pair_gm_id]
-    set vgs_cascode [lookup $n $cascode_l vgs gm_id $cascode_gm_id]
-    set vgs_bias [lookup $n $mirror_l vgs gm_id $mirror_gm_id]
-    set vcascode [expr {[dict get $spec vcm] - $vgs_pair + $cascode_vds + $vgs_cascode}]
-    set rbias [resistor rbias res_high_po_0p35 [expr {($vcascode - $vgs_bias) / $ibias}]]
+
+    # Cascode bias from a replica of the load. mr3 runs at the load's
+    # current density, so rd sits one load V_SG below vdd like x1p and x1n.
+    # mrc, at the cascode's density, stands on ra, which rr holds
+    # cascode_vds below rd, so the cascode keeps that V_DS at every corner.
+    set replica_i [expr {$replica_ua * 1e-6}]
+    set replica_load [mos [expr {[dict get $load w] * $replica_i / $half_i}] $load_l]
+    set replica_cascode [mos [expr {[dict get $cascode w] * $replica_i / $half_i}] $cascode_l]
+    set replica_sink [mos [expr {[dict get $bias w] * 2 * $replica_i / $ibias}] $mirror_l]
+    set rreplica [resistor rreplica res_high_po_0p35 [expr {$cascode_vds / $replica_i}]]
 
     # output common-mode loop: error pair on the bias current, nfet diode
     # mirrored into the sinks
@@ -222,8 +254,8 @@ proc ::warpipe::opamp::design {spec} {
     set cmpair [mos [expr {$cmfb_i / 2 / [lookup $n $cmfb_l id_per_w gm_id $cmfb_gm_id]}] $cmfb_l]
     set cmtail [mos [expr {[dict get $bias w] * $cmfb_ratio}] $mirror_l]
     set cmload [mos [expr {$cmfb_i / 2 / [lookup $p $cmfb_l id_per_w gm_id $cmfb_load_gm_id]}] $cmfb_l]
-    # The second-stage pfet runs at a lower V_SD than its diode-like load, so
-    # it carries less than its width ratio; the diode is widened to match.
+    # The second-stage pfet runs at a lower V_SD than the load, so it
+    # carries less than the tables give; the diode is widened to match.
     set cmdiode [mos [expr {[dict get $sink w] * $cmfb_i / 2 / ($drive_share * $drive_i)}] $sink_l]
 
     set rsense1 [resistor rsense1 res_high_po_0p35 [expr {$rsense1_kohm * 1e3}]]
@@ -233,10 +265,11 @@ proc ::warpipe::opamp::design {spec} {
 
     set sizes [dict create \
         bias $bias tail $tail pair $pair \
-        dummy [dict create w [round_to [expr {[dict get $pair w] / [dict get $pair nf]}] 0.01] l $pair_l nf 1 mult 1] \
+        dummy [finger $pair] load_dummy [finger $load] driver_dummy [finger $driver] \
         cascode $cascode load $load driver $driver sink $sink \
         cmpair $cmpair cmtail $cmtail cmload $cmload cmdiode $cmdiode \
-        rbias $rbias rsense1 $rsense1 rzero $rzero rsense2 $rsense2 \
+        replica_load $replica_load replica_cascode $replica_cascode replica_sink $replica_sink \
+        rreplica $rreplica rsense1 $rsense1 rzero $rzero rsense2 $rsense2 \
         cmiller $cmiller csense1 $csense1 csense2 $csense2]
 
     # predictions at tt from the same tables
@@ -257,11 +290,16 @@ proc ::warpipe::opamp::design {spec} {
     set k 1.380649e-23
     set psd [expr {2 * 4 * $k * 300.15 * (2.0 / 3) / $gm1 * (1 + $gm3 / $gm1)}]
     set noise [expr {sqrt($psd * (10e6 - 1e3)) * 1e6}]
-    set supply [expr {($ibias + $tail_i + 2 * $drive_i + $cmfb_i + $cmfb_i / 2) * 1e3}]
+    set supply [expr {($ibias + $tail_i + 2 * $drive_i + $cmfb_i + $cmfb_i / 2 + 2 * $replica_i) * 1e3}]
+    # input offset from the threshold mismatch of the pair and of the loads
+    set pair_area [expr {[dict get $pair w] * [dict get $pair l]}]
+    set load_area [expr {[dict get $load w] * [dict get $load l]}]
+    set offset [expr {1e3 * sqrt($nfet_avt ** 2 / $pair_area
+        + ($gm3 / $gm1) ** 2 * $pfet_avt ** 2 / $load_area)}]
     set predictions [dict create \
         dc_gain_db $gain_db gbw_mhz [expr {$gbw / 1e6}] ugf_mhz [expr {$ugf / 1e6}] \
         pm_deg $pm p2_mhz [expr {$p2 / 1e6}] zero_mhz [expr {$zero / 1e6}] \
-        noise_uvrms $noise supply_ma $supply]
+        noise_uvrms $noise supply_ma $supply offset_mv $offset]
     list $sizes $predictions
 }
 
@@ -310,7 +348,7 @@ proc ::warpipe::opamp::predictions_json {predictions} {
 
 proc ::warpipe::opamp::print_predictions {predictions} {
     set units {dc_gain_db dB gbw_mhz MHz ugf_mhz MHz pm_deg degrees p2_mhz MHz
-        zero_mhz MHz noise_uvrms uVrms supply_ma mA}
+        zero_mhz MHz noise_uvrms uVrms supply_ma mA offset_mv mV}
     puts "opamp predictions at tt, 27 C:"
     dict for {key value} $predictions {
         puts [format "  %-12s %8.3g %s" $key $value [dict get $units $key]]

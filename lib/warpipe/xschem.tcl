@@ -68,10 +68,11 @@ namespace eval ::warpipe::xschem {
     variable wires {up {0 -20 1} down {0 20 1} left {-20 0 0} right {90 0 1}}
 
     # drawing rows
-    variable rows {bias pair first second cmfb}
-    variable row_of {bias bias pair pair dummy pair first first second second cmfb cmfb}
+    variable rows {bias replica pair first second cmfb}
+    variable row_of {bias bias replica replica pair pair dummy pair first first second second cmfb cmfb}
     variable titles {
         bias   bias
+        replica {cascode bias}
         pair   {input pair}
         first  {first stage}
         second {second stage}

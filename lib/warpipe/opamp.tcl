@@ -66,13 +66,13 @@ proc ::warpipe::opamp::devices {z} {
 # design choices that the sizing starts from
 namespace eval ::warpipe::opamp {
     variable plan {
-        tail_ratio      5.5
+        tail_ratio      6.5
         pair_l          0.25
-        pair_gm_id      22.0
+        pair_gm_id      21.6
         cascode_l       0.25
         cascode_gm_id   18.7
-        load_l          0.5
-        load_gm_id      12.3
+        load_l          0.25
+        load_gm_id      9
         driver_l        0.25
         drain_pf_per_um 0.0008
         sink_l          0.5
@@ -83,14 +83,15 @@ namespace eval ::warpipe::opamp {
         cmfb_l          0.5
         cmfb_gm_id      15.7
         cmfb_load_gm_id 9.6
-        ugf_margin      1.65
-        pole_ratio      0.85
+        ugf_margin      1.28
+        pole_ratio      1.0
+        zero_ratio      0.7
         output_pf       0.12
         x1_extra_pf     0.08
         cascode_vds     0.15
         replica_ua      5
         drive_share     0.9
-        rsense1_kohm    300
+        rsense1_kohm    400
         rsense2_kohm    150
         csense1_pf      0.03
         csense2_pf      0.02
@@ -231,8 +232,12 @@ proc ::warpipe::opamp::design {spec} {
     set sink [mos [expr {$drive_i / [lookup $n $sink_l id_per_w gm_id $sink_gm_id]}] $sink_l]
     set gds7 [expr {$sink_gm_id * $drive_i / [lookup $n $sink_l gm_gds gm_id $sink_gm_id]}]
 
-    # nulling resistor that puts the zero on the output pole
-    set rzero [resistor rzero res_high_po_1p41 [expr {(1 + ($load_c + $c1) / $cc) / $gm5}]]
+    # The nulling zero sits below the output pole, at zero_ratio of it. It
+    # lifts the loop gain near unity, so the Miller capacitor can be larger
+    # for the same unity-gain frequency, which holds the phase margin at the
+    # cold corners, where the second stage carries the least current.
+    set p2 [expr {$gm5 / (2 * $pi * ($load_c + $c1 + $c1 * $load_c / $cc))}]
+    set rzero [resistor rzero res_high_po_1p41 [expr {1.0 / $gm5 + 1.0 / (2 * $pi * $zero_ratio * $p2 * $cc)}]]
 
     # bias diode and tail, mirrored from the ibias port
     set bias [mos [expr {$ibias / [lookup $n $mirror_l id_per_w gm_id $mirror_gm_id]}] $mirror_l]

@@ -35,7 +35,7 @@ build/netlist/%.spice: build/xschem/%.sch scripts/netlist.tcl
 
 layout: $(CELLS:%=build/layout/%.tcl)
 
-build/layout/%.tcl: build/size/stage1.tcl lib/warpipe/magic.tcl
+build/layout/%.tcl: build/size/stage1.tcl lib/warpipe/magic.tcl $(wildcard lib/warpipe/*_layout.tcl)
 	bin/warpipe layout
 
 gds: $(CELLS:%=build/gds/%.gds)

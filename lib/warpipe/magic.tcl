@@ -18,26 +18,13 @@ namespace eval ::warpipe::magic {
     variable strip_length 12.0
     variable mim_contact_width 1.0
     variable supplies {vdd vss}
-    variable rails {top vdd bottom vss}
-    variable rail_roles {second}
     variable rail_width 3.0
     variable rail_spacing 0.6
-    variable full_column_roles {second bias}
-    variable twins {inp inn inn inp c1p c1n c1n c1p x1p x1n x1n x1p zp zn zn zp outp outn outn outp}
 
-    # Blocks left to right, the top row upside down, each row about its
-    # centre block. Each block sends one metal3 strap per net to that net's
-    # metal2 track in the channel between the rows. The cascodes stand
-    # either side of the input pair and the first-stage loads, second stage
-    # and nulling resistors above them, so that the first-stage nets stay
-    # short. Every device on vdd lies in the top row, where the vdd rail
-    # reaches them all.
-    variable rows {
-        top    {c1 m10 m12 m5 r3 m3 mt m4 r4 m6 m13 m9 c2}
-        bottom {rb mb c5 r5 m7 r1 c3 mc1 pair mc2 c4 r2 m8 r6 c6 m11 m14}
-    }
-    variable centres {top mt bottom pair}
-    variable pair_order {md1 m1 m2 m2 m1 md2}
+    # placements by cell, each given in a CELL_layout.tcl of its own, and
+    # the one of the cell being drawn
+    variable placements {}
+    variable current {}
 
     variable models {
         nfet_01v8        {kind mos polarity n generator sky130_fd_pr__nfet_01v8}
@@ -69,6 +56,47 @@ namespace eval ::warpipe::magic {
 
 proc ::warpipe::magic::fail {text} {
     return -code error -errorcode {WARPIPE LAYOUT} "layout: $text"
+}
+
+# A cell's placement. Its blocks lie in two rows left to right, the top row
+# upside down, each row about its centre block, and each block sends one
+# metal3 strap per net to that net's metal2 track in the channel between the
+# rows. A block is a device or, by the name of the input pair array, the
+# devices of pair_order. The supply of each row's rail, the roles whose
+# devices are railed and the roles drawn with full column metal are the
+# cell's own, as are the twins, nets that share a track row where they can.
+proc ::warpipe::magic::placement {cell body} {
+    variable placements
+    set known {rows centres rails pair_order twins rail_roles full_column_roles}
+    if {[catch {dict size $body}]} {
+        fail "the placement of '$cell' is not a dict"
+    }
+    foreach key [dict keys $body] {
+        if {$key ni $known} {
+            fail "the placement of '$cell' has an unknown key '$key'"
+        }
+    }
+    foreach key {rows centres rails} {
+        if {![dict exists $body $key]} {
+            fail "the placement of '$cell' has no '$key'"
+        }
+    }
+    set defaults {pair_order {} twins {} rail_roles {} full_column_roles {}}
+    dict set placements $cell [dict merge $defaults $body [list cell $cell]]
+}
+
+proc ::warpipe::magic::select {cell} {
+    variable placements
+    variable current
+    if {![dict exists $placements $cell]} {
+        fail "cell '$cell' has no placement"
+    }
+    set current [dict get $placements $cell]
+}
+
+proc ::warpipe::magic::setting {key} {
+    variable current
+    dict get $current $key
 }
 
 proc ::warpipe::magic::units {microns} {
@@ -275,8 +303,7 @@ proc ::warpipe::magic::mos_geometry {device polarity {ends {top bottom}} {column
 # mirror ratio a drop along the columns would shift. Elsewhere it only
 # couples drain to source, so it is drawn under the bar vias alone.
 proc ::warpipe::magic::column_metal {device} {
-    variable full_column_roles
-    expr {[dict exists $device role] && [dict get $device role] in $full_column_roles ? "full" : "via"}
+    expr {[dict exists $device role] && [dict get $device role] in [setting full_column_roles] ? "full" : "via"}
 }
 
 # metal1 gate bars of a device at x, by end, each as its via row and extent
@@ -387,8 +414,10 @@ proc ::warpipe::magic::mos_block {device phase options} {
         dict set bar_columns $net $xs
     }
 
-    # ring, wide enough for one strap slot per net
-    set count [llength [order $pins {d g s b}]]
+    # Ring, wide enough for one strap slot per net. A device with every pin
+    # on one net gets room for two, because its strap must still find a slot
+    # within the gate bar.
+    set count [expr {max(2, [llength [order $pins {d g s b}]])}]
     set band [units $ring_width]
     set rx [expr {[dict get $geometry diffusion_half] + [units $clearance]}]
     set inset [units $strap_width]
@@ -433,7 +462,7 @@ proc ::warpipe::magic::mos_block {device phase options} {
         }
     }
 
-    set cell opamp_$name
+    set cell [setting cell]_$name
     set block [dict create name $name bbox $bbox \
         cells [list $cell [list [dict get $info generator] [dict get $geometry parameters]]] \
         instances [list [list $cell $name 0 [dict get $geometry origin]]]]
@@ -490,7 +519,6 @@ proc ::warpipe::magic::order {pins keys} {
 # each end joins the halves of a gate.
 proc ::warpipe::magic::pair_block {devices phase options} {
     variable shapes {}
-    variable pair_order
     variable clearance
     variable ring_width
     variable slot_pitch
@@ -525,7 +553,7 @@ proc ::warpipe::magic::pair_block {devices phase options} {
     set places {}
     set x 0
     set counts [dict create]
-    foreach key $pair_order {
+    foreach key [setting pair_order] {
         if {$key in {m1 m2}} {
             set geometry [dict get $halves $key]
         } else {
@@ -565,10 +593,10 @@ proc ::warpipe::magic::pair_block {devices phase options} {
         lassign $place key index x geometry
         set x [expr {$x - $shift}]
         if {$key in {m1 m2}} {
-            set cell opamp_${key}_[lindex {- a b} $index]
+            set cell [setting cell]_${key}_[lindex {- a b} $index]
             set instance ${key}_[lindex {- a b} $index]
         } else {
-            set cell opamp_$key
+            set cell [setting cell]_$key
             set instance $key
         }
         dict set cells $cell [list sky130_fd_pr__nfet_01v8 [dict get $geometry parameters]]
@@ -702,7 +730,7 @@ proc ::warpipe::magic::resistor_block {device phase options} {
 
     set outer_x [expr {[lindex $xs 0] + [units $width] / 2 + [units 0.6]}]
     set outer_y [expr {$body + $head + [units 0.3]}]
-    set cell opamp_$name
+    set cell [setting cell]_$name
     set block [dict create name $name bbox [list -$outer_x -$outer_y $outer_x $outer_y] \
         cells [list $cell [list [dict get $info generator] \
             [list w [format %.3f $width] l [microns $length] nx $count m 1 guard 0]]] \
@@ -745,7 +773,7 @@ proc ::warpipe::magic::mim_block {device phase options} {
     dict lappend attaches [dict get $pins c0] [list m4 $top_y $top_x0 $top_x1 $via_y]
 
     set outer_x [expr {$plate_x + [units 0.2]}]
-    set cell opamp_$name
+    set cell [setting cell]_$name
     set block [dict create name $name bbox \
         [list -$outer_x -$plate_y $outer_x [expr {$via_y + [units 0.4]}]] \
         cells [list $cell [list [dict get $info generator] \
@@ -952,12 +980,12 @@ proc ::warpipe::magic::finish {block attaches order phase options} {
 
 # whole cell
 
-proc ::warpipe::magic::check_cell {sizes} {
-    if {![dict exists $sizes opamp ports] || ![dict exists $sizes opamp devices]} {
-        fail "the sizes hold no opamp with ports and devices"
+proc ::warpipe::magic::check_cell {sizes cell} {
+    if {![dict exists $sizes $cell ports] || ![dict exists $sizes $cell devices]} {
+        fail "the sizes hold no $cell with ports and devices"
     }
     set devices [dict create]
-    foreach device [dict get $sizes opamp devices] {
+    foreach device [dict get $sizes $cell devices] {
         foreach key {name model pins} {
             if {![dict exists $device $key]} {
                 fail "a device has no '$key': $device"
@@ -1027,12 +1055,10 @@ proc ::warpipe::magic::mirror {block} {
 
 # drawn nets of each block of the rows, without the substrate of resistors
 proc ::warpipe::magic::block_nets {devices} {
-    variable rows
-    variable pair_order
     set members [dict create]
-    foreach {row names} $rows {
+    foreach {row names} [setting rows] {
         foreach name $names {
-            set keys [expr {$name eq "pair" ? [lsort -unique $pair_order] : [list $name]}]
+            set keys [expr {$name eq "pair" ? [lsort -unique [setting pair_order]] : [list $name]}]
             set nets {}
             foreach key $keys {
                 set device [dict get $devices $key]
@@ -1052,18 +1078,18 @@ proc ::warpipe::magic::block_nets {devices} {
     return $members
 }
 
-proc ::warpipe::magic::plan {sizes} {
-    variable rows
-    variable rails
-    variable rail_roles
-    variable centres
-    variable pair_order
+proc ::warpipe::magic::plan {sizes cell} {
     variable block_gap
     variable slot_pitch
     variable supplies
 
-    set devices [check_cell $sizes]
-    set ports [dict get $sizes opamp ports]
+    select $cell
+    set rows [setting rows]
+    set rails [setting rails]
+    set rail_roles [setting rail_roles]
+    set centres [setting centres]
+    set devices [check_cell $sizes $cell]
+    set ports [dict get $sizes $cell ports]
     set pitch [units $slot_pitch]
     set gap [units $block_gap]
 
@@ -1071,7 +1097,7 @@ proc ::warpipe::magic::plan {sizes} {
     foreach {row names} $rows {
         foreach name $names {
             if {$name eq "pair"} {
-                lappend placed {*}[lsort -unique $pair_order]
+                lappend placed {*}[lsort -unique [setting pair_order]]
             } else {
                 lappend placed $name
             }
@@ -1223,7 +1249,7 @@ proc ::warpipe::magic::plan {sizes} {
             }
         }
     }
-    return [assemble $blocks [tracks $straps] $ports]
+    return [dict merge [assemble $blocks [tracks $straps] $ports] [list cell $cell]]
 }
 
 # exits of a block as it is built, before any mirroring, and its rail
@@ -1250,13 +1276,13 @@ proc ::warpipe::magic::block_options {exits railed name mirrored} {
 # nets strapped mostly from the bottom row lie low in the channel, and
 # those of the top row high, to keep straps short.
 proc ::warpipe::magic::tracks {straps} {
-    variable twins
     variable track_width
     variable supply_track_width
     variable track_spacing
     variable strap_width
     variable supplies
 
+    set twins [setting twins]
     set spans {}
     set tops {}
     foreach strap $straps {
@@ -1381,10 +1407,10 @@ proc ::warpipe::magic::assemble {blocks tracks ports} {
     variable track_width
     variable supplies
     variable supply_track_width
-    variable rails
     variable rail_width
     variable rail_spacing
 
+    set rails [setting rails]
     set half [expr {[units $strap_width] / 2}]
     set cells {}
     set instances {}
@@ -1602,9 +1628,9 @@ proc net_label {net index layer x0 y0 x1 y1} {
     }
 }
 
-proc write_gds {output} {
+proc write_gds {output cell} {
     file mkdir $output
-    set path [file join $output opamp.gds]
+    set path [file join $output $cell.gds]
     file delete -force $path
     gds write $path
     if {![file exists $path] || [file size $path] == 0} {
@@ -1625,7 +1651,8 @@ proc write_gds {output} {
         lassign $generator name parameters
         append text "    device $cell $name [list $parameters]\n"
     }
-    append text "\n    cellname create opamp\n    load opamp\n\n    # placement\n"
+    set top [dict get $plan cell]
+    append text "\n    cellname create $top\n    load $top\n\n    # placement\n"
     foreach instance [dict get $plan instances] {
         lassign $instance cell name x y orientation
         append text "    place $cell $name [microns $x] [microns $y] [list $orientation]\n"
@@ -1640,7 +1667,7 @@ proc write_gds {output} {
         lassign $label net index layer x0 y0 x1 y1
         append text "    net_label $net $index $layer [microns $x0] [microns $y0] [microns $x1] [microns $y1]\n"
     }
-    append text "\}\n"
+    append text "\}\n\nset cell $top\n"
     append text {
 # output folder
 set output build/gds
@@ -1649,7 +1676,7 @@ if {[info exists env(WARPIPE_GDS)] && $env(WARPIPE_GDS) ne ""} {
 } elseif {[info exists env(WARPIPE_BUILD)] && $env(WARPIPE_BUILD) ne ""} {
     set output [file join $env(WARPIPE_BUILD) gds]
 }
-if {[catch {draw; write_gds $output} message]} {
+if {[catch {draw; write_gds $output $cell} message]} {
     puts stderr "[info script]: $message"
     exit 1
 }
@@ -1659,10 +1686,20 @@ quit -noprompt
 }
 
 proc ::warpipe::magic::layout_command {args} {
+    variable placements
     if {[llength $args] != 0} {
         return -code error -errorcode {WARPIPE USAGE} "usage: warpipe layout"
     }
     set sizes [::warpipe::opamp::load_sizes]
-    ::warpipe::files::write_all [list \
-        [file join [::warpipe::spec::build_dir] layout opamp.tcl] [script [plan $sizes]]]
+    set outputs {}
+    foreach cell [dict keys $sizes] {
+        if {[dict exists $placements $cell]} {
+            lappend outputs [file join [::warpipe::spec::build_dir] layout $cell.tcl] \
+                [script [plan $sizes $cell]]
+        }
+    }
+    if {[llength $outputs] == 0} {
+        fail "no cell of the sizes ([join [dict keys $sizes] {, }]) has a placement"
+    }
+    ::warpipe::files::write_all $outputs
 }

@@ -10,6 +10,11 @@ foreach part {files spec gmid opamp xschem magic} {
         source $path
     }
 }
+
+# the placement of each cell that is laid out
+foreach path [lsort [glob -nocomplain -directory [file dirname [info script]] *_layout.tcl]] {
+    source $path
+}
 unset part path
 
 package provide warpipe 0.1

@@ -306,8 +306,8 @@ proc ::warpipe::magic::column_metal {device} {
     expr {[dict exists $device role] && [dict get $device role] in [setting full_column_roles] ? "full" : "via"}
 }
 
-# metal1 gate bars of a device at x, by end, each as its via row and extent
-proc ::warpipe::magic::gate_bars {geometry x} {
+# metal1 gate bars of a device at x, y, by end, each as its via row and extent
+proc ::warpipe::magic::gate_bars {geometry x {y 0}} {
     set bars {}
     foreach end {top bottom} sign {1 -1} {
         set pads [dict get $geometry pads $end]
@@ -323,9 +323,9 @@ proc ::warpipe::magic::gate_bars {geometry x} {
             incr x1 [expr {($short + 1) / 2}]
         }
         set row [dict get $geometry gate_row]
-        paint metal1 $x0 [expr {$sign * ($row - [units 0.115])}] \
-            $x1 [expr {$sign * ($row + [units 0.245])}]
-        dict set bars $end [list [expr {$sign * ($row + [units 0.065])}] $x0 $x1]
+        paint metal1 $x0 [expr {$y + $sign * ($row - [units 0.115])}] \
+            $x1 [expr {$y + $sign * ($row + [units 0.245])}]
+        dict set bars $end [list [expr {$y + $sign * ($row + [units 0.065])}] $x0 $x1]
     }
     return $bars
 }
@@ -513,52 +513,43 @@ proc ::warpipe::magic::order {pins keys} {
     return $nets
 }
 
-# The input pair: dummy, m1 half, m2, m2, m1 half, dummy in one row inside
-# a closed p+ tap ring on vss. The m1 halves have their gate contacts on
-# the channel end and the m2 halves on the far end, and one metal1 bar on
-# each end joins the halves of a gate.
-proc ::warpipe::magic::pair_block {devices phase options} {
-    variable shapes {}
-    variable clearance
-    variable ring_width
-    variable slot_pitch
-    variable strap_width
+# common-centroid arrays
 
-    foreach key {md1 m1 m2 md2} {
-        set device [dict get $devices $key]
-        if {[dict get [model $device] polarity] ne "n"} {
-            fail "device '$key': the input pair array is drawn in nfet only"
-        }
+# the dummies and the two devices of a line dummy, A, B, B, A, dummy
+proc ::warpipe::magic::centroid {order} {
+    lassign $order left a b inner_b inner_a right
+    if {[llength $order] != 6 || $inner_a ne $a || $inner_b ne $b
+            || [llength [lsort -unique $order]] != 4} {
+        fail "array line '$order' is not dummy, A, B, B, A, dummy"
     }
-    set m1 [dict get $devices m1]
-    set m2 [dict get $devices m2]
+    list $left $a $b $right
+}
+
+# one half of device a, whose size must equal that of device b
+proc ::warpipe::magic::half {devices a b} {
+    set first [dict get $devices $a]
+    set second [dict get $devices $b]
     foreach key {w l nf} {
-        if {[size $m1 $key] != [size $m2 $key]} {
-            fail "devices 'm1' and 'm2' differ in $key, the common-centroid array needs equal halves"
+        if {[size $first $key] != [size $second $key]} {
+            fail "devices '$a' and '$b' differ in $key, the common-centroid array needs equal halves"
         }
     }
-    set nf [size $m1 nf]
+    set nf [size $first nf]
     if {$nf != int($nf) || int($nf) % 2 != 0} {
-        fail "device 'm1': nf $nf does not split into two equal halves"
+        fail "device '$a': nf $nf does not split into two equal halves"
     }
-    set half [dict merge $m1 [list w [expr {[size $m1 w] / 2.0}] nf [expr {int($nf) / 2}]]]
-    set half_geometry [mos_geometry $half n {top} via]
-    if {[dict get $half_geometry interleave]} {
-        fail "device 'm1': gate length below 0.25 um needs alternating gate contacts, which the pair array does not draw"
-    }
-    set halves [dict create m1 $half_geometry m2 [mos_geometry $half n {bottom} via]]
+    dict merge $first [list w [expr {[size $first w] / 2.0}] nf [expr {int($nf) / 2}]]
+}
 
-    # places along the row
+# places along a line in its order, 0.5 um apart and centred on the origin,
+# each as {key index x geometry}
+proc ::warpipe::magic::line_places {order geometries} {
     set gap [units 0.5]
     set places {}
     set x 0
     set counts [dict create]
-    foreach key [setting pair_order] {
-        if {$key in {m1 m2}} {
-            set geometry [dict get $halves $key]
-        } else {
-            set geometry [mos_geometry [dict get $devices $key] n]
-        }
+    foreach key $order {
+        set geometry [dict get $geometries $key]
         set extent [dict get $geometry diffusion_half]
         if {[llength $places] > 0} {
             incr x [expr {$gap + $extent}]
@@ -568,16 +559,64 @@ proc ::warpipe::magic::pair_block {devices phase options} {
         incr x $extent
     }
     set shift [expr {([lindex $places end 2] + [lindex $places 0 2]) / 2}]
+    lmap place $places {lset place 2 [expr {[lindex $place 2] - $shift}]}
+}
+
+# cell and instance of a place, the halves of a device as NAME_a and NAME_b
+proc ::warpipe::magic::array_names {key index halved} {
+    set instance [expr {$halved ? "${key}_[lindex {- a b} $index]" : $key}]
+    list [setting cell]_$instance $instance
+}
+
+# every terminal of a dummy at x, y tied in metal1 to the ring side at rx
+proc ::warpipe::magic::tie_dummy {geometry x y rx} {
+    set outward [expr {$x < 0 ? -1 : 1}]
+    set row [dict get $geometry gate_row]
+    set inner [expr {$x - $outward * ([dict get $geometry diffusion_half] - [units 0.03])}]
+    foreach end [dict keys [gate_bars $geometry $x $y]] {
+        set sign [expr {$end eq "top" ? 1 : -1}]
+        paint metal1 $x [expr {$y + $sign * ($row - [units 0.115])}] \
+            [expr {$outward * $rx}] [expr {$y + $sign * ($row + [units 0.245])}]
+    }
+    paint metal1 $inner [expr {$y - [units 0.15]}] [expr {$outward * $rx}] [expr {$y + [units 0.15]}]
+}
+
+# The input pair: dummy, A half, B, B, A half, dummy in one row inside a
+# closed p+ tap ring on the body net. The A halves have their gate contacts
+# on the channel end and the B halves on the far end, and one metal1 bar on
+# each end joins the halves of a gate.
+proc ::warpipe::magic::pair_block {devices phase options} {
+    variable shapes {}
+    variable clearance
+    variable ring_width
+    variable slot_pitch
+    variable strap_width
+
+    set order [setting pair_order]
+    lassign [centroid $order] left a b right
+    foreach key [list $left $a $b $right] {
+        set device [dict get $devices $key]
+        if {[dict get [model $device] polarity] ne "n"} {
+            fail "device '$key': the input pair array is drawn in nfet only"
+        }
+    }
+    set half [half $devices $a $b]
+    set half_geometry [mos_geometry $half n {top} via]
+    if {[dict get $half_geometry interleave]} {
+        fail "device '$a': gate length below 0.25 um needs alternating gate contacts, which the pair array does not draw"
+    }
+    set places [line_places $order [dict create $a $half_geometry $b [mos_geometry $half n {bottom} via] \
+        $left [mos_geometry [dict get $devices $left] n] $right [mos_geometry [dict get $devices $right] n]]]
 
     # ring size first, the dummies reach it
-    set left [expr {[lindex $places 0 2] - $shift - [dict get [lindex $places 0 3] diffusion_half]}]
-    set right [expr {[lindex $places end 2] - $shift + [dict get [lindex $places end 3] diffusion_half]}]
+    set left_edge [expr {[lindex $places 0 2] - [dict get [lindex $places 0 3] diffusion_half]}]
+    set right_edge [expr {[lindex $places end 2] + [dict get [lindex $places end 3] diffusion_half]}]
     set top 0
     foreach place $places {
         set top [expr {max($top, [dict get [lindex $place 3] poly_top])}]
     }
     set band [units $ring_width]
-    set rx [expr {max(-$left, $right) + [units $clearance]}]
+    set rx [expr {max(-$left_edge, $right_edge) + [units $clearance]}]
     set inset [units $strap_width]
     set needed [expr {(6 * [units $slot_pitch] + 1) / 2 + $inset - $band}]
     set rx [expr {max($rx, $needed)}]
@@ -591,52 +630,33 @@ proc ::warpipe::magic::pair_block {devices phase options} {
     set columns {}
     foreach place $places {
         lassign $place key index x geometry
-        set x [expr {$x - $shift}]
-        if {$key in {m1 m2}} {
-            set cell [setting cell]_${key}_[lindex {- a b} $index]
-            set instance ${key}_[lindex {- a b} $index]
-        } else {
-            set cell [setting cell]_$key
-            set instance $key
-        }
+        set halved [expr {$key in [list $a $b]}]
+        lassign [array_names $key $index $halved] cell instance
         dict set cells $cell [list sky130_fd_pr__nfet_01v8 [dict get $geometry parameters]]
         lappend instances [list $cell $instance $x [dict get $geometry origin]]
-
-        switch -- $key {
-            m1 - m2 {
-                check_bars $geometry 3
-                dict for {end bar} [gate_bars $geometry $x] {
-                    dict lappend gate_bars [dict get $devices $key pins g] $bar
-                }
-                set d [dict get $devices $key pins d]
-                set s [dict get $devices $key pins s]
-                set j 0
-                foreach column [dict get $geometry columns] {
-                    dict lappend columns [expr {$j % 2 == 0 ? $d : $s}] [expr {$x + $column}]
-                    incr j
-                }
-            }
-            default {
-                # every terminal of a dummy is tied to the ring in metal1
-                gate_bars $geometry $x
-                set outward [expr {$x < 0 ? -1 : 1}]
-                set row [dict get $geometry gate_row]
-                set inner [expr {$x - $outward * ([dict get $geometry diffusion_half] - [units 0.03])}]
-                foreach sign {1 -1} {
-                    paint metal1 $x [expr {$sign * ($row - [units 0.115])}] \
-                        [expr {$outward * $rx}] [expr {$sign * ($row + [units 0.245])}]
-                }
-                paint metal1 $inner [units -0.15] [expr {$outward * $rx}] [units 0.15]
-            }
+        if {!$halved} {
+            tie_dummy $geometry $x 0 $rx
+            continue
+        }
+        check_bars $geometry 3
+        dict for {end bar} [gate_bars $geometry $x] {
+            dict lappend gate_bars [dict get $devices $key pins g] $bar
+        }
+        set d [dict get $devices $key pins d]
+        set s [dict get $devices $key pins s]
+        set j 0
+        foreach column [dict get $geometry columns] {
+            dict lappend columns [expr {$j % 2 == 0 ? $d : $s}] [expr {$x + $column}]
+            incr j
         }
     }
 
     # drain bars either side of the tail bar, each beside its own gate bar
-    set m1_pins [dict get $devices m1 pins]
-    set m2_pins [dict get $devices m2 pins]
-    set nets [list [dict get $m2_pins d] [dict get $m1_pins s] [dict get $m1_pins d]]
-    if {[dict get $m1_pins s] ne [dict get $m2_pins s]} {
-        fail "devices 'm1' and 'm2' have different sources, the array shares one tail bar"
+    set a_pins [dict get $devices $a pins]
+    set b_pins [dict get $devices $b pins]
+    set nets [list [dict get $b_pins d] [dict get $a_pins s] [dict get $a_pins d]]
+    if {[dict get $a_pins s] ne [dict get $b_pins s]} {
+        fail "devices '$a' and '$b' have different sources, the array shares one tail bar"
     }
     set rows [bar_rows [dict get $half_geometry half_width] [dict get $half_geometry width] $nets]
     set attaches {}
@@ -659,14 +679,14 @@ proc ::warpipe::magic::pair_block {devices phase options} {
     # p+ tap ring on vss
     tap_ring $rx $ry n
     metal_ring $rx $ry
-    set vss [dict get $devices md1 pins b]
+    set vss [dict get $devices $left pins b]
     dict lappend attaches $vss [list ring [expr {$ry + $band / 2}]]
     set outer_x [expr {$rx + $band}]
     set outer_y [expr {$ry + $band}]
     set block [dict create name pair bbox [list -$outer_x -$outer_y $outer_x $outer_y] \
         cells $cells instances $instances]
-    set order [list [dict get $m1_pins g] [dict get $m1_pins d] [dict get $m1_pins s] \
-        $vss [dict get $m2_pins d] [dict get $m2_pins g]]
+    set order [list [dict get $a_pins g] [dict get $a_pins d] [dict get $a_pins s] \
+        $vss [dict get $b_pins d] [dict get $b_pins g]]
     finish $block $attaches $order $phase $options
 }
 

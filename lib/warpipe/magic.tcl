@@ -477,15 +477,15 @@ proc ::warpipe::magic::mos_block {device phase options} {
     if {$rail ne ""} {
         set y [dict get $rows $rail]
         set top [expr {$y + [units 0.2]}]
-        foreach strap [dict get $block straps] {
-            lassign $strap net x low
-            if {$low < $top + [units 0.3]} {
-                fail "device '$name': the strap of '$net' crosses the way from the $rail bar to the rail"
-            }
-        }
         set columns [dict get $bar_columns $rail]
         set x0 [expr {[lindex $columns 0] - [units 0.2]}]
         set x1 [expr {[lindex $columns end] + [units 0.2]}]
+        foreach strap [dict get $block straps] {
+            lassign $strap net x low
+            if {$low < $top + [plate_clearance $x0 $x1]} {
+                fail "device '$name': the strap of '$net' crosses the way from the $rail bar to the rail"
+            }
+        }
         set vias [lmap x $columns {list $x $y}]
         if {[dict get $pins b] eq $rail} {
             set y_ring [expr {-($ry + $band / 2)}]
@@ -499,6 +499,11 @@ proc ::warpipe::magic::mos_block {device phase options} {
         dict set block plate [dict create net $rail y $y top $top x0 $x0 x1 $x1 vias $vias]
     }
     return $block
+}
+
+# metal3 spacing to a plate, wider for one over 3 um
+proc ::warpipe::magic::plate_clearance {x0 x1} {
+    expr {$x1 - $x0 > [units 3] ? [units 0.4] : [units 0.3]}
 }
 
 # nets of the given pins, first appearance first
@@ -785,8 +790,10 @@ proc ::warpipe::magic::mim_block {device phase options} {
     set top_x0 [expr {$centre - $strip / 2}]
     set top_x1 [expr {$centre + $strip / 2}]
     set top_y [expr {$l / 2 - [units 0.195]}]
-    # Metal3 that is not the bottom plate keeps 1.34 um from the capacitor.
+    # Metal3 that is not the bottom plate keeps 1.34 um from the capacitor,
+    # and so does a rail beyond the far edge.
     set via_y [expr {$l / 2 + [units 1.6]}]
+    set far [expr {$l / 2 + [units 1.34]}]
 
     set attaches {}
     dict lappend attaches [dict get $pins c1] [list m3 $plate_y [expr {-$plate_x}] $plate_x]
@@ -795,7 +802,7 @@ proc ::warpipe::magic::mim_block {device phase options} {
     set outer_x [expr {$plate_x + [units 0.2]}]
     set cell [setting cell]_$name
     set block [dict create name $name bbox \
-        [list -$outer_x -$plate_y $outer_x [expr {$via_y + [units 0.4]}]] \
+        [list -$outer_x -$far $outer_x [expr {$via_y + [units 0.4]}]] \
         cells [list $cell [list [dict get $info generator] \
             [list w [microns $w] l [microns $l] m 1 ccov [format %.6g $cover]]]] \
         instances [list [list $cell $name 0 0]]]

@@ -81,13 +81,27 @@ width ratio to the load because it runs at a lower V_SD.
 Layout
 ------
 
-The generated script places two rows of devices about a routing channel. The
-input pair is a common-centroid array (dummy, m1, m2, m2, m1, dummy) in the
-middle of the bottom row inside a closed p+ tap ring on vss, with the cascodes
-directly beside the ring. The loads, the nulling resistors and the second
-stage sit above the cascodes, the tail source is in the middle of the top row,
-and the two halves are mirror images. Supply rails of metal3 run outside each
-row. Every port is labelled on metal in the top cell. ``make check-guard-ring``
+The generated script places two rows of devices about a routing channel, as
+``lib/warpipe/opamp_layout.tcl`` lists them. The input pair is a
+common-centroid array (dummy, m1, m2, m2, m1, dummy) in the middle of the
+bottom row inside a closed p+ tap ring on vss, with the cascodes directly
+beside the ring. Across the channel, in the middle of the top row, the loads
+and the second-stage drivers form one stack of two common-centroid arrays
+inside an n+ tap ring on vdd: md3, m4, m3, m3, m4, md4 next to the channel
+and md5, m5, m6, m6, m5, md6 beyond it. Each device is split into two halves
+and each dummy is one finger of its device. The gates of both arrays face the
+channel, and x1p and x1n run from the load drains to the driver gates inside
+the stack. The halves of m5 are joined by a metal1 bridge round the gate bar
+of m6, which adds to x1p, so m4 takes the outer places of the loads, where the
+drain bar of x1n spans the whole line. The drivers' source bar reaches the
+vdd rail through a metal3 plate.
+
+The replica bias (mrp, mr3 and mrc, rr) stands either side of the stack, so
+that casc spans no more than the cascodes, and the nulling resistors, the
+bias diode mb and its mirror mrs, the Miller capacitors and the common-mode
+loop follow outwards. The tail source mt and the common-mode tail m11 close
+the top row. The two halves are mirror images. Supply rails of metal3 run
+outside each row. Every port is labelled on metal in the top cell. ``make check-guard-ring``
 runs ``scripts/check_guard_ring.tcl`` in Magic, which fails unless a closed
 ring of p+ tap on vss encloses every transistor whose gate is on inp or inn.
 

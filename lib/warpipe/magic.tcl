@@ -61,13 +61,14 @@ proc ::warpipe::magic::fail {text} {
 # A cell's placement. Its blocks lie in two rows left to right, the top row
 # upside down, each row about its centre block, and each block sends one
 # metal3 strap per net to that net's metal2 track in the channel between the
-# rows. A block is a device or, by the name of the input pair array, the
-# devices of pair_order. The supply of each row's rail, the roles whose
-# devices are railed and the roles drawn with full column metal are the
-# cell's own, as are the twins, nets that share a track row where they can.
+# rows. A block is a device or, by the name of an array, the devices of
+# pair_order (the input pair) or of one of the stacks. The supply of each
+# row's rail, the roles whose devices are railed and the roles drawn with
+# full column metal are the cell's own, as are the twins, nets that share a
+# track row where they can.
 proc ::warpipe::magic::placement {cell body} {
     variable placements
-    set known {rows centres rails pair_order twins rail_roles full_column_roles}
+    set known {rows centres rails pair_order stacks twins rail_roles full_column_roles}
     if {[catch {dict size $body}]} {
         fail "the placement of '$cell' is not a dict"
     }
@@ -81,7 +82,7 @@ proc ::warpipe::magic::placement {cell body} {
             fail "the placement of '$cell' has no '$key'"
         }
     }
-    set defaults {pair_order {} twins {} rail_roles {} full_column_roles {}}
+    set defaults {pair_order {} stacks {} twins {} rail_roles {} full_column_roles {}}
     dict set placements $cell [dict merge $defaults $body [list cell $cell]]
 }
 
@@ -695,6 +696,264 @@ proc ::warpipe::magic::pair_block {devices phase options} {
     finish $block $attaches $order $phase $options
 }
 
+# Lines of common-centroid arrays, each dummy, A half, B, B, A half, dummy,
+# stacked from the far side towards the channel inside one tap ring on the
+# body net. Every gate contact lies on the channel end, and where A and B
+# have gates of their own, a metal1 bridge beyond the gate bars joins the A
+# halves round the B bar. A source bar on the body net is joined to both
+# sides of the ring, and the one of the far line takes the row's rail.
+proc ::warpipe::magic::stack_block {devices name phase options} {
+    variable shapes {}
+    variable clearance
+    variable ring_width
+    variable slot_pitch
+    variable strap_width
+
+    set lines [dict get [setting stacks] $name]
+    set members [lsort -unique [concat {*}$lines]]
+    set polarities {}
+    foreach key $members {
+        set info [model [dict get $devices $key]]
+        if {[dict get $info kind] ne "mos"} {
+            fail "device '$key': the stack '$name' holds MOS devices only"
+        }
+        lappend polarities [dict get $info polarity]
+    }
+    if {[llength [lsort -unique $polarities]] != 1} {
+        fail "the stack '$name' mixes nfet and pfet devices in one ring"
+    }
+    set polarity [lindex $polarities 0]
+    set body [dict get $devices [lindex $members 0] pins b]
+    foreach key $members {
+        if {[dict get $devices $key pins b] ne $body} {
+            fail "device '$key': the stack '$name' has one body net, $body"
+        }
+    }
+
+    # Each line's extent about its middle: the poly end caps on the far
+    # side, and the gate bars or the bridge with their via pads on the
+    # channel side.
+    set bridge [units 0.7]
+    set parts {}
+    foreach line $lines {
+        lassign [centroid $line] left a b right
+        foreach dummy [list $left $right] {
+            if {[lsort -unique [dict values [dict get $devices $dummy pins]]] ne [list $body]} {
+                fail "device '$dummy': a dummy of the stack '$name' must have every pin on $body"
+            }
+        }
+        set a_half [half $devices $a $b]
+        set b_half [dict merge [dict get $devices $b] [dict filter $a_half key w nf]]
+        set a_pins [dict get $devices $a pins]
+        set b_pins [dict get $devices $b pins]
+        set nets [list [dict get $a_pins s] [dict get $b_pins d] [dict get $a_pins d]]
+        if {[dict get $a_pins s] ne [dict get $b_pins s] || [llength [lsort -unique $nets]] != 3} {
+            fail "devices '$a' and '$b' need one source and two drains of their own, the line has three bars"
+        }
+        set metal [expr {"full" in [list [column_metal $a_half] [column_metal $b_half]] ? "full" : "via"}]
+        set a_geometry [mos_geometry $a_half $polarity {top} $metal]
+        if {[dict get $a_geometry interleave]} {
+            fail "device '$a': gate length below 0.25 um needs alternating gate contacts, which the stack does not draw"
+        }
+        set geometries [dict create $a $a_geometry \
+            $b [mos_geometry $b_half $polarity {top} $metal] \
+            $left [mos_geometry [dict get $devices $left] $polarity {top}] \
+            $right [mos_geometry [dict get $devices $right] $polarity {top}]]
+        set places [line_places $line $geometries]
+        set bridged [expr {[dict get $a_pins g] ne [dict get $b_pins g]}]
+        set low 0
+        set high 0
+        foreach place $places {
+            set geometry [lindex $place 3]
+            set low [expr {max($low, [dict get $geometry half_width] + [units 0.13])}]
+            set high [expr {max($high, [dict get $geometry gate_row] + [units 0.265])}]
+        }
+        if {$bridged} {
+            set high [expr {max($high, [dict get $a_geometry gate_row] + [units 0.265] + $bridge)}]
+        }
+        lappend parts [dict create places $places a $a b $b nets $nets bridged $bridged \
+            low $low high $high geometry $a_geometry]
+    }
+
+    # lines 0.4 um apart, the stack centred on the origin
+    set ys {}
+    set y 0
+    set previous {}
+    foreach line $parts {
+        if {$previous ne ""} {
+            set y [expr {$y + [dict get $previous high] + [units 0.4] + [dict get $line low]}]
+        }
+        lappend ys $y
+        set previous $line
+    }
+    set bottom [expr {[lindex $ys 0] - [dict get [lindex $parts 0] low]}]
+    set top [expr {[lindex $ys end] + [dict get [lindex $parts end] high]}]
+    set shift [expr {($bottom + $top) / 2}]
+    set ys [lmap y $ys {expr {$y - $shift}}]
+
+    # ring, wide enough for one strap slot per net
+    set order {}
+    foreach line $parts {
+        foreach key {a b} pins {{g d} {d g}} {
+            foreach pin $pins {
+                set net [dict get $devices [dict get $line $key] pins $pin]
+                if {$net ni $order} {
+                    lappend order $net
+                }
+            }
+        }
+    }
+    set order [linsert $order [expr {[llength $order] / 2}] $body]
+    set band [units $ring_width]
+    set extent 0
+    foreach line $parts {
+        foreach place [dict get $line places] {
+            lassign $place key index x geometry
+            set extent [expr {max($extent, abs($x) + [dict get $geometry diffusion_half])}]
+        }
+    }
+    set rx [expr {$extent + [units $clearance]}]
+    set needed [expr {([llength $order] * [units $slot_pitch] + 1) / 2 + [units $strap_width] - $band}]
+    set rx [expr {max($rx, $needed)}]
+    set rx [expr {$rx + $rx % 2}]
+    set ry [expr {max($top - $shift, $shift - $bottom) + [units 0.4]}]
+    set side [expr {$rx + $band / 2}]
+
+    set rail [option $options rail]
+    if {$rail ne "" && ($rail ne $body || [lindex [dict get [lindex $parts 0] nets] 0] ne $body)} {
+        fail "stack '$name': no source bar of its own on $rail for the rail to reach"
+    }
+
+    set cells {}
+    set instances {}
+    set attaches {}
+    set sources {}
+    set reach [units 0.17]
+    foreach line $parts y $ys {
+        set columns {}
+        set gate_bars {}
+        set halves [list [dict get $line a] [dict get $line b]]
+        foreach place [dict get $line places] {
+            lassign $place key index x geometry
+            set halved [expr {$key in $halves}]
+            lassign [array_names $key $index $halved] cell instance
+            dict set cells $cell [list [dict get [model [dict get $devices $key]] generator] \
+                [dict get $geometry parameters]]
+            lappend instances [list $cell $instance $x [expr {$y + [dict get $geometry origin]}]]
+            if {!$halved} {
+                tie_dummy $geometry $x $y $rx
+                continue
+            }
+            check_bars $geometry 3
+            set pins [dict get $devices $key pins]
+            dict for {end bar} [gate_bars $geometry $x $y] {
+                dict lappend gate_bars [dict get $pins g] $bar
+            }
+            set j 0
+            foreach column [dict get $geometry columns] {
+                dict lappend columns [dict get $pins [expr {$j % 2 == 0 ? "d" : "s"}]] [expr {$x + $column}]
+                incr j
+            }
+        }
+
+        # Source bar on the far side, then the B and A drains. The drain
+        # straps of the railed line start clear of the plate over its source
+        # bar, so on narrow fingers its bars move apart from the even rows.
+        set geometry [dict get $line geometry]
+        set half_width [dict get $geometry half_width]
+        set rows [bar_rows $half_width [dict get $geometry width] [dict get $line nets]]
+        lassign [dict get $line nets] source b_drain a_drain
+        set xs [lsort -integer [dict get $columns $source]]
+        set least [expr {[units 0.4] + [plate_clearance [expr {[lindex $xs 0] - [units 0.2]}] \
+            [expr {[lindex $xs end] + [units 0.2]}]]}]
+        if {$rail ne "" && [llength $sources] == 0
+                && [dict get $rows $b_drain] - [dict get $rows $source] < $least} {
+            set edge [units 0.24]
+            dict set rows $source [expr {-$half_width + $edge}]
+            dict set rows $b_drain [expr {-$half_width + $edge + $least}]
+            dict set rows $a_drain [expr {$half_width - $edge}]
+            if {[dict get $rows $a_drain] - [dict get $rows $b_drain] < [units 0.48]} {
+                fail "device '[dict get $line a]': finger width [microns [dict get $geometry width]] um holds no drain bars clear of the plate to the $rail rail"
+            }
+        }
+        foreach net [dict get $line nets] {
+            set bar_y [expr {$y + [dict get $rows $net]}]
+            set xs [lsort -integer [dict get $columns $net]]
+            foreach x $xs {
+                column_via $x $bar_y [dict get $geometry column_metal]
+            }
+            if {$net eq $body} {
+                set end [expr {$side + [units 0.16]}]
+                bar metal2 -$end $end $bar_y
+                via1 -$side $bar_y
+                via1 $side $bar_y
+                lappend sources [list $bar_y $xs]
+            } else {
+                dict lappend attaches $net [list m2 $bar_y [expr {[lindex $xs 0] - $reach}] \
+                    [expr {[lindex $xs end] + $reach}]]
+            }
+        }
+
+        # one gate bar for each net, the A halves joined round the B bar
+        set a_gate [dict get $devices [dict get $line a] pins g]
+        dict for {net bars} $gate_bars {
+            set bar_y [lindex $bars 0 0]
+            set x0 [tcl::mathfunc::min {*}[lmap bar $bars {lindex $bar 1}]]
+            set x1 [tcl::mathfunc::max {*}[lmap bar $bars {lindex $bar 2}]]
+            if {[dict get $line bridged] && $net eq $a_gate} {
+                set bar_y [expr {$bar_y + $bridge}]
+                foreach bar $bars {
+                    lassign $bar stub_y stub_x0 stub_x1
+                    paint metal1 $stub_x0 [expr {$stub_y - [units 0.18]}] $stub_x1 [expr {$bar_y + [units 0.18]}]
+                }
+            }
+            paint metal1 $x0 [expr {$bar_y - [units 0.18]}] $x1 [expr {$bar_y + [units 0.18]}]
+            dict lappend attaches $net [list m1 $bar_y $x0 $x1 $x0 $x1]
+        }
+    }
+
+    ring $rx $ry $polarity
+    if {$rail eq "" || [option $options track] == 1} {
+        dict lappend attaches $body [list ring [expr {$ry + $band / 2}]]
+    }
+    set outer_x [expr {$rx + $band}]
+    set outer_y [expr {$ry + $band}]
+    if {$polarity eq "p"} {
+        set margin [units 0.2]
+        incr outer_x $margin
+        incr outer_y $margin
+        paint nwell -$outer_x -$outer_y $outer_x $outer_y
+    }
+    set block [dict create name $name bbox [list -$outer_x -$outer_y $outer_x $outer_y] \
+        cells $cells instances $instances]
+    set order [lmap net $order {expr {[dict exists $attaches $net] ? $net : [continue]}}]
+    set block [finish $block $attaches $order $phase $options]
+
+    # the plate of the far source bar, as for a railed device
+    if {$rail ne ""} {
+        lassign [lindex $sources 0] y columns
+        set top [expr {$y + [units 0.2]}]
+        set x0 [expr {[lindex $columns 0] - [units 0.2]}]
+        set x1 [expr {[lindex $columns end] + [units 0.2]}]
+        foreach strap [dict get $block straps] {
+            lassign $strap net x low
+            if {$low < $top + [plate_clearance $x0 $x1]} {
+                fail "stack '$name': the strap of '$net' crosses the way from the $rail bar to the rail"
+            }
+        }
+        set vias [lmap x $columns {list $x $y}]
+        set y_ring [expr {-($ry + $band / 2)}]
+        foreach x [list [expr {$x0 + [units 0.2]}] [expr {$x1 - [units 0.2]}]] {
+            via1 $x $y_ring
+            square metal2 $x $y_ring 0.4
+            lappend vias [list $x $y_ring]
+        }
+        dict set block shapes $shapes
+        dict set block plate [dict create net $rail y $y top $top x0 $x0 x1 $x1 vias $vias]
+    }
+    return $block
+}
+
 # Equal series strips joined at alternate ends. The p terminal is on the
 # right strip, which faces the row centre in the left half of a row and,
 # drawn mirrored, in the right half too.
@@ -1036,6 +1295,9 @@ proc ::warpipe::magic::block {devices name phase {options {}}} {
     if {$name eq "pair"} {
         return [pair_block $devices $phase $options]
     }
+    if {[dict exists [setting stacks] $name]} {
+        return [stack_block $devices $name $phase $options]
+    }
     set device [dict get $devices $name]
     switch -- [dict get [model $device] kind] {
         mos      { return [mos_block $device $phase $options] }
@@ -1081,13 +1343,32 @@ proc ::warpipe::magic::mirror {block} {
 }
 
 # drawn nets of each block of the rows, without the substrate of resistors
+# the devices of a block
+proc ::warpipe::magic::block_devices {name} {
+    if {$name eq "pair"} {
+        return [lsort -unique [setting pair_order]]
+    }
+    if {[dict exists [setting stacks] $name]} {
+        return [lsort -unique [concat {*}[dict get [setting stacks] $name]]]
+    }
+    return [list $name]
+}
+
+# a block that can reach a rail: a MOS device or a stack
+proc ::warpipe::magic::railable {devices name} {
+    if {$name eq "pair"} {
+        return 0
+    }
+    expr {[dict exists [setting stacks] $name]
+        || [dict get [model [dict get $devices $name]] kind] eq "mos"}
+}
+
 proc ::warpipe::magic::block_nets {devices} {
     set members [dict create]
     foreach {row names} [setting rows] {
         foreach name $names {
-            set keys [expr {$name eq "pair" ? [lsort -unique [setting pair_order]] : [list $name]}]
             set nets {}
-            foreach key $keys {
+            foreach key [block_devices $name] {
                 set device [dict get $devices $key]
                 set pins [dict get $device pins]
                 if {[dict get [model $device] kind] eq "resistor"} {
@@ -1123,11 +1404,7 @@ proc ::warpipe::magic::plan {sizes cell} {
     set placed {}
     foreach {row names} $rows {
         foreach name $names {
-            if {$name eq "pair"} {
-                lappend placed {*}[lsort -unique [setting pair_order]]
-            } else {
-                lappend placed $name
-            }
+            lappend placed {*}[block_devices $name]
         }
     }
     foreach name [dict keys $devices] {
@@ -1167,10 +1444,10 @@ proc ::warpipe::magic::plan {sizes cell} {
         }
     }
 
-    # Devices reach the rail of their row by metal3 plates and get no strap
-    # on its supply: the output stage, which carries the largest current,
-    # and every device of a supply whose devices all lie in that row, which
-    # then has no track.
+    # Devices and stacks reach the rail of their row by metal3 plates and get
+    # no strap on its supply: those that hold a device of a rail role, and
+    # all of a supply whose blocks all lie in that row, which then has no
+    # track.
     set railed [dict create]
     dict for {row net} $rails {
         if {![dict exists $users $net]} {
@@ -1178,16 +1455,18 @@ proc ::warpipe::magic::plan {sizes cell} {
         }
         set alone 1
         foreach name [dict get $users $net] {
-            if {$name ni [dict get $rows $row] || $name eq "pair"
-                    || [dict get [model [dict get $devices $name]] kind] ne "mos"} {
+            if {$name ni [dict get $rows $row] || ![railable $devices $name]} {
                 set alone 0
             }
         }
         foreach name [dict get $users $net] {
-            if {$name in [dict get $rows $row] && $name ne "pair"
-                    && [dict get [model [dict get $devices $name]] kind] eq "mos"
-                    && ($alone || ([dict exists $devices $name role]
-                        && [dict get $devices $name role] in $rail_roles))} {
+            if {$name ni [dict get $rows $row] || ![railable $devices $name]} {
+                continue
+            }
+            set roles [lmap key [block_devices $name] {
+                expr {[dict exists $devices $key role] ? [dict get $devices $key role] : [continue]}
+            }]
+            if {$alone || [llength [lmap role $roles {expr {$role in $rail_roles ? 1 : [continue]}}]]} {
                 dict set railed $name [list $net [expr {!$alone}]]
             }
         }

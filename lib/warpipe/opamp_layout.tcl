@@ -1,14 +1,23 @@
-# The cascodes stand either side of the input pair and the first-stage
-# loads, second stage and nulling resistors above them, so that the
-# first-stage nets stay short. Every device on vdd lies in the top row,
-# where the vdd rail reaches them all.
+# The cascodes stand either side of the input pair, and across the channel
+# the loads and the second-stage drivers form one stack of common-centroid
+# arrays, the loads next to the channel, so that the first-stage nets stay
+# short. A metal1 bridge joins the halves of m5 round the gate bar of m6 and
+# loads x1p, so m4 takes the outer places of the loads, where the drain bar of
+# x1n spans the whole line. The replica bias stands either side of the stack, so that casc
+# spans no more than the cascodes, and the nulling resistors, the bias
+# diode, the Miller capacitors and the common-mode loop follow outwards.
+# Every device on vdd lies in the top row, where the vdd rail reaches them
+# all.
 ::warpipe::magic::placement opamp {
     rows {
-        top    {mrp c1 m10 m12 m5 r3 m3 mt m4 r4 m6 m13 m9 c2 mr3}
-        bottom {rr mrs md5 md3 mb c5 r5 m7 r1 c3 mc1 pair mc2 c4 r2 m8 r6 c6 m11 md4 md6 m14 mrc}
+        top    {mt m10 m12 c1 mb r3 mr3 mrp stack mrc rr r4 mrs c2 m13 m9 m11}
+        bottom {c5 r5 m7 r1 c3 mc1 pair mc2 c4 r2 m8 r6 c6 m14}
     }
-    centres {top mt bottom pair}
+    centres {top stack bottom pair}
     pair_order {md1 m1 m2 m2 m1 md2}
+    stacks {
+        stack {{md5 m5 m6 m6 m5 md6} {md3 m4 m3 m3 m4 md4}}
+    }
     twins {inp inn inn inp c1p c1n c1n c1p x1p x1n x1n x1p zp zn zn zp outp outn outn outp}
     rails {top vdd bottom vss}
     rail_roles {second}

@@ -57,4 +57,38 @@ test opamp-4.1 {a missing size file fails and names it} -body {
     list [lindex [dict get $options -errorcode] 1] [string match */nonexistent/stage1.tcl* $message]
 } -result {SIZES 1}
 
+# replica cascode bias, by hand
+test opamp-5.1 {replica devices scale with the replica current and rr drops the cascode V_DS} -body {
+    set load {w 12.0 l 0.25 nf 4 mult 1}
+    set cascode {w 24.0 l 0.25 nf 6 mult 1}
+    set bias {w 16.0 l 1 nf 4 mult 1}
+    # 6 uA of a 60 uA half: a tenth of each width; the sink carries both
+    # branches, 12 uA of the 20 uA bias diode; 0.15 V over 6 uA is 25 kohm
+    set r [::warpipe::opamp::replica $load $cascode $bias 60e-6 20e-6 6e-6 0.15]
+    list [dict get $r replica_load w] [dict get $r replica_load l] \
+        [dict get $r replica_cascode w] [dict get $r replica_sink w] [dict get $r replica_sink l] \
+        [expr {abs([::warpipe::opamp::resistance [dict get $r rreplica]] - 25000) < 10}]
+} -result {1.2 0.25 2.4 9.6 1 1}
+
+test opamp-5.2 {a replica current that needs a resistor below the shortest strip is refused} -body {
+    set device {w 12.0 l 0.25 nf 4 mult 1}
+    # 0.15 V over 1 mA is 150 ohm, shorter than the contact heads alone
+    catch {::warpipe::opamp::replica $device $device $device 60e-6 20e-6 1e-3 0.15} message options
+    lindex [dict get $options -errorcode] 2
+} -result rreplica
+
+# nulling zero, by hand
+test opamp-6.1 {the nulling resistor puts the zero at the asked fraction of p2} -body {
+    # fz = 1 / (2 pi cc (rz - 1/gm5)) must come back as 0.7 p2
+    set gm5 2e-3
+    set cc 0.8e-12
+    set rz [::warpipe::opamp::nulling $gm5 300e6 0.7 $cc]
+    set fz [expr {1.0 / (2 * 3.141592653589793 * $cc * ($rz - 1.0 / $gm5))}]
+    list [expr {abs($fz / 210e6 - 1) < 1e-9}] [expr {abs($rz - 1447.35) < 0.01}]
+} -result {1 1}
+
+test opamp-6.2 {a zero above p2 asks for a smaller resistor than one below} -body {
+    expr {[::warpipe::opamp::nulling 2e-3 300e6 1.2 0.8e-12] < [::warpipe::opamp::nulling 2e-3 300e6 0.7 0.8e-12]}
+} -result 1
+
 cleanupTests

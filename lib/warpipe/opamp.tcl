@@ -89,7 +89,7 @@ namespace eval ::warpipe::opamp {
         output_pf       0.12
         x1_extra_pf     0.08
         cascode_vds     0.15
-        replica_ua      5
+        replica_ua      8
         drive_share     0.9
         rsense1_kohm    400
         rsense2_kohm    150
@@ -237,7 +237,7 @@ proc ::warpipe::opamp::design {spec} {
     # for the same unity-gain frequency, which holds the phase margin at the
     # cold corners, where the second stage carries the least current.
     set p2 [expr {$gm5 / (2 * $pi * ($load_c + $c1 + $c1 * $load_c / $cc))}]
-    set rzero [resistor rzero res_high_po_1p41 [expr {1.0 / $gm5 + 1.0 / (2 * $pi * $zero_ratio * $p2 * $cc)}]]
+    set rzero [resistor rzero res_high_po_1p41 [nulling $gm5 $p2 $zero_ratio $cc]]
 
     # bias diode and tail, mirrored from the ibias port
     set bias [mos [expr {$ibias / [lookup $n $mirror_l id_per_w gm_id $mirror_gm_id]}] $mirror_l]
@@ -248,10 +248,8 @@ proc ::warpipe::opamp::design {spec} {
     # mrc, at the cascode's density, stands on ra, which rr holds
     # cascode_vds below rd, so the cascode keeps that V_DS at every corner.
     set replica_i [expr {$replica_ua * 1e-6}]
-    set replica_load [mos [expr {[dict get $load w] * $replica_i / $half_i}] $load_l]
-    set replica_cascode [mos [expr {[dict get $cascode w] * $replica_i / $half_i}] $cascode_l]
-    set replica_sink [mos [expr {[dict get $bias w] * 2 * $replica_i / $ibias}] $mirror_l]
-    set rreplica [resistor rreplica res_high_po_0p35 [expr {$cascode_vds / $replica_i}]]
+    set replica_sizes [replica $load $cascode $bias $half_i $ibias $replica_i $cascode_vds]
+    dict with replica_sizes {}
 
     # output common-mode loop: error pair on the bias current, nfet diode
     # mirrored into the sinks
@@ -306,6 +304,21 @@ proc ::warpipe::opamp::design {spec} {
         pm_deg $pm p2_mhz [expr {$p2 / 1e6}] zero_mhz [expr {$zero / 1e6}] \
         noise_uvrms $noise supply_ma $supply offset_mv $offset]
     list $sizes $predictions
+}
+
+# replica branch of the cascode bias: mr3 and mrp at the load's density,
+# mrc at the cascode's, mrs sinking both branches, rr dropping vds
+proc ::warpipe::opamp::replica {load cascode bias half_i ibias replica_i vds} {
+    dict create \
+        replica_load [mos [expr {[dict get $load w] * $replica_i / $half_i}] [dict get $load l]] \
+        replica_cascode [mos [expr {[dict get $cascode w] * $replica_i / $half_i}] [dict get $cascode l]] \
+        replica_sink [mos [expr {[dict get $bias w] * 2 * $replica_i / $ibias}] [dict get $bias l]] \
+        rreplica [resistor rreplica res_high_po_0p35 [expr {$vds / $replica_i}]]
+}
+
+# nulling resistor for a zero at zero_ratio of p2
+proc ::warpipe::opamp::nulling {gm5 p2 zero_ratio cc} {
+    expr {1.0 / $gm5 + 1.0 / (2 * 3.141592653589793 * $zero_ratio * $p2 * $cc)}
 }
 
 # unity-gain frequency of a dominant-pole response with p2, a zero and p3

@@ -1,10 +1,13 @@
 opamp open-loop gain, phase margin and supply current with the biquad load
 
+* bias current in uA
+.param ibias_ua=20
+
 * supply and references
 vsupply vdd 0 {vdd}
 vground vss 0 0
 vcommon vcm 0 0.9
-ibias vdd ibias 20u
+ibias vdd ibias {ibias_ua * 1e-6}
 
 xdut vdd vss inp inn outp outn vcm ibias opamp
 

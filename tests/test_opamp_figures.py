@@ -73,18 +73,23 @@ def assert_figures(measured, hand):
 
 # open-loop bench on a behavioural amplifier
 
-@pytest.fixture(scope="module")
-def open_loop_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("open_loop")
+def run_open_loop(folder, appended=""):
+    """The open-loop bench on the two-pole amplifier, with lines appended after it as signoff appends its parameters."""
     bench = (ROOT / "benches" / "opamp_open_loop.sp").read_text().split("\n", 1)[1]
+    body, end = bench.rsplit(".end", 1)
     deck = folder / "deck.sp"
     deck.write_text(f"known-answer open-loop run\n.include {CASES / 'header.spice'}\n"
-                    f".include {CASES / 'two_pole_amplifier.spice'}\n{bench}")
+                    f".include {CASES / 'two_pole_amplifier.spice'}\n{body}{appended}.end{end}")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment(folder),
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     assert not loops.SPICE_ERROR.search(done.stdout + done.stderr)
     return folder
+
+
+@pytest.fixture(scope="module")
+def open_loop_run(tmp_path_factory):
+    return run_open_loop(tmp_path_factory.mktemp("open_loop"))
 
 
 def test_open_loop_figures_match_the_pole_formulas(open_loop_run):
@@ -111,6 +116,14 @@ def test_open_loop_supply_counts_the_bias_current(open_loop_run):
     assert figures.open_loop_figures(open_loop_run)["supply_ma"] == pytest.approx(expected, rel=1e-6)
 
 
+def test_open_loop_bias_current_follows_a_parameter_set_after_the_deck(tmp_path):
+    # signoff appends an at point's .param after the deck's own default, and the last one wins
+    values = parameters(CASES / "two_pole_amplifier.spice")
+    folder = run_open_loop(tmp_path, ".param ibias_ua=19\n")
+    expected = (1.8 / values["rsupply"] + 19e-6) * 1e3
+    assert figures.open_loop_figures(folder)["supply_ma"] == pytest.approx(expected, rel=1e-6)
+
+
 def test_open_loop_post_prints_every_figure(open_loop_run, capsys):
     assert figures.main([str(open_loop_run)]) == 0
     printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
@@ -132,9 +145,11 @@ def test_open_loop_post_without_a_folder_fails(capsys, monkeypatch):
 
 # common-mode loop bench on a behavioural netlist
 
-def run_loops(folder, netlist):
-    env = environment(folder) | {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(CASES / "header.spice"),
-                                 "SIGNOFF_NETLIST": str(netlist)}
+def run_loops(folder, netlist, bias=None):
+    env = {key: value for key, value in environment(folder).items() if not key.startswith("SIGNOFF_")}
+    env |= {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(CASES / "header.spice"), "SIGNOFF_NETLIST": str(netlist)}
+    if bias is not None:
+        env["SIGNOFF_IBIAS_UA"] = bias
     return subprocess.run([sys.executable, str(ROOT / "benches" / "opamp_cm_loops.py")], cwd=ROOT, env=env,
                           capture_output=True, text=True)
 
@@ -205,6 +220,41 @@ def test_loop_bench_fails_when_ngspice_fails(tmp_path):
 def test_loop_bench_fails_without_a_netlist(tmp_path):
     done = run_loops(tmp_path, tmp_path / "absent.spice")
     assert done.returncode != 0 and "no such file" in done.stderr and done.stdout == ""
+
+
+def bias_sources(folder):
+    return re.findall(r"(?m)^ibias_\w+ vdd ibias_\w+ (\S+)$", (folder / "cm_loops.sp").read_text())
+
+
+def test_loop_bench_takes_the_default_bias_current(loops_run):
+    assert bias_sources(loops_run[0]) == ["2e-05", "2e-05"]
+
+
+def test_loop_bench_takes_the_bias_current_of_an_at_point(tmp_path):
+    done = run_loops(tmp_path, CASES / "known_loops.spice", bias="19.0")
+    assert done.returncode == 0, done.stderr
+    assert bias_sources(tmp_path) == ["1.9e-05", "1.9e-05"]
+
+
+def test_loop_bench_fails_on_a_garbled_bias_current(tmp_path):
+    done = run_loops(tmp_path, CASES / "known_loops.spice", bias="19uA")
+    assert done.returncode == 1 and "SIGNOFF_IBIAS_UA is '19uA'" in done.stderr and done.stdout == ""
+    assert not (tmp_path / "cm_loops.sp").exists()
+
+
+@pytest.mark.parametrize("text, expected", [("19.0", 19.0), ("19", 19.0), ("1.9e1", 19.0), (".5", 0.5)])
+def test_bias_current_is_read_as_a_decimal(text, expected):
+    assert loops.bias_current_ua({"SIGNOFF_IBIAS_UA": text}) == expected
+
+
+def test_bias_current_without_a_value_is_the_default():
+    assert loops.bias_current_ua({"SIGNOFF_VDD": "1.8"}) == 20.0
+
+
+@pytest.mark.parametrize("text", ["", " 19", "19uA", "abc", "-19", "+19", "0", "0.0", "nan", "inf", "1e999", "0x13", "19,5"])
+def test_a_garbled_bias_current_fails(text):
+    with pytest.raises(loops.BenchError, match="SIGNOFF_IBIAS_UA"):
+        loops.bias_current_ua({"SIGNOFF_IBIAS_UA": text})
 
 
 def test_loop_bench_fails_outside_signoff(tmp_path):
@@ -298,7 +348,7 @@ def test_netlist_fails_without_the_cell_or_its_nets(text, words):
 
 def test_deck_refuses_other_ports():
     with pytest.raises(loops.BenchError, match="ports"):
-        loops.deck("header.spice", "cells.spice", ["vdd", "vss", "inn", "inp", "outp", "outn", "vcm", "ibias"])
+        loops.deck("header.spice", "cells.spice", ["vdd", "vss", "inn", "inp", "outp", "outn", "vcm", "ibias"], 20.0)
 
 
 def test_continuation_lines_are_joined():

@@ -294,9 +294,12 @@ simulated the schematic netlist. The findings and what was done about them:
      - medium
      - With ibias at 19.2 uA the schematic gave 198.7 MHz at ss_hot.
      - The unity-gain target was raised; the extracted op-amp gives about
-       7 % margin at ss_hot. A bench case with a low bias current is not
-       added, because the bias source of the stage is not built yet.
-     - The rows opamp_ugf and opamp_ugf_mc. The low-bias case is not run.
+       7 % margin at ss_hot. The open-loop bench takes the bias current as a
+       parameter, so own rows hold the op-amp at a bias current 5 % low.
+     - The rows opamp_ugf and opamp_ugf_mc, and opamp_gain_low_bias,
+       opamp_ugf_low_bias and opamp_pm_low_bias at 19 uA. On the extracted
+       op-amp as first signed off, opamp_ugf_low_bias gave 201.7 MHz at
+       ss_hot.
    * - A3
      - The input common-mode range at ss_hot was 0.79 V to 0.94 V.
      - medium
@@ -331,7 +334,9 @@ simulated the schematic netlist. The findings and what was done about them:
        about 105 mV of output, or 0.21 of the back end's range.
      - None yet. The pending row of the residue filter carries it; enlarging
        m3 and m4, the main source, costs phase margin.
-     - The rows residue and residue_mc. Not run yet.
+     - The op-amp's own row opamp_offset over 30 samples at tt, which the
+       extracted op-amp as first signed off misses with a sigma of 2.80 mV,
+       then the rows residue and residue_mc, not run yet.
    * - A7
      - The output common mode sat 14 to 34 mV below vcm.
      - low

@@ -109,6 +109,48 @@ the gates of m7 and m8, and measures each return ratio by double injection
 (a probe voltage source in series and a probe current source into the gate
 side, two AC runs). The probes are test equipment in the copy only.
 
+``benches/opamp_offset.sp`` ties each output to the opposite input through a
+0 V source, which is unity feedback at DC, and loads each output with the
+biquad's DC load (36 kohm to 0.9 V). The input common mode therefore settles
+at the output common mode. Two operating points are solved, the second with a
+10 mV differential step split between the two feedback sources, so that the
+input common mode stays where it was. Mismatch would otherwise turn a
+common-mode step into a differential output. ``benches/opamp_offset.py`` reads
+both points from ``opamp_offset.txt`` and prints ``offset_mv``, the
+differential input v(inp) - v(inn) at which the differential output v(outp) -
+v(outn) is zero. The figure is positive when a positive differential input is
+needed to bring the output to zero. It is the zero crossing of the line
+through the two points, so the finite DC gain is corrected for. Without the
+correction the first point alone reads low by one part in the DC gain, which
+is under 0.1 % at tt. The script fails on a missing, empty or garbled file,
+on other columns or more than one row, and on a gain below 10 between the two
+points, where no working amplifier closes the loop. The row opamp_offset takes
+the sigma of offset_mv over 30 mismatch samples at tt.
+
+The open-loop and offset decks and the common-mode loop bench take the bias
+current from the parameter ``ibias_ua`` in uA, which is 20 unless a row sets
+it, for example with ``at = {ibias_ua = [19]}``. Each deck defines its
+default with ``.param`` at its top. signoff writes a row's value as a
+``.param`` line before the deck and again after it, and ngspice takes the last
+definition, so the row's value wins. A command bench gets the value in the
+environment variable ``SIGNOFF_IBIAS_UA``, written as in the row (``19``)
+or as a float where ``signoff sim --at ibias_ua=19`` sets it (``19.0``).
+``benches/opamp_cm_loops.py`` uses 20 uA when that variable is not set, and
+stops with a message when it holds anything but a plain decimal number above
+zero.
+
+The rows opamp_gain, opamp_ugf, opamp_pm, opamp_cm_first_pm,
+opamp_cm_output_pm and opamp_supply run at tt, ss_hot and ff_cold, each at
+-40, 27 and 125 °C (``at = {temp = [-40, 27, 125]}``). These nine points
+contain ss_cold and ff_hot, which share process and supply with ss_hot and
+ff_cold, and add the points between the corners, such as ss at 1.62 V and 27
+°C, where the op-amp as first signed off missed its phase margin (design
+review of the architecture, second review, finding R5). The same points at
+all five corners would run six of the fifteen twice. The rows
+opamp_gain_low_bias, opamp_ugf_low_bias and opamp_pm_low_bias hold the limits
+of the nominal rows with ibias 5 % low (19 uA) at the five corners (design
+review findings, review of the op-amp as built, finding A2).
+
 Results
 -------
 

@@ -94,7 +94,14 @@ def unity_crossing(frequency, response):
     share = decibels[0] / (decibels[0] - decibels[1])
     phase = phase_deg(response)[k:k + 2]
     crossing = 10.0 ** (logs[0] + share * (logs[1] - logs[0]))
-    return float(crossing), float(180.0 + phase[0] + share * (phase[1] - phase[0]))
+    margin = 180.0 + phase[0] + share * (phase[1] - phase[0])
+    # A phase that has risen above its low-frequency value by the crossing
+    # means a resonance swung it the other way round, or right-half-plane
+    # poles in the broken loop; no phase margin can be read off it.
+    if margin > 180.0:
+        raise FigureError(f"the phase has risen to {margin - 180.0:.1f} degrees at the unity-gain crossing"
+                          f" ({crossing:g} Hz), so the loop has no phase margin to read")
+    return float(crossing), float(margin)
 
 
 def loop_figures(frequency, response):

@@ -372,6 +372,16 @@ def test_a_gain_just_below_unity_at_the_end_crosses_there():
     assert FREQUENCY[-2] < crossing <= FREQUENCY[-1] and margin == pytest.approx(135.0)
 
 
+def test_a_phase_risen_past_zero_at_the_crossing_has_no_margin():
+    # a resonance swung the phase up by 251 degrees, as one extracted output
+    # common-mode loop did; just below 0 degrees it still reads as a margin
+    magnitude = numpy.logspace(3, -3, len(FREQUENCY))
+    with pytest.raises(figures.FigureError, match="has risen to 71.0 degrees"):
+        figures.unity_crossing(FREQUENCY, response(magnitude, numpy.linspace(0.0, 142.0, len(FREQUENCY))))
+    crossing, margin = figures.unity_crossing(FREQUENCY, response(magnitude, numpy.linspace(0.0, -0.2, len(FREQUENCY))))
+    assert margin == pytest.approx(179.9)
+
+
 def test_a_gain_below_unity_at_the_start_fails():
     magnitude = numpy.logspace(math.log10(0.9999), -3, len(FREQUENCY))
     with pytest.raises(figures.FigureError, match="below unity already"):
@@ -417,7 +427,7 @@ def test_the_first_of_two_crossings_is_taken(first, second):
 @pytest.mark.parametrize("start, fails", [(89.0, False), (91.0, True), (-89.0, False), (-91.0, True), (359.0, False)])
 def test_the_phase_must_start_near_zero(start, fails):
     magnitude = numpy.logspace(3, -3, len(FREQUENCY))
-    phase = numpy.linspace(start, start - 90.0, len(FREQUENCY))
+    phase = numpy.linspace(start, start - 200.0, len(FREQUENCY))
     if fails:
         with pytest.raises(figures.FigureError, match="lowest frequency"):
             figures.unity_crossing(FREQUENCY, response(magnitude, phase))

@@ -85,13 +85,13 @@ namespace eval ::warpipe::opamp {
         cmfb_load_gm_id 9.6
         ugf_margin      1.28
         pole_ratio      1.0
-        zero_ratio      0.7
+        zero_ratio      0.72
         output_pf       0.12
         x1_extra_pf     0.08
         cascode_vds     0.15
         replica_ua      8
         drive_share     0.9
-        rsense1_kohm    400
+        rsense1_kohm    300
         rsense2_kohm    150
         csense1_pf      0.03
         csense2_pf      0.02

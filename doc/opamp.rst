@@ -5,7 +5,8 @@ The cell ``opamp`` is the fully differential two-stage Miller op-amp of the
 residue filter. Both biquad op-amps use it. It is sized by ``bin/warpipe size``
 from the specification and the gm/ID tables, drawn by the generated Magic
 script ``layout/opamp.tcl`` and signed off on its extracted netlist at the
-three corners of the specification.
+five corners of the specification, with its own rows also run at -40, 27 and
+125 °C at each process and supply and with the bias current 5 % low.
 
 Circuit
 -------
@@ -16,18 +17,36 @@ m4) take their gates from the common mode of their own drains through the
 res_high_po pair r1, r2, bypassed by the MIM capacitors c3, c4. This fixes the
 first-stage outputs x1p and x1n at one V_SG below vdd, and the second-stage
 pfets (m5, m6), whose gates sit at the same voltage, carry a current set by
-their width ratio to the loads. The second-stage nfet sinks (m7, m8) are driven
-by the output common-mode loop: r5, r6 and c5, c6 sense the output common mode,
-the error pair m9, m10 compares it with vcm, and the pfet mirror m12, m13 feeds
-the nfet diode m14, which mirrors into the sinks. The Miller capacitors c1, c2
-with the nulling resistors r3, r4 (res_high_po_1p41) close each half of the
-second stage.
+their width ratio to the loads. Loads and drivers therefore share their length
+and current density. The second-stage nfet sinks (m7, m8) are driven by the
+output common-mode loop: r5, r6 and c5, c6 sense the output common mode, the
+error pair m9, m10 compares it with vcm, and the pfet mirror m12, m13 feeds the
+nfet diode m14, which mirrors into the sinks. The Miller capacitors c1, c2 with
+the nulling resistors r3, r4 (res_high_po_1p41) close each half of the second
+stage.
 
-The cascode gates are tied to the ibias port. The bias current flows through
-rb into the bias diode, so the port sits at V_GS of mb plus the drop on rb,
-about 1.22 V to 1.26 V over the corners (schematic), which is the cascode gate voltage that the sizing asks
-for. At 1.62 V this leaves less than 0.5 V for the source that drives ibias,
-so that source must be a plain pfet mirror, not a cascoded one.
+The cascode gate voltage casc comes from a replica of the load. mr3, a pfet
+diode at the loads' length and current density, puts rd one load V_SG below
+vdd, where x1p and x1n sit. rr drops a fixed voltage from rd to ra at the
+replica current, and mrc, a diode-connected nfet at the cascodes' length and
+current density, stands on ra and is fed from mrp, a pfet mirrored from rd.
+The cascode sources then sit that fixed voltage below x1p and x1n, so the
+cascodes keep their V_DS when the load V_SG moves with process, supply and
+temperature. The cascodes of the op-amp as first built took their gates from
+the ibias port, which hardly moves, and their V_DS fell to 0.03 V at ss, 1.62
+V and -40 °C, where x1p and x1n sit lowest. mrs sinks both replica branches
+and is mirrored from the bias diode.
+
+The ibias port is the bias diode mb itself, about 0.6 V to 0.72 V over the
+corners, so the plain pfet mirror outputs of the bias cell that feed it keep
+about 0.9 V of V_SD at 1.62 V.
+
+The nulling zero lies below the output pole, at 0.72 of it. Between the zero
+and the output pole the loop gain falls more slowly, so the Miller capacitor
+can be larger for the same unity-gain frequency. At the cold corners the input
+pair's gm is highest and the second stage carries the least current, because
+the loads then run at a larger V_SG than the drivers' V_SD, and a zero placed
+on the output pole left 57 to 60 degrees of phase margin there.
 
 Ports
 -----
@@ -52,7 +71,7 @@ Ports
      - output common-mode reference, 0.9 V
    * - ibias
      - input
-     - 20 uA sunk into the cell, port voltage about 1.22 V to 1.26 V
+     - 20 uA sunk into the cell, port voltage about 0.6 V to 0.72 V
 
 Sizing
 ------
@@ -61,14 +80,23 @@ Sizing
 ``bin/warpipe tables``. The tail current is a fixed multiple of ibias, and
 each device width follows from its current and a chosen gm/ID at a chosen
 length (the ``plan`` in ``lib/warpipe/opamp.tcl``). The Miller capacitor is
-set by gm1 and a unity-gain target at tt that lies above the specification's
-200 MHz by ``ugf_margin``, because gm1 falls by about a quarter at ss_hot. The
-second-stage transconductance is found by iteration for an output pole at
-``pole_ratio`` times that target, with the first-stage output capacitance
-taken from the tables, and the nulling resistor puts the zero on that pole.
-The cascode gate voltage sets the length of rb. The resistor values come from
-the kit's res_high_po model at tt (ohms per micron of length plus the two
-contact heads), and the MIM sides from its area and edge capacitance.
+set by gm1 and a unity-gain target at tt that lies above the op-amp's 200 MHz
+by ``ugf_margin``. The drivers' current density is read off the table at the
+loads' V_SG, and the second-stage transconductance is found by iteration for
+an output pole at ``pole_ratio`` times that target, with the first-stage
+output capacitance taken from the tables and the loads' drain capacitance.
+The nulling resistor puts the zero at ``zero_ratio`` of the output pole. The
+replica devices take the widths of the load, the cascode and the bias diode
+scaled to the replica current, and rr is ``cascode_vds`` over that current.
+The resistor values come from the kit's res_high_po model at tt (ohms per
+micron of length plus the two contact heads), and the MIM sides from its area
+and edge capacitance.
+
+The predicted input offset is the root sum of squares of the pair's
+threshold mismatch and the loads' threshold mismatch times gm3/gm1. The
+mismatch of a device pair is taken as 6.9 mV um for nfet_01v8 and 6.7 mV um
+for pfet_01v8 over the square root of the gate area, values read off 60
+mismatch samples of the op-amp schematic at tt with the kit's mismatch models.
 
 ngspice ignores ``mult`` and ``m`` on the kit's res_high_po subcircuits, so
 every resistor is a single device of ``mult`` 1; the layout may draw a long

@@ -6,7 +6,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 SPEC = spec/stage1.spec
 CELLS = opamp
-SIZE_LIB = $(addprefix lib/warpipe/,warpipe.tcl files.tcl spec.tcl gmid.tcl opamp.tcl)
+SIZE_LIB = $(addprefix lib/warpipe/,warpipe.tcl files.tcl spec.tcl gmid.tcl opamp.tcl bias.tcl)
 
 .PHONY: all tables size schematic netlist layout gds views test test-tcl test-python \
 	check-guard-ring signoff clean

@@ -5,7 +5,9 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 SPEC = spec/stage1.spec
-CELLS = opamp
+CELLS = opamp bias
+SCHEMATICS = $(CELLS:%=build/xschem/%.sch) $(CELLS:%=build/xschem/%.sym)
+NETLISTS = $(CELLS:%=build/netlist/%.spice)
 SIZE_LIB = $(addprefix lib/warpipe/,warpipe.tcl files.tcl spec.tcl gmid.tcl opamp.tcl bias.tcl)
 
 .PHONY: all tables size schematic netlist layout gds views test test-tcl test-python \
@@ -23,14 +25,15 @@ size: build/size/stage1.tcl
 build/size/stage1.tcl: $(SPEC) build/tables/nfet_01v8.csv $(SIZE_LIB)
 	bin/warpipe size $(SPEC)
 
-schematic: $(CELLS:%=build/xschem/%.sch)
+schematic: $(SCHEMATICS)
 
-build/xschem/%.sch: build/size/stage1.tcl lib/warpipe/xschem.tcl
+# one run writes the views of every cell
+$(SCHEMATICS) &: build/size/stage1.tcl lib/warpipe/xschem.tcl
 	bin/warpipe schematic
 
-netlist: $(CELLS:%=build/netlist/%.spice)
+netlist: $(NETLISTS)
 
-build/netlist/%.spice: build/xschem/%.sch scripts/netlist.tcl
+$(NETLISTS) &: $(SCHEMATICS) scripts/netlist.tcl
 	tclsh scripts/netlist.tcl
 
 layout: $(CELLS:%=build/layout/%.tcl)

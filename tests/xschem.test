@@ -610,5 +610,167 @@ test xschem-5.2 {a symbol that xschem cannot find fails the netlist and leaves n
         [file exists [file join $directory opamp.spice]]
 } -result {ok 0}
 
+# the bias cell beside the op-amp
+
+set bias_point {
+bias {
+    ports {vdd vss ibias ib1 ib2}
+    devices {
+        {model nfet_01v8 w 44.2 l 6 nf 10 mult 1 name m1 pins {d ibias g ibias s vss b vss} role nfet_mirror}
+        {model nfet_01v8 w 44.2 l 6 nf 10 mult 1 name m2 pins {d pgate g ibias s vss b vss} role nfet_mirror}
+        {model nfet_01v8 w 4.42 l 6 nf 1 mult 1 name md1 pins {d vss g vss s vss b vss} role dummy}
+        {model nfet_01v8 w 4.42 l 6 nf 1 mult 1 name md2 pins {d vss g vss s vss b vss} role dummy}
+        {model pfet_01v8 w 87.66 l 3 nf 18 mult 1 name m3 pins {d pgate g pgate s vdd b vdd} role pfet_mirror}
+        {model pfet_01v8 w 87.66 l 3 nf 18 mult 1 name m4 pins {d ib1 g pgate s vdd b vdd} role pfet_mirror}
+        {model pfet_01v8 w 87.66 l 3 nf 18 mult 1 name m5 pins {d ib2 g pgate s vdd b vdd} role pfet_mirror}
+        {model pfet_01v8 w 4.87 l 3 nf 1 mult 1 name md3 pins {d vdd g vdd s vdd b vdd} role dummy}
+        {model pfet_01v8 w 4.87 l 3 nf 1 mult 1 name md4 pins {d vdd g vdd s vdd b vdd} role dummy}
+    }
+}
+}
+
+# a size file of both cells, the bias cell's entry changed by a script
+proc two_cells {name {script {}}} {
+    set sizes [dict merge $::design_point $::bias_point]
+    dict set sizes bias [apply [list {bias} "$script\nreturn \$bias"] [dict get $sizes bias]]
+    set path [file join $::scratch sizes $name.tcl]
+    write_text $path "# both cells for a test\n[::warpipe::opamp::format_sizes $sizes]"
+    return $path
+}
+
+proc bias_netlist {} {
+    set path [file join $::scratch both bias.spice]
+    if {![file exists $path]} {
+        ::warpipe::xschem::write [two_cells both] [file join $::scratch both]
+        ::warpipe::xschem::netlist [file join $::scratch both bias.sch] [file join $::scratch both]
+    }
+    return $path
+}
+
+test xschem-6.1 {every cell of the size file gets a schematic and a symbol with the marker} -body {
+    bias_netlist
+    set directory [file join $scratch both]
+    set first "v \{xschem version=3.4.7 file_version=1.2 $marker"
+    list [lsort [glob -tails -directory $directory *.sch *.sym]] \
+        [lmap file {bias.sch bias.sym} {
+            expr {[lindex [split [read_text [file join $directory $file]] \n] 0] eq $first ? "ok" : $file}
+        }]
+} -result {{bias.sch bias.sym opamp.sch opamp.sym} {ok ok}}
+
+test xschem-6.2 {the bias netlist has its own ports in order and every device with its sizes} -body {
+    lassign [::warpipe::xschem::read_netlist [bias_netlist]] name subckt_ports
+    list $name $subckt_ports [::warpipe::xschem::check_netlist [bias_netlist] [two_cells both]] \
+        [::warpipe::xschem::check_netlist [bias_netlist] [two_cells both] bias]
+} -result {bias {vdd vss ibias ib1 ib2} 9 9}
+
+test xschem-6.3 {the bias netlist checked as the op-amp, or as a cell the size file lacks, fails} -body {
+    set only_opamp [fresh_sizes]
+    list [refused {::warpipe::xschem::check_netlist [bias_netlist] [two_cells both] opamp} \
+            [list WARPIPE NETLIST [bias_netlist]] ".subckt is 'bias', not opamp" "mb: missing"] \
+        [refused {::warpipe::xschem::check_netlist [bias_netlist] $only_opamp} \
+            [list WARPIPE NETLIST [bias_netlist]] ".subckt is 'bias', which is no cell"]
+} -result {ok ok}
+
+test xschem-6.4 {a changed output device in the bias netlist fails and names it} -body {
+    set text [read_text [bias_netlist]]
+    set path [file join $scratch netlists bias_changed.spice]
+    write_text $path [string map {"Xm5 ib2 pgate vdd vdd sky130_fd_pr__pfet_01v8 L=3 " "Xm5 ib1 pgate vdd vdd sky130_fd_pr__pfet_01v8 L=3 "} $text]
+    list [expr {[read_text $path] ne $text}] \
+        [refused {::warpipe::xschem::check_netlist $path [two_cells both]} [list WARPIPE NETLIST $path] "m5: nodes"]
+} -result {1 ok}
+
+test xschem-6.5 {a user of the bias symbol connects its pins in the .subckt order} -body {
+    bias_netlist
+    set directory [file join $scratch both]
+    set text "v {xschem version=3.4.7 file_version=1.2\n}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+    append text "C {bias.sym} 0 0 0 0 {name=x1}\n"
+    set number 0
+    foreach port {vdd vss ibias ib1 ib2} {
+        lassign [lindex [dict get $::warpipe::xschem::bias_ports $port] 2] x y
+        append text "C {devices/iopin.sym} $x $y 0 0 {name=p[incr number] lab=net_$port}\n"
+    }
+    write_text [file join $directory bias_user.sch] $text
+    set netlist [::warpipe::xschem::netlist [file join $directory bias_user.sch] $directory]
+    lsearch -inline -regexp [split [read_text $netlist] \n] {^x1 }
+} -result {x1 net_vdd net_vss net_ibias net_ib1 net_ib2 bias}
+
+test xschem-6.6 {the bias symbol's box holds its outputs, 2 or 16} -body {
+    set result {}
+    foreach count {2 16} {
+        set ports {vdd vss ibias}
+        for {set k 1} {$k <= $count} {incr k} {
+            lappend ports ib$k
+        }
+        set text [::warpipe::xschem::symbol bias [dict create ports $ports devices {}]]
+        set ys {}
+        foreach line [split $text \n] {
+            if {[regexp {^L 4 (-?80) (\S+) (-?80) (\S+) } $line -> x0 y0 x1 y1] && $x0 == -$x1} {
+                lappend ys $y0
+            }
+        }
+        lappend result [lsort -integer $ys] [regexp "name=ib$count dir=out" $text]
+    }
+    set result
+} -result {{-60 60} 1 {-60 280} 1}
+
+test xschem-6.7 {a cell without drawing tables, a role of the other cell and an unplaced port fail} -body {
+    set sizes [dict merge $design_point $bias_point]
+    dict set sizes filter [dict get $sizes bias]
+    set unknown [file join $scratch sizes unknown_cell.tcl]
+    write_text $unknown [::warpipe::opamp::format_sizes $sizes]
+    set role [two_cells bias_role {lset bias 3 0 [dict replace [lindex $bias 3 0] role pair]}]
+    set port [two_cells bias_port {lset bias 1 {vdd vss ibias ib1 ib17}}]
+    list [refused {::warpipe::xschem::write $unknown [file join $scratch unknown_cell]} \
+            [list WARPIPE SIZES $unknown] "cell 'filter'"] \
+        [refused {::warpipe::xschem::write $role [file join $scratch bias_role]} \
+            [list WARPIPE SIZES $role] "bias: device 'm1': role 'pair'"] \
+        [refused {::warpipe::xschem::write $port [file join $scratch bias_port]} \
+            [list WARPIPE SIZES $port] "bias: port 'ib17'"] \
+        [file exists [file join $scratch unknown_cell opamp.sch]]
+} -result {ok ok ok 0}
+
+test xschem-6.8 {ngspice mirrors 20 uA into both outputs of the bias netlist} -body {
+    set directory [file join $scratch ngspice bias]
+    file mkdir $directory
+    set deck [file join $directory op.sp]
+    write_text $deck [join [list \
+        "bias operating point" \
+        ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
+        ".include [bias_netlist]" \
+        "xdut vdd 0 ibias ib1 ib2 bias" \
+        "vsupply vdd 0 1.8" \
+        "ibias vdd ibias 20u" \
+        "vout1 ib1 0 0.7" \
+        "vout2 ib2 0 0.7" \
+        ".control" \
+        "set num_threads=1" \
+        "op" \
+        "print i(vout1) i(vout2)" \
+        ".endc" \
+        ".end" ""] \n]
+    set ::env(OMP_NUM_THREADS) 1
+    set log [exec ngspice -b $deck </dev/null 2>@1]
+    lmap source {vout1 vout2} {
+        if {![regexp -line "^i\\($source\\) = (\\S+)$" $log -> value]} {
+            return "no i($source) in the log:\n$log"
+        }
+        expr {abs($value / 20e-6 - 1) < 0.05 ? "ok" : $value}
+    }
+} -result {ok ok}
+
+test xschem-6.9 {the netlist command netlists every cell} -setup {
+    set build [file join $scratch both_build]
+    file mkdir [file join $build size]
+    file copy -force [two_cells both] [file join $build size stage1.tcl]
+    set ::env(WARPIPE_BUILD) $build
+} -body {
+    exec tclsh [file join $repository bin warpipe] schematic 2>@1
+    set output [exec tclsh [file join $repository scripts netlist.tcl] 2>@1]
+    list [lsort [glob -tails -directory [file join $build netlist] *]] \
+        [expr {$output eq [join [list \
+            "[file join $build netlist opamp.spice]: 33 devices, as in the size file" \
+            "[file join $build netlist bias.spice]: 9 devices, as in the size file"] \n]}]
+} -cleanup restore -result {{bias.spice opamp.spice} 1}
+
 file delete -force $scratch
 cleanupTests

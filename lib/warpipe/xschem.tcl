@@ -94,6 +94,34 @@ namespace eval ::warpipe::xschem {
         outn  {opin out {100 20} {80 20}}
     }
 
+    # bias ports: supplies and the input on the left, the outputs on the
+    # right, as many as the cell has
+    variable bias_ports {
+        vdd   {iopin inout {-100 -40} {-80 -40}}
+        vss   {iopin inout {-100 -20} {-80 -20}}
+        ibias {ipin in {-100 20} {-80 20}}
+    }
+    apply {{} {
+        variable bias_ports
+        for {set k 1} {$k <= [dict get $::warpipe::bias::plan most_outputs]} {incr k} {
+            dict set bias_ports ib$k [list opin out [list 100 [expr {20 * $k - 60}]] \
+                [list 80 [expr {20 * $k - 60}]]]
+        }
+    } ::warpipe::xschem}
+    variable bias_rows {nfet pfet dummy}
+    variable bias_row_of {nfet_mirror nfet pfet_mirror pfet dummy dummy}
+    variable bias_titles {
+        nfet  {nfet mirror}
+        pfet  {pfet mirror}
+        dummy dummies
+    }
+
+    # drawing tables of each cell by variable name, and the symbol's body
+    variable cells {
+        opamp {ports ports rows rows row_of row_of titles titles body amplifier}
+        bias  {ports bias_ports rows bias_rows row_of bias_row_of titles bias_titles body box}
+    }
+
     variable name_pattern {^[A-Za-z][A-Za-z0-9_]*$}
     variable patterns {
         double  {^[-+]?(0|[1-9][0-9]*)(\.[0-9]+)?([eE][-+]?[0-9]+)?$}
@@ -104,6 +132,13 @@ namespace eval ::warpipe::xschem {
 
 proc ::warpipe::xschem::fail {kind path text} {
     return -code error -errorcode [list WARPIPE $kind $path] "$path: $text"
+}
+
+# a drawing table of a cell
+proc ::warpipe::xschem::table {cell key} {
+    variable cells
+    variable [dict get $cells $cell $key]
+    set [dict get $cells $cell $key]
 }
 
 proc ::warpipe::xschem::agree {a b} {
@@ -128,10 +163,9 @@ proc ::warpipe::xschem::size_number {path device key text} {
     return $value
 }
 
-proc ::warpipe::xschem::check_device {path device} {
+proc ::warpipe::xschem::check_device {path cell device} {
     variable symbols
     variable keys
-    variable row_of
     variable name_pattern
 
     if {![string is list $device] || [llength $device] % 2 != 0} {
@@ -152,8 +186,9 @@ proc ::warpipe::xschem::check_device {path device} {
     }
     set symbol [dict get $symbols $model]
     set role [dict get $device role]
+    set row_of [table $cell row_of]
     if {![dict exists $row_of $role]} {
-        fail SIZES $path "device '$name': role '$role' has no row (known: [join [dict keys $row_of] {, }])"
+        fail SIZES $path "$cell: device '$name': role '$role' has no row (known: [join [dict keys $row_of] {, }])"
     }
 
     set pins [dict get $device pins]
@@ -188,40 +223,54 @@ proc ::warpipe::xschem::check_device {path device} {
     }
 }
 
-# Returns the op-amp's dict {ports devices} after checking every entry.
+# Returns the size file's cells, each a dict {ports devices}, after
+# checking every entry.
 proc ::warpipe::xschem::check_sizes {path sizes} {
-    variable ports
+    variable cells
 
-    if {![dict exists $sizes opamp ports] || ![dict exists $sizes opamp devices]} {
-        fail SIZES $path "no opamp entry with ports and devices"
+    if {[dict size $sizes] == 0} {
+        fail SIZES $path "no cells"
     }
-    set cell [dict get $sizes opamp]
-    set port_list [dict get $cell ports]
+    dict for {cell body} $sizes {
+        if {![dict exists $cells $cell]} {
+            fail SIZES $path "cell '$cell' has no drawing tables here (known: [join [dict keys $cells] {, }])"
+        }
+        if {![string is list $body] || [llength $body] % 2 != 0
+                || ![dict exists $body ports] || ![dict exists $body devices]} {
+            fail SIZES $path "no $cell entry with ports and devices"
+        }
+        check_cell $path $cell $body
+    }
+    return $sizes
+}
+
+proc ::warpipe::xschem::check_cell {path cell body} {
+    set places [table $cell ports]
+    set port_list [dict get $body ports]
     if {[llength $port_list] == 0} {
-        fail SIZES $path "opamp has no ports"
+        fail SIZES $path "$cell has no ports"
     }
     foreach port $port_list {
-        if {![dict exists $ports $port]} {
-            fail SIZES $path "port '$port' has no place on the symbol (known: [join [dict keys $ports] {, }])"
+        if {![dict exists $places $port]} {
+            fail SIZES $path "$cell: port '$port' has no place on the symbol (known: [join [dict keys $places] {, }])"
         }
     }
     if {[llength [lsort -unique $port_list]] != [llength $port_list]} {
-        fail SIZES $path "ports '$port_list' repeat a name"
+        fail SIZES $path "$cell: ports '$port_list' repeat a name"
     }
 
     set names {}
-    if {[llength [dict get $cell devices]] == 0} {
-        fail SIZES $path "opamp has no devices"
+    if {[llength [dict get $body devices]] == 0} {
+        fail SIZES $path "$cell has no devices"
     }
-    foreach device [dict get $cell devices] {
-        check_device $path $device
+    foreach device [dict get $body devices] {
+        check_device $path $cell $device
         set name [string tolower [dict get $device name]]
         if {$name in $names} {
-            fail SIZES $path "device name '[dict get $device name]' is used twice"
+            fail SIZES $path "$cell: device name '[dict get $device name]' is used twice"
         }
         lappend names $name
     }
-    return $cell
 }
 
 # schematic and symbol text
@@ -241,16 +290,16 @@ proc ::warpipe::xschem::instance {symbol x y rotation flip attributes} {
     append text [join $lines \n] "}\n"
 }
 
-proc ::warpipe::xschem::schematic {cell} {
+proc ::warpipe::xschem::schematic {name cell} {
     variable symbols
     variable attributes
     variable wires
-    variable rows
-    variable row_of
-    variable titles
     variable column_pitch
     variable row_pitch
-    variable ports
+    set ports [table $name ports]
+    set rows [table $name rows]
+    set row_of [table $name row_of]
+    set titles [table $name titles]
 
     set text [header]
     append text "K {}\nV {}\nS {}\nE {}\n"
@@ -308,15 +357,27 @@ proc ::warpipe::xschem::schematic {cell} {
     append text $texts $nets $instances
 }
 
-proc ::warpipe::xschem::symbol {cell} {
-    variable ports
+proc ::warpipe::xschem::symbol {name cell} {
+    set ports [table $name ports]
 
     set text [header]
     append text "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n"
     append text "V {}\nS {}\nE {}\n"
 
-    # body
-    foreach {x0 y0 x1 y1} {-80 -100 80 -30  80 -30 80 30  80 30 -80 100  -80 100 -80 -100} {
+    # body: an amplifier's outline, or a box around the body ends of the
+    # cell's own pins
+    variable cells
+    if {[dict get $cells $name body] eq "amplifier"} {
+        set outline {-80 -100 80 -30  80 -30 80 30  80 30 -80 100  -80 100 -80 -100}
+        set names {-35 -45 -35 -12}
+    } else {
+        set ys [lmap port [dict get $cell ports] {lindex [dict get $ports $port] 3 1}]
+        set top [expr {min(-40, [tcl::mathfunc::min {*}$ys]) - 20}]
+        set bottom [expr {max(40, [tcl::mathfunc::max {*}$ys]) + 20}]
+        set outline [list -80 $top 80 $top  80 $top 80 $bottom  80 $bottom -80 $bottom  -80 $bottom -80 $top]
+        set names [list -80 [expr {$top - 20}] -20 [expr {$bottom - 25}]]
+    }
+    foreach {x0 y0 x1 y1} $outline {
         append text "L 4 $x0 $y0 $x1 $y1 {}\n"
     }
 
@@ -341,15 +402,20 @@ proc ::warpipe::xschem::symbol {cell} {
         }
     }
     append text $stubs $boxes $labels
-    append text "T {@symname} -35 -12 0 0 0.3 0.3 {}\n"
-    append text "T {@name} -35 -45 0 0 0.2 0.2 {}\n"
+    lassign $names name_x name_y symname_x symname_y
+    append text "T {@symname} $symname_x $symname_y 0 0 0.3 0.3 {}\n"
+    append text "T {@name} $name_x $name_y 0 0 0.2 0.2 {}\n"
 }
 
+# schematic and symbol of every cell of the size file
 proc ::warpipe::xschem::write {sizes_path directory} {
-    set cell [check_sizes $sizes_path [::warpipe::opamp::load_sizes $sizes_path]]
-    ::warpipe::files::write_all [list \
-        [file join $directory opamp.sch] [schematic $cell] \
-        [file join $directory opamp.sym] [symbol $cell]]
+    set sizes [check_sizes $sizes_path [::warpipe::opamp::load_sizes $sizes_path]]
+    set pairs {}
+    dict for {name cell} $sizes {
+        lappend pairs [file join $directory $name.sch] [schematic $name $cell] \
+            [file join $directory $name.sym] [symbol $name $cell]
+    }
+    ::warpipe::files::write_all $pairs
 }
 
 proc ::warpipe::xschem::schematic_command {args} {
@@ -484,18 +550,26 @@ proc ::warpipe::xschem::read_netlist {path} {
     return [list $name $ports $devices]
 }
 
-# Compares a netlist with the size file: the cell's name and port order,
-# and every device's subcircuit, nodes and sizes. Returns the device count.
-proc ::warpipe::xschem::check_netlist {netlist_path sizes_path} {
+# Compares a netlist with a cell of the size file, by default the one that
+# the .subckt names: the cell's name and port order, and every device's
+# subcircuit, nodes and sizes. Returns the device count.
+proc ::warpipe::xschem::check_netlist {netlist_path sizes_path {expected ""}} {
     variable symbols
     variable parameters
     variable patterns
 
-    set cell [check_sizes $sizes_path [::warpipe::opamp::load_sizes $sizes_path]]
+    set sizes [check_sizes $sizes_path [::warpipe::opamp::load_sizes $sizes_path]]
     lassign [read_netlist $netlist_path] name ports devices
+    if {$expected eq ""} {
+        set expected $name
+    }
+    if {![dict exists $sizes $expected]} {
+        fail NETLIST $netlist_path ".subckt is '$name', which is no cell of $sizes_path"
+    }
+    set cell [dict get $sizes $expected]
     set problems {}
-    if {$name ne "opamp"} {
-        lappend problems ".subckt is '$name', not opamp"
+    if {$name ne $expected} {
+        lappend problems ".subckt is '$name', not $expected"
     }
     if {$ports ne [dict get $cell ports]} {
         lappend problems "ports '$ports', not '[dict get $cell ports]'"
@@ -546,9 +620,13 @@ proc ::warpipe::xschem::check_netlist {netlist_path sizes_path} {
     return [dict size $devices]
 }
 
+# netlists every cell of the size file
 proc ::warpipe::xschem::netlist_command {} {
     set build [::warpipe::spec::build_dir]
-    set output [netlist [file join $build xschem opamp.sch] [file join $build netlist]]
-    set count [check_netlist $output [file join $build size stage1.tcl]]
-    puts "$output: $count devices, as in the size file"
+    set sizes_path [file join $build size stage1.tcl]
+    foreach cell [dict keys [check_sizes $sizes_path [::warpipe::opamp::load_sizes $sizes_path]]] {
+        set output [netlist [file join $build xschem $cell.sch] [file join $build netlist]]
+        set count [check_netlist $output $sizes_path $cell]
+        puts "$output: $count devices, as in the size file"
+    }
 }

@@ -15,8 +15,8 @@ The first block is the fully differential two-stage Miller op-amp of the residue
 |---|---|---|
 | gm/ID tables | `bin/warpipe tables` | build/tables/nfet_01v8.csv, pfet_01v8.csv |
 | sizing | `bin/warpipe size spec/stage1.spec` | build/size/stage1.tcl, build/size/predictions.json, printed predictions |
-| schematic | `bin/warpipe schematic` | build/xschem/opamp.sch, opamp.sym |
-| netlist | `tclsh scripts/netlist.tcl` | build/netlist/opamp.spice |
+| schematic | `bin/warpipe schematic` | build/xschem/CELL.sch and CELL.sym for each cell of the size file (opamp, bias) |
+| netlist | `tclsh scripts/netlist.tcl` | build/netlist/CELL.spice for each cell |
 | layout | `bin/warpipe layout` | build/layout/opamp.tcl |
 | GDS | Magic runs build/layout/opamp.tcl | build/gds/opamp.gds |
 

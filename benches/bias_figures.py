@@ -1,0 +1,70 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy
+
+CURRENT_FILE = "bias_current.txt"
+OUTPUTS = 2
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+class FigureError(Exception):
+    """A run from which no figure can be taken."""
+
+
+def read_currents(path, outputs=OUTPUTS):
+    """The currents in amperes through the ammeters vmeter1 to vmeterN at the operating point.
+
+    The file is a wrdata file written with wr_vecnames. Its first column is the plot's scale,
+    which an operating point fills with some other vector, so it is not read.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise FigureError(f"{path}: empty")
+    header, rows = lines[0], lines[1:]
+    expected = [f"i(vmeter{k})" for k in range(1, outputs + 1)]
+    if [word.lower() for word in header[1:]] != expected:
+        raise FigureError(f"{path}: columns {' '.join(header)}, expected the scale and then {' '.join(expected)}")
+    if len(rows) != 1:
+        raise FigureError(f"{path}: {len(rows)} rows, expected the operating point alone")
+    row = rows[0]
+    if len(row) != len(header):
+        raise FigureError(f"{path}, line 2: {len(row)} fields, expected {len(header)}")
+    if not all(NUMBER.fullmatch(word) for word in row):
+        raise FigureError(f"{path}, line 2: not a number in '{' '.join(row)}'")
+    currents = numpy.array([float(word) for word in row[1:]])
+    if not numpy.all(numpy.isfinite(currents)):
+        raise FigureError(f"{path}: a value is not finite")
+    return currents
+
+
+def currents_ua(folder):
+    """The current into each op-amp's ibias port in uA, in the order of the bias outputs."""
+    return [float(current) * 1e6 for current in read_currents(Path(folder) / CURRENT_FILE)]
+
+
+def main(arguments):
+    if len(arguments) > 1:
+        print("usage: bias_figures.py [FOLDER]", file=sys.stderr)
+        return 2
+    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        print("bias_figures: give the run folder, or run it as a bench's post with SIGNOFF_DIR set", file=sys.stderr)
+        return 2
+    try:
+        values = currents_ua(folder)
+    except FigureError as error:
+        print(f"bias_figures: {error}", file=sys.stderr)
+        return 1
+    for value in values:
+        print(f"current_ua = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -18,26 +18,13 @@ namespace eval ::warpipe::magic {
     variable strip_length 12.0
     variable mim_contact_width 1.0
     variable supplies {vdd vss}
-    variable rails {top vdd bottom vss}
-    variable rail_roles {second}
     variable rail_width 3.0
     variable rail_spacing 0.6
-    variable full_column_roles {second bias}
-    variable twins {inp inn inn inp c1p c1n c1n c1p x1p x1n x1n x1p zp zn zn zp outp outn outn outp}
 
-    # Blocks left to right, the top row upside down, each row about its
-    # centre block. Each block sends one metal3 strap per net to that net's
-    # metal2 track in the channel between the rows. The cascodes stand
-    # either side of the input pair and the first-stage loads, second stage
-    # and nulling resistors above them, so that the first-stage nets stay
-    # short. Every device on vdd lies in the top row, where the vdd rail
-    # reaches them all.
-    variable rows {
-        top    {c1 m10 m12 m5 r3 m3 mt m4 r4 m6 m13 m9 c2}
-        bottom {rb mb c5 r5 m7 r1 c3 mc1 pair mc2 c4 r2 m8 r6 c6 m11 m14}
-    }
-    variable centres {top mt bottom pair}
-    variable pair_order {md1 m1 m2 m2 m1 md2}
+    # placements by cell, each given in a CELL_layout.tcl of its own, and
+    # the one of the cell being drawn
+    variable placements {}
+    variable current {}
 
     variable models {
         nfet_01v8        {kind mos polarity n generator sky130_fd_pr__nfet_01v8}
@@ -69,6 +56,48 @@ namespace eval ::warpipe::magic {
 
 proc ::warpipe::magic::fail {text} {
     return -code error -errorcode {WARPIPE LAYOUT} "layout: $text"
+}
+
+# A cell's placement. Its blocks lie in two rows left to right, the top row
+# upside down, each row about its centre block, and each block sends one
+# metal3 strap per net to that net's metal2 track in the channel between the
+# rows. A block is a device or, by the name of an array, the devices of
+# pair_order (the input pair) or of one of the stacks. The supply of each
+# row's rail, the roles whose devices are railed and the roles drawn with
+# full column metal are the cell's own, as are the twins, nets that share a
+# track row where they can.
+proc ::warpipe::magic::placement {cell body} {
+    variable placements
+    set known {rows centres rails pair_order stacks twins rail_roles full_column_roles}
+    if {[catch {dict size $body}]} {
+        fail "the placement of '$cell' is not a dict"
+    }
+    foreach key [dict keys $body] {
+        if {$key ni $known} {
+            fail "the placement of '$cell' has an unknown key '$key'"
+        }
+    }
+    foreach key {rows centres rails} {
+        if {![dict exists $body $key]} {
+            fail "the placement of '$cell' has no '$key'"
+        }
+    }
+    set defaults {pair_order {} stacks {} twins {} rail_roles {} full_column_roles {}}
+    dict set placements $cell [dict merge $defaults $body [list cell $cell]]
+}
+
+proc ::warpipe::magic::select {cell} {
+    variable placements
+    variable current
+    if {![dict exists $placements $cell]} {
+        fail "cell '$cell' has no placement"
+    }
+    set current [dict get $placements $cell]
+}
+
+proc ::warpipe::magic::setting {key} {
+    variable current
+    dict get $current $key
 }
 
 proc ::warpipe::magic::units {microns} {
@@ -275,12 +304,11 @@ proc ::warpipe::magic::mos_geometry {device polarity {ends {top bottom}} {column
 # mirror ratio a drop along the columns would shift. Elsewhere it only
 # couples drain to source, so it is drawn under the bar vias alone.
 proc ::warpipe::magic::column_metal {device} {
-    variable full_column_roles
-    expr {[dict exists $device role] && [dict get $device role] in $full_column_roles ? "full" : "via"}
+    expr {[dict exists $device role] && [dict get $device role] in [setting full_column_roles] ? "full" : "via"}
 }
 
-# metal1 gate bars of a device at x, by end, each as its via row and extent
-proc ::warpipe::magic::gate_bars {geometry x} {
+# metal1 gate bars of a device at x, y, by end, each as its via row and extent
+proc ::warpipe::magic::gate_bars {geometry x {y 0}} {
     set bars {}
     foreach end {top bottom} sign {1 -1} {
         set pads [dict get $geometry pads $end]
@@ -296,9 +324,9 @@ proc ::warpipe::magic::gate_bars {geometry x} {
             incr x1 [expr {($short + 1) / 2}]
         }
         set row [dict get $geometry gate_row]
-        paint metal1 $x0 [expr {$sign * ($row - [units 0.115])}] \
-            $x1 [expr {$sign * ($row + [units 0.245])}]
-        dict set bars $end [list [expr {$sign * ($row + [units 0.065])}] $x0 $x1]
+        paint metal1 $x0 [expr {$y + $sign * ($row - [units 0.115])}] \
+            $x1 [expr {$y + $sign * ($row + [units 0.245])}]
+        dict set bars $end [list [expr {$y + $sign * ($row + [units 0.065])}] $x0 $x1]
     }
     return $bars
 }
@@ -387,8 +415,10 @@ proc ::warpipe::magic::mos_block {device phase options} {
         dict set bar_columns $net $xs
     }
 
-    # ring, wide enough for one strap slot per net
-    set count [llength [order $pins {d g s b}]]
+    # Ring, wide enough for one strap slot per net. A device with every pin
+    # on one net gets room for two, because its strap must still find a slot
+    # within the gate bar.
+    set count [expr {max(2, [llength [order $pins {d g s b}]])}]
     set band [units $ring_width]
     set rx [expr {[dict get $geometry diffusion_half] + [units $clearance]}]
     set inset [units $strap_width]
@@ -433,7 +463,7 @@ proc ::warpipe::magic::mos_block {device phase options} {
         }
     }
 
-    set cell opamp_$name
+    set cell [setting cell]_$name
     set block [dict create name $name bbox $bbox \
         cells [list $cell [list [dict get $info generator] [dict get $geometry parameters]]] \
         instances [list [list $cell $name 0 [dict get $geometry origin]]]]
@@ -448,15 +478,15 @@ proc ::warpipe::magic::mos_block {device phase options} {
     if {$rail ne ""} {
         set y [dict get $rows $rail]
         set top [expr {$y + [units 0.2]}]
-        foreach strap [dict get $block straps] {
-            lassign $strap net x low
-            if {$low < $top + [units 0.3]} {
-                fail "device '$name': the strap of '$net' crosses the way from the $rail bar to the rail"
-            }
-        }
         set columns [dict get $bar_columns $rail]
         set x0 [expr {[lindex $columns 0] - [units 0.2]}]
         set x1 [expr {[lindex $columns end] + [units 0.2]}]
+        foreach strap [dict get $block straps] {
+            lassign $strap net x low
+            if {$low < $top + [plate_clearance $x0 $x1]} {
+                fail "device '$name': the strap of '$net' crosses the way from the $rail bar to the rail"
+            }
+        }
         set vias [lmap x $columns {list $x $y}]
         if {[dict get $pins b] eq $rail} {
             set y_ring [expr {-($ry + $band / 2)}]
@@ -472,6 +502,11 @@ proc ::warpipe::magic::mos_block {device phase options} {
     return $block
 }
 
+# metal3 spacing to a plate, wider for one over 3 um
+proc ::warpipe::magic::plate_clearance {x0 x1} {
+    expr {$x1 - $x0 > [units 3] ? [units 0.4] : [units 0.3]}
+}
+
 # nets of the given pins, first appearance first
 proc ::warpipe::magic::order {pins keys} {
     set nets {}
@@ -484,53 +519,43 @@ proc ::warpipe::magic::order {pins keys} {
     return $nets
 }
 
-# The input pair: dummy, m1 half, m2, m2, m1 half, dummy in one row inside
-# a closed p+ tap ring on vss. The m1 halves have their gate contacts on
-# the channel end and the m2 halves on the far end, and one metal1 bar on
-# each end joins the halves of a gate.
-proc ::warpipe::magic::pair_block {devices phase options} {
-    variable shapes {}
-    variable pair_order
-    variable clearance
-    variable ring_width
-    variable slot_pitch
-    variable strap_width
+# common-centroid arrays
 
-    foreach key {md1 m1 m2 md2} {
-        set device [dict get $devices $key]
-        if {[dict get [model $device] polarity] ne "n"} {
-            fail "device '$key': the input pair array is drawn in nfet only"
-        }
+# the dummies and the two devices of a line dummy, A, B, B, A, dummy
+proc ::warpipe::magic::centroid {order} {
+    lassign $order left a b inner_b inner_a right
+    if {[llength $order] != 6 || $inner_a ne $a || $inner_b ne $b
+            || [llength [lsort -unique $order]] != 4} {
+        fail "array line '$order' is not dummy, A, B, B, A, dummy"
     }
-    set m1 [dict get $devices m1]
-    set m2 [dict get $devices m2]
+    list $left $a $b $right
+}
+
+# one half of device a, whose size must equal that of device b
+proc ::warpipe::magic::half {devices a b} {
+    set first [dict get $devices $a]
+    set second [dict get $devices $b]
     foreach key {w l nf} {
-        if {[size $m1 $key] != [size $m2 $key]} {
-            fail "devices 'm1' and 'm2' differ in $key, the common-centroid array needs equal halves"
+        if {[size $first $key] != [size $second $key]} {
+            fail "devices '$a' and '$b' differ in $key, the common-centroid array needs equal halves"
         }
     }
-    set nf [size $m1 nf]
+    set nf [size $first nf]
     if {$nf != int($nf) || int($nf) % 2 != 0} {
-        fail "device 'm1': nf $nf does not split into two equal halves"
+        fail "device '$a': nf $nf does not split into two equal halves"
     }
-    set half [dict merge $m1 [list w [expr {[size $m1 w] / 2.0}] nf [expr {int($nf) / 2}]]]
-    set half_geometry [mos_geometry $half n {top} via]
-    if {[dict get $half_geometry interleave]} {
-        fail "device 'm1': gate length below 0.25 um needs alternating gate contacts, which the pair array does not draw"
-    }
-    set halves [dict create m1 $half_geometry m2 [mos_geometry $half n {bottom} via]]
+    dict merge $first [list w [expr {[size $first w] / 2.0}] nf [expr {int($nf) / 2}]]
+}
 
-    # places along the row
+# places along a line in its order, 0.5 um apart and centred on the origin,
+# each as {key index x geometry}
+proc ::warpipe::magic::line_places {order geometries} {
     set gap [units 0.5]
     set places {}
     set x 0
     set counts [dict create]
-    foreach key $pair_order {
-        if {$key in {m1 m2}} {
-            set geometry [dict get $halves $key]
-        } else {
-            set geometry [mos_geometry [dict get $devices $key] n]
-        }
+    foreach key $order {
+        set geometry [dict get $geometries $key]
         set extent [dict get $geometry diffusion_half]
         if {[llength $places] > 0} {
             incr x [expr {$gap + $extent}]
@@ -540,16 +565,64 @@ proc ::warpipe::magic::pair_block {devices phase options} {
         incr x $extent
     }
     set shift [expr {([lindex $places end 2] + [lindex $places 0 2]) / 2}]
+    lmap place $places {lset place 2 [expr {[lindex $place 2] - $shift}]}
+}
+
+# cell and instance of a place, the halves of a device as NAME_a and NAME_b
+proc ::warpipe::magic::array_names {key index halved} {
+    set instance [expr {$halved ? "${key}_[lindex {- a b} $index]" : $key}]
+    list [setting cell]_$instance $instance
+}
+
+# every terminal of a dummy at x, y tied in metal1 to the ring side at rx
+proc ::warpipe::magic::tie_dummy {geometry x y rx} {
+    set outward [expr {$x < 0 ? -1 : 1}]
+    set row [dict get $geometry gate_row]
+    set inner [expr {$x - $outward * ([dict get $geometry diffusion_half] - [units 0.03])}]
+    foreach end [dict keys [gate_bars $geometry $x $y]] {
+        set sign [expr {$end eq "top" ? 1 : -1}]
+        paint metal1 $x [expr {$y + $sign * ($row - [units 0.115])}] \
+            [expr {$outward * $rx}] [expr {$y + $sign * ($row + [units 0.245])}]
+    }
+    paint metal1 $inner [expr {$y - [units 0.15]}] [expr {$outward * $rx}] [expr {$y + [units 0.15]}]
+}
+
+# The input pair: dummy, A half, B, B, A half, dummy in one row inside a
+# closed p+ tap ring on the body net. The A halves have their gate contacts
+# on the channel end and the B halves on the far end, and one metal1 bar on
+# each end joins the halves of a gate.
+proc ::warpipe::magic::pair_block {devices phase options} {
+    variable shapes {}
+    variable clearance
+    variable ring_width
+    variable slot_pitch
+    variable strap_width
+
+    set order [setting pair_order]
+    lassign [centroid $order] left a b right
+    foreach key [list $left $a $b $right] {
+        set device [dict get $devices $key]
+        if {[dict get [model $device] polarity] ne "n"} {
+            fail "device '$key': the input pair array is drawn in nfet only"
+        }
+    }
+    set half [half $devices $a $b]
+    set half_geometry [mos_geometry $half n {top} via]
+    if {[dict get $half_geometry interleave]} {
+        fail "device '$a': gate length below 0.25 um needs alternating gate contacts, which the pair array does not draw"
+    }
+    set places [line_places $order [dict create $a $half_geometry $b [mos_geometry $half n {bottom} via] \
+        $left [mos_geometry [dict get $devices $left] n] $right [mos_geometry [dict get $devices $right] n]]]
 
     # ring size first, the dummies reach it
-    set left [expr {[lindex $places 0 2] - $shift - [dict get [lindex $places 0 3] diffusion_half]}]
-    set right [expr {[lindex $places end 2] - $shift + [dict get [lindex $places end 3] diffusion_half]}]
+    set left_edge [expr {[lindex $places 0 2] - [dict get [lindex $places 0 3] diffusion_half]}]
+    set right_edge [expr {[lindex $places end 2] + [dict get [lindex $places end 3] diffusion_half]}]
     set top 0
     foreach place $places {
         set top [expr {max($top, [dict get [lindex $place 3] poly_top])}]
     }
     set band [units $ring_width]
-    set rx [expr {max(-$left, $right) + [units $clearance]}]
+    set rx [expr {max(-$left_edge, $right_edge) + [units $clearance]}]
     set inset [units $strap_width]
     set needed [expr {(6 * [units $slot_pitch] + 1) / 2 + $inset - $band}]
     set rx [expr {max($rx, $needed)}]
@@ -563,52 +636,33 @@ proc ::warpipe::magic::pair_block {devices phase options} {
     set columns {}
     foreach place $places {
         lassign $place key index x geometry
-        set x [expr {$x - $shift}]
-        if {$key in {m1 m2}} {
-            set cell opamp_${key}_[lindex {- a b} $index]
-            set instance ${key}_[lindex {- a b} $index]
-        } else {
-            set cell opamp_$key
-            set instance $key
-        }
+        set halved [expr {$key in [list $a $b]}]
+        lassign [array_names $key $index $halved] cell instance
         dict set cells $cell [list sky130_fd_pr__nfet_01v8 [dict get $geometry parameters]]
         lappend instances [list $cell $instance $x [dict get $geometry origin]]
-
-        switch -- $key {
-            m1 - m2 {
-                check_bars $geometry 3
-                dict for {end bar} [gate_bars $geometry $x] {
-                    dict lappend gate_bars [dict get $devices $key pins g] $bar
-                }
-                set d [dict get $devices $key pins d]
-                set s [dict get $devices $key pins s]
-                set j 0
-                foreach column [dict get $geometry columns] {
-                    dict lappend columns [expr {$j % 2 == 0 ? $d : $s}] [expr {$x + $column}]
-                    incr j
-                }
-            }
-            default {
-                # every terminal of a dummy is tied to the ring in metal1
-                gate_bars $geometry $x
-                set outward [expr {$x < 0 ? -1 : 1}]
-                set row [dict get $geometry gate_row]
-                set inner [expr {$x - $outward * ([dict get $geometry diffusion_half] - [units 0.03])}]
-                foreach sign {1 -1} {
-                    paint metal1 $x [expr {$sign * ($row - [units 0.115])}] \
-                        [expr {$outward * $rx}] [expr {$sign * ($row + [units 0.245])}]
-                }
-                paint metal1 $inner [units -0.15] [expr {$outward * $rx}] [units 0.15]
-            }
+        if {!$halved} {
+            tie_dummy $geometry $x 0 $rx
+            continue
+        }
+        check_bars $geometry 3
+        dict for {end bar} [gate_bars $geometry $x] {
+            dict lappend gate_bars [dict get $devices $key pins g] $bar
+        }
+        set d [dict get $devices $key pins d]
+        set s [dict get $devices $key pins s]
+        set j 0
+        foreach column [dict get $geometry columns] {
+            dict lappend columns [expr {$j % 2 == 0 ? $d : $s}] [expr {$x + $column}]
+            incr j
         }
     }
 
     # drain bars either side of the tail bar, each beside its own gate bar
-    set m1_pins [dict get $devices m1 pins]
-    set m2_pins [dict get $devices m2 pins]
-    set nets [list [dict get $m2_pins d] [dict get $m1_pins s] [dict get $m1_pins d]]
-    if {[dict get $m1_pins s] ne [dict get $m2_pins s]} {
-        fail "devices 'm1' and 'm2' have different sources, the array shares one tail bar"
+    set a_pins [dict get $devices $a pins]
+    set b_pins [dict get $devices $b pins]
+    set nets [list [dict get $b_pins d] [dict get $a_pins s] [dict get $a_pins d]]
+    if {[dict get $a_pins s] ne [dict get $b_pins s]} {
+        fail "devices '$a' and '$b' have different sources, the array shares one tail bar"
     }
     set rows [bar_rows [dict get $half_geometry half_width] [dict get $half_geometry width] $nets]
     set attaches {}
@@ -631,15 +685,273 @@ proc ::warpipe::magic::pair_block {devices phase options} {
     # p+ tap ring on vss
     tap_ring $rx $ry n
     metal_ring $rx $ry
-    set vss [dict get $devices md1 pins b]
+    set vss [dict get $devices $left pins b]
     dict lappend attaches $vss [list ring [expr {$ry + $band / 2}]]
     set outer_x [expr {$rx + $band}]
     set outer_y [expr {$ry + $band}]
     set block [dict create name pair bbox [list -$outer_x -$outer_y $outer_x $outer_y] \
         cells $cells instances $instances]
-    set order [list [dict get $m1_pins g] [dict get $m1_pins d] [dict get $m1_pins s] \
-        $vss [dict get $m2_pins d] [dict get $m2_pins g]]
+    set order [list [dict get $a_pins g] [dict get $a_pins d] [dict get $a_pins s] \
+        $vss [dict get $b_pins d] [dict get $b_pins g]]
     finish $block $attaches $order $phase $options
+}
+
+# Lines of common-centroid arrays, each dummy, A half, B, B, A half, dummy,
+# stacked from the far side towards the channel inside one tap ring on the
+# body net. Every gate contact lies on the channel end, and where A and B
+# have gates of their own, a metal1 bridge beyond the gate bars joins the A
+# halves round the B bar. A source bar on the body net is joined to both
+# sides of the ring, and the one of the far line takes the row's rail.
+proc ::warpipe::magic::stack_block {devices name phase options} {
+    variable shapes {}
+    variable clearance
+    variable ring_width
+    variable slot_pitch
+    variable strap_width
+
+    set lines [dict get [setting stacks] $name]
+    set members [lsort -unique [concat {*}$lines]]
+    set polarities {}
+    foreach key $members {
+        set info [model [dict get $devices $key]]
+        if {[dict get $info kind] ne "mos"} {
+            fail "device '$key': the stack '$name' holds MOS devices only"
+        }
+        lappend polarities [dict get $info polarity]
+    }
+    if {[llength [lsort -unique $polarities]] != 1} {
+        fail "the stack '$name' mixes nfet and pfet devices in one ring"
+    }
+    set polarity [lindex $polarities 0]
+    set body [dict get $devices [lindex $members 0] pins b]
+    foreach key $members {
+        if {[dict get $devices $key pins b] ne $body} {
+            fail "device '$key': the stack '$name' has one body net, $body"
+        }
+    }
+
+    # Each line's extent about its middle: the poly end caps on the far
+    # side, and the gate bars or the bridge with their via pads on the
+    # channel side.
+    set bridge [units 0.7]
+    set parts {}
+    foreach line $lines {
+        lassign [centroid $line] left a b right
+        foreach dummy [list $left $right] {
+            if {[lsort -unique [dict values [dict get $devices $dummy pins]]] ne [list $body]} {
+                fail "device '$dummy': a dummy of the stack '$name' must have every pin on $body"
+            }
+        }
+        set a_half [half $devices $a $b]
+        set b_half [dict merge [dict get $devices $b] [dict filter $a_half key w nf]]
+        set a_pins [dict get $devices $a pins]
+        set b_pins [dict get $devices $b pins]
+        set nets [list [dict get $a_pins s] [dict get $b_pins d] [dict get $a_pins d]]
+        if {[dict get $a_pins s] ne [dict get $b_pins s] || [llength [lsort -unique $nets]] != 3} {
+            fail "devices '$a' and '$b' need one source and two drains of their own, the line has three bars"
+        }
+        set metal [expr {"full" in [list [column_metal $a_half] [column_metal $b_half]] ? "full" : "via"}]
+        set a_geometry [mos_geometry $a_half $polarity {top} $metal]
+        if {[dict get $a_geometry interleave]} {
+            fail "device '$a': gate length below 0.25 um needs alternating gate contacts, which the stack does not draw"
+        }
+        set geometries [dict create $a $a_geometry \
+            $b [mos_geometry $b_half $polarity {top} $metal] \
+            $left [mos_geometry [dict get $devices $left] $polarity {top}] \
+            $right [mos_geometry [dict get $devices $right] $polarity {top}]]
+        set places [line_places $line $geometries]
+        set bridged [expr {[dict get $a_pins g] ne [dict get $b_pins g]}]
+        set low 0
+        set high 0
+        foreach place $places {
+            set geometry [lindex $place 3]
+            set low [expr {max($low, [dict get $geometry half_width] + [units 0.13])}]
+            set high [expr {max($high, [dict get $geometry gate_row] + [units 0.265])}]
+        }
+        if {$bridged} {
+            set high [expr {max($high, [dict get $a_geometry gate_row] + [units 0.265] + $bridge)}]
+        }
+        lappend parts [dict create places $places a $a b $b nets $nets bridged $bridged \
+            low $low high $high geometry $a_geometry]
+    }
+
+    # lines 0.4 um apart, the stack centred on the origin
+    set ys {}
+    set y 0
+    set previous {}
+    foreach line $parts {
+        if {$previous ne ""} {
+            set y [expr {$y + [dict get $previous high] + [units 0.4] + [dict get $line low]}]
+        }
+        lappend ys $y
+        set previous $line
+    }
+    set bottom [expr {[lindex $ys 0] - [dict get [lindex $parts 0] low]}]
+    set top [expr {[lindex $ys end] + [dict get [lindex $parts end] high]}]
+    set shift [expr {($bottom + $top) / 2}]
+    set ys [lmap y $ys {expr {$y - $shift}}]
+
+    # ring, wide enough for one strap slot per net
+    set order {}
+    foreach line $parts {
+        foreach key {a b} pins {{g d} {d g}} {
+            foreach pin $pins {
+                set net [dict get $devices [dict get $line $key] pins $pin]
+                if {$net ni $order} {
+                    lappend order $net
+                }
+            }
+        }
+    }
+    set order [linsert $order [expr {[llength $order] / 2}] $body]
+    set band [units $ring_width]
+    set extent 0
+    foreach line $parts {
+        foreach place [dict get $line places] {
+            lassign $place key index x geometry
+            set extent [expr {max($extent, abs($x) + [dict get $geometry diffusion_half])}]
+        }
+    }
+    set rx [expr {$extent + [units $clearance]}]
+    set needed [expr {([llength $order] * [units $slot_pitch] + 1) / 2 + [units $strap_width] - $band}]
+    set rx [expr {max($rx, $needed)}]
+    set rx [expr {$rx + $rx % 2}]
+    set ry [expr {max($top - $shift, $shift - $bottom) + [units 0.4]}]
+    set side [expr {$rx + $band / 2}]
+
+    set rail [option $options rail]
+    if {$rail ne "" && ($rail ne $body || [lindex [dict get [lindex $parts 0] nets] 0] ne $body)} {
+        fail "stack '$name': no source bar of its own on $rail for the rail to reach"
+    }
+
+    set cells {}
+    set instances {}
+    set attaches {}
+    set sources {}
+    set reach [units 0.17]
+    foreach line $parts y $ys {
+        set columns {}
+        set gate_bars {}
+        set halves [list [dict get $line a] [dict get $line b]]
+        foreach place [dict get $line places] {
+            lassign $place key index x geometry
+            set halved [expr {$key in $halves}]
+            lassign [array_names $key $index $halved] cell instance
+            dict set cells $cell [list [dict get [model [dict get $devices $key]] generator] \
+                [dict get $geometry parameters]]
+            lappend instances [list $cell $instance $x [expr {$y + [dict get $geometry origin]}]]
+            if {!$halved} {
+                tie_dummy $geometry $x $y $rx
+                continue
+            }
+            check_bars $geometry 3
+            set pins [dict get $devices $key pins]
+            dict for {end bar} [gate_bars $geometry $x $y] {
+                dict lappend gate_bars [dict get $pins g] $bar
+            }
+            set j 0
+            foreach column [dict get $geometry columns] {
+                dict lappend columns [dict get $pins [expr {$j % 2 == 0 ? "d" : "s"}]] [expr {$x + $column}]
+                incr j
+            }
+        }
+
+        # Source bar on the far side, then the B and A drains. The drain
+        # straps of the railed line start clear of the plate over its source
+        # bar, so on narrow fingers its bars move apart from the even rows.
+        set geometry [dict get $line geometry]
+        set half_width [dict get $geometry half_width]
+        set rows [bar_rows $half_width [dict get $geometry width] [dict get $line nets]]
+        lassign [dict get $line nets] source b_drain a_drain
+        set xs [lsort -integer [dict get $columns $source]]
+        set least [expr {[units 0.4] + [plate_clearance [expr {[lindex $xs 0] - [units 0.2]}] \
+            [expr {[lindex $xs end] + [units 0.2]}]]}]
+        if {$rail ne "" && [llength $sources] == 0
+                && [dict get $rows $b_drain] - [dict get $rows $source] < $least} {
+            set edge [units 0.24]
+            dict set rows $source [expr {-$half_width + $edge}]
+            dict set rows $b_drain [expr {-$half_width + $edge + $least}]
+            dict set rows $a_drain [expr {$half_width - $edge}]
+            if {[dict get $rows $a_drain] - [dict get $rows $b_drain] < [units 0.48]} {
+                fail "device '[dict get $line a]': finger width [microns [dict get $geometry width]] um holds no drain bars clear of the plate to the $rail rail"
+            }
+        }
+        foreach net [dict get $line nets] {
+            set bar_y [expr {$y + [dict get $rows $net]}]
+            set xs [lsort -integer [dict get $columns $net]]
+            foreach x $xs {
+                column_via $x $bar_y [dict get $geometry column_metal]
+            }
+            if {$net eq $body} {
+                set end [expr {$side + [units 0.16]}]
+                bar metal2 -$end $end $bar_y
+                via1 -$side $bar_y
+                via1 $side $bar_y
+                lappend sources [list $bar_y $xs]
+            } else {
+                dict lappend attaches $net [list m2 $bar_y [expr {[lindex $xs 0] - $reach}] \
+                    [expr {[lindex $xs end] + $reach}]]
+            }
+        }
+
+        # one gate bar for each net, the A halves joined round the B bar
+        set a_gate [dict get $devices [dict get $line a] pins g]
+        dict for {net bars} $gate_bars {
+            set bar_y [lindex $bars 0 0]
+            set x0 [tcl::mathfunc::min {*}[lmap bar $bars {lindex $bar 1}]]
+            set x1 [tcl::mathfunc::max {*}[lmap bar $bars {lindex $bar 2}]]
+            if {[dict get $line bridged] && $net eq $a_gate} {
+                set bar_y [expr {$bar_y + $bridge}]
+                foreach bar $bars {
+                    lassign $bar stub_y stub_x0 stub_x1
+                    paint metal1 $stub_x0 [expr {$stub_y - [units 0.18]}] $stub_x1 [expr {$bar_y + [units 0.18]}]
+                }
+            }
+            paint metal1 $x0 [expr {$bar_y - [units 0.18]}] $x1 [expr {$bar_y + [units 0.18]}]
+            dict lappend attaches $net [list m1 $bar_y $x0 $x1 $x0 $x1]
+        }
+    }
+
+    ring $rx $ry $polarity
+    if {$rail eq "" || [option $options track] == 1} {
+        dict lappend attaches $body [list ring [expr {$ry + $band / 2}]]
+    }
+    set outer_x [expr {$rx + $band}]
+    set outer_y [expr {$ry + $band}]
+    if {$polarity eq "p"} {
+        set margin [units 0.2]
+        incr outer_x $margin
+        incr outer_y $margin
+        paint nwell -$outer_x -$outer_y $outer_x $outer_y
+    }
+    set block [dict create name $name bbox [list -$outer_x -$outer_y $outer_x $outer_y] \
+        cells $cells instances $instances]
+    set order [lmap net $order {expr {[dict exists $attaches $net] ? $net : [continue]}}]
+    set block [finish $block $attaches $order $phase $options]
+
+    # the plate of the far source bar, as for a railed device
+    if {$rail ne ""} {
+        lassign [lindex $sources 0] y columns
+        set top [expr {$y + [units 0.2]}]
+        set x0 [expr {[lindex $columns 0] - [units 0.2]}]
+        set x1 [expr {[lindex $columns end] + [units 0.2]}]
+        foreach strap [dict get $block straps] {
+            lassign $strap net x low
+            if {$low < $top + [plate_clearance $x0 $x1]} {
+                fail "stack '$name': the strap of '$net' crosses the way from the $rail bar to the rail"
+            }
+        }
+        set vias [lmap x $columns {list $x $y}]
+        set y_ring [expr {-($ry + $band / 2)}]
+        foreach x [list [expr {$x0 + [units 0.2]}] [expr {$x1 - [units 0.2]}]] {
+            via1 $x $y_ring
+            square metal2 $x $y_ring 0.4
+            lappend vias [list $x $y_ring]
+        }
+        dict set block shapes $shapes
+        dict set block plate [dict create net $rail y $y top $top x0 $x0 x1 $x1 vias $vias]
+    }
+    return $block
 }
 
 # Equal series strips joined at alternate ends. The p terminal is on the
@@ -702,7 +1014,7 @@ proc ::warpipe::magic::resistor_block {device phase options} {
 
     set outer_x [expr {[lindex $xs 0] + [units $width] / 2 + [units 0.6]}]
     set outer_y [expr {$body + $head + [units 0.3]}]
-    set cell opamp_$name
+    set cell [setting cell]_$name
     set block [dict create name $name bbox [list -$outer_x -$outer_y $outer_x $outer_y] \
         cells [list $cell [list [dict get $info generator] \
             [list w [format %.3f $width] l [microns $length] nx $count m 1 guard 0]]] \
@@ -737,17 +1049,19 @@ proc ::warpipe::magic::mim_block {device phase options} {
     set top_x0 [expr {$centre - $strip / 2}]
     set top_x1 [expr {$centre + $strip / 2}]
     set top_y [expr {$l / 2 - [units 0.195]}]
-    # Metal3 that is not the bottom plate keeps 1.34 um from the capacitor.
+    # Metal3 that is not the bottom plate keeps 1.34 um from the capacitor,
+    # and so does a rail beyond the far edge.
     set via_y [expr {$l / 2 + [units 1.6]}]
+    set far [expr {$l / 2 + [units 1.34]}]
 
     set attaches {}
     dict lappend attaches [dict get $pins c1] [list m3 $plate_y [expr {-$plate_x}] $plate_x]
     dict lappend attaches [dict get $pins c0] [list m4 $top_y $top_x0 $top_x1 $via_y]
 
     set outer_x [expr {$plate_x + [units 0.2]}]
-    set cell opamp_$name
+    set cell [setting cell]_$name
     set block [dict create name $name bbox \
-        [list -$outer_x -$plate_y $outer_x [expr {$via_y + [units 0.4]}]] \
+        [list -$outer_x -$far $outer_x [expr {$via_y + [units 0.4]}]] \
         cells [list $cell [list [dict get $info generator] \
             [list w [microns $w] l [microns $l] m 1 ccov [format %.6g $cover]]]] \
         instances [list [list $cell $name 0 0]]]
@@ -952,12 +1266,12 @@ proc ::warpipe::magic::finish {block attaches order phase options} {
 
 # whole cell
 
-proc ::warpipe::magic::check_cell {sizes} {
-    if {![dict exists $sizes opamp ports] || ![dict exists $sizes opamp devices]} {
-        fail "the sizes hold no opamp with ports and devices"
+proc ::warpipe::magic::check_cell {sizes cell} {
+    if {![dict exists $sizes $cell ports] || ![dict exists $sizes $cell devices]} {
+        fail "the sizes hold no $cell with ports and devices"
     }
     set devices [dict create]
-    foreach device [dict get $sizes opamp devices] {
+    foreach device [dict get $sizes $cell devices] {
         foreach key {name model pins} {
             if {![dict exists $device $key]} {
                 fail "a device has no '$key': $device"
@@ -980,6 +1294,9 @@ proc ::warpipe::magic::check_cell {sizes} {
 proc ::warpipe::magic::block {devices name phase {options {}}} {
     if {$name eq "pair"} {
         return [pair_block $devices $phase $options]
+    }
+    if {[dict exists [setting stacks] $name]} {
+        return [stack_block $devices $name $phase $options]
     }
     set device [dict get $devices $name]
     switch -- [dict get [model $device] kind] {
@@ -1026,15 +1343,32 @@ proc ::warpipe::magic::mirror {block} {
 }
 
 # drawn nets of each block of the rows, without the substrate of resistors
+# the devices of a block
+proc ::warpipe::magic::block_devices {name} {
+    if {$name eq "pair"} {
+        return [lsort -unique [setting pair_order]]
+    }
+    if {[dict exists [setting stacks] $name]} {
+        return [lsort -unique [concat {*}[dict get [setting stacks] $name]]]
+    }
+    return [list $name]
+}
+
+# a block that can reach a rail: a MOS device or a stack
+proc ::warpipe::magic::railable {devices name} {
+    if {$name eq "pair"} {
+        return 0
+    }
+    expr {[dict exists [setting stacks] $name]
+        || [dict get [model [dict get $devices $name]] kind] eq "mos"}
+}
+
 proc ::warpipe::magic::block_nets {devices} {
-    variable rows
-    variable pair_order
     set members [dict create]
-    foreach {row names} $rows {
+    foreach {row names} [setting rows] {
         foreach name $names {
-            set keys [expr {$name eq "pair" ? [lsort -unique $pair_order] : [list $name]}]
             set nets {}
-            foreach key $keys {
+            foreach key [block_devices $name] {
                 set device [dict get $devices $key]
                 set pins [dict get $device pins]
                 if {[dict get [model $device] kind] eq "resistor"} {
@@ -1052,29 +1386,25 @@ proc ::warpipe::magic::block_nets {devices} {
     return $members
 }
 
-proc ::warpipe::magic::plan {sizes} {
-    variable rows
-    variable rails
-    variable rail_roles
-    variable centres
-    variable pair_order
+proc ::warpipe::magic::plan {sizes cell} {
     variable block_gap
     variable slot_pitch
     variable supplies
 
-    set devices [check_cell $sizes]
-    set ports [dict get $sizes opamp ports]
+    select $cell
+    set rows [setting rows]
+    set rails [setting rails]
+    set rail_roles [setting rail_roles]
+    set centres [setting centres]
+    set devices [check_cell $sizes $cell]
+    set ports [dict get $sizes $cell ports]
     set pitch [units $slot_pitch]
     set gap [units $block_gap]
 
     set placed {}
     foreach {row names} $rows {
         foreach name $names {
-            if {$name eq "pair"} {
-                lappend placed {*}[lsort -unique $pair_order]
-            } else {
-                lappend placed $name
-            }
+            lappend placed {*}[block_devices $name]
         }
     }
     foreach name [dict keys $devices] {
@@ -1114,10 +1444,10 @@ proc ::warpipe::magic::plan {sizes} {
         }
     }
 
-    # Devices reach the rail of their row by metal3 plates and get no strap
-    # on its supply: the output stage, which carries the largest current,
-    # and every device of a supply whose devices all lie in that row, which
-    # then has no track.
+    # Devices and stacks reach the rail of their row by metal3 plates and get
+    # no strap on its supply: those that hold a device of a rail role, and
+    # all of a supply whose blocks all lie in that row, which then has no
+    # track.
     set railed [dict create]
     dict for {row net} $rails {
         if {![dict exists $users $net]} {
@@ -1125,16 +1455,18 @@ proc ::warpipe::magic::plan {sizes} {
         }
         set alone 1
         foreach name [dict get $users $net] {
-            if {$name ni [dict get $rows $row] || $name eq "pair"
-                    || [dict get [model [dict get $devices $name]] kind] ne "mos"} {
+            if {$name ni [dict get $rows $row] || ![railable $devices $name]} {
                 set alone 0
             }
         }
         foreach name [dict get $users $net] {
-            if {$name in [dict get $rows $row] && $name ne "pair"
-                    && [dict get [model [dict get $devices $name]] kind] eq "mos"
-                    && ($alone || ([dict exists $devices $name role]
-                        && [dict get $devices $name role] in $rail_roles))} {
+            if {$name ni [dict get $rows $row] || ![railable $devices $name]} {
+                continue
+            }
+            set roles [lmap key [block_devices $name] {
+                expr {[dict exists $devices $key role] ? [dict get $devices $key role] : [continue]}
+            }]
+            if {$alone || [llength [lmap role $roles {expr {$role in $rail_roles ? 1 : [continue]}}]]} {
                 dict set railed $name [list $net [expr {!$alone}]]
             }
         }
@@ -1223,7 +1555,7 @@ proc ::warpipe::magic::plan {sizes} {
             }
         }
     }
-    return [assemble $blocks [tracks $straps] $ports]
+    return [dict merge [assemble $blocks [tracks $straps] $ports] [list cell $cell]]
 }
 
 # exits of a block as it is built, before any mirroring, and its rail
@@ -1250,13 +1582,13 @@ proc ::warpipe::magic::block_options {exits railed name mirrored} {
 # nets strapped mostly from the bottom row lie low in the channel, and
 # those of the top row high, to keep straps short.
 proc ::warpipe::magic::tracks {straps} {
-    variable twins
     variable track_width
     variable supply_track_width
     variable track_spacing
     variable strap_width
     variable supplies
 
+    set twins [setting twins]
     set spans {}
     set tops {}
     foreach strap $straps {
@@ -1381,10 +1713,10 @@ proc ::warpipe::magic::assemble {blocks tracks ports} {
     variable track_width
     variable supplies
     variable supply_track_width
-    variable rails
     variable rail_width
     variable rail_spacing
 
+    set rails [setting rails]
     set half [expr {[units $strap_width] / 2}]
     set cells {}
     set instances {}
@@ -1602,9 +1934,9 @@ proc net_label {net index layer x0 y0 x1 y1} {
     }
 }
 
-proc write_gds {output} {
+proc write_gds {output cell} {
     file mkdir $output
-    set path [file join $output opamp.gds]
+    set path [file join $output $cell.gds]
     file delete -force $path
     gds write $path
     if {![file exists $path] || [file size $path] == 0} {
@@ -1625,7 +1957,8 @@ proc write_gds {output} {
         lassign $generator name parameters
         append text "    device $cell $name [list $parameters]\n"
     }
-    append text "\n    cellname create opamp\n    load opamp\n\n    # placement\n"
+    set top [dict get $plan cell]
+    append text "\n    cellname create $top\n    load $top\n\n    # placement\n"
     foreach instance [dict get $plan instances] {
         lassign $instance cell name x y orientation
         append text "    place $cell $name [microns $x] [microns $y] [list $orientation]\n"
@@ -1640,7 +1973,7 @@ proc write_gds {output} {
         lassign $label net index layer x0 y0 x1 y1
         append text "    net_label $net $index $layer [microns $x0] [microns $y0] [microns $x1] [microns $y1]\n"
     }
-    append text "\}\n"
+    append text "\}\n\nset cell $top\n"
     append text {
 # output folder
 set output build/gds
@@ -1649,7 +1982,7 @@ if {[info exists env(WARPIPE_GDS)] && $env(WARPIPE_GDS) ne ""} {
 } elseif {[info exists env(WARPIPE_BUILD)] && $env(WARPIPE_BUILD) ne ""} {
     set output [file join $env(WARPIPE_BUILD) gds]
 }
-if {[catch {draw; write_gds $output} message]} {
+if {[catch {draw; write_gds $output $cell} message]} {
     puts stderr "[info script]: $message"
     exit 1
 }
@@ -1659,10 +1992,20 @@ quit -noprompt
 }
 
 proc ::warpipe::magic::layout_command {args} {
+    variable placements
     if {[llength $args] != 0} {
         return -code error -errorcode {WARPIPE USAGE} "usage: warpipe layout"
     }
     set sizes [::warpipe::opamp::load_sizes]
-    ::warpipe::files::write_all [list \
-        [file join [::warpipe::spec::build_dir] layout opamp.tcl] [script [plan $sizes]]]
+    set outputs {}
+    foreach cell [dict keys $sizes] {
+        if {[dict exists $placements $cell]} {
+            lappend outputs [file join [::warpipe::spec::build_dir] layout $cell.tcl] \
+                [script [plan $sizes $cell]]
+        }
+    }
+    if {[llength $outputs] == 0} {
+        fail "no cell of the sizes ([join [dict keys $sizes] {, }]) has a placement"
+    }
+    ::warpipe::files::write_all $outputs
 }

@@ -43,8 +43,10 @@ build/layout/%.tcl: build/size/stage1.tcl lib/warpipe/magic.tcl $(wildcard lib/w
 
 gds: $(CELLS:%=build/gds/%.gds)
 
+# Magic exits with 0 on a script it cannot read, so the GDS is checked too.
 build/gds/%.gds: build/layout/%.tcl
 	$(MAGIC) $< </dev/null
+	test -s $@
 
 # committed copies of the generated views
 views: schematic layout

@@ -70,7 +70,7 @@ test bias-1.1 {two outputs by default: 1:1 mirrors, one pfet output per port} -s
         [expr {[size_of [named $devices m4]] eq $diode && [size_of [named $devices m5]] eq $diode}] \
         [dict get [named $devices m4] pins] [dict get [named $devices m5] pins] \
         [dict get [named $devices m2] pins] [dict get [named $devices m3] pins]
-} -cleanup restore -result {{vdd vss ibias ib1 ib2} 9 1 1 {d ib1 g pgate s vdd b vdd}\
+} -cleanup restore -result {{vdd vss ibias ib1 ib2} 7 1 1 {d ib1 g pgate s vdd b vdd}\
     {d ib2 g pgate s vdd b vdd} {d pgate g ibias s vss b vss} {d pgate g pgate s vdd b vdd}}
 
 test bias-1.2 {five outputs give five ports and five pfet outputs of the diode's size} -setup use_cases -body {
@@ -85,52 +85,52 @@ test bias-1.2 {five outputs give five ports and five pfet outputs of the diode's
     list [::warpipe::bias::ports 5] $outputs
 } -cleanup restore -result {{vdd vss ibias ib1 ib2 ib3 ib4 ib5} {ib1 1 ib2 1 ib3 1 ib4 1 ib5 1}}
 
-test bias-1.3 {dummies are single fingers of their array, tied to their rail} -setup use_cases -body {
+test bias-1.3 {the nfet array's dummies are single fingers tied to vss} -setup use_cases -body {
     set devices [cell 2]
-    lmap name {md1 md2 md3 md4} {
+    lmap name {md1 md2} {
         set device [named $devices $name]
-        list [dict get $device w] [dict get $device l] [dict get $device nf] [dict get $device pins d] \
+        list [dict get $device w] [dict get $device l] [dict get $device nf] [dict get $device pins] \
             [dict get $device role]
     }
-} -cleanup restore -result {{5.0 6 1 vss dummy} {5.0 6 1 vss dummy} {4.69 3 1 vdd dummy} {4.69 3 1 vdd dummy}}
+} -cleanup restore -result {{10.0 6 1 {d vss g vss s vss b vss} dummy} {10.0 6 1 {d vss g vss s vss b vss} dummy}}
 
 # sizes against a hand calculation on the case tables
 #
 # nfet: gm/ID 13 reads 1.5 uA/um at L = 2 um, so one square carries 3 uA and
 # 20 uA needs W/L = 6.667. A sigma of 1 % over two mirrors leaves 0.7071 % to
 # each, so W L = (13 x 6.9 mV um / 0.7071 %)^2 = 160.9 um2 and L would be
-# sqrt(160.9 / 6.667) = 4.91 um, raised to the floor of 6 um: W = 40 um in 8
-# fingers of 5 um.
+# sqrt(160.9 / 6.667) = 4.91 um, raised to the floor of 6 um: W = 40 um in 4
+# fingers of 10 um.
 # pfet: gm/ID 12 reads 0.4 uA/um, one square 0.8 uA, W/L = 25, W L =
-# (12 x 6.7 / 0.7071)^2 = 129.3 um2, L = 2.27 um raised to 3 um: W = 75 um,
-# 15 fingers made 16 of 4.69 um (75.04 um).
+# (12 x 6.7 / 0.7071)^2 = 129.3 um2, L = 2.27 um raised to 3 um: W = 75 um in
+# 8 fingers of 9.38 um (75.04 um).
 
-test bias-2.1 {sizes at the length floors, by hand} -setup use_cases -body {
+test bias-2.1 {sizes at the length floors, against a hand calculation} -setup use_cases -body {
     lassign [::warpipe::bias::design $spec $load] sizes
     list [dict get $sizes nfet_mirror] [dict get $sizes pfet_mirror]
-} -cleanup restore -result {{w 40.0 l 6 nf 8 mult 1} {w 75.04 l 3 nf 16 mult 1}}
+} -cleanup restore -result {{w 40.0 l 6 nf 4 mult 1} {w 75.04 l 3 nf 8 mult 1}}
 
-test bias-2.2 {below the floors the mismatch area sets L, by hand} -setup {
+test bias-2.2 {below the floors the mismatch area sets L, against a hand calculation} -setup {
     use_cases
     dict set ::warpipe::bias::plan nfet_least_l 1
     dict set ::warpipe::bias::plan pfet_least_l 1
 } -body {
-    # nfet L = 4.9 um, W = 6.667 x 4.9 = 32.7 um in 8 fingers of 4.09 um
-    # pfet L = 2.3 um, W = 25 x 2.3 = 57.5 um in 12 fingers of 4.79 um
+    # nfet L = 4.9 um, W = 6.667 x 4.9 = 32.7 um in 4 fingers of 8.18 um
+    # pfet L = 2.3 um, W = 25 x 2.3 = 57.5 um in 6 fingers of 9.58 um
     lassign [::warpipe::bias::design $spec $load] sizes
     list [dict get $sizes nfet_mirror] [dict get $sizes pfet_mirror]
-} -cleanup restore -result {{w 32.72 l 4.9 nf 8 mult 1} {w 57.48 l 2.3 nf 12 mult 1}}
+} -cleanup restore -result {{w 32.72 l 4.9 nf 4 mult 1} {w 57.48 l 2.3 nf 6 mult 1}}
 
 test bias-2.3 {a tighter mismatch target quadruples the area for half the sigma} -setup {
     use_cases
     dict set ::warpipe::bias::plan nfet_least_l 1
     dict set ::warpipe::bias::plan sigma_pct 0.5
 } -body {
-    # L = sqrt(4 x 160.9 / 6.667) = 9.83 um, W = 6.667 x 9.8 = 65.3 um in 14
-    # fingers of 4.66 um
+    # L = sqrt(4 x 160.9 / 6.667) = 9.83 um, W = 6.667 x 9.8 = 65.3 um in 8
+    # fingers of 8.16 um
     lassign [::warpipe::bias::design $spec $load] sizes
     dict get $sizes nfet_mirror
-} -cleanup restore -result {w 65.24 l 9.8 nf 14 mult 1}
+} -cleanup restore -result {w 65.28 l 9.8 nf 8 mult 1}
 
 # predictions against a hand calculation on the case tables
 #
@@ -143,7 +143,7 @@ test bias-2.3 {a tighter mismatch target quadruples the area for half the sigma}
 # sigma: 13 x 6.9 / sqrt(240) = 0.579 % and 12 x 6.7 / sqrt(225.1) = 0.536 %
 # give 0.789 %.
 
-test bias-3.1 {predicted current, worst systematic error and sigma, by hand} -setup use_cases -body {
+test bias-3.1 {predicted current, worst systematic error and sigma, against a hand calculation} -setup use_cases -body {
     lassign [::warpipe::bias::design $spec $load] sizes predictions
     list [within 20.01 [dict get $predictions current_ua] 0.002] \
         [within 3.539 [dict get $predictions systematic_pct] 0.01] \
@@ -179,7 +179,7 @@ test bias-4.1 {an output count of 0, 17 or not a plain integer is refused with a
 test bias-4.2 {counts of 1 and 16 are taken} -setup use_cases -body {
     list [llength [::warpipe::bias::ports 1]] [llength [cell 1]] [llength [::warpipe::bias::ports 16]] \
         [llength [cell 16]]
-} -cleanup restore -result {4 8 19 23}
+} -cleanup restore -result {4 6 19 21}
 
 test bias-4.3 {the device list refuses a bad count too} -setup use_cases -body {
     lassign [::warpipe::bias::design $spec $load] sizes
@@ -205,11 +205,34 @@ test bias-5.1 {warpipe size writes a bias entry beside opamp and its predictions
     list [dict keys $sizes] [dict get $sizes bias ports] [llength [dict get $sizes bias devices]] \
         [regexp {"bias": \{\n    "current_ua": [0-9.]+,\n    "sigma_pct": [0-9.]+,\n    "systematic_pct": [0-9.]+\n  \}\n\}\n$} $json] \
         [regexp {bias predictions at tt, 27 C, each output:\n  current_ua +[0-9.]+ uA} $printed]
-} -cleanup restore -result {{opamp bias} {vdd vss ibias ib1 ib2} 9 1 1}
+} -cleanup restore -result {{opamp bias} {vdd vss ibias ib1 ib2} 7 1 1}
 
 test bias-5.2 {predictions of two cells are two JSON objects} -body {
     ::warpipe::opamp::predictions_json {opamp {gain_db 60.25} bias {current_ua 19.98 sigma_pct 0.7}}
 } -result "\{\n  \"opamp\": \{\n    \"gain_db\": 60.25\n  \},\n  \"bias\": \{\n    \"current_ua\": 19.98,\n    \"sigma_pct\": 0.7\n  \}\n\}\n"
+
+# layout placement
+
+proc bias_sizes {outputs} {
+    lassign [::warpipe::bias::design $::spec $::load $outputs] sizes
+    dict create bias [dict create ports [::warpipe::bias::ports $outputs] \
+        devices [::warpipe::bias::devices $sizes $outputs]]
+}
+
+test bias-6.1 {the placement draws every device and labels every port in order} -setup use_cases -body {
+    set plan [::warpipe::magic::plan [bias_sizes 2] bias]
+    set ports [lmap label [dict get $plan labels] {
+        expr {[lindex $label 1] > 0 ? [lrange $label 0 2] : [continue]}
+    }]
+    set names [lsort [lmap instance [dict get $plan instances] {lindex $instance 1}]]
+    list $ports $names
+} -cleanup restore -result {{{vdd 1 metal3} {vss 2 metal3} {ibias 3 metal2} {ib1 4 metal2} {ib2 5 metal2}}\
+    {m1_a m1_b m2_a m2_b m3 m4 m5 md1 md2}}
+
+test bias-6.2 {a third output has no place in the placement and fails, naming it} -setup use_cases -body {
+    catch {::warpipe::magic::plan [bias_sizes 3] bias} message options
+    list [dict get $options -errorcode] $message
+} -cleanup restore -result {{WARPIPE LAYOUT} {layout: device 'm6' has no place in the block rows}}
 
 file delete -force $scratch
 cleanupTests

@@ -616,15 +616,13 @@ set bias_point {
 bias {
     ports {vdd vss ibias ib1 ib2}
     devices {
-        {model nfet_01v8 w 44.2 l 6 nf 10 mult 1 name m1 pins {d ibias g ibias s vss b vss} role nfet_mirror}
-        {model nfet_01v8 w 44.2 l 6 nf 10 mult 1 name m2 pins {d pgate g ibias s vss b vss} role nfet_mirror}
-        {model nfet_01v8 w 4.42 l 6 nf 1 mult 1 name md1 pins {d vss g vss s vss b vss} role dummy}
-        {model nfet_01v8 w 4.42 l 6 nf 1 mult 1 name md2 pins {d vss g vss s vss b vss} role dummy}
-        {model pfet_01v8 w 87.66 l 3 nf 18 mult 1 name m3 pins {d pgate g pgate s vdd b vdd} role pfet_mirror}
-        {model pfet_01v8 w 87.66 l 3 nf 18 mult 1 name m4 pins {d ib1 g pgate s vdd b vdd} role pfet_mirror}
-        {model pfet_01v8 w 87.66 l 3 nf 18 mult 1 name m5 pins {d ib2 g pgate s vdd b vdd} role pfet_mirror}
-        {model pfet_01v8 w 4.87 l 3 nf 1 mult 1 name md3 pins {d vdd g vdd s vdd b vdd} role dummy}
-        {model pfet_01v8 w 4.87 l 3 nf 1 mult 1 name md4 pins {d vdd g vdd s vdd b vdd} role dummy}
+        {model nfet_01v8 w 44.22 l 6 nf 6 mult 1 name m1 pins {d ibias g ibias s vss b vss} role nfet_mirror}
+        {model nfet_01v8 w 44.22 l 6 nf 6 mult 1 name m2 pins {d pgate g ibias s vss b vss} role nfet_mirror}
+        {model nfet_01v8 w 7.37 l 6 nf 1 mult 1 name md1 pins {d vss g vss s vss b vss} role dummy}
+        {model nfet_01v8 w 7.37 l 6 nf 1 mult 1 name md2 pins {d vss g vss s vss b vss} role dummy}
+        {model pfet_01v8 w 87.6 l 3 nf 10 mult 1 name m3 pins {d pgate g pgate s vdd b vdd} role pfet_mirror}
+        {model pfet_01v8 w 87.6 l 3 nf 10 mult 1 name m4 pins {d ib1 g pgate s vdd b vdd} role pfet_mirror}
+        {model pfet_01v8 w 87.6 l 3 nf 10 mult 1 name m5 pins {d ib2 g pgate s vdd b vdd} role pfet_mirror}
     }
 }
 }
@@ -661,7 +659,7 @@ test xschem-6.2 {the bias netlist has its own ports in order and every device wi
     lassign [::warpipe::xschem::read_netlist [bias_netlist]] name subckt_ports
     list $name $subckt_ports [::warpipe::xschem::check_netlist [bias_netlist] [two_cells both]] \
         [::warpipe::xschem::check_netlist [bias_netlist] [two_cells both] bias]
-} -result {bias {vdd vss ibias ib1 ib2} 9 9}
+} -result {bias {vdd vss ibias ib1 ib2} 7 7}
 
 test xschem-6.3 {the bias netlist checked as the op-amp, or as a cell the size file lacks, fails} -body {
     set only_opamp [fresh_sizes]
@@ -769,7 +767,7 @@ test xschem-6.9 {the netlist command netlists every cell} -setup {
     list [lsort [glob -tails -directory [file join $build netlist] *]] \
         [expr {$output eq [join [list \
             "[file join $build netlist opamp.spice]: 33 devices, as in the size file" \
-            "[file join $build netlist bias.spice]: 9 devices, as in the size file"] \n]}]
+            "[file join $build netlist bias.spice]: 7 devices, as in the size file"] \n]}]
 } -cleanup restore -result {{bias.spice opamp.spice} 1}
 
 file delete -force $scratch

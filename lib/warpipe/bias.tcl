@@ -6,7 +6,7 @@ namespace eval ::warpipe::bias {
         nfet_least_l    6
         pfet_least_l    3
         sigma_pct       1.0
-        finger_um       5
+        finger_um       10
         most_outputs    16
     }
 
@@ -50,9 +50,6 @@ proc ::warpipe::bias::devices {z outputs} {
     for {set k 1} {$k <= $outputs} {incr k} {
         lappend rows m[expr {$k + 3}] $p [list d ib$k g pgate s vdd b vdd] pfet_mirror pfet_mirror
     }
-    lappend rows \
-        md3 $p {d vdd g vdd s vdd b vdd}      pfet_dummy  dummy \
-        md4 $p {d vdd g vdd s vdd b vdd}      pfet_dummy  dummy
     set list {}
     foreach {name model pins key role} $rows {
         lappend list [dict merge [dict create model $model] [dict get $z $key] \
@@ -117,8 +114,7 @@ proc ::warpipe::bias::design {spec load {outputs 2}} {
     set nfet_mirror [mirror $n $nfet_gm_id $nfet_least_l $ibias $share]
     set pfet_mirror [mirror $p $pfet_gm_id $pfet_least_l $ibias $share]
     set sizes [dict create \
-        nfet_mirror $nfet_mirror nfet_dummy [finger $nfet_mirror] \
-        pfet_mirror $pfet_mirror pfet_dummy [finger $pfet_mirror]]
+        nfet_mirror $nfet_mirror nfet_dummy [finger $nfet_mirror] pfet_mirror $pfet_mirror]
 
     # operating point at tt from the tables
     foreach {side model device} [list n $n $nfet_mirror p $p $pfet_mirror] {

@@ -2,7 +2,7 @@
 
 Warpipe is a sizing tool in Tcl 8.6. It reads a converter specification and writes sized xschem schematics and Magic layout scripts for the continuous-time first stage of a pipeline ADC on SKY130: a 4-bit flash sub-ADC, a 16-level unary DAC, an RC-lattice delay and an active-RC residue filter with a gain of 8, for an 80 MHz clock, a 10 MHz band and 1 Vppd full scale. Every block it builds is laid out, checked in DRC and LVS, extracted and simulated again over corners and mismatch by the sign-off command.
 
-The first block is the fully differential two-stage Miller op-amp of the residue filter (cell `opamp`). The other cells of the stage are not built yet; signoff/pending lists them.
+The first blocks are the fully differential two-stage Miller op-amp of the residue filter (cell `opamp`) and the bias cell that mirrors the stage's one bias current into each op-amp (cell `bias`). The other cells of the stage are not built yet; signoff/pending lists them.
 
 ## Use
 
@@ -17,8 +17,8 @@ The first block is the fully differential two-stage Miller op-amp of the residue
 | sizing | `bin/warpipe size spec/stage1.spec` | build/size/stage1.tcl, build/size/predictions.json, printed predictions |
 | schematic | `bin/warpipe schematic` | build/xschem/CELL.sch and CELL.sym for each cell of the size file (opamp, bias) |
 | netlist | `tclsh scripts/netlist.tcl` | build/netlist/CELL.spice for each cell |
-| layout | `bin/warpipe layout` | build/layout/opamp.tcl |
-| GDS | Magic runs build/layout/opamp.tcl | build/gds/opamp.gds |
+| layout | `bin/warpipe layout` | build/layout/CELL.tcl for each cell with a placement (opamp, bias) |
+| GDS | Magic runs build/layout/CELL.tcl | build/gds/CELL.gds |
 
 The drawing procedures of the layout generator are in lib/warpipe/magic.tcl, and the placement of each cell (its block rows, centre blocks, common-centroid arrays, twins and rails) is in lib/warpipe/CELL_layout.tcl, which lib/warpipe/warpipe.tcl loads. `bin/warpipe layout` writes build/layout/CELL.tcl for every cell of the size file that has such a placement, so a cell is laid out by adding its placement file.
 
@@ -49,5 +49,6 @@ The SKY130 kit is read from $PDK_ROOT/sky130A. `.ci/run` installs the Python pac
 | document | contents |
 |---|---|
 | doc/opamp.rst | the op-amp cell: circuit, sizing, layout, benches and signed-off figures |
+| doc/bias.rst | the bias cell: circuit, sizing, layout, bench and figures |
 | doc/design_review.rst | design review findings and the test or run that covers each |
 | doc/ci_budget.rst | measured time of each CI step |

@@ -37,7 +37,7 @@ proc ::warpipe::bias::check_outputs {outputs} {
 }
 
 # device list of the bias cell from its sizes
-proc ::warpipe::bias::devices {z outputs} {
+proc ::warpipe::bias::devices {sizes outputs} {
     set outputs [check_outputs $outputs]
     set n nfet_01v8
     set p pfet_01v8
@@ -50,12 +50,12 @@ proc ::warpipe::bias::devices {z outputs} {
     for {set k 1} {$k <= $outputs} {incr k} {
         lappend rows m[expr {$k + 3}] $p [list d ib$k g pgate s vdd b vdd] pfet_mirror pfet_mirror
     }
-    set list {}
+    set devices {}
     foreach {name model pins key role} $rows {
-        lappend list [dict merge [dict create model $model] [dict get $z $key] \
+        lappend devices [dict merge [dict create model $model] [dict get $sizes $key] \
             [dict create name $name pins $pins role $role]]
     }
-    return $list
+    return $devices
 }
 
 # a MOS of total width w in an even number of fingers of at most finger_um

@@ -358,6 +358,7 @@ proc ::warpipe::xschem::schematic {name cell} {
 }
 
 proc ::warpipe::xschem::symbol {name cell} {
+    variable cells
     set ports [table $name ports]
 
     set text [header]
@@ -366,16 +367,15 @@ proc ::warpipe::xschem::symbol {name cell} {
 
     # body: an amplifier's outline, or a box around the body ends of the
     # cell's own pins
-    variable cells
     if {[dict get $cells $name body] eq "amplifier"} {
         set outline {-80 -100 80 -30  80 -30 80 30  80 30 -80 100  -80 100 -80 -100}
-        set names {-35 -45 -35 -12}
+        set places {-35 -45 -35 -12}
     } else {
         set ys [lmap port [dict get $cell ports] {lindex [dict get $ports $port] 3 1}]
         set top [expr {min(-40, [tcl::mathfunc::min {*}$ys]) - 20}]
         set bottom [expr {max(40, [tcl::mathfunc::max {*}$ys]) + 20}]
         set outline [list -80 $top 80 $top  80 $top 80 $bottom  80 $bottom -80 $bottom  -80 $bottom -80 $top]
-        set names [list -80 [expr {$top - 20}] -20 [expr {$bottom - 25}]]
+        set places [list -80 [expr {$top - 20}] -20 [expr {$bottom - 25}]]
     }
     foreach {x0 y0 x1 y1} $outline {
         append text "L 4 $x0 $y0 $x1 $y1 {}\n"
@@ -402,7 +402,7 @@ proc ::warpipe::xschem::symbol {name cell} {
         }
     }
     append text $stubs $boxes $labels
-    lassign $names name_x name_y symname_x symname_y
+    lassign $places name_x name_y symname_x symname_y
     append text "T {@symname} $symname_x $symname_y 0 0 0.3 0.3 {}\n"
     append text "T {@name} $name_x $name_y 0 0 0.2 0.2 {}\n"
 }

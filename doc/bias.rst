@@ -58,11 +58,12 @@ square at the chosen gm/ID (13 for the nfets, 12 for the pfets) is read at the
 longest tabled length, 2 um, and scaled by the ratio of lengths, as for a long
 channel. That gives W/L. The area W L follows from the mismatch target, a
 sigma of 1 % of the output current, shared equally by the two mirrors, with
-the kit's threshold mismatch of a device pair (6.9 mV um for nfet_01v8 and
-6.7 mV um for pfet_01v8, divided by the square root of W L). L is the square
+the threshold mismatch of a device pair that the op-amp's sizing uses (6.8 mV
+um for nfet_01v8 and 7.8 mV um for pfet_01v8, divided by the square root of W
+L). L is the square
 root of the area over W/L, raised to its floor. With 20 uA both floors apply,
 so the devices are larger than the target needs (44.22/6 um and 87.6/3 um,
-about 265 um2 and 263 um2 against 161 um2 and 129 um2). The pfet gm/ID is
+about 265 um2 and 263 um2 against 156 um2 and 175 um2). The pfet gm/ID is
 chosen high enough that m3's V_SG leaves m2 out of the triode region at
 ss_cold. Fingers are at most 10 um wide and come in even counts, so that the
 nfet array splits into equal halves.
@@ -156,7 +157,7 @@ Against the predictions of the same commit:
      - 19.94 uA
      - 19.99 uA
    * - Mismatch sigma
-     - 0.74 %
+     - 0.79 %
      - 0.79 %
    * - Worst systematic error
      - 3.2 %

@@ -354,6 +354,60 @@ simulated the schematic netlist. The findings and what was done about them:
        listed as a miss with its figure.
      - The fault quarter_input_pair_noise. Not written yet.
 
+Second review of the plan: the residue path and the op-amp as built
+-------------------------------------------------------------------
+
+The plan's second review (design review of the architecture, section "Second
+review") found R1 to R6. R4 to R6 concern the op-amp and are taken up here; R1
+to R3 belong to the residue filter, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 7 31 24 18
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - R4
+     - The first op-amp's input offset breaks the overrange budget.
+     - medium-high
+     - An input offset sigma of 2.5 mV reaches the output about 14 times
+       amplified; the first biquad op-amp must hold 1.5 mV.
+     - The tail current was raised to 6.5 times ibias and the input pair
+       widened (gm/ID 21.6), which brought the extracted sigma from 2.80 mV
+       to 2.67 mV. Four sizings that reached 1.29 to 1.73 mV on the schematic
+       each broke the phase margin, the unity-gain frequency or the supply
+       row (Op-amp, section Offset). Not met; the row stays pending with its
+       best figure.
+     - The row opamp_offset (sigma of 30 samples at tt, extracted), then the
+       rows residue and residue_mc, not run yet.
+   * - R5
+     - The op-amp failed its gain and phase margin at ss, 1.62 V, -40 °C.
+     - high
+     - The cascode V_DS fell to 0.030 V at -40 °C because the cascode gate
+       (the ibias port) barely moves while x1p and x1n sit one load V_SG
+       below vdd: 57.9 dB and 56.8 degrees at -40 °C, 59.1 degrees at 27 °C.
+     - The cascode gate comes from a replica of the load (mr3, rr, mrc, mrp,
+       mrs), which holds the cascode V_DS at 0.15 to 0.20 V over the corners
+       (schematic). The nulling zero sits at 0.72 of the output pole with a
+       larger Miller capacitor, which holds the phase margin at the cold
+       corners.
+     - The op-amp's own rows at the five corners, at -40, 27 and 125 °C at
+       tt, ss_hot and ff_cold, with ibias 5 % low, and over 30 samples.
+   * - R6
+     - The pfet loads, the largest offset source, were 34 um apart with no
+       common centroid.
+     - medium
+     - No mismatch sample shows a gradient, so no figure failed.
+     - The loads m3, m4 and the drivers m5, m6 are common-centroid arrays in
+       one stack with one-finger dummies (md3 to md6) at the ends.
+     - The Tcl tests of the layout generator that check the order of both
+       arrays and their dummies (tests/magic.test); the offset row covers
+       random mismatch only.
+
 Second reading of the plan
 --------------------------
 

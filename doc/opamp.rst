@@ -37,7 +37,7 @@ the ibias port, which hardly moves, and their V_DS fell to 0.03 V at ss, 1.62
 V and -40 °C, where x1p and x1n sit lowest. mrs sinks both replica branches
 and is mirrored from the bias diode.
 
-The ibias port is the bias diode mb itself, about 0.6 V to 0.72 V over the
+The ibias port is the bias diode mb itself, about 0.61 V to 0.72 V over the
 corners, so the plain pfet mirror outputs of the bias cell that feed it keep
 about 0.9 V of V_SD at 1.62 V.
 
@@ -71,7 +71,7 @@ Ports
      - output common-mode reference, 0.9 V
    * - ibias
      - input
-     - 20 uA sunk into the cell, port voltage about 0.6 V to 0.72 V
+     - 20 uA sunk into the cell, port voltage about 0.61 V to 0.72 V
 
 Sizing
 ------
@@ -94,9 +94,11 @@ and edge capacitance.
 
 The predicted input offset is the root sum of squares of the pair's
 threshold mismatch and the loads' threshold mismatch times gm3/gm1. The
-mismatch of a device pair is taken as 6.9 mV um for nfet_01v8 and 6.7 mV um
-for pfet_01v8 over the square root of the gate area, values read off 60
-mismatch samples of the op-amp schematic at tt with the kit's mismatch models.
+mismatch of a device pair is taken as 6.8 mV um for nfet_01v8 and 7.8 mV um
+for pfet_01v8 over the square root of the gate area. Both were fitted to the
+offset bench over 30 mismatch samples of the op-amp schematic at tt, once as
+sized (2.33 mV), once with the pair's gate area doubled (2.12 mV) and once
+with the loads' quadrupled (1.55 mV).
 
 ngspice ignores ``mult`` and ``m`` on the kit's res_high_po subcircuits, so
 every resistor is a single device of ``mult`` 1; the layout may draw a long

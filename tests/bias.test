@@ -12,16 +12,21 @@ file delete -force $scratch
 file mkdir $scratch
 set saved_build [expr {[info exists ::env(WARPIPE_BUILD)] ? $::env(WARPIPE_BUILD) : ""}]
 set saved_plan $::warpipe::bias::plan
+set saved_avt $::warpipe::opamp::avt
 
 set spec {ibias_ua 20 vdd 1.8 vdd_min 1.62 vdd_max 1.98}
 set load {w 16 l 2 nf 4 mult 1}
 
+# The hand calculations below take a pair mismatch of 6.9 mV um for
+# nfet_01v8 and 6.7 mV um for pfet_01v8, whatever the product's fit is.
 proc use_cases {} {
     set ::env(WARPIPE_BUILD) $::cases
+    set ::warpipe::opamp::avt {nfet_01v8 6.9e-3 pfet_01v8 6.7e-3}
 }
 
 proc restore {} {
     set ::warpipe::bias::plan $::saved_plan
+    set ::warpipe::opamp::avt $::saved_avt
     if {$::saved_build eq ""} {
         unset -nocomplain ::env(WARPIPE_BUILD)
     } else {

@@ -105,9 +105,10 @@ namespace eval ::warpipe::opamp {
         res_high_po_1p41 {w 1.41 per_um 230.0 heads 278}
     }
 
-    # threshold mismatch of a device pair, V um, read off 60 mismatch
-    # samples of the op-amp schematic at tt
-    variable avt {nfet_01v8 6.9e-3 pfet_01v8 6.7e-3}
+    # threshold mismatch of a device pair, V um, fitted to the offset bench
+    # over 30 mismatch samples of the op-amp schematic at tt, with the pair's
+    # and the loads' gate areas varied one at a time
+    variable avt {nfet_01v8 6.8e-3 pfet_01v8 7.8e-3}
 
     # shortest res_high_po strip that is clean in Magic's DRC
     variable shortest_resistor 0.51

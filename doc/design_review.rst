@@ -408,6 +408,107 @@ to R3 belong to the residue filter, which is not built yet.
        arrays and their dummies (tests/magic.test); the offset row covers
        random mismatch only.
 
+Review of the op-amp at five corners
+------------------------------------
+
+A reviewer who saw only the plan, the specification and the change (replica
+cascode bias, ibias port on the bias diode, the nulling zero below the output
+pole, the wider pair and larger tail) simulated the schematic netlist in
+decks of its own. Those decks ran ngspice without the kit's compatibility
+mode (hsa), which ``signoff`` sets, and the open-loop gain at ss_hot came out
+2.6 dB lower than the same netlist in ``signoff sim`` (58.4 dB against 61.05
+dB). The reviewer's figures below are therefore its own and were not taken
+as sign-off figures; where a finding was re-run with ``signoff sim``, the
+covering column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 7 31 24 18
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - C1
+     - The input pair leaves saturation at ss, -40 °C when the input common
+       mode rises to 1.0 V.
+     - high (reviewer), medium (here)
+     - The reviewer's deck gave 58.3 dB with the inputs at 1.0 V; the pair
+       kept 0.062 V of V_DS. The replica protects the cascode only, and x1p
+       and x1n sit one load V_SG (1.19 V) below 1.62 V.
+     - None. Both biquad op-amps hold their inputs at the virtual grounds,
+       whose common mode the input, the DAC and the feedback resistors set
+       to vcm, 0.9 V, where the pair keeps 0.15 V (kit's compatibility mode).
+     - The open-loop rows at 0.9 V input common mode; the residue filter's
+       rows, not built yet.
+   * - C2
+     - The tail leaves saturation at ss, -40 °C with the inputs at 0.8 V.
+     - medium
+     - The reviewer's deck gave 52 of 60 uA in the pair and 290 MHz.
+     - None, for the reason of C1.
+     - As C1.
+   * - C3
+     - The DC gain at ss_hot reads 58.4 dB.
+     - medium (reviewer)
+     - Without the kit's compatibility mode only. ``signoff sim`` gives
+       61.05 dB on the same schematic and 61.18 dB extracted.
+     - None needed.
+     - The row opamp_gain at ss_hot.
+   * - C4
+     - The magnitude is flat near unity (-16 to -19 dB per decade), so the
+       unity-gain frequency moves far for small gain changes, and the first
+       op-amp's in-situ gain margin in the biquad is about 6 dB at ff, -40
+       °C.
+     - medium
+     - A nulling resistor 15 % high moved ss_hot from 176 to 225 MHz in the
+       reviewer's deck. In-situ loop gain of the first op-amp (double
+       injection) kept between 0.5 and 2 from 17 MHz to 1.8 GHz at ff, -40
+       °C.
+     - None in this cell. The op-amp's rows keep their limits; the residue
+       filter must size its loop for the first op-amp's load and carry an
+       in-situ stability row.
+     - The residue filter's rows, not built yet.
+   * - C5
+     - The offset reason was half right: the drivers add nothing to the
+       offset; only the current tracking ties their length to the loads'.
+     - high
+     - Regression onto each pair's threshold: loads 1.6 to 2.1 mV, pair 1.05
+       to 1.17 mV, every other device at most 0.03 mV. A first-op-amp
+       variant with loads, drivers and replica at L 0.5 um, the pair twice
+       as wide and a shorter nulling resistor reached 1.16 mV with a 10.9 dB
+       in-situ gain margin.
+     - Not taken: that variant fails the open-loop phase margin row, which a
+       variant must hold too (Op-amp, section Offset). The row opamp_offset
+       stays pending.
+     - The row opamp_offset.
+   * - C6
+     - The pfet mirror output that feeds the ibias diode sees a wide V_SD
+       spread.
+     - low
+     - A modelled 1 um pfet output gave 19.13 uA at ss_cold and 20.88 uA at
+       ff_hot.
+     - The bias cell uses 3 um pfets and 6 um nfets for this reason.
+     - The rows bias_current and bias_current_mc: 19.60 to 20.28 uA at the
+       corners and 19.52 to 20.21 uA over 30 samples, extracted.
+   * - C7
+     - The replica pfet mrp is near the triode edge at ff_hot, and the
+       common-mode tail m11 has 30 to 38 mV to spare at ss_cold.
+     - low
+     - mrp: 0.014 V nominal, -0.016 V in mismatch samples; the cascode V_DS
+       only rises (0.158 to 0.197 V).
+     - None; both move the cascode and the output common mode by millivolts.
+     - The operating points of the open-loop bench.
+
+What held in the reviewer's decks: the cascode V_DS stayed between 0.109 V
+and 0.197 V over five corners, 0.8 V to 1.0 V of input common mode, a bias
+current 5 % either way, 0.3 V of output swing and mismatch; start-up from zero
+with 10 ns and 1 us supply ramps and from a forced low casc settled in 46 to 80
+ns with no second stable state; a planned biquad gave f3db of 9.82 to 9.93 MHz
+with at most 0.08 dB of peaking and 3.4 % to 6.2 % step overshoot; THD was
+-91.5 dBc or better at 1.2 Vppd.
+
 Second reading of the plan
 --------------------------
 

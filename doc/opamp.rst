@@ -299,6 +299,56 @@ MHz and flicker noise of the input pair above that below 1 MHz. This figure is
 outside the 0.77 to 1.3 band of the prediction, and the noise bench of the
 stage, not built yet, is where it will be signed off.
 
+Offset
+------
+
+The first biquad op-amp must hold an input offset sigma of at most 1.5 mV,
+because its offset reaches the stage output about 14 times amplified. The row
+opamp_offset is not met. Its best figure is the op-amp as built, 2.67 mV
+sigma over 30 samples of the extracted netlist at tt (2.33 mV on the
+schematic). Of that, the loads contribute about 1.9 mV and the input pair
+about 1.4 mV (the fit in Sizing), and the second stage, cascodes and sinks
+next to nothing.
+
+Four other sizings were tried. Each was sized by ``bin/warpipe size`` from
+commit 18bf45b with the ``plan`` values below changed, its schematic was
+simulated with ``signoff sim`` on the open-loop bench at the corners and
+temperature points, and its offset with the offset bench over the same 30
+samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - Offset sigma, schematic
+     - What broke
+   * - Loads at L 0.5 um and gm/ID 12.3 (the drivers' V_SG), drivers at L
+       0.25 um, tail 7 times ibias, pair at gm/ID 22
+     - 1.29 mV
+     - The threshold of a 0.5 um pfet moves against that of a 0.25 um one
+       with process, so the drivers' current follows the process: phase
+       margin 49 to 55 degrees at ff, -40 °C with 206 to 215 MHz at ss_hot,
+       or 181 MHz at ss_hot with 70 degrees, and 0.80 to 0.86 mA at ff, 125
+       °C.
+   * - Loads and drivers both at L 0.5 um, tail 7
+     - 1.29 mV
+     - The drivers' gate capacitance on x1p and x1n grows fourfold: phase
+       margin 18 to 42 degrees.
+   * - Loads and drivers both at L 0.35 um, tail 7
+     - 1.73 mV
+     - Phase margin 41 to 53 degrees at ff, -40 °C with the second stage at
+       0.9 times its pole target, or 0.94 to 1.08 mA at ff, 125 °C at 1.3 to
+       1.5 times.
+   * - Loads and drivers at L 0.25 um and gm/ID 15, tail 8
+     - 1.38 mV
+     - Phase margin 31 degrees at ff, -40 °C and 36 degrees at ss, -40 °C.
+
+One op-amp serves both biquad positions. A variant for the first position
+would have to hold the same open-loop rows, and every sizing above that came
+near 1.5 mV cost 5 to 40 degrees of phase margin at the cold corners, so a
+variant would add a cell without meeting the row. The offset row stays in
+signoff/pending with its best figure.
+
 Limits of this sign-off
 -----------------------
 

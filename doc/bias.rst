@@ -111,14 +111,11 @@ gives 20.4 uA and 19.4 uA, as the hand calculation does.
 Results
 -------
 
-The figures below come from commit 7ddd785. The corners were run with
-``signoff sim signoff/stage1.toml bias_current -j 3 --corner
-tt,ss_hot,ff_cold,ss_cold,ff_hot --samples 0`` and the samples with
-``signoff sim signoff/stage1.toml bias_current -j 3 --samples 30``, each once
-with ``--schematic`` and once on the extracted netlists with RC parasitics.
-DRC, LVS and extraction passed in ``signoff run signoff/stage1.toml --only
-drc,lvs,pex,rebuilt -j 3`` at the same commit. The limit of both rows is 19 uA
-to 21 uA.
+The figures below come from ``signoff run signoff/stage1.toml`` at commit
+f8d54f3 (rows bias_current and bias_current_mc, extracted netlists with RC
+parasitics). The schematic column comes from ``signoff sim
+signoff/stage1.toml bias_current --schematic`` at the five corners and over
+30 samples at commit 005b0d6, whose bias sizes are the same.
 
 .. list-table::
    :header-rows: 1

@@ -92,17 +92,15 @@ The resistor values come from the kit's res_high_po model at tt (ohms per
 micron of length plus the two contact heads), and the MIM sides from its area
 and edge capacitance.
 
-The predicted input offset is the root sum of squares of the pair's
-threshold mismatch and the loads' threshold mismatch times gm3/gm1. The
-mismatch of a device pair is taken as 6.8 mV um for nfet_01v8 and 7.8 mV um
-for pfet_01v8 over the square root of the gate area. Both were fitted to the
-offset bench over 30 mismatch samples of the op-amp schematic at tt, once as
-sized (2.33 mV), once with the pair's gate area doubled (2.12 mV) and once
-with the loads' quadrupled (1.55 mV).
-
-ngspice ignores ``mult`` and ``m`` on the kit's res_high_po subcircuits, so
-every resistor is a single device of ``mult`` 1; the layout may draw a long
-one as equal strips in series.
+The predicted input offset is the root sum of squares of the pair's threshold
+mismatch and the loads' threshold mismatch times gm3/gm1. The mismatch of a
+device pair is taken as 6.8 mV um for nfet_01v8 and 7.8 mV um for pfet_01v8
+over the square root of the gate area. Both were fitted to the offset bench
+over 30 mismatch samples of the op-amp schematic at tt at the sizing of commit
+38dfaee, once as sized (2.33 mV), once with the pair's gate area doubled (2.12
+mV) and once with the loads' quadrupled (1.55 mV). ngspice ignores ``mult`` and
+``m`` on the kit's res_high_po subcircuits, so every resistor is a single
+device of ``mult`` 1; the layout may draw a long one as equal strips in series.
 
 The common-mode loop runs at twice the bias current (m11), and the nfet diode
 m14 is sized for the second-stage pfet's current, which is about 0.9 of its
@@ -198,10 +196,51 @@ review findings, review of the op-amp as built, finding A2).
 Results
 -------
 
-The figures below come from the sign-off run of commit 285932a
-(``HOME=$(mktemp -d) bash .ci/run`` in a fresh clone, which runs ``signoff run
-signoff/stage1.toml``), on the extracted netlist with RC parasitics and typical
-R and C.
+The figures below come from ``signoff run signoff/stage1.toml`` at commit
+f8d54f3, on the extracted netlist with RC parasitics and typical R and C. The
+rows run at tt, ss_hot and ff_cold, each at -40, 27 and 125 °C, so ss at -40
+°C is ss_cold and ff at 125 °C is ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt -40, 27, 125 °C
+     - ss 1.62 V -40, 27, 125 °C
+     - ff 1.98 V -40, 27, 125 °C
+   * - DC gain (dB)
+     - at least 60
+     - 65.69, 64.18, 61.88
+     - 65.19, 63.85, 61.62
+     - 65.15, 63.68, 61.48
+   * - Unity-gain frequency (MHz)
+     - at least 200
+     - 364.9, 302.2, 236.9
+     - 324.9, 274.8, 219.2
+     - 394.8, 324.6, 252.1
+   * - Phase margin (degrees)
+     - at least 60
+     - 61.42, 67.51, 73.95
+     - 62.75, 67.51, 72.82
+     - 60.61, 67.67, 75.09
+   * - First-stage common-mode loop margin (degrees)
+     - at least 45
+     - 58.87, 58.51, 58.39
+     - 58.29, 58.06, 58.09
+     - 59.48, 59.03, 58.81
+   * - Output common-mode loop margin (degrees)
+     - at least 45
+     - 68.92, 69.12, 69.03
+     - 68.62, 68.97, 69.12
+     - 69.17, 69.29, 69.06
+   * - Supply current (mA)
+     - at most 0.8
+     - 0.605, 0.674, 0.758
+     - 0.589, 0.657, 0.738
+     - 0.620, 0.690, 0.779
+
+With ibias 5 % low (19 uA), at the five corners:
 
 .. list-table::
    :header-rows: 1
@@ -211,49 +250,44 @@ R and C.
      - tt
      - ss_hot
      - ff_cold
-     - 30 samples at tt
+     - ss_cold
+     - ff_hot
    * - DC gain (dB)
      - at least 60
-     - 63.90
-     - 61.26
-     - 64.96
-     - 63.80 to 63.98
+     - 63.98
+     - 61.48
+     - 64.95
+     - 65.10
+     - 61.29
    * - Unity-gain frequency (MHz)
      - at least 200
-     - 274.3
-     - 214.6
-     - 340.1
-     - 262.6 to 288.4
+     - 275.6
+     - 201.7
+     - 360.2
+     - 299.5
+     - 228.9
    * - Phase margin (degrees)
      - at least 60
-     - 61.98
-     - 62.36
-     - 61.49
-     - 61.14 to 62.84
-   * - First-stage common-mode loop margin (degrees)
-     - at least 45
-     - 60.82
-     - 60.35
-     - 61.88
-     -
-   * - Output common-mode loop margin (degrees)
-     - at least 45
-     - 66.18
-     - 66.50
-     - 66.40
-     -
-   * - Supply current (mA)
-     - at most 0.8
-     - 0.686
-     - 0.741
-     - 0.641
-     -
+     - 69.28
+     - 73.34
+     - 63.49
+     - 64.48
+     - 76.42
 
-The cell measures 9402 um2, with 433 fF of extracted wiring capacitance. The
-margins are thin: about 1.5 degrees of phase margin at ff_cold and 7 % of
-unity-gain frequency at ss_hot. Wiring capacitance on the cascode sources and
-the first-stage outputs costs most of the phase, which is why the cascodes sit
-beside the input pair.
+Over 30 mismatch samples at tt the DC gain lies between 63.93 dB and 64.33
+dB, the unity-gain frequency between 272.6 MHz and 321.9 MHz and the phase
+margin between 66.50 and 69.17 degrees. The input offset sigma is 2.45 mV
+against 1.5 mV (section Offset).
+
+The cell measures 12238 um2, with 511 fF of extracted wiring capacitance. The
+margins are thin at three points: 0.61 degrees of phase margin at ff, -40 °C,
+0.9 % of unity-gain frequency at ss_hot with the low bias current, and 2.6 %
+of supply current at ff_hot. The nulling zero trades the first two against
+each other, and the second-stage pole target trades both against the third.
+The extracted netlist loses about 7.6 degrees of phase margin against the
+schematic at ff, -40 °C, most of it on x1p and x1n: in an experiment on that
+run's deck, shorting their wiring resistance gained 2.6 degrees and removing
+their wiring capacitance 3.0 degrees.
 
 Predictions
 -----------
@@ -269,34 +303,33 @@ extracted op-amp at tt in the same run:
      - Extracted, tt
      - Ratio
    * - DC gain
-     - 62.68 dB
-     - 63.90 dB
+     - 63.0 dB
+     - 64.18 dB
      - 1.02
    * - Unity-gain frequency
-     - 282 MHz
-     - 274.3 MHz
-     - 0.97
+     - 298 MHz
+     - 302.2 MHz
+     - 1.01
    * - Phase margin
-     - 64.3 degrees
-     - 62.0 degrees
-     - 0.96
+     - 77.0 degrees
+     - 67.5 degrees
+     - 0.88
    * - Supply current
-     - 0.796 mA
-     - 0.686 mA
-     - 0.86
-   * - Input-referred noise, 1 kHz to 10 MHz
-     - 16.4 uVrms
-     - 46.7 uVrms (schematic)
-     - 2.8
+     - 0.793 mA
+     - 0.674 mA
+     - 0.85
+   * - Input offset sigma
+     - 2.31 mV
+     - 2.45 mV
+     - 1.06
 
 The supply prediction sums the nominal branch currents; the second-stage
-pfets run at a lower V_SD than their loads and carry less. The noise
-prediction counts only the thermal noise of the pair and the loads, because
-the tables hold no flicker coefficients. An ngspice .noise run of the
-schematic netlist at tt in the open-loop test set-up (referred to the
-differential input, 1 kHz to 10 MHz) gave 46.7 uVrms, with 10.6 nV/rtHz at 5
-MHz and flicker noise of the input pair above that below 1 MHz. This figure is
-outside the 0.77 to 1.3 band of the prediction, and the noise bench of the
+pfets run at a lower V_SD than their loads and carry less. The phase margin
+prediction leaves out the wiring of x1p and x1n, which costs most of the
+difference. The noise prediction (14.9 uVrms, thermal noise of the pair and
+the loads only) was not compared again for this sizing; for the op-amp as
+first built an ngspice .noise run of the schematic gave 2.8 times the
+prediction, mostly flicker noise of the input pair, and the noise bench of the
 stage, not built yet, is where it will be signed off.
 
 Offset
@@ -304,14 +337,13 @@ Offset
 
 The first biquad op-amp must hold an input offset sigma of at most 1.5 mV,
 because its offset reaches the stage output about 14 times amplified. The row
-opamp_offset is not met. Its best figure is the op-amp as built, 2.67 mV
-sigma over 30 samples of the extracted netlist at tt (2.33 mV on the
-schematic). Of that, the loads contribute about 1.9 mV and the input pair
+opamp_offset is not met. Its best figure is the op-amp as built, 2.45 mV
+sigma over 30 samples of the extracted netlist at tt at commit f8d54f3. Of that, the loads contribute about 1.9 mV and the input pair
 about 1.4 mV (the fit in Sizing), and the second stage, cascodes and sinks
 next to nothing.
 
 Four other sizings were tried. Each was sized by ``bin/warpipe size`` from
-commit 18bf45b with the ``plan`` values below changed, its schematic was
+commit d1fd969 with the ``plan`` values below changed, its schematic was
 simulated with ``signoff sim`` on the open-loop bench at the corners and
 temperature points, and its offset with the offset bench over the same 30
 samples.
@@ -353,8 +385,8 @@ Limits of this sign-off
 -----------------------
 
 Resistors and capacitors are at their typical models; the RC process spread is
-not signed off. The bench loads the op-amp as the second biquad op-amp is
-loaded; the first one drives about 15 kohm per side, where the gain falls by
-about 0.6 dB at ss_hot on the schematic, and the residue filter's own bench
-must cover it. The op-amp offset (sigma about 2.5 mV at its input over 30
-samples of the schematic) is not in the overrange budget yet.
+not signed off. The nulling zero depends on the nulling resistor, so a
+resistor 15 % off would move the unity-gain frequency by about a quarter. The
+bench loads the op-amp as the second biquad op-amp is loaded; the first one
+drives about 15 kohm per side, and the residue filter's own bench must cover
+it, with its in-situ loop margin. The offset row is not met.

@@ -140,7 +140,7 @@ signoff/stage1.toml bias_current --schematic`` at the five corners and over
      - 20.276, 20.277
    * - 30 samples at tt
      - 19.550 to 20.282, sigma 0.83 %
-     - 19.524 to 20.212, sigma 0.79 %
+     - 19.524 to 20.211, sigma 0.79 %
 
 Against the predictions of the same commit:
 

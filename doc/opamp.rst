@@ -116,13 +116,14 @@ bottom row inside a closed p+ tap ring on vss, with the cascodes directly
 beside the ring. Across the channel, in the middle of the top row, the loads
 and the second-stage drivers form one stack of two common-centroid arrays
 inside an n+ tap ring on vdd: md3, m4, m3, m3, m4, md4 next to the channel
-and md5, m5, m6, m6, m5, md6 beyond it. Each device is split into two halves
-and each dummy is one finger of its device. The gates of both arrays face the
-channel, and x1p and x1n run from the load drains to the driver gates inside
-the stack. The halves of m5 are joined by a metal1 bridge round the gate bar
-of m6, which adds to x1p, so m4 takes the outer places of the loads, where the
-drain bar of x1n spans the whole line. The drivers' source bar reaches the
-vdd rail through a metal3 plate.
+and md5, m6, m5, m5, m6, md6 beyond it. Each device is split into two halves
+and each dummy is one finger of its device. The load gates face the channel.
+The driver gates are contacted at both ends of every finger, and a short
+metal2 riser joins each driver gate bar to the load drain bar of its net. The
+gates of m5 meet the drains of m3 (x1p) in the middle, and the gates of m6
+meet the drains of m4 (x1n) at both sides, where the drain bar of m4 spans the
+line. The load drain bars lie on the far side of the load line, next to the
+risers. The drivers' source bar reaches the vdd rail through a metal3 plate.
 
 The replica bias (mrp, mr3 and mrc, rr) stands either side of the stack, so
 that casc spans no more than the cascodes, and the nulling resistors, the

@@ -568,6 +568,44 @@ proc ::warpipe::magic::line_places {order geometries} {
     lmap place $places {lset place 2 [expr {[lindex $place 2] - $shift}]}
 }
 
+# order of two places by their distance from x
+proc ::warpipe::magic::nearer {x a b} {
+    expr {abs($a - $x) < abs($b - $x) ? -1 : (abs($a - $x) > abs($b - $x) ? 1 : 0)}
+}
+
+# Gate bars of a line whose A and B halves have gates of their own,
+# contacted at both ends. The B bars join the middle halves, each A half
+# keeps bars of its own, and metal1 in the gap beside each group joins its
+# two bars. Returns for each group its device, the x of its gap and its top
+# and bottom bars, each as y, x0 and x1.
+proc ::warpipe::magic::joined_gates {gate_bars halves_x a b} {
+    set cover [units 0.16]
+    set join [units 0.1]
+    set b_xs [dict get $halves_x $b]
+    set groups [list $b [dict get $gate_bars [list $b top]] [dict get $gate_bars [list $b bottom]] \
+        [expr {([lindex $b_xs 0] + [lindex $b_xs end]) / 2}]]
+    foreach top [dict get $gate_bars [list $a top]] bottom [dict get $gate_bars [list $a bottom]] \
+            a_x [dict get $halves_x $a] {
+        set b_x [lindex [lsort -command [list ::warpipe::magic::nearer $a_x] $b_xs] 0]
+        lappend groups $a [list $top] [list $bottom] [expr {($a_x + $b_x) / 2}]
+    }
+    set joined {}
+    foreach {key tops bottoms gap} $groups {
+        set ends {}
+        foreach bars [list $tops $bottoms] {
+            set y [lindex $bars 0 0]
+            set x0 [tcl::mathfunc::min [expr {$gap - $cover}] {*}[lmap bar $bars {lindex $bar 1}]]
+            set x1 [tcl::mathfunc::max [expr {$gap + $cover}] {*}[lmap bar $bars {lindex $bar 2}]]
+            paint metal1 $x0 [expr {$y - [units 0.18]}] $x1 [expr {$y + [units 0.18]}]
+            lappend ends [list $y $x0 $x1]
+        }
+        lassign $ends top bottom
+        paint metal1 [expr {$gap - $join}] [lindex $bottom 0] [expr {$gap + $join}] [lindex $top 0]
+        lappend joined [list $key $gap $top $bottom]
+    }
+    return $joined
+}
+
 # cell and instance of a place, the halves of a device as NAME_a and NAME_b
 proc ::warpipe::magic::array_names {key index halved} {
     set instance [expr {$halved ? "${key}_[lindex {- a b} $index]" : $key}]
@@ -698,10 +736,12 @@ proc ::warpipe::magic::pair_block {devices phase options} {
 
 # Lines of common-centroid arrays, each dummy, A half, B, B, A half, dummy,
 # stacked from the far side towards the channel inside one tap ring on the
-# body net. Every gate contact lies on the channel end, and where A and B
-# have gates of their own, a metal1 bridge beyond the gate bars joins the A
-# halves round the B bar. A source bar on the body net is joined to both
-# sides of the ring, and the one of the far line takes the row's rail.
+# body net. Gates are contacted on the channel end. Where A and B have gates
+# of their own, the line is contacted at both ends, the next line's drains
+# must drive the gates, and a short metal2 riser joins each gate bar to the
+# drain bar of its net, which lies on the far side of that line. A source
+# bar on the body net is joined to both sides of the ring, and the one of
+# the far line takes the row's rail.
 proc ::warpipe::magic::stack_block {devices name phase options} {
     variable shapes {}
     variable clearance
@@ -731,9 +771,7 @@ proc ::warpipe::magic::stack_block {devices name phase options} {
     }
 
     # Each line's extent about its middle: the poly end caps on the far
-    # side, and the gate bars or the bridge with their via pads on the
-    # channel side.
-    set bridge [units 0.7]
+    # side, and the gate bars with their via pads on the channel side.
     set parts {}
     foreach line $lines {
         lassign [centroid $line] left a b right
@@ -751,28 +789,51 @@ proc ::warpipe::magic::stack_block {devices name phase options} {
             fail "devices '$a' and '$b' need one source and two drains of their own, the line has three bars"
         }
         set metal [expr {"full" in [list [column_metal $a_half] [column_metal $b_half]] ? "full" : "via"}]
-        set a_geometry [mos_geometry $a_half $polarity {top} $metal]
+        set ends [expr {[dict get $a_pins g] ne [dict get $b_pins g] ? {top bottom} : {top}}]
+        set a_geometry [mos_geometry $a_half $polarity $ends $metal]
         if {[dict get $a_geometry interleave]} {
             fail "device '$a': gate length below 0.25 um needs alternating gate contacts, which the stack does not draw"
         }
         set geometries [dict create $a $a_geometry \
-            $b [mos_geometry $b_half $polarity {top} $metal] \
-            $left [mos_geometry [dict get $devices $left] $polarity {top}] \
-            $right [mos_geometry [dict get $devices $right] $polarity {top}]]
+            $b [mos_geometry $b_half $polarity $ends $metal] \
+            $left [mos_geometry [dict get $devices $left] $polarity $ends] \
+            $right [mos_geometry [dict get $devices $right] $polarity $ends]]
         set places [line_places $line $geometries]
-        set bridged [expr {[dict get $a_pins g] ne [dict get $b_pins g]}]
         set low 0
         set high 0
         foreach place $places {
             set geometry [lindex $place 3]
-            set low [expr {max($low, [dict get $geometry half_width] + [units 0.13])}]
+            set far [expr {[llength [dict get $geometry pads bottom]] > 0
+                ? [dict get $geometry gate_row] + [units 0.265] : [dict get $geometry half_width] + [units 0.13]}]
+            set low [expr {max($low, $far)}]
             set high [expr {max($high, [dict get $geometry gate_row] + [units 0.265])}]
         }
-        if {$bridged} {
-            set high [expr {max($high, [dict get $a_geometry gate_row] + [units 0.265] + $bridge)}]
-        }
-        lappend parts [dict create places $places a $a b $b nets $nets bridged $bridged \
+        lappend parts [dict create places $places a $a b $b nets $nets driven 0 \
             low $low high $high geometry $a_geometry]
+    }
+
+    # gates of their own, driven by the drains of the next line
+    set count [llength $parts]
+    for {set i 0} {$i < $count} {incr i} {
+        set line [lindex $parts $i]
+        set a_gate [dict get $devices [dict get $line a] pins g]
+        set b_gate [dict get $devices [dict get $line b] pins g]
+        dict set line riser [expr {$a_gate ne $b_gate}]
+        lset parts $i $line
+        if {$a_gate eq $b_gate} {
+            continue
+        }
+        set next [expr {$i + 1 < $count ? [lindex $parts $i+1] : {}}]
+        if {$next eq ""
+                || [dict get $devices [dict get $next a] pins d] ne $a_gate
+                || [dict get $devices [dict get $next b] pins d] ne $b_gate} {
+            fail "devices '[dict get $line a]' and '[dict get $line b]' have gates of their own,\
+                which the drains of the A and B devices of the next line nearer the channel must drive"
+        }
+        lassign [dict get $next nets] source b_drain a_drain
+        dict set next nets [list $b_drain $a_drain $source]
+        dict set next driven 1
+        lset parts $i+1 $next
     }
 
     # lines 0.4 um apart, the stack centred on the origin
@@ -828,10 +889,12 @@ proc ::warpipe::magic::stack_block {devices name phase options} {
     set instances {}
     set attaches {}
     set sources {}
+    set risers {}
     set reach [units 0.17]
     foreach line $parts y $ys {
         set columns {}
         set gate_bars {}
+        set halves_x {}
         set halves [list [dict get $line a] [dict get $line b]]
         foreach place [dict get $line places] {
             lassign $place key index x geometry
@@ -845,10 +908,11 @@ proc ::warpipe::magic::stack_block {devices name phase options} {
                 continue
             }
             check_bars $geometry 3
-            set pins [dict get $devices $key pins]
             dict for {end bar} [gate_bars $geometry $x $y] {
-                dict lappend gate_bars [dict get $pins g] $bar
+                dict lappend gate_bars [list $key $end] $bar
             }
+            dict lappend halves_x $key $x
+            set pins [dict get $devices $key pins]
             set j 0
             foreach column [dict get $geometry columns] {
                 dict lappend columns [dict get $pins [expr {$j % 2 == 0 ? "d" : "s"}]] [expr {$x + $column}]
@@ -856,13 +920,17 @@ proc ::warpipe::magic::stack_block {devices name phase options} {
             }
         }
 
-        # Source bar on the far side, then the B and A drains. The drain
-        # straps of the railed line start clear of the plate over its source
-        # bar, so on narrow fingers its bars move apart from the even rows.
+        # Source bar on the far side, then the B and A drains, or on a
+        # driven line the B and A drains on the far side, next to the risers,
+        # and the source beyond them. The drain straps of the railed line
+        # start clear of the plate over its source bar, so on narrow fingers
+        # its bars move apart from the even rows.
         set geometry [dict get $line geometry]
         set half_width [dict get $geometry half_width]
         set rows [bar_rows $half_width [dict get $geometry width] [dict get $line nets]]
-        lassign [dict get $line nets] source b_drain a_drain
+        set source [dict get $devices [dict get $line a] pins s]
+        set b_drain [dict get $devices [dict get $line b] pins d]
+        set a_drain [dict get $devices [dict get $line a] pins d]
         set xs [lsort -integer [dict get $columns $source]]
         set least [expr {[units 0.4] + [plate_clearance [expr {[lindex $xs 0] - [units 0.2]}] \
             [expr {[lindex $xs end] + [units 0.2]}]]}]
@@ -888,27 +956,47 @@ proc ::warpipe::magic::stack_block {devices name phase options} {
                 via1 -$side $bar_y
                 via1 $side $bar_y
                 lappend sources [list $bar_y $xs]
-            } else {
-                dict lappend attaches $net [list m2 $bar_y [expr {[lindex $xs 0] - $reach}] \
-                    [expr {[lindex $xs end] + $reach}]]
+                continue
             }
+            set x0 [expr {[lindex $xs 0] - $reach}]
+            set x1 [expr {[lindex $xs end] + $reach}]
+
+            # the drain bar reaches over every riser of its net
+            if {[dict get $line driven] && [dict exists $risers $net]} {
+                foreach riser [dict get $risers $net] {
+                    lassign $riser x low
+                    set x0 [expr {min($x0, $x - [units 0.2])}]
+                    set x1 [expr {max($x1, $x + [units 0.2])}]
+                    paint metal2 [expr {$x - [units 0.2]}] [expr {$low - [units 0.2]}] \
+                        [expr {$x + [units 0.2]}] $bar_y
+                }
+                bar metal2 $x0 $x1 $bar_y
+            }
+            dict lappend attaches $net [list m2 $bar_y $x0 $x1]
         }
 
-        # one gate bar for each net, the A halves joined round the B bar
-        set a_gate [dict get $devices [dict get $line a] pins g]
-        dict for {net bars} $gate_bars {
+        # One gate bar for each net, or where A and B have gates of their own
+        # joined bars at both ends, the top bar of each group taking a riser
+        # at its end nearest the axis.
+        set a_key [dict get $line a]
+        set b_key [dict get $line b]
+        set risers {}
+        if {![dict get $line riser]} {
+            set bars [concat [dict get $gate_bars [list $a_key top]] [dict get $gate_bars [list $b_key top]]]
             set bar_y [lindex $bars 0 0]
             set x0 [tcl::mathfunc::min {*}[lmap bar $bars {lindex $bar 1}]]
             set x1 [tcl::mathfunc::max {*}[lmap bar $bars {lindex $bar 2}]]
-            if {[dict get $line bridged] && $net eq $a_gate} {
-                set bar_y [expr {$bar_y + $bridge}]
-                foreach bar $bars {
-                    lassign $bar stub_y stub_x0 stub_x1
-                    paint metal1 $stub_x0 [expr {$stub_y - [units 0.18]}] $stub_x1 [expr {$bar_y + [units 0.18]}]
-                }
-            }
             paint metal1 $x0 [expr {$bar_y - [units 0.18]}] $x1 [expr {$bar_y + [units 0.18]}]
-            dict lappend attaches $net [list m1 $bar_y $x0 $x1 $x0 $x1]
+            dict lappend attaches [dict get $devices $a_key pins g] [list m1 $bar_y $x0 $x1 $x0 $x1]
+            continue
+        }
+        foreach group [joined_gates $gate_bars $halves_x $a_key $b_key] {
+            lassign $group key gap top
+            lassign $top bar_y x0 x1
+            set margin [units 0.2]
+            set x [expr {max($x0 + $margin, min($x1 - $margin, 0))}]
+            via1 $x $bar_y
+            dict lappend risers [dict get $devices $key pins g] [list $x $bar_y]
         }
     }
 

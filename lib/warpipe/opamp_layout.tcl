@@ -1,9 +1,10 @@
 # The cascodes stand either side of the input pair, and across the channel
 # the loads and the second-stage drivers form one stack of common-centroid
 # arrays, the loads next to the channel, so that the first-stage nets stay
-# short. A metal1 bridge joins the halves of m5 round the gate bar of m6 and
-# loads x1p, so m4 takes the outer places of the loads, where the drain bar of
-# x1n spans the whole line. The replica bias stands either side of the stack, so that casc
+# short. The drivers stand in the order m6, m5, m5, m6 over the loads m4,
+# m3, m3, m4, so that short risers join the gates of m5 to the drains of m3
+# (x1p) in the middle and the gates of m6 to the drains of m4 (x1n) at both
+# sides. The replica bias stands either side of the stack, so that casc
 # spans no more than the cascodes, and the nulling resistors, the bias
 # diode, the Miller capacitors and the common-mode loop follow outwards.
 # Every device on vdd lies in the top row, where the vdd rail reaches them
@@ -16,7 +17,7 @@
     centres {top stack bottom pair}
     pair_order {md1 m1 m2 m2 m1 md2}
     stacks {
-        stack {{md5 m5 m6 m6 m5 md6} {md3 m4 m3 m3 m4 md4}}
+        stack {{md5 m6 m5 m5 m6 md6} {md3 m4 m3 m3 m4 md4}}
     }
     twins {inp inn inn inp c1p c1n c1n c1p x1p x1n x1n x1p zp zn zn zp outp outn outn outp}
     rails {top vdd bottom vss}

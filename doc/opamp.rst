@@ -125,11 +125,15 @@ meet the drains of m4 (x1n) at both sides, where the drain bar of m4 spans the
 line. The load drain bars lie on the far side of the load line, next to the
 risers. The drivers' source bar reaches the vdd rail through a metal3 plate.
 
-The replica bias (mrp, mr3 and mrc, rr) stands either side of the stack, so
-that casc spans no more than the cascodes, and the nulling resistors, the
-bias diode mb and its mirror mrs, the Miller capacitors and the common-mode
-loop follow outwards. The tail source mt and the common-mode tail m11 close
-the top row. The two halves are mirror images. Supply rails of metal3 run
+The first-stage capacitors c3, c4 stand either side of the stack, then the
+nulling resistors r3, r4 and the Miller capacitors c1, c2. Each Miller
+capacitor hands zp or zn to its nulling resistor across the gap in metal2,
+from a via stack at the end of a metal4 run from its top plate, so the zero
+of each half has no track in the channel. The sense resistors r1, r2 stand
+beside the cascodes, where the tracks of x1p and x1n end. The replica bias
+(mrp, mr3 and mrc, rr), the bias diode mb and its mirror mrs and the
+common-mode loop follow outwards, and the tail source mt and the common-mode
+tail m11 close the top row. The two halves are mirror images. Supply rails of metal3 run
 outside each row. Every port is labelled on metal in the top cell. ``make check-guard-ring``
 runs ``scripts/check_guard_ring.tcl`` in Magic, which fails unless a closed
 ring of p+ tap on vss encloses every transistor whose gate is on inp or inn.

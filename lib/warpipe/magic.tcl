@@ -180,6 +180,21 @@ proc ::warpipe::magic::column_via {x y {column_metal full}} {
     via1 $x $y
 }
 
+# a via region under a pad of the given half width, the kit's smallest
+# contact under a signal strap
+proc ::warpipe::magic::via_row {kind x y half} {
+    variable strap_width
+    set size [units [dict get {via1 0.26 via2 0.28 via3 0.32} $kind]]
+    set half_x [expr {$half - [units $strap_width] / 2 + $size / 2}]
+    paint $kind [expr {$x - $half_x}] [expr {$y - $size / 2}] [expr {$x + $half_x}] [expr {$y + $size / 2}]
+}
+
+# a pad 0.4 um high under a strap, as wide as the pad half width allows
+proc ::warpipe::magic::square_pad {layer x y half} {
+    set half [expr {max($half, [units 0.2])}]
+    paint $layer [expr {$x - $half}] [expr {$y - [units 0.2]}] [expr {$x + $half}] [expr {$y + [units 0.2]}]
+}
+
 proc ::warpipe::magic::bar {layer x0 x1 y} {
     variable bar_height
     set half [expr {[units $bar_height] / 2}]
@@ -1116,6 +1131,7 @@ proc ::warpipe::magic::resistor_block {device phase options} {
 proc ::warpipe::magic::mim_block {device phase options} {
     variable shapes {}
     variable mim_contact_width
+    variable supply_track_width
 
     set info [model $device]
     set name [dict get $device name]
@@ -1142,9 +1158,39 @@ proc ::warpipe::magic::mim_block {device phase options} {
     set via_y [expr {$l / 2 + [units 1.6]}]
     set far [expr {$l / 2 + [units 1.34]}]
 
+    # A top plate that leaves for a neighbour runs on in metal4 to a via
+    # stack at the plate's end on that side and leaves in metal2. The stack
+    # has rows of cuts under a pad as wide as a supply track, because its
+    # resistance adds to the nulling resistor, and the strap of the bottom
+    # plate keeps 0.4 um from it.
     set attaches {}
-    dict lappend attaches [dict get $pins c1] [list m3 $plate_y [expr {-$plate_x}] $plate_x]
-    dict lappend attaches [dict get $pins c0] [list m4 $top_y $top_x0 $top_x1 $via_y]
+    set top_net [dict get $pins c0]
+    set exits [option $options exits]
+    set plate_x0 -$plate_x
+    set plate_x1 $plate_x
+    if {[dict exists $exits $top_net]} {
+        set side [expr {[dict get $exits $top_net] eq "right" ? 1 : -1}]
+        set pad [expr {[units $supply_track_width] / 2}]
+        set x [expr {$side * ($plate_x - $pad)}]
+        set wide [units 0.3]
+        set jog [units 0.22]
+        paint metal4 [expr {$centre - $wide}] [expr {$top_y - [units 0.4]}] \
+            [expr {$centre + $wide}] [expr {$via_y + $jog}]
+        paint metal4 [expr {min($centre - $wide, $x - $pad)}] [expr {$via_y - $jog}] \
+            [expr {max($centre + $wide, $x + $pad)}] [expr {$via_y + $jog}]
+        via_row via3 $x $via_y $pad
+        square_pad metal3 $x $via_y $pad
+        via_row via2 $x $via_y $pad
+        dict lappend attaches $top_net [list m2 $via_y [expr {$x - $pad}] [expr {$x + $pad}]]
+        if {$side > 0} {
+            set plate_x1 [expr {$x - $pad - [units 0.2]}]
+        } else {
+            set plate_x0 [expr {$x + $pad + [units 0.2]}]
+        }
+    } else {
+        dict lappend attaches $top_net [list m4 $top_y $top_x0 $top_x1 $via_y]
+    }
+    dict lappend attaches [dict get $pins c1] [list m3 $plate_y $plate_x0 $plate_x1]
 
     set outer_x [expr {$plate_x + [units 0.2]}]
     set cell [setting cell]_$name

@@ -4,15 +4,16 @@
 # short. The drivers stand in the order m6, m5, m5, m6 over the loads m4,
 # m3, m3, m4, so that short risers join the gates of m5 to the drains of m3
 # (x1p) in the middle and the gates of m6 to the drains of m4 (x1n) at both
-# sides. The replica bias stands either side of the stack, so that casc
-# spans no more than the cascodes, and the nulling resistors, the bias
-# diode, the Miller capacitors and the common-mode loop follow outwards.
-# Every device on vdd lies in the top row, where the vdd rail reaches them
-# all.
+# sides. Beside the stack stand the first-stage capacitors, then the nulling
+# resistors and the Miller capacitors, so that zp and zn cross the gap to
+# their resistors in metal2 and the tracks of x1p and x1n end at the sense
+# resistors beside the cascodes. The replica bias, the bias diode and the
+# common-mode loop follow outwards. Every device on vdd lies in the top row,
+# where the vdd rail reaches them all.
 ::warpipe::magic::placement opamp {
     rows {
-        top    {mt m10 m12 c1 mb r3 mr3 mrp stack mrc rr r4 mrs c2 m13 m9 m11}
-        bottom {c5 r5 m7 r1 c3 mc1 pair mc2 c4 r2 m8 r6 c6 m14}
+        top    {mt m10 m12 mb mr3 mrp c1 r3 c3 stack c4 r4 c2 mrc rr mrs m13 m9 m11}
+        bottom {c5 r5 m7 r1 mc1 pair mc2 r2 m8 r6 c6 m14}
     }
     centres {top stack bottom pair}
     pair_order {md1 m1 m2 m2 m1 md2}

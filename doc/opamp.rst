@@ -131,9 +131,12 @@ capacitor hands zp or zn to its nulling resistor across the gap in metal2,
 from a via stack at the end of a metal4 run from its top plate, so the zero
 of each half has no track in the channel. The sense resistors r1, r2 stand
 beside the cascodes, where the tracks of x1p and x1n end. The replica bias
-(mrp, mr3 and mrc, rr), the bias diode mb and its mirror mrs and the
-common-mode loop follow outwards, and the tail source mt and the common-mode
-tail m11 close the top row. The two halves are mirror images. Supply rails of metal3 run
+(mrp, mr3 and mrc, rr, mrs) and the common-mode loop follow outwards, and the
+tail source mt and the common-mode tail m11 close the top row. The bias diode
+mb stands at the left end, outside mt, so that the tail current does not flow
+along the vss track between the sources of the tail mirror. Supply straps
+land on their bars, rings and tracks through rows of cuts. The two halves are
+mirror images. Supply rails of metal3 run
 outside each row. Every port is labelled on metal in the top cell. ``make check-guard-ring``
 runs ``scripts/check_guard_ring.tcl`` in Magic, which fails unless a closed
 ring of p+ tap on vss encloses every transistor whose gate is on inp or inn.

@@ -77,10 +77,10 @@ proc draw {} {
     device opamp_r6 sky130_fd_pr__res_high_po_0p35 {w 0.350 l 11.520 nx 13 m 1 guard 0}
     device opamp_c6 sky130_fd_pr__cap_mim_m3_1 {w 3.000 l 3.000 m 1 ccov 38.4615}
     device opamp_m14 sky130_fd_pr__nfet_01v8 {w 2.500 l 0.500 nf 1 m 1 guard 0 topc 1 botc 0 min_allc 0.25 viasrc 0 viadrn 0}
+    device opamp_mb sky130_fd_pr__nfet_01v8 {w 4.000 l 1.000 nf 4 m 1 guard 0 topc 1 botc 0 min_allc 0.25}
     device opamp_mt sky130_fd_pr__nfet_01v8 {w 4.950 l 1.000 nf 21 m 1 guard 0 topc 1 botc 0 min_allc 0.25}
     device opamp_m10 sky130_fd_pr__nfet_01v8 {w 3.950 l 0.500 nf 2 m 1 guard 0 topc 1 botc 0 min_allc 0.25 viasrc 0 viadrn 0}
     device opamp_m12 sky130_fd_pr__pfet_01v8 {w 4.000 l 0.500 nf 2 m 1 guard 0 topc 1 botc 0 min_allc 0.25 viasrc 0 viadrn 0}
-    device opamp_mb sky130_fd_pr__nfet_01v8 {w 4.000 l 1.000 nf 4 m 1 guard 0 topc 1 botc 0 min_allc 0.25}
     device opamp_mr3 sky130_fd_pr__pfet_01v8 {w 1.500 l 0.250 nf 1 m 1 guard 0 topc 1 botc 0 min_allc 0.25 viasrc 0 viadrn 0}
     device opamp_mrp sky130_fd_pr__pfet_01v8 {w 1.500 l 0.250 nf 1 m 1 guard 0 topc 1 botc 0 min_allc 0.25 viasrc 0 viadrn 0}
     device opamp_c1 sky130_fd_pr__cap_mim_m3_1 {w 20.700 l 20.700 m 1 ccov 4.92611}
@@ -129,10 +129,10 @@ proc draw {} {
     place opamp_r6 r6 62.115 -8.140 h
     place opamp_c6 c6 71.900 -3.500 h
     place opamp_m14 m14 77.930 -2.355 h
-    place opamp_mt mt -98.820 14.780 v
-    place opamp_m10 m10 -79.210 14.280 v
-    place opamp_m12 m12 -71.210 14.525 v
-    place opamp_mb mb -63.160 14.305 v
+    place opamp_mb mb -111.710 14.305 v
+    place opamp_mt mt -90.120 14.780 v
+    place opamp_m10 m10 -70.510 14.280 v
+    place opamp_m12 m12 -62.510 14.525 v
     place opamp_mr3 mr3 -55.910 13.275 v
     place opamp_mrp mrp -49.310 13.275 v
     place opamp_c1 c1 -33.430 23.550 v
@@ -155,29 +155,29 @@ proc draw {} {
     place opamp_c2 c2 33.430 23.550 180
     place opamp_mrc mrc 49.310 13.905 180
     place opamp_rr rr 55.910 18.050 180
-    place opamp_mrs mrs 63.160 14.440 180
-    place opamp_m13 m13 71.210 14.525 180
-    place opamp_m9 m9 79.210 14.280 180
-    place opamp_m11 m11 98.820 14.590 180
+    place opamp_mrs mrs 62.510 14.440 180
+    place opamp_m13 m13 70.510 14.525 180
+    place opamp_m9 m9 90.120 14.280 180
+    place opamp_m11 m11 111.710 14.590 180
 
     # wiring, rings and wells
-    paint_box metal2 -73.100 0.600 78.700 1.000
+    paint_box metal2 -73.100 0.600 89.900 1.000
     paint_box metal2 -49.100 1.400 77.900 1.800
-    paint_box metal2 -85.100 2.200 -11.700 2.600
+    paint_box metal2 -78.700 2.200 -11.700 2.600
     paint_box metal2 -2.700 2.200 -2.100 2.600
     paint_box metal2 2.100 2.200 2.700 2.600
-    paint_box metal2 47.700 2.200 61.100 2.600
+    paint_box metal2 47.700 2.200 62.700 2.600
     paint_box metal2 -71.500 3.000 -2.900 3.400
     paint_box metal2 6.100 3.000 71.500 3.400
     paint_box metal2 -48.300 3.800 49.900 4.200
-    paint_box metal2 -97.900 4.600 97.900 5.800
+    paint_box metal2 -110.700 4.600 110.700 5.800
     paint_box metal2 -45.900 6.200 45.900 6.600
     paint_box metal2 -25.100 7.000 -1.300 7.400
     paint_box metal2 2.900 7.000 25.100 7.400
-    paint_box metal2 -86.700 7.800 94.700 8.200
-    paint_box metal2 -80.300 8.600 -79.700 9.000
-    paint_box metal2 -78.700 8.600 96.300 9.000
-    paint_box metal2 -70.700 9.400 77.100 9.800
+    paint_box metal2 -109.100 7.800 107.500 8.200
+    paint_box metal2 -70.700 8.600 -70.100 9.000
+    paint_box metal2 -69.100 8.600 109.100 9.000
+    paint_box metal2 -62.700 9.400 88.300 9.800
     paint_box metal2 -56.300 10.200 56.300 10.600
     paint_box metal4 -73.100 -2.595 -72.500 -0.180
     paint_box metal4 -73.100 -0.620 -72.500 -0.180
@@ -204,8 +204,10 @@ proc draw {} {
     paint_box via1 -67.225 -15.700 -66.965 -15.440
     paint_box metal2 -57.305 -0.880 -56.600 -0.540
     paint_box via2 -56.940 -0.850 -56.660 -0.570
+    paint_box metal3 -57.000 -0.910 -56.600 -0.510
     paint_box metal2 -67.265 -15.740 -66.200 -15.400
     paint_box via2 -66.540 -15.710 -66.260 -15.430
+    paint_box metal3 -66.600 -15.770 -66.200 -15.370
     paint_box metal3 -57.000 -0.910 -56.600 3.400
     paint_box via2 -56.940 3.060 -56.660 3.340
     paint_box metal3 -66.600 -15.770 -66.200 1.000
@@ -248,13 +250,17 @@ proc draw {} {
     paint_box metal2 -54.090 -5.005 -48.950 -4.665
     paint_box metal2 -53.270 -2.620 -49.770 -2.280
     paint_box via2 -50.540 -2.590 -50.260 -2.310
+    paint_box metal3 -50.600 -2.650 -50.200 -2.250
     paint_box metal1 -53.725 -1.100 -48.640 -0.740
     paint_box via1 -48.930 -1.050 -48.670 -0.790
     paint_box metal2 -49.000 -1.120 -48.600 -0.720
     paint_box via2 -48.940 -1.060 -48.660 -0.780
-    paint_box via1 -52.130 -0.340 -51.870 -0.080
-    paint_box metal2 -52.200 -0.410 -51.800 -0.010
-    paint_box via2 -52.140 -0.350 -51.860 -0.070
+    paint_box metal3 -49.000 -1.120 -48.600 -0.720
+    paint_box metal1 -52.600 -0.390 -51.400 -0.030
+    paint_box via1 -52.530 -0.340 -51.470 -0.080
+    paint_box metal2 -52.600 -0.410 -51.400 -0.010
+    paint_box via2 -52.540 -0.350 -51.460 -0.070
+    paint_box metal3 -52.600 -0.410 -51.400 -0.010
     paint_box via1 -54.020 -7.210 -53.760 -6.950
     paint_box metal2 -54.090 -7.280 -53.690 -6.880
     paint_box via1 -49.280 -7.210 -49.020 -6.950
@@ -263,8 +269,8 @@ proc draw {} {
     paint_box via2 -50.540 3.060 -50.260 3.340
     paint_box metal3 -49.000 -1.120 -48.600 1.800
     paint_box via2 -48.940 1.460 -48.660 1.740
-    paint_box metal3 -52.200 -0.410 -51.800 5.400
-    paint_box via2 -52.140 5.060 -51.860 5.340
+    paint_box metal3 -52.200 -0.410 -51.800 5.800
+    paint_box via2 -52.140 4.660 -51.860 5.740
     paint_box metal1 -26.110 -15.080 -25.030 -14.780
     paint_box metal1 -26.940 -1.530 -25.860 -1.230
     paint_box metal1 -27.770 -15.080 -26.690 -14.780
@@ -296,8 +302,10 @@ proc draw {} {
     paint_box via1 -46.035 -2.140 -45.775 -1.880
     paint_box metal2 -25.325 -0.880 -24.600 -0.540
     paint_box via2 -24.940 -0.850 -24.660 -0.570
+    paint_box metal3 -25.000 -0.910 -24.600 -0.510
     paint_box metal2 -46.075 -2.180 -45.400 -1.840
     paint_box via2 -45.740 -2.150 -45.460 -1.870
+    paint_box metal3 -45.800 -2.210 -45.400 -1.810
     paint_box metal3 -25.000 -0.910 -24.600 7.400
     paint_box via2 -24.940 7.060 -24.660 7.340
     paint_box metal3 -45.800 -2.210 -45.400 6.600
@@ -346,20 +354,24 @@ proc draw {} {
     paint_box metal1 -20.875 -1.100 -17.885 -0.740
     paint_box metal2 -21.170 -2.500 -16.600 -2.160
     paint_box via2 -16.940 -2.470 -16.660 -2.190
+    paint_box metal3 -17.000 -2.530 -16.600 -2.130
     paint_box metal1 -20.875 -1.100 -17.885 -0.740
     paint_box via1 -18.530 -1.050 -18.270 -0.790
     paint_box metal2 -18.600 -1.120 -18.200 -0.720
     paint_box via2 -18.540 -1.060 -18.260 -0.780
+    paint_box metal3 -18.600 -1.120 -18.200 -0.720
     paint_box metal2 -20.630 -3.570 -15.780 -3.230
-    paint_box via1 -20.130 -0.340 -19.870 -0.080
-    paint_box metal2 -20.200 -0.410 -19.800 -0.010
-    paint_box via2 -20.140 -0.350 -19.860 -0.070
+    paint_box metal1 -20.600 -0.390 -19.400 -0.030
+    paint_box via1 -20.530 -0.340 -19.470 -0.080
+    paint_box metal2 -20.600 -0.410 -19.400 -0.010
+    paint_box via2 -20.540 -0.350 -19.460 -0.070
+    paint_box metal3 -20.600 -0.410 -19.400 -0.010
     paint_box metal3 -17.000 -2.530 -16.600 7.400
     paint_box via2 -16.940 7.060 -16.660 7.340
     paint_box metal3 -18.600 -1.120 -18.200 4.200
     paint_box via2 -18.540 3.860 -18.260 4.140
-    paint_box metal3 -20.200 -0.410 -19.800 5.400
-    paint_box via2 -20.140 5.060 -19.860 5.340
+    paint_box metal3 -20.200 -0.410 -19.800 5.800
+    paint_box via2 -20.140 4.660 -19.860 5.740
     paint_box metal1 -13.295 -1.100 -12.795 -0.740
     paint_box metal1 -13.295 -6.770 -12.795 -6.410
     paint_box metal1 -13.960 -1.100 -13.045 -0.740
@@ -532,23 +544,28 @@ proc draw {} {
     paint_box via1 -2.530 -1.050 -2.270 -0.790
     paint_box metal2 -2.600 -1.120 -2.200 -0.720
     paint_box via2 -2.540 -1.060 -2.260 -0.780
+    paint_box metal3 -2.600 -1.120 -2.200 -0.720
     paint_box metal2 -14.380 -2.260 12.155 -1.920
     paint_box metal2 -12.200 -3.925 11.615 -3.585
     paint_box via2 -12.140 -3.895 -11.860 -3.615
-    paint_box via1 0.670 -0.340 0.930 -0.080
-    paint_box metal2 0.600 -0.410 1.000 -0.010
-    paint_box via2 0.660 -0.350 0.940 -0.070
+    paint_box metal3 -12.200 -3.955 -11.800 -3.555
+    paint_box metal1 0.200 -0.390 1.400 -0.030
+    paint_box via1 0.270 -0.340 1.330 -0.080
+    paint_box metal2 0.200 -0.410 1.400 -0.010
+    paint_box via2 0.260 -0.350 1.340 -0.070
+    paint_box metal3 0.200 -0.410 1.400 -0.010
     paint_box metal2 -5.965 -5.590 14.380 -5.250
     paint_box metal1 -5.670 -6.770 5.670 -6.410
     paint_box via1 2.270 -6.720 2.530 -6.460
     paint_box metal2 2.200 -6.790 2.600 -6.390
     paint_box via2 2.260 -6.730 2.540 -6.450
+    paint_box metal3 2.200 -6.790 2.600 -6.390
     paint_box metal3 -2.600 -1.120 -2.200 2.600
     paint_box via2 -2.540 2.260 -2.260 2.540
     paint_box metal3 -12.200 -3.955 -11.800 2.600
     paint_box via2 -12.140 2.260 -11.860 2.540
-    paint_box metal3 0.600 -0.410 1.000 5.400
-    paint_box via2 0.660 5.060 0.940 5.340
+    paint_box metal3 0.600 -0.410 1.000 5.800
+    paint_box via2 0.660 4.660 0.940 5.740
     paint_box metal3 2.200 -6.790 2.600 2.600
     paint_box via2 2.260 2.260 2.540 2.540
     paint_box metal2 -15.780 -3.570 -14.910 -3.230
@@ -598,20 +615,24 @@ proc draw {} {
     paint_box metal1 17.885 -1.100 20.875 -0.740
     paint_box metal2 16.600 -2.500 21.170 -2.160
     paint_box via2 16.660 -2.470 16.940 -2.190
+    paint_box metal3 16.600 -2.530 17.000 -2.130
     paint_box metal1 17.885 -1.100 20.875 -0.740
     paint_box via1 18.270 -1.050 18.530 -0.790
     paint_box metal2 18.200 -1.120 18.600 -0.720
     paint_box via2 18.260 -1.060 18.540 -0.780
+    paint_box metal3 18.200 -1.120 18.600 -0.720
     paint_box metal2 15.780 -3.570 20.630 -3.230
-    paint_box via1 19.870 -0.340 20.130 -0.080
-    paint_box metal2 19.800 -0.410 20.200 -0.010
-    paint_box via2 19.860 -0.350 20.140 -0.070
+    paint_box metal1 19.400 -0.390 20.600 -0.030
+    paint_box via1 19.470 -0.340 20.530 -0.080
+    paint_box metal2 19.400 -0.410 20.600 -0.010
+    paint_box via2 19.460 -0.350 20.540 -0.070
+    paint_box metal3 19.400 -0.410 20.600 -0.010
     paint_box metal3 16.600 -2.530 17.000 7.400
     paint_box via2 16.660 7.060 16.940 7.340
     paint_box metal3 18.200 -1.120 18.600 4.200
     paint_box via2 18.260 3.860 18.540 4.140
-    paint_box metal3 19.800 -0.410 20.200 5.400
-    paint_box via2 19.860 5.060 20.140 5.340
+    paint_box metal3 19.800 -0.410 20.200 5.800
+    paint_box via2 19.860 4.660 20.140 5.740
     paint_box metal2 14.380 -5.590 15.250 -5.250
     paint_box metal2 14.910 -5.590 15.250 -3.230
     paint_box metal2 14.910 -3.570 15.780 -3.230
@@ -646,8 +667,10 @@ proc draw {} {
     paint_box via1 45.775 -2.140 46.035 -1.880
     paint_box metal2 24.600 -0.880 25.325 -0.540
     paint_box via2 24.660 -0.850 24.940 -0.570
+    paint_box metal3 24.600 -0.910 25.000 -0.510
     paint_box metal2 45.400 -2.180 46.075 -1.840
     paint_box via2 45.460 -2.150 45.740 -1.870
+    paint_box metal3 45.400 -2.210 45.800 -1.810
     paint_box metal3 24.600 -0.910 25.000 7.400
     paint_box via2 24.660 7.060 24.940 7.340
     paint_box metal3 45.400 -2.210 45.800 6.600
@@ -690,13 +713,17 @@ proc draw {} {
     paint_box metal2 48.950 -5.005 54.090 -4.665
     paint_box metal2 49.770 -2.620 53.270 -2.280
     paint_box via2 50.260 -2.590 50.540 -2.310
+    paint_box metal3 50.200 -2.650 50.600 -2.250
     paint_box metal1 48.640 -1.100 53.725 -0.740
     paint_box via1 48.670 -1.050 48.930 -0.790
     paint_box metal2 48.600 -1.120 49.000 -0.720
     paint_box via2 48.660 -1.060 48.940 -0.780
-    paint_box via1 51.870 -0.340 52.130 -0.080
-    paint_box metal2 51.800 -0.410 52.200 -0.010
-    paint_box via2 51.860 -0.350 52.140 -0.070
+    paint_box metal3 48.600 -1.120 49.000 -0.720
+    paint_box metal1 51.400 -0.390 52.600 -0.030
+    paint_box via1 51.470 -0.340 52.530 -0.080
+    paint_box metal2 51.400 -0.410 52.600 -0.010
+    paint_box via2 51.460 -0.350 52.540 -0.070
+    paint_box metal3 51.400 -0.410 52.600 -0.010
     paint_box via1 53.760 -7.210 54.020 -6.950
     paint_box metal2 53.690 -7.280 54.090 -6.880
     paint_box via1 49.020 -7.210 49.280 -6.950
@@ -705,8 +732,8 @@ proc draw {} {
     paint_box via2 50.260 3.060 50.540 3.340
     paint_box metal3 48.600 -1.120 49.000 1.800
     paint_box via2 48.660 1.460 48.940 1.740
-    paint_box metal3 51.800 -0.410 52.200 5.400
-    paint_box via2 51.860 5.060 52.140 5.340
+    paint_box metal3 51.800 -0.410 52.200 5.800
+    paint_box via2 51.860 4.660 52.140 5.740
     paint_box metal1 57.010 -15.050 58.090 -14.750
     paint_box metal1 57.840 -1.530 58.920 -1.230
     paint_box metal1 58.670 -15.050 59.750 -14.750
@@ -725,8 +752,10 @@ proc draw {} {
     paint_box via1 66.965 -15.700 67.225 -15.440
     paint_box metal2 56.600 -0.880 57.305 -0.540
     paint_box via2 56.660 -0.850 56.940 -0.570
+    paint_box metal3 56.600 -0.910 57.000 -0.510
     paint_box metal2 66.200 -15.740 67.265 -15.400
     paint_box via2 66.260 -15.710 66.540 -15.430
+    paint_box metal3 66.200 -15.770 66.600 -15.370
     paint_box metal3 56.600 -0.910 57.000 3.400
     paint_box via2 56.660 3.060 56.940 3.340
     paint_box metal3 66.200 -15.770 66.600 1.000
@@ -767,237 +796,258 @@ proc draw {} {
     paint_box metal1 77.680 -1.100 78.180 -0.740
     paint_box metal2 77.400 -2.055 78.495 -1.715
     paint_box via2 77.460 -2.025 77.740 -1.745
+    paint_box metal3 77.400 -2.085 77.800 -1.685
     paint_box metal1 77.440 -1.100 78.180 -0.740
     paint_box via1 77.470 -1.050 77.730 -0.790
     paint_box metal2 77.400 -1.120 77.800 -0.720
     paint_box via2 77.460 -1.060 77.740 -0.780
-    paint_box metal2 77.365 -3.305 79.400 -2.965
-    paint_box via2 79.060 -3.275 79.340 -2.995
-    paint_box via1 79.070 -0.340 79.330 -0.080
-    paint_box metal2 79.000 -0.410 79.400 -0.010
-    paint_box via2 79.060 -0.350 79.340 -0.070
+    paint_box metal3 77.400 -1.120 77.800 -0.720
+    paint_box metal2 77.365 -3.305 79.800 -2.965
+    paint_box via2 78.660 -3.275 79.740 -2.995
+    paint_box metal3 78.600 -3.335 79.800 -2.935
+    paint_box metal1 78.600 -0.390 79.800 -0.030
+    paint_box via1 78.670 -0.340 79.730 -0.080
+    paint_box metal2 78.600 -0.410 79.800 -0.010
+    paint_box via2 78.660 -0.350 79.740 -0.070
+    paint_box metal3 78.600 -0.410 79.800 -0.010
     paint_box metal3 77.400 -2.085 77.800 1.800
     paint_box via2 77.460 1.460 77.740 1.740
-    paint_box metal3 79.000 -3.335 79.400 5.400
-    paint_box via2 79.060 5.060 79.340 5.340
-    paint_box metal1 -111.205 16.330 -110.945 16.010
-    paint_box via1 -111.205 16.300 -110.945 16.040
-    paint_box metal1 -108.625 16.330 -108.365 16.010
-    paint_box via1 -108.625 16.300 -108.365 16.040
-    paint_box metal1 -106.045 16.330 -105.785 16.010
-    paint_box via1 -106.045 16.300 -105.785 16.040
-    paint_box metal1 -103.465 16.330 -103.205 16.010
-    paint_box via1 -103.465 16.300 -103.205 16.040
-    paint_box metal1 -100.885 16.330 -100.625 16.010
-    paint_box via1 -100.885 16.300 -100.625 16.040
-    paint_box metal1 -98.305 16.330 -98.045 16.010
-    paint_box via1 -98.305 16.300 -98.045 16.040
-    paint_box metal1 -95.725 16.330 -95.465 16.010
-    paint_box via1 -95.725 16.300 -95.465 16.040
-    paint_box metal1 -93.145 16.330 -92.885 16.010
-    paint_box via1 -93.145 16.300 -92.885 16.040
-    paint_box metal1 -90.565 16.330 -90.305 16.010
-    paint_box via1 -90.565 16.300 -90.305 16.040
-    paint_box metal1 -87.985 16.330 -87.725 16.010
-    paint_box via1 -87.985 16.300 -87.725 16.040
-    paint_box metal1 -85.405 16.330 -85.145 16.010
-    paint_box via1 -85.405 16.300 -85.145 16.040
-    paint_box metal1 -112.495 13.855 -112.235 13.535
-    paint_box via1 -112.495 13.825 -112.235 13.565
-    paint_box metal1 -109.915 13.855 -109.655 13.535
-    paint_box via1 -109.915 13.825 -109.655 13.565
-    paint_box metal1 -107.335 13.855 -107.075 13.535
-    paint_box via1 -107.335 13.825 -107.075 13.565
-    paint_box metal1 -104.755 13.855 -104.495 13.535
-    paint_box via1 -104.755 13.825 -104.495 13.565
-    paint_box metal1 -102.175 13.855 -101.915 13.535
-    paint_box via1 -102.175 13.825 -101.915 13.565
-    paint_box metal1 -99.595 13.855 -99.335 13.535
-    paint_box via1 -99.595 13.825 -99.335 13.565
-    paint_box metal1 -97.015 13.855 -96.755 13.535
-    paint_box via1 -97.015 13.825 -96.755 13.565
-    paint_box metal1 -94.435 13.855 -94.175 13.535
-    paint_box via1 -94.435 13.825 -94.175 13.565
-    paint_box metal1 -91.855 13.855 -91.595 13.535
-    paint_box via1 -91.855 13.825 -91.595 13.565
-    paint_box metal1 -89.275 13.855 -89.015 13.535
-    paint_box via1 -89.275 13.825 -89.015 13.565
-    paint_box metal1 -86.695 13.855 -86.435 13.535
-    paint_box via1 -86.695 13.825 -86.435 13.565
-    paint_box psubdiff -113.430 11.620 -84.210 11.200
-    paint_box psubdiff -113.430 18.670 -84.210 18.250
-    paint_box psubdiff -113.430 18.670 -113.010 11.200
-    paint_box psubdiff -84.630 18.670 -84.210 11.200
-    paint_box psubdiffcont -112.910 11.495 -84.730 11.325
-    paint_box psubdiffcont -84.505 18.150 -84.335 11.720
-    paint_box psubdiffcont -112.910 18.545 -84.730 18.375
-    paint_box psubdiffcont -113.305 18.150 -113.135 11.720
-    paint_box locali -113.430 11.620 -84.210 11.200
-    paint_box locali -113.430 18.670 -84.210 18.250
-    paint_box locali -113.430 18.670 -113.010 11.200
-    paint_box locali -84.630 18.670 -84.210 11.200
-    paint_box metal1 -113.430 11.620 -84.210 11.200
-    paint_box metal1 -113.430 18.670 -84.210 18.250
-    paint_box metal1 -113.430 18.670 -113.010 11.200
-    paint_box metal1 -84.630 18.670 -84.210 11.200
-    paint_box viali -112.910 11.495 -84.730 11.325
-    paint_box viali -84.505 18.150 -84.335 11.720
-    paint_box viali -112.910 18.545 -84.730 18.375
-    paint_box viali -113.305 18.150 -113.135 11.720
-    paint_box metal1 -112.200 12.300 -85.440 11.940
-    paint_box metal2 -112.535 13.865 -84.600 13.525
-    paint_box via2 -84.940 13.835 -84.660 13.555
-    paint_box metal1 -112.200 12.300 -85.440 11.940
-    paint_box via1 -86.530 12.250 -86.270 11.990
-    paint_box metal2 -86.600 12.320 -86.200 11.920
-    paint_box via2 -86.540 12.260 -86.260 11.980
-    paint_box metal2 -111.245 16.340 -85.105 16.000
-    paint_box via2 -97.740 16.310 -97.460 16.030
-    paint_box via1 -97.730 11.540 -97.470 11.280
-    paint_box metal2 -97.800 11.610 -97.400 11.210
-    paint_box via2 -97.740 11.550 -97.460 11.270
-    paint_box metal3 -85.000 2.200 -84.600 13.895
-    paint_box via2 -84.940 2.260 -84.660 2.540
-    paint_box metal3 -86.600 7.800 -86.200 12.320
-    paint_box via2 -86.540 7.860 -86.260 8.140
-    paint_box metal3 -97.800 5.000 -97.400 16.370
-    paint_box via2 -97.740 5.060 -97.460 5.340
-    paint_box metal1 -80.130 15.580 -79.870 15.260
-    paint_box viali -80.085 15.505 -79.915 15.335
-    paint_box via1 -80.130 15.550 -79.870 15.290
-    paint_box metal1 -78.550 15.580 -78.290 15.260
-    paint_box viali -78.505 15.505 -78.335 15.335
-    paint_box via1 -78.550 15.550 -78.290 15.290
-    paint_box metal1 -79.340 13.605 -79.080 13.285
-    paint_box viali -79.295 13.530 -79.125 13.360
-    paint_box via1 -79.340 13.575 -79.080 13.315
-    paint_box psubdiff -82.810 11.620 -75.610 11.200
-    paint_box psubdiff -82.810 17.670 -75.610 17.250
-    paint_box psubdiff -82.810 17.670 -82.390 11.200
-    paint_box psubdiff -76.030 17.670 -75.610 11.200
-    paint_box psubdiffcont -82.290 11.495 -76.130 11.325
-    paint_box psubdiffcont -75.905 17.150 -75.735 11.720
-    paint_box psubdiffcont -82.290 17.545 -76.130 17.375
-    paint_box psubdiffcont -82.685 17.150 -82.515 11.720
-    paint_box locali -82.810 11.620 -75.610 11.200
-    paint_box locali -82.810 17.670 -75.610 17.250
-    paint_box locali -82.810 17.670 -82.390 11.200
-    paint_box locali -76.030 17.670 -75.610 11.200
-    paint_box metal1 -82.810 11.620 -75.610 11.200
-    paint_box metal1 -82.810 17.670 -75.610 17.250
-    paint_box metal1 -82.810 17.670 -82.390 11.200
-    paint_box metal1 -76.030 17.670 -75.610 11.200
-    paint_box viali -82.290 11.495 -76.130 11.325
-    paint_box viali -75.905 17.150 -75.735 11.720
-    paint_box viali -82.290 17.545 -76.130 17.375
-    paint_box viali -82.685 17.150 -82.515 11.720
-    paint_box metal1 -79.835 12.300 -78.585 11.940
-    paint_box metal2 -80.200 15.590 -78.220 15.250
-    paint_box metal1 -80.160 12.300 -78.585 11.940
-    paint_box via1 -80.130 12.250 -79.870 11.990
-    paint_box metal2 -80.200 12.320 -79.800 11.920
-    paint_box via2 -80.140 12.260 -79.860 11.980
-    paint_box metal2 -79.380 13.615 -78.200 13.275
-    paint_box via2 -78.540 13.585 -78.260 13.305
-    paint_box via1 -76.930 11.540 -76.670 11.280
-    paint_box metal2 -77.000 11.610 -76.600 11.210
-    paint_box via2 -76.940 11.550 -76.660 11.270
-    paint_box metal3 -80.200 8.600 -79.800 12.320
-    paint_box via2 -80.140 8.660 -79.860 8.940
-    paint_box metal3 -78.600 8.600 -78.200 13.645
-    paint_box via2 -78.540 8.660 -78.260 8.940
-    paint_box metal3 -77.000 5.000 -76.600 11.610
-    paint_box via2 -76.940 5.060 -76.660 5.340
-    paint_box metal1 -72.130 15.865 -71.870 15.545
-    paint_box viali -72.085 15.790 -71.915 15.620
-    paint_box via1 -72.130 15.835 -71.870 15.575
-    paint_box metal1 -70.550 15.865 -70.290 15.545
-    paint_box viali -70.505 15.790 -70.335 15.620
-    paint_box via1 -70.550 15.835 -70.290 15.575
-    paint_box metal1 -71.340 13.865 -71.080 13.545
-    paint_box viali -71.295 13.790 -71.125 13.620
-    paint_box via1 -71.340 13.835 -71.080 13.575
-    paint_box nsubdiff -73.210 11.820 -69.210 11.400
-    paint_box nsubdiff -73.210 18.010 -69.210 17.590
-    paint_box nsubdiff -73.210 18.010 -72.790 11.400
-    paint_box nsubdiff -69.630 18.010 -69.210 11.400
-    paint_box nsubdiffcont -72.690 11.695 -69.730 11.525
-    paint_box nsubdiffcont -69.505 17.490 -69.335 11.920
-    paint_box nsubdiffcont -72.690 17.885 -69.730 17.715
-    paint_box nsubdiffcont -73.085 17.490 -72.915 11.920
-    paint_box locali -73.210 11.820 -69.210 11.400
-    paint_box locali -73.210 18.010 -69.210 17.590
-    paint_box locali -73.210 18.010 -72.790 11.400
-    paint_box locali -69.630 18.010 -69.210 11.400
-    paint_box metal1 -73.210 11.820 -69.210 11.400
-    paint_box metal1 -73.210 18.010 -69.210 17.590
-    paint_box metal1 -73.210 18.010 -72.790 11.400
-    paint_box metal1 -69.630 18.010 -69.210 11.400
-    paint_box viali -72.690 11.695 -69.730 11.525
-    paint_box viali -69.505 17.490 -69.335 11.920
-    paint_box viali -72.690 17.885 -69.730 17.715
-    paint_box viali -73.085 17.490 -72.915 11.920
-    paint_box metal1 -71.835 12.500 -70.585 12.140
-    paint_box nwell -73.410 18.210 -69.010 11.200
-    paint_box metal2 -72.200 15.875 -70.220 15.535
-    paint_box metal2 -71.380 13.875 -70.200 13.535
-    paint_box via2 -70.540 13.845 -70.260 13.565
-    paint_box metal1 -71.835 12.500 -70.240 12.140
-    paint_box via1 -70.530 12.450 -70.270 12.190
-    paint_box metal2 -70.600 12.520 -70.200 12.120
-    paint_box via2 -70.540 12.460 -70.260 12.180
-    paint_box via1 -72.130 17.930 -71.870 17.670
-    paint_box metal2 -72.200 18.000 -71.800 17.600
-    paint_box via1 -70.550 17.930 -70.290 17.670
-    paint_box metal2 -70.620 18.000 -70.220 17.600
-    paint_box metal3 -70.600 9.400 -70.200 13.905
-    paint_box via2 -70.540 9.460 -70.260 9.740
-    paint_box metal1 -65.870 15.620 -65.610 15.300
-    paint_box via1 -65.870 15.590 -65.610 15.330
-    paint_box metal1 -63.290 15.620 -63.030 15.300
-    paint_box via1 -63.290 15.590 -63.030 15.330
-    paint_box metal1 -60.710 15.620 -60.450 15.300
-    paint_box via1 -60.710 15.590 -60.450 15.330
-    paint_box metal1 -64.580 13.620 -64.320 13.300
-    paint_box via1 -64.580 13.590 -64.320 13.330
-    paint_box metal1 -62.000 13.620 -61.740 13.300
-    paint_box via1 -62.000 13.590 -61.740 13.330
-    paint_box psubdiff -66.810 11.620 -59.510 11.200
-    paint_box psubdiff -66.810 17.720 -59.510 17.300
-    paint_box psubdiff -66.810 17.720 -66.390 11.200
-    paint_box psubdiff -59.930 17.720 -59.510 11.200
-    paint_box psubdiffcont -66.290 11.495 -60.030 11.325
-    paint_box psubdiffcont -59.805 17.200 -59.635 11.720
-    paint_box psubdiffcont -66.290 17.595 -60.030 17.425
-    paint_box psubdiffcont -66.685 17.200 -66.515 11.720
-    paint_box locali -66.810 11.620 -59.510 11.200
-    paint_box locali -66.810 17.720 -59.510 17.300
-    paint_box locali -66.810 17.720 -66.390 11.200
-    paint_box locali -59.930 17.720 -59.510 11.200
-    paint_box metal1 -66.810 11.620 -59.510 11.200
-    paint_box metal1 -66.810 17.720 -59.510 17.300
-    paint_box metal1 -66.810 17.720 -66.390 11.200
-    paint_box metal1 -59.930 17.720 -59.510 11.200
-    paint_box viali -66.290 11.495 -60.030 11.325
-    paint_box viali -59.805 17.200 -59.635 11.720
-    paint_box viali -66.290 17.595 -60.030 17.425
-    paint_box viali -66.685 17.200 -66.515 11.720
-    paint_box metal1 -65.575 12.300 -60.745 11.940
-    paint_box metal2 -64.620 13.630 -60.600 13.290
-    paint_box via2 -60.940 13.600 -60.660 13.320
-    paint_box metal1 -65.575 12.300 -60.640 11.940
-    paint_box via1 -60.930 12.250 -60.670 11.990
-    paint_box metal2 -61.000 12.320 -60.600 11.920
-    paint_box via2 -60.940 12.260 -60.660 11.980
-    paint_box metal2 -65.910 15.630 -60.410 15.290
-    paint_box via2 -62.540 15.600 -62.260 15.320
-    paint_box via1 -62.530 11.540 -62.270 11.280
-    paint_box metal2 -62.600 11.610 -62.200 11.210
-    paint_box via2 -62.540 11.550 -62.260 11.270
-    paint_box metal3 -61.000 7.800 -60.600 13.660
-    paint_box via2 -60.940 7.860 -60.660 8.140
-    paint_box metal3 -62.600 5.000 -62.200 15.660
-    paint_box via2 -62.540 5.060 -62.260 5.340
+    paint_box metal3 79.000 -3.335 79.400 5.800
+    paint_box via2 79.060 4.660 79.340 5.740
+    paint_box metal1 -114.420 15.620 -114.160 15.300
+    paint_box via1 -114.420 15.590 -114.160 15.330
+    paint_box metal1 -111.840 15.620 -111.580 15.300
+    paint_box via1 -111.840 15.590 -111.580 15.330
+    paint_box metal1 -109.260 15.620 -109.000 15.300
+    paint_box via1 -109.260 15.590 -109.000 15.330
+    paint_box metal1 -113.130 13.620 -112.870 13.300
+    paint_box via1 -113.130 13.590 -112.870 13.330
+    paint_box metal1 -110.550 13.620 -110.290 13.300
+    paint_box via1 -110.550 13.590 -110.290 13.330
+    paint_box psubdiff -115.360 11.620 -108.060 11.200
+    paint_box psubdiff -115.360 17.720 -108.060 17.300
+    paint_box psubdiff -115.360 17.720 -114.940 11.200
+    paint_box psubdiff -108.480 17.720 -108.060 11.200
+    paint_box psubdiffcont -114.840 11.495 -108.580 11.325
+    paint_box psubdiffcont -108.355 17.200 -108.185 11.720
+    paint_box psubdiffcont -114.840 17.595 -108.580 17.425
+    paint_box psubdiffcont -115.235 17.200 -115.065 11.720
+    paint_box locali -115.360 11.620 -108.060 11.200
+    paint_box locali -115.360 17.720 -108.060 17.300
+    paint_box locali -115.360 17.720 -114.940 11.200
+    paint_box locali -108.480 17.720 -108.060 11.200
+    paint_box metal1 -115.360 11.620 -108.060 11.200
+    paint_box metal1 -115.360 17.720 -108.060 17.300
+    paint_box metal1 -115.360 17.720 -114.940 11.200
+    paint_box metal1 -108.480 17.720 -108.060 11.200
+    paint_box viali -114.840 11.495 -108.580 11.325
+    paint_box viali -108.355 17.200 -108.185 11.720
+    paint_box viali -114.840 17.595 -108.580 17.425
+    paint_box viali -115.235 17.200 -115.065 11.720
+    paint_box metal1 -114.125 12.300 -109.295 11.940
+    paint_box metal2 -113.170 13.630 -108.600 13.290
+    paint_box via2 -108.940 13.600 -108.660 13.320
+    paint_box metal3 -109.000 13.660 -108.600 13.260
+    paint_box metal1 -114.125 12.300 -108.640 11.940
+    paint_box via1 -108.930 12.250 -108.670 11.990
+    paint_box metal2 -109.000 12.320 -108.600 11.920
+    paint_box via2 -108.940 12.260 -108.660 11.980
+    paint_box metal3 -109.000 12.320 -108.600 11.920
+    paint_box metal2 -114.460 15.630 -108.960 15.290
+    paint_box via2 -110.940 15.600 -109.860 15.320
+    paint_box metal3 -111.000 15.660 -109.800 15.260
+    paint_box metal1 -111.000 11.590 -109.800 11.230
+    paint_box via1 -110.930 11.540 -109.870 11.280
+    paint_box metal2 -111.000 11.610 -109.800 11.210
+    paint_box via2 -110.940 11.550 -109.860 11.270
+    paint_box metal3 -111.000 11.610 -109.800 11.210
+    paint_box metal3 -109.000 7.800 -108.600 13.660
+    paint_box via2 -108.940 7.860 -108.660 8.140
+    paint_box metal3 -110.600 4.600 -110.200 15.660
+    paint_box via2 -110.540 4.660 -110.260 5.740
+    paint_box metal1 -102.505 16.330 -102.245 16.010
+    paint_box via1 -102.505 16.300 -102.245 16.040
+    paint_box metal1 -99.925 16.330 -99.665 16.010
+    paint_box via1 -99.925 16.300 -99.665 16.040
+    paint_box metal1 -97.345 16.330 -97.085 16.010
+    paint_box via1 -97.345 16.300 -97.085 16.040
+    paint_box metal1 -94.765 16.330 -94.505 16.010
+    paint_box via1 -94.765 16.300 -94.505 16.040
+    paint_box metal1 -92.185 16.330 -91.925 16.010
+    paint_box via1 -92.185 16.300 -91.925 16.040
+    paint_box metal1 -89.605 16.330 -89.345 16.010
+    paint_box via1 -89.605 16.300 -89.345 16.040
+    paint_box metal1 -87.025 16.330 -86.765 16.010
+    paint_box via1 -87.025 16.300 -86.765 16.040
+    paint_box metal1 -84.445 16.330 -84.185 16.010
+    paint_box via1 -84.445 16.300 -84.185 16.040
+    paint_box metal1 -81.865 16.330 -81.605 16.010
+    paint_box via1 -81.865 16.300 -81.605 16.040
+    paint_box metal1 -79.285 16.330 -79.025 16.010
+    paint_box via1 -79.285 16.300 -79.025 16.040
+    paint_box metal1 -76.705 16.330 -76.445 16.010
+    paint_box via1 -76.705 16.300 -76.445 16.040
+    paint_box metal1 -103.795 13.855 -103.535 13.535
+    paint_box via1 -103.795 13.825 -103.535 13.565
+    paint_box metal1 -101.215 13.855 -100.955 13.535
+    paint_box via1 -101.215 13.825 -100.955 13.565
+    paint_box metal1 -98.635 13.855 -98.375 13.535
+    paint_box via1 -98.635 13.825 -98.375 13.565
+    paint_box metal1 -96.055 13.855 -95.795 13.535
+    paint_box via1 -96.055 13.825 -95.795 13.565
+    paint_box metal1 -93.475 13.855 -93.215 13.535
+    paint_box via1 -93.475 13.825 -93.215 13.565
+    paint_box metal1 -90.895 13.855 -90.635 13.535
+    paint_box via1 -90.895 13.825 -90.635 13.565
+    paint_box metal1 -88.315 13.855 -88.055 13.535
+    paint_box via1 -88.315 13.825 -88.055 13.565
+    paint_box metal1 -85.735 13.855 -85.475 13.535
+    paint_box via1 -85.735 13.825 -85.475 13.565
+    paint_box metal1 -83.155 13.855 -82.895 13.535
+    paint_box via1 -83.155 13.825 -82.895 13.565
+    paint_box metal1 -80.575 13.855 -80.315 13.535
+    paint_box via1 -80.575 13.825 -80.315 13.565
+    paint_box metal1 -77.995 13.855 -77.735 13.535
+    paint_box via1 -77.995 13.825 -77.735 13.565
+    paint_box psubdiff -104.730 11.620 -75.510 11.200
+    paint_box psubdiff -104.730 18.670 -75.510 18.250
+    paint_box psubdiff -104.730 18.670 -104.310 11.200
+    paint_box psubdiff -75.930 18.670 -75.510 11.200
+    paint_box psubdiffcont -104.210 11.495 -76.030 11.325
+    paint_box psubdiffcont -75.805 18.150 -75.635 11.720
+    paint_box psubdiffcont -104.210 18.545 -76.030 18.375
+    paint_box psubdiffcont -104.605 18.150 -104.435 11.720
+    paint_box locali -104.730 11.620 -75.510 11.200
+    paint_box locali -104.730 18.670 -75.510 18.250
+    paint_box locali -104.730 18.670 -104.310 11.200
+    paint_box locali -75.930 18.670 -75.510 11.200
+    paint_box metal1 -104.730 11.620 -75.510 11.200
+    paint_box metal1 -104.730 18.670 -75.510 18.250
+    paint_box metal1 -104.730 18.670 -104.310 11.200
+    paint_box metal1 -75.930 18.670 -75.510 11.200
+    paint_box viali -104.210 11.495 -76.030 11.325
+    paint_box viali -75.805 18.150 -75.635 11.720
+    paint_box viali -104.210 18.545 -76.030 18.375
+    paint_box viali -104.605 18.150 -104.435 11.720
+    paint_box metal1 -103.500 12.300 -76.740 11.940
+    paint_box metal2 -103.835 13.865 -77.695 13.525
+    paint_box via2 -78.540 13.835 -78.260 13.555
+    paint_box metal3 -78.600 13.895 -78.200 13.495
+    paint_box metal1 -103.500 12.300 -76.640 11.940
+    paint_box via1 -76.930 12.250 -76.670 11.990
+    paint_box metal2 -77.000 12.320 -76.600 11.920
+    paint_box via2 -76.940 12.260 -76.660 11.980
+    paint_box metal3 -77.000 12.320 -76.600 11.920
+    paint_box metal2 -102.545 16.340 -76.405 16.000
+    paint_box via2 -88.540 16.310 -87.460 16.030
+    paint_box metal3 -88.600 16.370 -87.400 15.970
+    paint_box metal1 -88.600 11.590 -87.400 11.230
+    paint_box via1 -88.530 11.540 -87.470 11.280
+    paint_box metal2 -88.600 11.610 -87.400 11.210
+    paint_box via2 -88.540 11.550 -87.460 11.270
+    paint_box metal3 -88.600 11.610 -87.400 11.210
+    paint_box metal3 -78.600 2.200 -78.200 13.895
+    paint_box via2 -78.540 2.260 -78.260 2.540
+    paint_box metal3 -77.000 7.800 -76.600 12.320
+    paint_box via2 -76.940 7.860 -76.660 8.140
+    paint_box metal3 -88.200 4.600 -87.800 16.370
+    paint_box via2 -88.140 4.660 -87.860 5.740
+    paint_box metal1 -71.430 15.580 -71.170 15.260
+    paint_box viali -71.385 15.505 -71.215 15.335
+    paint_box via1 -71.430 15.550 -71.170 15.290
+    paint_box metal1 -69.850 15.580 -69.590 15.260
+    paint_box viali -69.805 15.505 -69.635 15.335
+    paint_box via1 -69.850 15.550 -69.590 15.290
+    paint_box metal1 -70.640 13.605 -70.380 13.285
+    paint_box viali -70.595 13.530 -70.425 13.360
+    paint_box via1 -70.640 13.575 -70.380 13.315
+    paint_box psubdiff -74.110 11.620 -66.910 11.200
+    paint_box psubdiff -74.110 17.670 -66.910 17.250
+    paint_box psubdiff -74.110 17.670 -73.690 11.200
+    paint_box psubdiff -67.330 17.670 -66.910 11.200
+    paint_box psubdiffcont -73.590 11.495 -67.430 11.325
+    paint_box psubdiffcont -67.205 17.150 -67.035 11.720
+    paint_box psubdiffcont -73.590 17.545 -67.430 17.375
+    paint_box psubdiffcont -73.985 17.150 -73.815 11.720
+    paint_box locali -74.110 11.620 -66.910 11.200
+    paint_box locali -74.110 17.670 -66.910 17.250
+    paint_box locali -74.110 17.670 -73.690 11.200
+    paint_box locali -67.330 17.670 -66.910 11.200
+    paint_box metal1 -74.110 11.620 -66.910 11.200
+    paint_box metal1 -74.110 17.670 -66.910 17.250
+    paint_box metal1 -74.110 17.670 -73.690 11.200
+    paint_box metal1 -67.330 17.670 -66.910 11.200
+    paint_box viali -73.590 11.495 -67.430 11.325
+    paint_box viali -67.205 17.150 -67.035 11.720
+    paint_box viali -73.590 17.545 -67.430 17.375
+    paint_box viali -73.985 17.150 -73.815 11.720
+    paint_box metal1 -71.135 12.300 -69.885 11.940
+    paint_box metal2 -71.500 15.590 -69.520 15.250
+    paint_box metal1 -71.135 12.300 -69.885 11.940
+    paint_box via1 -70.530 12.250 -70.270 11.990
+    paint_box metal2 -70.600 12.320 -70.200 11.920
+    paint_box via2 -70.540 12.260 -70.260 11.980
+    paint_box metal3 -70.600 12.320 -70.200 11.920
+    paint_box metal2 -70.680 13.615 -68.600 13.275
+    paint_box via2 -68.940 13.585 -68.660 13.305
+    paint_box metal3 -69.000 13.645 -68.600 13.245
+    paint_box metal1 -72.600 11.590 -71.400 11.230
+    paint_box via1 -72.530 11.540 -71.470 11.280
+    paint_box metal2 -72.600 11.610 -71.400 11.210
+    paint_box via2 -72.540 11.550 -71.460 11.270
+    paint_box metal3 -72.600 11.610 -71.400 11.210
+    paint_box metal3 -70.600 8.600 -70.200 12.320
+    paint_box via2 -70.540 8.660 -70.260 8.940
+    paint_box metal3 -69.000 8.600 -68.600 13.645
+    paint_box via2 -68.940 8.660 -68.660 8.940
+    paint_box metal3 -72.200 4.600 -71.800 11.610
+    paint_box via2 -72.140 4.660 -71.860 5.740
+    paint_box metal1 -63.430 15.865 -63.170 15.545
+    paint_box viali -63.385 15.790 -63.215 15.620
+    paint_box via1 -63.430 15.835 -63.170 15.575
+    paint_box metal1 -61.850 15.865 -61.590 15.545
+    paint_box viali -61.805 15.790 -61.635 15.620
+    paint_box via1 -61.850 15.835 -61.590 15.575
+    paint_box metal1 -62.640 13.865 -62.380 13.545
+    paint_box viali -62.595 13.790 -62.425 13.620
+    paint_box via1 -62.640 13.835 -62.380 13.575
+    paint_box nsubdiff -64.510 11.820 -60.510 11.400
+    paint_box nsubdiff -64.510 18.010 -60.510 17.590
+    paint_box nsubdiff -64.510 18.010 -64.090 11.400
+    paint_box nsubdiff -60.930 18.010 -60.510 11.400
+    paint_box nsubdiffcont -63.990 11.695 -61.030 11.525
+    paint_box nsubdiffcont -60.805 17.490 -60.635 11.920
+    paint_box nsubdiffcont -63.990 17.885 -61.030 17.715
+    paint_box nsubdiffcont -64.385 17.490 -64.215 11.920
+    paint_box locali -64.510 11.820 -60.510 11.400
+    paint_box locali -64.510 18.010 -60.510 17.590
+    paint_box locali -64.510 18.010 -64.090 11.400
+    paint_box locali -60.930 18.010 -60.510 11.400
+    paint_box metal1 -64.510 11.820 -60.510 11.400
+    paint_box metal1 -64.510 18.010 -60.510 17.590
+    paint_box metal1 -64.510 18.010 -64.090 11.400
+    paint_box metal1 -60.930 18.010 -60.510 11.400
+    paint_box viali -63.990 11.695 -61.030 11.525
+    paint_box viali -60.805 17.490 -60.635 11.920
+    paint_box viali -63.990 17.885 -61.030 17.715
+    paint_box viali -64.385 17.490 -64.215 11.920
+    paint_box metal1 -63.135 12.500 -61.885 12.140
+    paint_box nwell -64.710 18.210 -60.310 11.200
+    paint_box metal2 -63.500 15.875 -61.520 15.535
+    paint_box metal2 -62.680 13.875 -62.200 13.535
+    paint_box via2 -62.540 13.845 -62.260 13.565
+    paint_box metal3 -62.600 13.905 -62.200 13.505
+    paint_box metal1 -63.135 12.500 -61.885 12.140
+    paint_box via1 -62.530 12.450 -62.270 12.190
+    paint_box metal2 -62.600 12.520 -62.200 12.120
+    paint_box via2 -62.540 12.460 -62.260 12.180
+    paint_box metal3 -62.600 12.520 -62.200 12.120
+    paint_box via1 -63.430 17.930 -63.170 17.670
+    paint_box metal2 -63.500 18.000 -63.100 17.600
+    paint_box via1 -61.850 17.930 -61.590 17.670
+    paint_box metal2 -61.920 18.000 -61.520 17.600
+    paint_box metal3 -62.600 9.400 -62.200 13.905
+    paint_box via2 -62.540 9.460 -62.260 9.740
     paint_box metal1 -55.770 13.990 -55.510 13.670
     paint_box viali -55.725 13.915 -55.555 13.745
     paint_box via1 -55.770 13.960 -55.510 13.700
@@ -1029,10 +1079,12 @@ proc draw {} {
     paint_box metal2 -55.840 14.000 -55.440 13.660
     paint_box metal2 -56.350 13.250 -55.800 12.910
     paint_box via2 -56.140 13.220 -55.860 12.940
+    paint_box metal3 -56.200 13.280 -55.800 12.880
     paint_box metal1 -56.160 12.500 -55.660 12.140
     paint_box via1 -56.130 12.450 -55.870 12.190
     paint_box metal2 -56.200 12.520 -55.800 12.120
     paint_box via2 -56.140 12.460 -55.860 12.180
+    paint_box metal3 -56.200 12.520 -55.800 12.120
     paint_box via1 -55.770 15.430 -55.510 15.170
     paint_box metal2 -55.840 15.500 -55.440 15.100
     paint_box via1 -55.770 15.430 -55.510 15.170
@@ -1070,10 +1122,12 @@ proc draw {} {
     paint_box metal2 -49.240 14.000 -48.840 13.660
     paint_box metal2 -49.750 13.250 -47.800 12.910
     paint_box via2 -48.140 13.220 -47.860 12.940
+    paint_box metal3 -48.200 13.280 -47.800 12.880
     paint_box metal1 -49.760 12.500 -49.060 12.140
     paint_box via1 -49.730 12.450 -49.470 12.190
     paint_box metal2 -49.800 12.520 -49.400 12.120
     paint_box via2 -49.740 12.460 -49.460 12.180
+    paint_box metal3 -49.800 12.520 -49.400 12.120
     paint_box via1 -49.170 15.430 -48.910 15.170
     paint_box metal2 -49.240 15.500 -48.840 15.100
     paint_box via1 -49.170 15.430 -48.910 15.170
@@ -1097,6 +1151,7 @@ proc draw {} {
     paint_box metal2 -20.550 20.430 -19.075 20.090
     paint_box metal2 -19.415 12.080 -19.000 11.740
     paint_box via2 -19.340 12.050 -19.060 11.770
+    paint_box metal3 -19.400 12.110 -19.000 11.710
     paint_box metal3 -19.400 7.000 -19.000 12.110
     paint_box via2 -19.340 7.060 -19.060 7.340
     paint_box metal2 -21.950 11.430 -21.080 11.770
@@ -1268,16 +1323,21 @@ proc draw {} {
     paint_box nwell -9.180 23.280 9.180 11.200
     paint_box metal2 -3.730 14.490 3.730 14.150
     paint_box via2 3.060 14.460 3.340 14.180
+    paint_box metal3 3.000 14.520 3.400 14.120
     paint_box metal2 -6.755 17.905 6.600 17.565
     paint_box via2 6.260 17.875 6.540 17.595
+    paint_box metal3 6.200 17.935 6.600 17.535
     paint_box metal2 -3.400 19.480 2.725 19.140
     paint_box via2 -3.340 19.450 -3.060 19.170
+    paint_box metal3 -3.400 19.510 -3.000 19.110
     paint_box metal2 -1.800 15.500 1.645 15.160
     paint_box via2 -1.740 15.470 -1.460 15.190
+    paint_box metal3 -1.800 15.530 -1.400 15.130
     paint_box metal1 -3.220 12.600 3.220 12.240
     paint_box via1 -0.130 12.550 0.130 12.290
     paint_box metal2 -0.200 12.620 0.200 12.220
     paint_box via2 -0.140 12.560 0.140 12.280
+    paint_box metal3 -0.200 12.620 0.200 12.220
     paint_box via1 -6.175 23.000 -5.915 22.740
     paint_box metal2 -6.245 23.070 -5.845 22.670
     paint_box via1 6.455 23.000 6.715 22.740
@@ -1306,6 +1366,7 @@ proc draw {} {
     paint_box metal2 19.075 20.430 20.550 20.090
     paint_box metal2 19.000 12.080 19.415 11.740
     paint_box via2 19.060 12.050 19.340 11.770
+    paint_box metal3 19.000 12.110 19.400 11.710
     paint_box metal3 19.000 7.000 19.400 12.110
     paint_box via2 19.060 7.060 19.340 7.340
     paint_box metal4 33.860 13.795 34.460 11.380
@@ -1348,21 +1409,26 @@ proc draw {} {
     paint_box metal1 49.060 12.300 49.560 11.940
     paint_box metal2 49.400 13.430 49.800 13.090
     paint_box via2 49.460 13.400 49.740 13.120
+    paint_box metal3 49.400 13.460 49.800 13.060
     paint_box metal1 49.060 12.300 49.760 11.940
     paint_box via1 49.470 12.250 49.730 11.990
     paint_box metal2 49.400 12.320 49.800 11.920
     paint_box via2 49.460 12.260 49.740 11.980
+    paint_box metal3 49.400 12.320 49.800 11.920
     paint_box metal2 47.800 15.030 49.210 14.690
     paint_box via2 47.860 15.000 48.140 14.720
-    paint_box via1 51.070 11.540 51.330 11.280
-    paint_box metal2 51.000 11.610 51.400 11.210
-    paint_box via2 51.060 11.550 51.340 11.270
+    paint_box metal3 47.800 15.060 48.200 14.660
+    paint_box metal1 50.600 11.590 51.800 11.230
+    paint_box via1 50.670 11.540 51.730 11.280
+    paint_box metal2 50.600 11.610 51.800 11.210
+    paint_box via2 50.660 11.550 51.740 11.270
+    paint_box metal3 50.600 11.610 51.800 11.210
     paint_box metal3 49.400 3.800 49.800 13.460
     paint_box via2 49.460 3.860 49.740 4.140
     paint_box metal3 47.800 2.200 48.200 15.060
     paint_box via2 47.860 2.260 48.140 2.540
-    paint_box metal3 51.000 5.000 51.400 11.610
-    paint_box via2 51.060 5.060 51.340 5.340
+    paint_box metal3 51.000 4.600 51.400 11.610
+    paint_box via2 51.060 4.660 51.340 5.740
     paint_box metal1 55.370 23.670 56.450 23.370
     paint_box metal1 55.365 12.070 55.625 11.750
     paint_box via1 55.365 12.040 55.625 11.780
@@ -1370,219 +1436,238 @@ proc draw {} {
     paint_box via1 56.195 13.340 56.455 13.080
     paint_box metal2 55.325 12.080 56.200 11.740
     paint_box via2 55.860 12.050 56.140 11.770
+    paint_box metal3 55.800 12.110 56.200 11.710
     paint_box metal2 54.200 13.380 56.495 13.040
     paint_box via2 54.260 13.350 54.540 13.070
+    paint_box metal3 54.200 13.410 54.600 13.010
     paint_box metal3 55.800 10.200 56.200 12.110
     paint_box via2 55.860 10.260 56.140 10.540
     paint_box metal3 54.200 2.200 54.600 13.410
     paint_box via2 54.260 2.260 54.540 2.540
-    paint_box metal1 63.675 15.820 63.935 15.500
-    paint_box viali 63.720 15.745 63.890 15.575
-    paint_box via1 63.675 15.790 63.935 15.530
-    paint_box metal1 61.095 15.820 61.355 15.500
-    paint_box viali 61.140 15.745 61.310 15.575
-    paint_box via1 61.095 15.790 61.355 15.530
-    paint_box metal1 64.965 13.685 65.225 13.365
-    paint_box viali 65.010 13.610 65.180 13.440
-    paint_box via1 64.965 13.655 65.225 13.395
-    paint_box metal1 62.385 13.685 62.645 13.365
-    paint_box viali 62.430 13.610 62.600 13.440
-    paint_box via1 62.385 13.655 62.645 13.395
-    paint_box psubdiff 60.160 11.620 66.160 11.200
-    paint_box psubdiff 60.160 17.990 66.160 17.570
-    paint_box psubdiff 65.740 17.990 66.160 11.200
-    paint_box psubdiff 60.160 17.990 60.580 11.200
-    paint_box psubdiffcont 60.680 11.495 65.640 11.325
-    paint_box psubdiffcont 60.285 17.470 60.455 11.720
-    paint_box psubdiffcont 60.680 17.865 65.640 17.695
-    paint_box psubdiffcont 65.865 17.470 66.035 11.720
-    paint_box locali 60.160 11.620 66.160 11.200
-    paint_box locali 60.160 17.990 66.160 17.570
-    paint_box locali 65.740 17.990 66.160 11.200
-    paint_box locali 60.160 17.990 60.580 11.200
-    paint_box metal1 60.160 11.620 66.160 11.200
-    paint_box metal1 60.160 17.990 66.160 17.570
-    paint_box metal1 65.740 17.990 66.160 11.200
-    paint_box metal1 60.160 17.990 60.580 11.200
-    paint_box viali 60.680 11.495 65.640 11.325
-    paint_box viali 60.285 17.470 60.455 11.720
-    paint_box viali 60.680 17.865 65.640 17.695
-    paint_box viali 65.865 17.470 66.035 11.720
-    paint_box metal1 61.390 12.300 64.930 11.940
-    paint_box metal2 60.600 13.695 65.265 13.355
-    paint_box via2 60.660 13.665 60.940 13.385
-    paint_box metal1 61.390 12.300 64.930 11.940
-    paint_box via1 62.270 12.250 62.530 11.990
-    paint_box metal2 62.200 12.320 62.600 11.920
-    paint_box via2 62.260 12.260 62.540 11.980
-    paint_box metal2 61.055 15.830 64.200 15.490
-    paint_box via2 63.860 15.800 64.140 15.520
-    paint_box via1 63.870 11.540 64.130 11.280
-    paint_box metal2 63.800 11.610 64.200 11.210
-    paint_box via2 63.860 11.550 64.140 11.270
-    paint_box metal3 60.600 2.200 61.000 13.725
-    paint_box via2 60.660 2.260 60.940 2.540
-    paint_box metal3 62.200 7.800 62.600 12.320
-    paint_box via2 62.260 7.860 62.540 8.140
-    paint_box metal3 63.800 5.000 64.200 15.860
-    paint_box via2 63.860 5.060 64.140 5.340
-    paint_box metal1 71.870 15.865 72.130 15.545
-    paint_box viali 71.915 15.790 72.085 15.620
-    paint_box via1 71.870 15.835 72.130 15.575
-    paint_box metal1 70.290 15.865 70.550 15.545
-    paint_box viali 70.335 15.790 70.505 15.620
-    paint_box via1 70.290 15.835 70.550 15.575
-    paint_box metal1 71.080 13.865 71.340 13.545
-    paint_box viali 71.125 13.790 71.295 13.620
-    paint_box via1 71.080 13.835 71.340 13.575
-    paint_box nsubdiff 68.410 11.820 74.010 11.400
-    paint_box nsubdiff 68.410 18.010 74.010 17.590
-    paint_box nsubdiff 73.590 18.010 74.010 11.400
-    paint_box nsubdiff 68.410 18.010 68.830 11.400
-    paint_box nsubdiffcont 68.930 11.695 73.490 11.525
-    paint_box nsubdiffcont 68.535 17.490 68.705 11.920
-    paint_box nsubdiffcont 68.930 17.885 73.490 17.715
-    paint_box nsubdiffcont 73.715 17.490 73.885 11.920
-    paint_box locali 68.410 11.820 74.010 11.400
-    paint_box locali 68.410 18.010 74.010 17.590
-    paint_box locali 73.590 18.010 74.010 11.400
-    paint_box locali 68.410 18.010 68.830 11.400
-    paint_box metal1 68.410 11.820 74.010 11.400
-    paint_box metal1 68.410 18.010 74.010 17.590
-    paint_box metal1 73.590 18.010 74.010 11.400
-    paint_box metal1 68.410 18.010 68.830 11.400
-    paint_box viali 68.930 11.695 73.490 11.525
-    paint_box viali 68.535 17.490 68.705 11.920
-    paint_box viali 68.930 17.885 73.490 17.715
-    paint_box viali 73.715 17.490 73.885 11.920
-    paint_box metal1 70.585 12.500 71.835 12.140
-    paint_box nwell 68.210 18.210 74.210 11.200
-    paint_box metal2 70.220 15.875 72.200 15.535
-    paint_box metal2 71.040 13.875 72.200 13.535
-    paint_box via2 71.860 13.845 72.140 13.565
-    paint_box metal1 70.240 12.500 71.835 12.140
+    paint_box metal1 63.025 15.820 63.285 15.500
+    paint_box viali 63.070 15.745 63.240 15.575
+    paint_box via1 63.025 15.790 63.285 15.530
+    paint_box metal1 60.445 15.820 60.705 15.500
+    paint_box viali 60.490 15.745 60.660 15.575
+    paint_box via1 60.445 15.790 60.705 15.530
+    paint_box metal1 64.315 13.685 64.575 13.365
+    paint_box viali 64.360 13.610 64.530 13.440
+    paint_box via1 64.315 13.655 64.575 13.395
+    paint_box metal1 61.735 13.685 61.995 13.365
+    paint_box viali 61.780 13.610 61.950 13.440
+    paint_box via1 61.735 13.655 61.995 13.395
+    paint_box psubdiff 59.510 11.620 65.510 11.200
+    paint_box psubdiff 59.510 17.990 65.510 17.570
+    paint_box psubdiff 65.090 17.990 65.510 11.200
+    paint_box psubdiff 59.510 17.990 59.930 11.200
+    paint_box psubdiffcont 60.030 11.495 64.990 11.325
+    paint_box psubdiffcont 59.635 17.470 59.805 11.720
+    paint_box psubdiffcont 60.030 17.865 64.990 17.695
+    paint_box psubdiffcont 65.215 17.470 65.385 11.720
+    paint_box locali 59.510 11.620 65.510 11.200
+    paint_box locali 59.510 17.990 65.510 17.570
+    paint_box locali 65.090 17.990 65.510 11.200
+    paint_box locali 59.510 17.990 59.930 11.200
+    paint_box metal1 59.510 11.620 65.510 11.200
+    paint_box metal1 59.510 17.990 65.510 17.570
+    paint_box metal1 65.090 17.990 65.510 11.200
+    paint_box metal1 59.510 17.990 59.930 11.200
+    paint_box viali 60.030 11.495 64.990 11.325
+    paint_box viali 59.635 17.470 59.805 11.720
+    paint_box viali 60.030 17.865 64.990 17.695
+    paint_box viali 65.215 17.470 65.385 11.720
+    paint_box metal1 60.740 12.300 64.280 11.940
+    paint_box metal2 61.695 13.695 64.615 13.355
+    paint_box via2 62.260 13.665 62.540 13.385
+    paint_box metal3 62.200 13.725 62.600 13.325
+    paint_box metal1 60.640 12.300 64.280 11.940
+    paint_box via1 60.670 12.250 60.930 11.990
+    paint_box metal2 60.600 12.320 61.000 11.920
+    paint_box via2 60.660 12.260 60.940 11.980
+    paint_box metal3 60.600 12.320 61.000 11.920
+    paint_box metal2 60.405 15.830 64.600 15.490
+    paint_box via2 63.460 15.800 64.540 15.520
+    paint_box metal3 63.400 15.860 64.600 15.460
+    paint_box metal1 63.400 11.590 64.600 11.230
+    paint_box via1 63.470 11.540 64.530 11.280
+    paint_box metal2 63.400 11.610 64.600 11.210
+    paint_box via2 63.460 11.550 64.540 11.270
+    paint_box metal3 63.400 11.610 64.600 11.210
+    paint_box metal3 62.200 2.200 62.600 13.725
+    paint_box via2 62.260 2.260 62.540 2.540
+    paint_box metal3 60.600 7.800 61.000 12.320
+    paint_box via2 60.660 7.860 60.940 8.140
+    paint_box metal3 63.800 4.600 64.200 15.860
+    paint_box via2 63.860 4.660 64.140 5.740
+    paint_box metal1 71.170 15.865 71.430 15.545
+    paint_box viali 71.215 15.790 71.385 15.620
+    paint_box via1 71.170 15.835 71.430 15.575
+    paint_box metal1 69.590 15.865 69.850 15.545
+    paint_box viali 69.635 15.790 69.805 15.620
+    paint_box via1 69.590 15.835 69.850 15.575
+    paint_box metal1 70.380 13.865 70.640 13.545
+    paint_box viali 70.425 13.790 70.595 13.620
+    paint_box via1 70.380 13.835 70.640 13.575
+    paint_box nsubdiff 67.710 11.820 73.310 11.400
+    paint_box nsubdiff 67.710 18.010 73.310 17.590
+    paint_box nsubdiff 72.890 18.010 73.310 11.400
+    paint_box nsubdiff 67.710 18.010 68.130 11.400
+    paint_box nsubdiffcont 68.230 11.695 72.790 11.525
+    paint_box nsubdiffcont 67.835 17.490 68.005 11.920
+    paint_box nsubdiffcont 68.230 17.885 72.790 17.715
+    paint_box nsubdiffcont 73.015 17.490 73.185 11.920
+    paint_box locali 67.710 11.820 73.310 11.400
+    paint_box locali 67.710 18.010 73.310 17.590
+    paint_box locali 72.890 18.010 73.310 11.400
+    paint_box locali 67.710 18.010 68.130 11.400
+    paint_box metal1 67.710 11.820 73.310 11.400
+    paint_box metal1 67.710 18.010 73.310 17.590
+    paint_box metal1 72.890 18.010 73.310 11.400
+    paint_box metal1 67.710 18.010 68.130 11.400
+    paint_box viali 68.230 11.695 72.790 11.525
+    paint_box viali 67.835 17.490 68.005 11.920
+    paint_box viali 68.230 17.885 72.790 17.715
+    paint_box viali 73.015 17.490 73.185 11.920
+    paint_box metal1 69.885 12.500 71.135 12.140
+    paint_box nwell 67.510 18.210 73.510 11.200
+    paint_box metal2 69.520 15.875 71.500 15.535
+    paint_box metal2 68.600 13.875 70.680 13.535
+    paint_box via2 68.660 13.845 68.940 13.565
+    paint_box metal3 68.600 13.905 69.000 13.505
+    paint_box metal1 69.885 12.500 71.135 12.140
     paint_box via1 70.270 12.450 70.530 12.190
     paint_box metal2 70.200 12.520 70.600 12.120
     paint_box via2 70.260 12.460 70.540 12.180
-    paint_box via1 71.870 17.930 72.130 17.670
-    paint_box metal2 71.800 18.000 72.200 17.600
-    paint_box via1 70.290 17.930 70.550 17.670
-    paint_box metal2 70.220 18.000 70.620 17.600
-    paint_box metal3 71.800 1.400 72.200 13.905
-    paint_box via2 71.860 1.460 72.140 1.740
+    paint_box metal3 70.200 12.520 70.600 12.120
+    paint_box via1 71.170 17.930 71.430 17.670
+    paint_box metal2 71.100 18.000 71.500 17.600
+    paint_box via1 69.590 17.930 69.850 17.670
+    paint_box metal2 69.520 18.000 69.920 17.600
+    paint_box metal3 68.600 1.400 69.000 13.905
+    paint_box via2 68.660 1.460 68.940 1.740
     paint_box metal3 70.200 9.400 70.600 12.520
     paint_box via2 70.260 9.460 70.540 9.740
-    paint_box metal1 79.080 15.580 79.340 15.260
-    paint_box viali 79.125 15.505 79.295 15.335
-    paint_box via1 79.080 15.550 79.340 15.290
-    paint_box metal1 79.870 13.605 80.130 13.285
-    paint_box viali 79.915 13.530 80.085 13.360
-    paint_box via1 79.870 13.575 80.130 13.315
-    paint_box metal1 78.290 13.605 78.550 13.285
-    paint_box viali 78.335 13.530 78.505 13.360
-    paint_box via1 78.290 13.575 78.550 13.315
-    paint_box psubdiff 75.610 11.620 82.810 11.200
-    paint_box psubdiff 75.610 17.670 82.810 17.250
-    paint_box psubdiff 82.390 17.670 82.810 11.200
-    paint_box psubdiff 75.610 17.670 76.030 11.200
-    paint_box psubdiffcont 76.130 11.495 82.290 11.325
-    paint_box psubdiffcont 75.735 17.150 75.905 11.720
-    paint_box psubdiffcont 76.130 17.545 82.290 17.375
-    paint_box psubdiffcont 82.515 17.150 82.685 11.720
-    paint_box locali 75.610 11.620 82.810 11.200
-    paint_box locali 75.610 17.670 82.810 17.250
-    paint_box locali 82.390 17.670 82.810 11.200
-    paint_box locali 75.610 17.670 76.030 11.200
-    paint_box metal1 75.610 11.620 82.810 11.200
-    paint_box metal1 75.610 17.670 82.810 17.250
-    paint_box metal1 82.390 17.670 82.810 11.200
-    paint_box metal1 75.610 17.670 76.030 11.200
-    paint_box viali 76.130 11.495 82.290 11.325
-    paint_box viali 75.735 17.150 75.905 11.720
-    paint_box viali 76.130 17.545 82.290 17.375
-    paint_box viali 82.515 17.150 82.685 11.720
-    paint_box metal1 78.585 12.300 79.835 11.940
-    paint_box metal2 76.600 13.615 80.170 13.275
-    paint_box via2 76.660 13.585 76.940 13.305
-    paint_box metal1 78.240 12.300 79.835 11.940
-    paint_box via1 78.270 12.250 78.530 11.990
-    paint_box metal2 78.200 12.320 78.600 11.920
-    paint_box via2 78.260 12.260 78.540 11.980
-    paint_box metal2 79.040 15.590 80.200 15.250
-    paint_box via2 79.860 15.560 80.140 15.280
-    paint_box via1 81.470 11.540 81.730 11.280
-    paint_box metal2 81.400 11.610 81.800 11.210
-    paint_box via2 81.460 11.550 81.740 11.270
-    paint_box metal3 76.600 9.400 77.000 13.645
-    paint_box via2 76.660 9.460 76.940 9.740
-    paint_box metal3 78.200 0.600 78.600 12.320
-    paint_box via2 78.260 0.660 78.540 0.940
-    paint_box metal3 79.800 8.600 80.200 15.620
-    paint_box via2 79.860 8.660 80.140 8.940
-    paint_box metal3 81.400 5.000 81.800 11.610
-    paint_box via2 81.460 5.060 81.740 5.340
-    paint_box metal1 101.915 16.045 102.175 15.725
-    paint_box viali 101.960 15.970 102.130 15.800
-    paint_box via1 101.915 16.015 102.175 15.755
-    paint_box metal1 99.335 16.045 99.595 15.725
-    paint_box viali 99.380 15.970 99.550 15.800
-    paint_box via1 99.335 16.015 99.595 15.755
-    paint_box metal1 96.755 16.045 97.015 15.725
-    paint_box viali 96.800 15.970 96.970 15.800
-    paint_box via1 96.755 16.015 97.015 15.755
-    paint_box metal1 94.175 16.045 94.435 15.725
-    paint_box viali 94.220 15.970 94.390 15.800
-    paint_box via1 94.175 16.015 94.435 15.755
-    paint_box metal1 103.205 13.760 103.465 13.440
-    paint_box viali 103.250 13.685 103.420 13.515
-    paint_box via1 103.205 13.730 103.465 13.470
-    paint_box metal1 100.625 13.760 100.885 13.440
-    paint_box viali 100.670 13.685 100.840 13.515
-    paint_box via1 100.625 13.730 100.885 13.470
-    paint_box metal1 98.045 13.760 98.305 13.440
-    paint_box viali 98.090 13.685 98.260 13.515
-    paint_box via1 98.045 13.730 98.305 13.470
-    paint_box metal1 95.465 13.760 95.725 13.440
-    paint_box viali 95.510 13.685 95.680 13.515
-    paint_box via1 95.465 13.730 95.725 13.470
-    paint_box psubdiff 93.240 11.620 104.400 11.200
-    paint_box psubdiff 93.240 18.290 104.400 17.870
-    paint_box psubdiff 103.980 18.290 104.400 11.200
-    paint_box psubdiff 93.240 18.290 93.660 11.200
-    paint_box psubdiffcont 93.760 11.495 103.880 11.325
-    paint_box psubdiffcont 93.365 17.770 93.535 11.720
-    paint_box psubdiffcont 93.760 18.165 103.880 17.995
-    paint_box psubdiffcont 104.105 17.770 104.275 11.720
-    paint_box locali 93.240 11.620 104.400 11.200
-    paint_box locali 93.240 18.290 104.400 17.870
-    paint_box locali 103.980 18.290 104.400 11.200
-    paint_box locali 93.240 18.290 93.660 11.200
-    paint_box metal1 93.240 11.620 104.400 11.200
-    paint_box metal1 93.240 18.290 104.400 17.870
-    paint_box metal1 103.980 18.290 104.400 11.200
-    paint_box metal1 93.240 18.290 93.660 11.200
-    paint_box viali 93.760 11.495 103.880 11.325
-    paint_box viali 93.365 17.770 93.535 11.720
-    paint_box viali 93.760 18.165 103.880 17.995
-    paint_box viali 104.105 17.770 104.275 11.720
-    paint_box metal1 94.470 12.300 103.170 11.940
-    paint_box metal2 95.425 13.770 103.505 13.430
-    paint_box via2 95.860 13.740 96.140 13.460
-    paint_box metal1 94.240 12.300 103.170 11.940
-    paint_box via1 94.270 12.250 94.530 11.990
-    paint_box metal2 94.200 12.320 94.600 11.920
-    paint_box via2 94.260 12.260 94.540 11.980
-    paint_box metal2 94.135 16.055 102.215 15.715
-    paint_box via2 97.460 16.025 97.740 15.745
-    paint_box via1 97.470 11.540 97.730 11.280
-    paint_box metal2 97.400 11.610 97.800 11.210
-    paint_box via2 97.460 11.550 97.740 11.270
-    paint_box metal3 95.800 8.600 96.200 13.800
-    paint_box via2 95.860 8.660 96.140 8.940
-    paint_box metal3 94.200 7.800 94.600 12.320
-    paint_box via2 94.260 7.860 94.540 8.140
-    paint_box metal3 97.400 5.000 97.800 16.085
-    paint_box via2 97.460 5.060 97.740 5.340
+    paint_box metal1 89.990 15.580 90.250 15.260
+    paint_box viali 90.035 15.505 90.205 15.335
+    paint_box via1 89.990 15.550 90.250 15.290
+    paint_box metal1 90.780 13.605 91.040 13.285
+    paint_box viali 90.825 13.530 90.995 13.360
+    paint_box via1 90.780 13.575 91.040 13.315
+    paint_box metal1 89.200 13.605 89.460 13.285
+    paint_box viali 89.245 13.530 89.415 13.360
+    paint_box via1 89.200 13.575 89.460 13.315
+    paint_box psubdiff 86.520 11.620 93.720 11.200
+    paint_box psubdiff 86.520 17.670 93.720 17.250
+    paint_box psubdiff 93.300 17.670 93.720 11.200
+    paint_box psubdiff 86.520 17.670 86.940 11.200
+    paint_box psubdiffcont 87.040 11.495 93.200 11.325
+    paint_box psubdiffcont 86.645 17.150 86.815 11.720
+    paint_box psubdiffcont 87.040 17.545 93.200 17.375
+    paint_box psubdiffcont 93.425 17.150 93.595 11.720
+    paint_box locali 86.520 11.620 93.720 11.200
+    paint_box locali 86.520 17.670 93.720 17.250
+    paint_box locali 93.300 17.670 93.720 11.200
+    paint_box locali 86.520 17.670 86.940 11.200
+    paint_box metal1 86.520 11.620 93.720 11.200
+    paint_box metal1 86.520 17.670 93.720 17.250
+    paint_box metal1 93.300 17.670 93.720 11.200
+    paint_box metal1 86.520 17.670 86.940 11.200
+    paint_box viali 87.040 11.495 93.200 11.325
+    paint_box viali 86.645 17.150 86.815 11.720
+    paint_box viali 87.040 17.545 93.200 17.375
+    paint_box viali 93.425 17.150 93.595 11.720
+    paint_box metal1 89.495 12.300 90.745 11.940
+    paint_box metal2 87.800 13.615 91.080 13.275
+    paint_box via2 87.860 13.585 88.140 13.305
+    paint_box metal3 87.800 13.645 88.200 13.245
+    paint_box metal1 89.440 12.300 90.745 11.940
+    paint_box via1 89.470 12.250 89.730 11.990
+    paint_box metal2 89.400 12.320 89.800 11.920
+    paint_box via2 89.460 12.260 89.740 11.980
+    paint_box metal3 89.400 12.320 89.800 11.920
+    paint_box metal2 89.950 15.590 91.400 15.250
+    paint_box via2 91.060 15.560 91.340 15.280
+    paint_box metal3 91.000 15.620 91.400 15.220
+    paint_box metal1 92.200 11.590 93.400 11.230
+    paint_box via1 92.270 11.540 93.330 11.280
+    paint_box metal2 92.200 11.610 93.400 11.210
+    paint_box via2 92.260 11.550 93.340 11.270
+    paint_box metal3 92.200 11.610 93.400 11.210
+    paint_box metal3 87.800 9.400 88.200 13.645
+    paint_box via2 87.860 9.460 88.140 9.740
+    paint_box metal3 89.400 0.600 89.800 12.320
+    paint_box via2 89.460 0.660 89.740 0.940
+    paint_box metal3 91.000 8.600 91.400 15.620
+    paint_box via2 91.060 8.660 91.340 8.940
+    paint_box metal3 92.600 4.600 93.000 11.610
+    paint_box via2 92.660 4.660 92.940 5.740
+    paint_box metal1 114.805 16.045 115.065 15.725
+    paint_box viali 114.850 15.970 115.020 15.800
+    paint_box via1 114.805 16.015 115.065 15.755
+    paint_box metal1 112.225 16.045 112.485 15.725
+    paint_box viali 112.270 15.970 112.440 15.800
+    paint_box via1 112.225 16.015 112.485 15.755
+    paint_box metal1 109.645 16.045 109.905 15.725
+    paint_box viali 109.690 15.970 109.860 15.800
+    paint_box via1 109.645 16.015 109.905 15.755
+    paint_box metal1 107.065 16.045 107.325 15.725
+    paint_box viali 107.110 15.970 107.280 15.800
+    paint_box via1 107.065 16.015 107.325 15.755
+    paint_box metal1 116.095 13.760 116.355 13.440
+    paint_box viali 116.140 13.685 116.310 13.515
+    paint_box via1 116.095 13.730 116.355 13.470
+    paint_box metal1 113.515 13.760 113.775 13.440
+    paint_box viali 113.560 13.685 113.730 13.515
+    paint_box via1 113.515 13.730 113.775 13.470
+    paint_box metal1 110.935 13.760 111.195 13.440
+    paint_box viali 110.980 13.685 111.150 13.515
+    paint_box via1 110.935 13.730 111.195 13.470
+    paint_box metal1 108.355 13.760 108.615 13.440
+    paint_box viali 108.400 13.685 108.570 13.515
+    paint_box via1 108.355 13.730 108.615 13.470
+    paint_box psubdiff 106.130 11.620 117.290 11.200
+    paint_box psubdiff 106.130 18.290 117.290 17.870
+    paint_box psubdiff 116.870 18.290 117.290 11.200
+    paint_box psubdiff 106.130 18.290 106.550 11.200
+    paint_box psubdiffcont 106.650 11.495 116.770 11.325
+    paint_box psubdiffcont 106.255 17.770 106.425 11.720
+    paint_box psubdiffcont 106.650 18.165 116.770 17.995
+    paint_box psubdiffcont 116.995 17.770 117.165 11.720
+    paint_box locali 106.130 11.620 117.290 11.200
+    paint_box locali 106.130 18.290 117.290 17.870
+    paint_box locali 116.870 18.290 117.290 11.200
+    paint_box locali 106.130 18.290 106.550 11.200
+    paint_box metal1 106.130 11.620 117.290 11.200
+    paint_box metal1 106.130 18.290 117.290 17.870
+    paint_box metal1 116.870 18.290 117.290 11.200
+    paint_box metal1 106.130 18.290 106.550 11.200
+    paint_box viali 106.650 11.495 116.770 11.325
+    paint_box viali 106.255 17.770 106.425 11.720
+    paint_box viali 106.650 18.165 116.770 17.995
+    paint_box viali 116.995 17.770 117.165 11.720
+    paint_box metal1 107.360 12.300 116.060 11.940
+    paint_box metal2 108.315 13.770 116.395 13.430
+    paint_box via2 108.660 13.740 108.940 13.460
+    paint_box metal3 108.600 13.800 109.000 13.400
+    paint_box metal1 107.040 12.300 116.060 11.940
+    paint_box via1 107.070 12.250 107.330 11.990
+    paint_box metal2 107.000 12.320 107.400 11.920
+    paint_box via2 107.060 12.260 107.340 11.980
+    paint_box metal3 107.000 12.320 107.400 11.920
+    paint_box metal2 107.025 16.055 115.105 15.715
+    paint_box via2 109.860 16.025 110.940 15.745
+    paint_box metal3 109.800 16.085 111.000 15.685
+    paint_box metal1 109.800 11.590 111.000 11.230
+    paint_box via1 109.870 11.540 110.930 11.280
+    paint_box metal2 109.800 11.610 111.000 11.210
+    paint_box via2 109.860 11.550 110.940 11.270
+    paint_box metal3 109.800 11.610 111.000 11.210
+    paint_box metal3 108.600 8.600 109.000 13.800
+    paint_box via2 108.660 8.660 108.940 8.940
+    paint_box metal3 107.000 7.800 107.400 12.320
+    paint_box via2 107.060 7.860 107.340 8.140
+    paint_box metal3 110.200 4.600 110.600 16.085
+    paint_box via2 110.260 4.660 110.540 5.740
     paint_box metal3 -54.090 -19.910 54.090 -16.910
     paint_box via2 -54.030 -4.975 -53.750 -4.695
     paint_box via2 -52.450 -4.975 -52.170 -4.695
@@ -1598,15 +1683,15 @@ proc draw {} {
     paint_box via2 53.750 -7.220 54.030 -6.940
     paint_box via2 49.010 -7.220 49.290 -6.940
     paint_box metal3 48.950 -16.910 54.090 -4.635
-    paint_box metal3 -80.200 35.840 72.200 38.840
-    paint_box via2 -80.140 15.280 -79.860 15.560
-    paint_box via2 -78.560 15.280 -78.280 15.560
-    paint_box metal3 -80.200 15.220 -78.220 35.840
-    paint_box via2 -72.140 15.565 -71.860 15.845
-    paint_box via2 -70.560 15.565 -70.280 15.845
-    paint_box via2 -72.140 17.660 -71.860 17.940
-    paint_box via2 -70.560 17.660 -70.280 17.940
-    paint_box metal3 -72.200 15.505 -70.220 35.840
+    paint_box metal3 -71.500 35.840 71.500 38.840
+    paint_box via2 -71.440 15.280 -71.160 15.560
+    paint_box via2 -69.860 15.280 -69.580 15.560
+    paint_box metal3 -71.500 15.220 -69.520 35.840
+    paint_box via2 -63.440 15.565 -63.160 15.845
+    paint_box via2 -61.860 15.565 -61.580 15.845
+    paint_box via2 -63.440 17.660 -63.160 17.940
+    paint_box via2 -61.860 17.660 -61.580 17.940
+    paint_box metal3 -63.500 15.505 -61.520 35.840
     paint_box via2 -55.780 13.690 -55.500 13.970
     paint_box via2 -55.780 15.160 -55.500 15.440
     paint_box via2 -55.780 15.160 -55.500 15.440
@@ -1630,32 +1715,32 @@ proc draw {} {
     paint_box via2 -6.185 22.730 -5.905 23.010
     paint_box via2 6.445 22.730 6.725 23.010
     paint_box metal3 -6.245 20.685 6.785 35.840
-    paint_box via2 71.860 15.565 72.140 15.845
-    paint_box via2 70.280 15.565 70.560 15.845
-    paint_box via2 71.860 17.660 72.140 17.940
-    paint_box via2 70.280 17.660 70.560 17.940
-    paint_box metal3 70.220 15.505 72.200 35.840
+    paint_box via2 71.160 15.565 71.440 15.845
+    paint_box via2 69.580 15.565 69.860 15.845
+    paint_box via2 71.160 17.660 71.440 17.940
+    paint_box via2 69.580 17.660 69.860 17.940
+    paint_box metal3 69.520 15.505 71.500 35.840
 
     # net names and ports
-    net_label vdd 1 metal3 -4.200 35.840 -3.800 38.840
+    net_label vdd 1 metal3 -0.200 35.840 0.200 38.840
     net_label vss 2 metal3 -0.200 -19.910 0.200 -16.910
     net_label inp 3 metal2 -2.700 2.200 -2.300 2.600
     net_label inn 4 metal2 2.100 2.200 2.500 2.600
     net_label outp 5 metal2 -71.500 3.000 -71.100 3.400
     net_label outn 6 metal2 6.100 3.000 6.500 3.400
-    net_label vcm 7 metal2 -80.300 8.600 -79.900 9.000
-    net_label ibias 8 metal2 -86.700 7.800 -86.300 8.200
+    net_label vcm 7 metal2 -70.700 8.600 -70.300 9.000
+    net_label ibias 8 metal2 -109.100 7.800 -108.700 8.200
     net_label c1n 0 metal2 14.910 -5.590 15.250 -3.230
     net_label c1p 0 metal2 -15.250 -3.570 -14.910 -1.920
     net_label casc 0 metal2 -48.300 3.800 -47.900 4.200
     net_label cmfb1 0 metal2 -45.900 6.200 -45.500 6.600
     net_label cmfb2 0 metal2 -49.100 1.400 -48.700 1.800
     net_label cms 0 metal2 -73.100 0.600 -72.700 1.000
-    net_label e1 0 metal2 -70.700 9.400 -70.300 9.800
-    net_label etail 0 metal2 -78.700 8.600 -78.300 9.000
+    net_label e1 0 metal2 -62.700 9.400 -62.300 9.800
+    net_label etail 0 metal2 -69.100 8.600 -68.700 9.000
     net_label ra 0 metal2 47.700 2.200 48.100 2.600
     net_label rd 0 metal2 -56.300 10.200 -55.900 10.600
-    net_label tail 0 metal2 -85.100 2.200 -84.700 2.600
+    net_label tail 0 metal2 -78.700 2.200 -78.300 2.600
     net_label x1n 0 metal2 2.900 7.000 3.300 7.400
     net_label x1p 0 metal2 -25.100 7.000 -24.700 7.400
     net_label zn 0 metal2 21.080 11.430 21.420 20.430

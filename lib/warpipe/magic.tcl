@@ -180,6 +180,19 @@ proc ::warpipe::magic::column_via {x y {column_metal full}} {
     via1 $x $y
 }
 
+# A supply strap lands on a bar or a ring through a pad as wide as a
+# supply track and a row of cuts, and on its track through a column of
+# cuts, so that the current of a large bias device does not drop across
+# single vias and shift its mirror ratio. The strap itself keeps the signal
+# width, because straps of the two rows pass each other half a slot apart
+# in the channel.
+proc ::warpipe::magic::landing_half {net} {
+    variable supplies
+    variable strap_width
+    variable supply_track_width
+    expr {[units [expr {$net in $supplies ? $supply_track_width : $strap_width}]] / 2}
+}
+
 # a via region under a pad of the given half width, the kit's smallest
 # contact under a signal strap
 proc ::warpipe::magic::via_row {kind x y half} {
@@ -1350,13 +1363,15 @@ proc ::warpipe::magic::finish {block attaches order phase options} {
             continue
         }
         set x [dict get $slots $net]
+        set pad [landing_half $net]
         set low $by1
         foreach attach [dict get $attaches $net] {
             switch -- [lindex $attach 0] {
                 m2 {
                     lassign $attach kind y x0 x1
-                    bar metal2 [expr {min($x0, $x - $half)}] [expr {max($x1, $x + $half)}] $y
-                    via2 $x $y
+                    bar metal2 [expr {min($x0, $x - $pad)}] [expr {max($x1, $x + $pad)}] $y
+                    via_row via2 $x $y $pad
+                    square_pad metal3 $x $y $pad
                     set low [expr {min($low, $y - $half)}]
                 }
                 m1 - ring {
@@ -1364,10 +1379,14 @@ proc ::warpipe::magic::finish {block attaches order phase options} {
                     if {$kind eq "m1"} {
                         paint metal1 [expr {min($x0, $x - $cover)}] [expr {$y - [units 0.18]}] \
                             [expr {max($x1, $x + $cover)}] [expr {$y + [units 0.18]}]
+                    } else {
+                        paint metal1 [expr {$x - $pad}] [expr {$y - [units 0.18]}] \
+                            [expr {$x + $pad}] [expr {$y + [units 0.18]}]
                     }
-                    via1 $x $y
-                    square metal2 $x $y 0.4
-                    via2 $x $y
+                    via_row via1 $x $y $pad
+                    square_pad metal2 $x $y $pad
+                    via_row via2 $x $y $pad
+                    square_pad metal3 $x $y $pad
                     set low [expr {min($low, $y - $half)}]
                 }
                 m3 {
@@ -1907,12 +1926,14 @@ proc ::warpipe::magic::assemble {blocks tracks ports} {
                 set x [expr {$dx + $x}]
                 set start [expr {$dy + $sign * $low}]
                 set track [dict get $track_y $net]
-                set end [expr {$track + $sign * $half}]
+                set size [units 0.28]
+                set reach [expr {$net in $supplies ? [units $supply_track_width] / 2 : $half}]
+                set end [expr {$track + $sign * $reach}]
                 lappend shapes [list metal3 [expr {$x - $half}] [expr {min($start, $end)}] \
                     [expr {$x + $half}] [expr {max($start, $end)}]]
-                set size [units 0.28]
-                lappend shapes [list via2 [expr {$x - $size / 2}] [expr {$track - $size / 2}] \
-                    [expr {$x + $size / 2}] [expr {$track + $size / 2}]]
+                set reach [expr {$net in $supplies ? $reach - [units 0.06] : $size / 2}]
+                lappend shapes [list via2 [expr {$x - $size / 2}] [expr {$track - $reach}] \
+                    [expr {$x + $size / 2}] [expr {$track + $reach}]]
             }
             dict set block dy $dy
             dict set block sign $sign

@@ -7,12 +7,14 @@
 # sides. Beside the stack stand the first-stage capacitors, then the nulling
 # resistors and the Miller capacitors, so that zp and zn cross the gap to
 # their resistors in metal2 and the tracks of x1p and x1n end at the sense
-# resistors beside the cascodes. The replica bias, the bias diode and the
-# common-mode loop follow outwards. Every device on vdd lies in the top row,
-# where the vdd rail reaches them all.
+# resistors beside the cascodes. The replica bias and the common-mode loop
+# follow outwards. The bias diode stands at the end of the row, outside the
+# tail source, so that the tail current does not flow along the vss track
+# between their sources. Every device on vdd lies in the top row, where the
+# vdd rail reaches them all.
 ::warpipe::magic::placement opamp {
     rows {
-        top    {mt m10 m12 mb mr3 mrp c1 r3 c3 stack c4 r4 c2 mrc rr mrs m13 m9 m11}
+        top    {mb mt m10 m12 mr3 mrp c1 r3 c3 stack c4 r4 c2 mrc rr mrs m13 m9 m11}
         bottom {c5 r5 m7 r1 mc1 pair mc2 r2 m8 r6 c6 m14}
     }
     centres {top stack bottom pair}

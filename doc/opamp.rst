@@ -136,7 +136,11 @@ tail source mt and the common-mode tail m11 close the top row. The bias diode
 mb stands at the left end, outside mt, so that the tail current does not flow
 along the vss track between the sources of the tail mirror. Supply straps
 land on their bars, rings and tracks through rows of cuts. The two halves are
-mirror images. Supply rails of metal3 run
+mirror images. Metal1 runs along every column of the bias devices and along
+the supply columns of the second stage, and elsewhere only under the bar
+vias, because along the columns it couples drain to source. With an even
+finger count the outer columns of a device go to its supply, or else to its
+source, which leaves the signal drain the smaller diffusion. Supply rails of metal3 run
 outside each row. Every port is labelled on metal in the top cell. ``make check-guard-ring``
 runs ``scripts/check_guard_ring.tcl`` in Magic, which fails unless a closed
 ring of p+ tap on vss encloses every transistor whose gate is on inp or inn.

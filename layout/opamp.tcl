@@ -62,7 +62,7 @@ proc draw {} {
     # devices
     device opamp_c5 sky130_fd_pr__cap_mim_m3_1 {w 3.000 l 3.000 m 1 ccov 38.4615}
     device opamp_r5 sky130_fd_pr__res_high_po_0p35 {w 0.350 l 11.520 nx 13 m 1 guard 0}
-    device opamp_m7 sky130_fd_pr__nfet_01v8 {w 4.770 l 0.500 nf 6 m 1 guard 0 topc 1 botc 0 min_allc 0.25}
+    device opamp_m7 sky130_fd_pr__nfet_01v8 {w 4.770 l 0.500 nf 6 m 1 guard 0 topc 1 botc 0 min_allc 0.25 viasrc 0}
     device opamp_r1 sky130_fd_pr__res_high_po_0p35 {w 0.350 l 11.550 nx 26 m 1 guard 0}
     device opamp_mc1 sky130_fd_pr__nfet_01v8 {w 4.280 l 0.250 nf 6 m 1 guard 0 topc 1 botc 0 min_allc 0.25 viasrc 0 viadrn 0}
     device opamp_md1 sky130_fd_pr__nfet_01v8 {w 4.990 l 0.250 nf 1 m 1 guard 0 topc 1 botc 1 min_allc 0.25}
@@ -73,7 +73,7 @@ proc draw {} {
     device opamp_md2 sky130_fd_pr__nfet_01v8 {w 4.990 l 0.250 nf 1 m 1 guard 0 topc 1 botc 1 min_allc 0.25}
     device opamp_mc2 sky130_fd_pr__nfet_01v8 {w 4.280 l 0.250 nf 6 m 1 guard 0 topc 1 botc 0 min_allc 0.25 viasrc 0 viadrn 0}
     device opamp_r2 sky130_fd_pr__res_high_po_0p35 {w 0.350 l 11.550 nx 26 m 1 guard 0}
-    device opamp_m8 sky130_fd_pr__nfet_01v8 {w 4.770 l 0.500 nf 6 m 1 guard 0 topc 1 botc 0 min_allc 0.25}
+    device opamp_m8 sky130_fd_pr__nfet_01v8 {w 4.770 l 0.500 nf 6 m 1 guard 0 topc 1 botc 0 min_allc 0.25 viasrc 0}
     device opamp_r6 sky130_fd_pr__res_high_po_0p35 {w 0.350 l 11.520 nx 13 m 1 guard 0}
     device opamp_c6 sky130_fd_pr__cap_mim_m3_1 {w 3.000 l 3.000 m 1 ccov 38.4615}
     device opamp_m14 sky130_fd_pr__nfet_01v8 {w 2.500 l 0.500 nf 1 m 1 guard 0 topc 1 botc 0 min_allc 0.25 viasrc 0 viadrn 0}
@@ -87,10 +87,10 @@ proc draw {} {
     device opamp_r3 sky130_fd_pr__res_high_po_1p41 {w 1.410 l 5.010 nx 1 m 1 guard 0}
     device opamp_c3 sky130_fd_pr__cap_mim_m3_1 {w 3.700 l 3.700 m 1 ccov 30.303}
     device opamp_md5 sky130_fd_pr__pfet_01v8 {w 4.720 l 0.250 nf 1 m 1 guard 0 topc 1 botc 1 min_allc 0.25}
-    device opamp_m6_a sky130_fd_pr__pfet_01v8 {w 4.720 l 0.250 nf 5 m 1 guard 0 topc 1 botc 1 min_allc 0.25}
-    device opamp_m5_a sky130_fd_pr__pfet_01v8 {w 4.720 l 0.250 nf 5 m 1 guard 0 topc 1 botc 1 min_allc 0.25}
-    device opamp_m5_b sky130_fd_pr__pfet_01v8 {w 4.720 l 0.250 nf 5 m 1 guard 0 topc 1 botc 1 min_allc 0.25}
-    device opamp_m6_b sky130_fd_pr__pfet_01v8 {w 4.720 l 0.250 nf 5 m 1 guard 0 topc 1 botc 1 min_allc 0.25}
+    device opamp_m6_a sky130_fd_pr__pfet_01v8 {w 4.720 l 0.250 nf 5 m 1 guard 0 topc 1 botc 1 min_allc 0.25 viadrn 0}
+    device opamp_m5_a sky130_fd_pr__pfet_01v8 {w 4.720 l 0.250 nf 5 m 1 guard 0 topc 1 botc 1 min_allc 0.25 viadrn 0}
+    device opamp_m5_b sky130_fd_pr__pfet_01v8 {w 4.720 l 0.250 nf 5 m 1 guard 0 topc 1 botc 1 min_allc 0.25 viadrn 0}
+    device opamp_m6_b sky130_fd_pr__pfet_01v8 {w 4.720 l 0.250 nf 5 m 1 guard 0 topc 1 botc 1 min_allc 0.25 viadrn 0}
     device opamp_md6 sky130_fd_pr__pfet_01v8 {w 4.720 l 0.250 nf 1 m 1 guard 0 topc 1 botc 1 min_allc 0.25}
     device opamp_md3 sky130_fd_pr__pfet_01v8 {w 3.030 l 0.250 nf 1 m 1 guard 0 topc 1 botc 0 min_allc 0.25}
     device opamp_m4_a sky130_fd_pr__pfet_01v8 {w 3.030 l 0.250 nf 2 m 1 guard 0 topc 1 botc 0 min_allc 0.25 viasrc 0 viadrn 0}
@@ -177,7 +177,7 @@ proc draw {} {
     paint_box metal2 -109.100 7.800 107.500 8.200
     paint_box metal2 -70.700 8.600 -70.100 9.000
     paint_box metal2 -69.100 8.600 109.100 9.000
-    paint_box metal2 -62.700 9.400 88.300 9.800
+    paint_box metal2 -62.700 9.400 91.500 9.800
     paint_box metal2 -56.300 10.200 56.300 10.600
     paint_box metal4 -73.100 -2.595 -72.500 -0.180
     paint_box metal4 -73.100 -0.620 -72.500 -0.180
@@ -221,10 +221,13 @@ proc draw {} {
     paint_box metal1 -49.280 -4.995 -49.020 -4.675
     paint_box via1 -49.280 -4.965 -49.020 -4.705
     paint_box metal1 -53.230 -2.610 -52.970 -2.290
+    paint_box viali -53.185 -2.535 -53.015 -2.365
     paint_box via1 -53.230 -2.580 -52.970 -2.320
     paint_box metal1 -51.650 -2.610 -51.390 -2.290
+    paint_box viali -51.605 -2.535 -51.435 -2.365
     paint_box via1 -51.650 -2.580 -51.390 -2.320
     paint_box metal1 -50.070 -2.610 -49.810 -2.290
+    paint_box viali -50.025 -2.535 -49.855 -2.365
     paint_box via1 -50.070 -2.580 -49.810 -2.320
     paint_box psubdiff -54.960 -0.420 -48.080 0.000
     paint_box psubdiff -54.960 -7.290 -48.080 -6.870
@@ -310,27 +313,27 @@ proc draw {} {
     paint_box via2 -24.940 7.060 -24.660 7.340
     paint_box metal3 -45.800 -2.210 -45.400 6.600
     paint_box via2 -45.740 6.260 -45.460 6.540
-    paint_box metal1 -20.590 -3.560 -20.330 -3.240
-    paint_box viali -20.545 -3.485 -20.375 -3.315
-    paint_box via1 -20.590 -3.530 -20.330 -3.270
-    paint_box metal1 -19.510 -3.560 -19.250 -3.240
-    paint_box viali -19.465 -3.485 -19.295 -3.315
-    paint_box via1 -19.510 -3.530 -19.250 -3.270
-    paint_box metal1 -18.430 -3.560 -18.170 -3.240
-    paint_box viali -18.385 -3.485 -18.215 -3.315
-    paint_box via1 -18.430 -3.530 -18.170 -3.270
-    paint_box metal1 -21.130 -2.490 -20.870 -2.170
-    paint_box viali -21.085 -2.415 -20.915 -2.245
-    paint_box via1 -21.130 -2.460 -20.870 -2.200
-    paint_box metal1 -20.050 -2.490 -19.790 -2.170
-    paint_box viali -20.005 -2.415 -19.835 -2.245
-    paint_box via1 -20.050 -2.460 -19.790 -2.200
-    paint_box metal1 -18.970 -2.490 -18.710 -2.170
-    paint_box viali -18.925 -2.415 -18.755 -2.245
-    paint_box via1 -18.970 -2.460 -18.710 -2.200
-    paint_box metal1 -17.890 -2.490 -17.630 -2.170
-    paint_box viali -17.845 -2.415 -17.675 -2.245
-    paint_box via1 -17.890 -2.460 -17.630 -2.200
+    paint_box metal1 -21.130 -3.560 -20.870 -3.240
+    paint_box viali -21.085 -3.485 -20.915 -3.315
+    paint_box via1 -21.130 -3.530 -20.870 -3.270
+    paint_box metal1 -20.050 -3.560 -19.790 -3.240
+    paint_box viali -20.005 -3.485 -19.835 -3.315
+    paint_box via1 -20.050 -3.530 -19.790 -3.270
+    paint_box metal1 -18.970 -3.560 -18.710 -3.240
+    paint_box viali -18.925 -3.485 -18.755 -3.315
+    paint_box via1 -18.970 -3.530 -18.710 -3.270
+    paint_box metal1 -17.890 -3.560 -17.630 -3.240
+    paint_box viali -17.845 -3.485 -17.675 -3.315
+    paint_box via1 -17.890 -3.530 -17.630 -3.270
+    paint_box metal1 -20.590 -2.490 -20.330 -2.170
+    paint_box viali -20.545 -2.415 -20.375 -2.245
+    paint_box via1 -20.590 -2.460 -20.330 -2.200
+    paint_box metal1 -19.510 -2.490 -19.250 -2.170
+    paint_box viali -19.465 -2.415 -19.295 -2.245
+    paint_box via1 -19.510 -2.460 -19.250 -2.200
+    paint_box metal1 -18.430 -2.490 -18.170 -2.170
+    paint_box viali -18.385 -2.415 -18.215 -2.245
+    paint_box via1 -18.430 -2.460 -18.170 -2.200
     paint_box psubdiff -22.980 -0.420 -15.780 0.000
     paint_box psubdiff -22.980 -6.800 -15.780 -6.380
     paint_box psubdiff -22.980 -6.800 -22.560 0.000
@@ -352,7 +355,7 @@ proc draw {} {
     paint_box viali -22.460 -6.675 -16.300 -6.505
     paint_box viali -22.855 -6.280 -22.685 -0.520
     paint_box metal1 -20.875 -1.100 -17.885 -0.740
-    paint_box metal2 -21.170 -2.500 -16.600 -2.160
+    paint_box metal2 -20.630 -2.500 -16.600 -2.160
     paint_box via2 -16.940 -2.470 -16.660 -2.190
     paint_box metal3 -17.000 -2.530 -16.600 -2.130
     paint_box metal1 -20.875 -1.100 -17.885 -0.740
@@ -360,7 +363,7 @@ proc draw {} {
     paint_box metal2 -18.600 -1.120 -18.200 -0.720
     paint_box via2 -18.540 -1.060 -18.260 -0.780
     paint_box metal3 -18.600 -1.120 -18.200 -0.720
-    paint_box metal2 -20.630 -3.570 -15.780 -3.230
+    paint_box metal2 -21.170 -3.570 -15.780 -3.230
     paint_box metal1 -20.600 -0.390 -19.400 -0.030
     paint_box via1 -20.530 -0.340 -19.470 -0.080
     paint_box metal2 -20.600 -0.410 -19.400 -0.010
@@ -386,138 +389,138 @@ proc draw {} {
     paint_box metal1 13.045 -1.100 13.960 -0.740
     paint_box metal1 13.045 -6.770 13.960 -6.410
     paint_box metal1 12.660 -3.905 13.960 -3.605
-    paint_box metal1 -5.925 -5.580 -5.665 -5.260
-    paint_box viali -5.880 -5.505 -5.710 -5.335
-    paint_box via1 -5.925 -5.550 -5.665 -5.290
-    paint_box metal1 -4.845 -5.580 -4.585 -5.260
-    paint_box viali -4.800 -5.505 -4.630 -5.335
-    paint_box via1 -4.845 -5.550 -4.585 -5.290
-    paint_box metal1 -3.765 -5.580 -3.505 -5.260
-    paint_box viali -3.720 -5.505 -3.550 -5.335
-    paint_box via1 -3.765 -5.550 -3.505 -5.290
-    paint_box metal1 -2.685 -5.580 -2.425 -5.260
-    paint_box viali -2.640 -5.505 -2.470 -5.335
-    paint_box via1 -2.685 -5.550 -2.425 -5.290
-    paint_box metal1 -1.605 -5.580 -1.345 -5.260
-    paint_box viali -1.560 -5.505 -1.390 -5.335
-    paint_box via1 -1.605 -5.550 -1.345 -5.290
-    paint_box metal1 -0.525 -5.580 -0.265 -5.260
-    paint_box viali -0.480 -5.505 -0.310 -5.335
-    paint_box via1 -0.525 -5.550 -0.265 -5.290
-    paint_box metal1 0.265 -5.580 0.525 -5.260
-    paint_box viali 0.310 -5.505 0.480 -5.335
-    paint_box via1 0.265 -5.550 0.525 -5.290
-    paint_box metal1 1.345 -5.580 1.605 -5.260
-    paint_box viali 1.390 -5.505 1.560 -5.335
-    paint_box via1 1.345 -5.550 1.605 -5.290
-    paint_box metal1 2.425 -5.580 2.685 -5.260
-    paint_box viali 2.470 -5.505 2.640 -5.335
-    paint_box via1 2.425 -5.550 2.685 -5.290
-    paint_box metal1 3.505 -5.580 3.765 -5.260
-    paint_box viali 3.550 -5.505 3.720 -5.335
-    paint_box via1 3.505 -5.550 3.765 -5.290
-    paint_box metal1 4.585 -5.580 4.845 -5.260
-    paint_box viali 4.630 -5.505 4.800 -5.335
-    paint_box via1 4.585 -5.550 4.845 -5.290
-    paint_box metal1 5.665 -5.580 5.925 -5.260
-    paint_box viali 5.710 -5.505 5.880 -5.335
-    paint_box via1 5.665 -5.550 5.925 -5.290
-    paint_box metal1 -11.575 -3.915 -11.315 -3.595
-    paint_box viali -11.530 -3.840 -11.360 -3.670
-    paint_box via1 -11.575 -3.885 -11.315 -3.625
-    paint_box metal1 -10.495 -3.915 -10.235 -3.595
-    paint_box viali -10.450 -3.840 -10.280 -3.670
-    paint_box via1 -10.495 -3.885 -10.235 -3.625
-    paint_box metal1 -9.415 -3.915 -9.155 -3.595
-    paint_box viali -9.370 -3.840 -9.200 -3.670
-    paint_box via1 -9.415 -3.885 -9.155 -3.625
-    paint_box metal1 -8.335 -3.915 -8.075 -3.595
-    paint_box viali -8.290 -3.840 -8.120 -3.670
-    paint_box via1 -8.335 -3.885 -8.075 -3.625
-    paint_box metal1 -7.255 -3.915 -6.995 -3.595
-    paint_box viali -7.210 -3.840 -7.040 -3.670
-    paint_box via1 -7.255 -3.885 -6.995 -3.625
-    paint_box metal1 -5.385 -3.915 -5.125 -3.595
-    paint_box viali -5.340 -3.840 -5.170 -3.670
-    paint_box via1 -5.385 -3.885 -5.125 -3.625
-    paint_box metal1 -4.305 -3.915 -4.045 -3.595
-    paint_box viali -4.260 -3.840 -4.090 -3.670
-    paint_box via1 -4.305 -3.885 -4.045 -3.625
-    paint_box metal1 -3.225 -3.915 -2.965 -3.595
-    paint_box viali -3.180 -3.840 -3.010 -3.670
-    paint_box via1 -3.225 -3.885 -2.965 -3.625
-    paint_box metal1 -2.145 -3.915 -1.885 -3.595
-    paint_box viali -2.100 -3.840 -1.930 -3.670
-    paint_box via1 -2.145 -3.885 -1.885 -3.625
-    paint_box metal1 -1.065 -3.915 -0.805 -3.595
-    paint_box viali -1.020 -3.840 -0.850 -3.670
-    paint_box via1 -1.065 -3.885 -0.805 -3.625
-    paint_box metal1 0.805 -3.915 1.065 -3.595
-    paint_box viali 0.850 -3.840 1.020 -3.670
-    paint_box via1 0.805 -3.885 1.065 -3.625
-    paint_box metal1 1.885 -3.915 2.145 -3.595
-    paint_box viali 1.930 -3.840 2.100 -3.670
-    paint_box via1 1.885 -3.885 2.145 -3.625
-    paint_box metal1 2.965 -3.915 3.225 -3.595
-    paint_box viali 3.010 -3.840 3.180 -3.670
-    paint_box via1 2.965 -3.885 3.225 -3.625
-    paint_box metal1 4.045 -3.915 4.305 -3.595
-    paint_box viali 4.090 -3.840 4.260 -3.670
-    paint_box via1 4.045 -3.885 4.305 -3.625
-    paint_box metal1 5.125 -3.915 5.385 -3.595
-    paint_box viali 5.170 -3.840 5.340 -3.670
-    paint_box via1 5.125 -3.885 5.385 -3.625
-    paint_box metal1 6.995 -3.915 7.255 -3.595
-    paint_box viali 7.040 -3.840 7.210 -3.670
-    paint_box via1 6.995 -3.885 7.255 -3.625
-    paint_box metal1 8.075 -3.915 8.335 -3.595
-    paint_box viali 8.120 -3.840 8.290 -3.670
-    paint_box via1 8.075 -3.885 8.335 -3.625
-    paint_box metal1 9.155 -3.915 9.415 -3.595
-    paint_box viali 9.200 -3.840 9.370 -3.670
-    paint_box via1 9.155 -3.885 9.415 -3.625
-    paint_box metal1 10.235 -3.915 10.495 -3.595
-    paint_box viali 10.280 -3.840 10.450 -3.670
-    paint_box via1 10.235 -3.885 10.495 -3.625
-    paint_box metal1 11.315 -3.915 11.575 -3.595
-    paint_box viali 11.360 -3.840 11.530 -3.670
-    paint_box via1 11.315 -3.885 11.575 -3.625
-    paint_box metal1 -12.115 -2.250 -11.855 -1.930
-    paint_box viali -12.070 -2.175 -11.900 -2.005
-    paint_box via1 -12.115 -2.220 -11.855 -1.960
-    paint_box metal1 -11.035 -2.250 -10.775 -1.930
-    paint_box viali -10.990 -2.175 -10.820 -2.005
-    paint_box via1 -11.035 -2.220 -10.775 -1.960
-    paint_box metal1 -9.955 -2.250 -9.695 -1.930
-    paint_box viali -9.910 -2.175 -9.740 -2.005
-    paint_box via1 -9.955 -2.220 -9.695 -1.960
-    paint_box metal1 -8.875 -2.250 -8.615 -1.930
-    paint_box viali -8.830 -2.175 -8.660 -2.005
-    paint_box via1 -8.875 -2.220 -8.615 -1.960
-    paint_box metal1 -7.795 -2.250 -7.535 -1.930
-    paint_box viali -7.750 -2.175 -7.580 -2.005
-    paint_box via1 -7.795 -2.220 -7.535 -1.960
-    paint_box metal1 -6.715 -2.250 -6.455 -1.930
-    paint_box viali -6.670 -2.175 -6.500 -2.005
-    paint_box via1 -6.715 -2.220 -6.455 -1.960
-    paint_box metal1 6.455 -2.250 6.715 -1.930
-    paint_box viali 6.500 -2.175 6.670 -2.005
-    paint_box via1 6.455 -2.220 6.715 -1.960
-    paint_box metal1 7.535 -2.250 7.795 -1.930
-    paint_box viali 7.580 -2.175 7.750 -2.005
-    paint_box via1 7.535 -2.220 7.795 -1.960
-    paint_box metal1 8.615 -2.250 8.875 -1.930
-    paint_box viali 8.660 -2.175 8.830 -2.005
-    paint_box via1 8.615 -2.220 8.875 -1.960
-    paint_box metal1 9.695 -2.250 9.955 -1.930
-    paint_box viali 9.740 -2.175 9.910 -2.005
-    paint_box via1 9.695 -2.220 9.955 -1.960
-    paint_box metal1 10.775 -2.250 11.035 -1.930
-    paint_box viali 10.820 -2.175 10.990 -2.005
-    paint_box via1 10.775 -2.220 11.035 -1.960
-    paint_box metal1 11.855 -2.250 12.115 -1.930
-    paint_box viali 11.900 -2.175 12.070 -2.005
-    paint_box via1 11.855 -2.220 12.115 -1.960
+    paint_box metal1 -5.385 -5.580 -5.125 -5.260
+    paint_box viali -5.340 -5.505 -5.170 -5.335
+    paint_box via1 -5.385 -5.550 -5.125 -5.290
+    paint_box metal1 -4.305 -5.580 -4.045 -5.260
+    paint_box viali -4.260 -5.505 -4.090 -5.335
+    paint_box via1 -4.305 -5.550 -4.045 -5.290
+    paint_box metal1 -3.225 -5.580 -2.965 -5.260
+    paint_box viali -3.180 -5.505 -3.010 -5.335
+    paint_box via1 -3.225 -5.550 -2.965 -5.290
+    paint_box metal1 -2.145 -5.580 -1.885 -5.260
+    paint_box viali -2.100 -5.505 -1.930 -5.335
+    paint_box via1 -2.145 -5.550 -1.885 -5.290
+    paint_box metal1 -1.065 -5.580 -0.805 -5.260
+    paint_box viali -1.020 -5.505 -0.850 -5.335
+    paint_box via1 -1.065 -5.550 -0.805 -5.290
+    paint_box metal1 0.805 -5.580 1.065 -5.260
+    paint_box viali 0.850 -5.505 1.020 -5.335
+    paint_box via1 0.805 -5.550 1.065 -5.290
+    paint_box metal1 1.885 -5.580 2.145 -5.260
+    paint_box viali 1.930 -5.505 2.100 -5.335
+    paint_box via1 1.885 -5.550 2.145 -5.290
+    paint_box metal1 2.965 -5.580 3.225 -5.260
+    paint_box viali 3.010 -5.505 3.180 -5.335
+    paint_box via1 2.965 -5.550 3.225 -5.290
+    paint_box metal1 4.045 -5.580 4.305 -5.260
+    paint_box viali 4.090 -5.505 4.260 -5.335
+    paint_box via1 4.045 -5.550 4.305 -5.290
+    paint_box metal1 5.125 -5.580 5.385 -5.260
+    paint_box viali 5.170 -5.505 5.340 -5.335
+    paint_box via1 5.125 -5.550 5.385 -5.290
+    paint_box metal1 -12.115 -3.915 -11.855 -3.595
+    paint_box viali -12.070 -3.840 -11.900 -3.670
+    paint_box via1 -12.115 -3.885 -11.855 -3.625
+    paint_box metal1 -11.035 -3.915 -10.775 -3.595
+    paint_box viali -10.990 -3.840 -10.820 -3.670
+    paint_box via1 -11.035 -3.885 -10.775 -3.625
+    paint_box metal1 -9.955 -3.915 -9.695 -3.595
+    paint_box viali -9.910 -3.840 -9.740 -3.670
+    paint_box via1 -9.955 -3.885 -9.695 -3.625
+    paint_box metal1 -8.875 -3.915 -8.615 -3.595
+    paint_box viali -8.830 -3.840 -8.660 -3.670
+    paint_box via1 -8.875 -3.885 -8.615 -3.625
+    paint_box metal1 -7.795 -3.915 -7.535 -3.595
+    paint_box viali -7.750 -3.840 -7.580 -3.670
+    paint_box via1 -7.795 -3.885 -7.535 -3.625
+    paint_box metal1 -6.715 -3.915 -6.455 -3.595
+    paint_box viali -6.670 -3.840 -6.500 -3.670
+    paint_box via1 -6.715 -3.885 -6.455 -3.625
+    paint_box metal1 -5.925 -3.915 -5.665 -3.595
+    paint_box viali -5.880 -3.840 -5.710 -3.670
+    paint_box via1 -5.925 -3.885 -5.665 -3.625
+    paint_box metal1 -4.845 -3.915 -4.585 -3.595
+    paint_box viali -4.800 -3.840 -4.630 -3.670
+    paint_box via1 -4.845 -3.885 -4.585 -3.625
+    paint_box metal1 -3.765 -3.915 -3.505 -3.595
+    paint_box viali -3.720 -3.840 -3.550 -3.670
+    paint_box via1 -3.765 -3.885 -3.505 -3.625
+    paint_box metal1 -2.685 -3.915 -2.425 -3.595
+    paint_box viali -2.640 -3.840 -2.470 -3.670
+    paint_box via1 -2.685 -3.885 -2.425 -3.625
+    paint_box metal1 -1.605 -3.915 -1.345 -3.595
+    paint_box viali -1.560 -3.840 -1.390 -3.670
+    paint_box via1 -1.605 -3.885 -1.345 -3.625
+    paint_box metal1 -0.525 -3.915 -0.265 -3.595
+    paint_box viali -0.480 -3.840 -0.310 -3.670
+    paint_box via1 -0.525 -3.885 -0.265 -3.625
+    paint_box metal1 0.265 -3.915 0.525 -3.595
+    paint_box viali 0.310 -3.840 0.480 -3.670
+    paint_box via1 0.265 -3.885 0.525 -3.625
+    paint_box metal1 1.345 -3.915 1.605 -3.595
+    paint_box viali 1.390 -3.840 1.560 -3.670
+    paint_box via1 1.345 -3.885 1.605 -3.625
+    paint_box metal1 2.425 -3.915 2.685 -3.595
+    paint_box viali 2.470 -3.840 2.640 -3.670
+    paint_box via1 2.425 -3.885 2.685 -3.625
+    paint_box metal1 3.505 -3.915 3.765 -3.595
+    paint_box viali 3.550 -3.840 3.720 -3.670
+    paint_box via1 3.505 -3.885 3.765 -3.625
+    paint_box metal1 4.585 -3.915 4.845 -3.595
+    paint_box viali 4.630 -3.840 4.800 -3.670
+    paint_box via1 4.585 -3.885 4.845 -3.625
+    paint_box metal1 5.665 -3.915 5.925 -3.595
+    paint_box viali 5.710 -3.840 5.880 -3.670
+    paint_box via1 5.665 -3.885 5.925 -3.625
+    paint_box metal1 6.455 -3.915 6.715 -3.595
+    paint_box viali 6.500 -3.840 6.670 -3.670
+    paint_box via1 6.455 -3.885 6.715 -3.625
+    paint_box metal1 7.535 -3.915 7.795 -3.595
+    paint_box viali 7.580 -3.840 7.750 -3.670
+    paint_box via1 7.535 -3.885 7.795 -3.625
+    paint_box metal1 8.615 -3.915 8.875 -3.595
+    paint_box viali 8.660 -3.840 8.830 -3.670
+    paint_box via1 8.615 -3.885 8.875 -3.625
+    paint_box metal1 9.695 -3.915 9.955 -3.595
+    paint_box viali 9.740 -3.840 9.910 -3.670
+    paint_box via1 9.695 -3.885 9.955 -3.625
+    paint_box metal1 10.775 -3.915 11.035 -3.595
+    paint_box viali 10.820 -3.840 10.990 -3.670
+    paint_box via1 10.775 -3.885 11.035 -3.625
+    paint_box metal1 11.855 -3.915 12.115 -3.595
+    paint_box viali 11.900 -3.840 12.070 -3.670
+    paint_box via1 11.855 -3.885 12.115 -3.625
+    paint_box metal1 -11.575 -2.250 -11.315 -1.930
+    paint_box viali -11.530 -2.175 -11.360 -2.005
+    paint_box via1 -11.575 -2.220 -11.315 -1.960
+    paint_box metal1 -10.495 -2.250 -10.235 -1.930
+    paint_box viali -10.450 -2.175 -10.280 -2.005
+    paint_box via1 -10.495 -2.220 -10.235 -1.960
+    paint_box metal1 -9.415 -2.250 -9.155 -1.930
+    paint_box viali -9.370 -2.175 -9.200 -2.005
+    paint_box via1 -9.415 -2.220 -9.155 -1.960
+    paint_box metal1 -8.335 -2.250 -8.075 -1.930
+    paint_box viali -8.290 -2.175 -8.120 -2.005
+    paint_box via1 -8.335 -2.220 -8.075 -1.960
+    paint_box metal1 -7.255 -2.250 -6.995 -1.930
+    paint_box viali -7.210 -2.175 -7.040 -2.005
+    paint_box via1 -7.255 -2.220 -6.995 -1.960
+    paint_box metal1 6.995 -2.250 7.255 -1.930
+    paint_box viali 7.040 -2.175 7.210 -2.005
+    paint_box via1 6.995 -2.220 7.255 -1.960
+    paint_box metal1 8.075 -2.250 8.335 -1.930
+    paint_box viali 8.120 -2.175 8.290 -2.005
+    paint_box via1 8.075 -2.220 8.335 -1.960
+    paint_box metal1 9.155 -2.250 9.415 -1.930
+    paint_box viali 9.200 -2.175 9.370 -2.005
+    paint_box via1 9.155 -2.220 9.415 -1.960
+    paint_box metal1 10.235 -2.250 10.495 -1.930
+    paint_box viali 10.280 -2.175 10.450 -2.005
+    paint_box via1 10.235 -2.220 10.495 -1.960
+    paint_box metal1 11.315 -2.250 11.575 -1.930
+    paint_box viali 11.360 -2.175 11.530 -2.005
+    paint_box via1 11.315 -2.220 11.575 -1.960
     paint_box metal1 -11.860 -1.100 11.860 -0.740
     paint_box metal1 -5.670 -6.770 5.670 -6.410
     paint_box psubdiff -14.380 -0.420 14.380 0.000
@@ -545,8 +548,8 @@ proc draw {} {
     paint_box metal2 -2.600 -1.120 -2.200 -0.720
     paint_box via2 -2.540 -1.060 -2.260 -0.780
     paint_box metal3 -2.600 -1.120 -2.200 -0.720
-    paint_box metal2 -14.380 -2.260 12.155 -1.920
-    paint_box metal2 -12.200 -3.925 11.615 -3.585
+    paint_box metal2 -14.380 -2.260 11.615 -1.920
+    paint_box metal2 -12.200 -3.925 12.155 -3.585
     paint_box via2 -12.140 -3.895 -11.860 -3.615
     paint_box metal3 -12.200 -3.955 -11.800 -3.555
     paint_box metal1 0.200 -0.390 1.400 -0.030
@@ -554,7 +557,7 @@ proc draw {} {
     paint_box metal2 0.200 -0.410 1.400 -0.010
     paint_box via2 0.260 -0.350 1.340 -0.070
     paint_box metal3 0.200 -0.410 1.400 -0.010
-    paint_box metal2 -5.965 -5.590 14.380 -5.250
+    paint_box metal2 -5.425 -5.590 14.380 -5.250
     paint_box metal1 -5.670 -6.770 5.670 -6.410
     paint_box via1 2.270 -6.720 2.530 -6.460
     paint_box metal2 2.200 -6.790 2.600 -6.390
@@ -571,27 +574,27 @@ proc draw {} {
     paint_box metal2 -15.780 -3.570 -14.910 -3.230
     paint_box metal2 -15.250 -3.570 -14.910 -1.920
     paint_box metal2 -15.250 -2.260 -14.380 -1.920
-    paint_box metal1 20.330 -3.560 20.590 -3.240
-    paint_box viali 20.375 -3.485 20.545 -3.315
-    paint_box via1 20.330 -3.530 20.590 -3.270
-    paint_box metal1 19.250 -3.560 19.510 -3.240
-    paint_box viali 19.295 -3.485 19.465 -3.315
-    paint_box via1 19.250 -3.530 19.510 -3.270
-    paint_box metal1 18.170 -3.560 18.430 -3.240
-    paint_box viali 18.215 -3.485 18.385 -3.315
-    paint_box via1 18.170 -3.530 18.430 -3.270
-    paint_box metal1 20.870 -2.490 21.130 -2.170
-    paint_box viali 20.915 -2.415 21.085 -2.245
-    paint_box via1 20.870 -2.460 21.130 -2.200
-    paint_box metal1 19.790 -2.490 20.050 -2.170
-    paint_box viali 19.835 -2.415 20.005 -2.245
-    paint_box via1 19.790 -2.460 20.050 -2.200
-    paint_box metal1 18.710 -2.490 18.970 -2.170
-    paint_box viali 18.755 -2.415 18.925 -2.245
-    paint_box via1 18.710 -2.460 18.970 -2.200
-    paint_box metal1 17.630 -2.490 17.890 -2.170
-    paint_box viali 17.675 -2.415 17.845 -2.245
-    paint_box via1 17.630 -2.460 17.890 -2.200
+    paint_box metal1 20.870 -3.560 21.130 -3.240
+    paint_box viali 20.915 -3.485 21.085 -3.315
+    paint_box via1 20.870 -3.530 21.130 -3.270
+    paint_box metal1 19.790 -3.560 20.050 -3.240
+    paint_box viali 19.835 -3.485 20.005 -3.315
+    paint_box via1 19.790 -3.530 20.050 -3.270
+    paint_box metal1 18.710 -3.560 18.970 -3.240
+    paint_box viali 18.755 -3.485 18.925 -3.315
+    paint_box via1 18.710 -3.530 18.970 -3.270
+    paint_box metal1 17.630 -3.560 17.890 -3.240
+    paint_box viali 17.675 -3.485 17.845 -3.315
+    paint_box via1 17.630 -3.530 17.890 -3.270
+    paint_box metal1 20.330 -2.490 20.590 -2.170
+    paint_box viali 20.375 -2.415 20.545 -2.245
+    paint_box via1 20.330 -2.460 20.590 -2.200
+    paint_box metal1 19.250 -2.490 19.510 -2.170
+    paint_box viali 19.295 -2.415 19.465 -2.245
+    paint_box via1 19.250 -2.460 19.510 -2.200
+    paint_box metal1 18.170 -2.490 18.430 -2.170
+    paint_box viali 18.215 -2.415 18.385 -2.245
+    paint_box via1 18.170 -2.460 18.430 -2.200
     paint_box psubdiff 15.780 -0.420 22.980 0.000
     paint_box psubdiff 15.780 -6.800 22.980 -6.380
     paint_box psubdiff 22.560 -6.800 22.980 0.000
@@ -613,7 +616,7 @@ proc draw {} {
     paint_box viali 16.300 -6.675 22.460 -6.505
     paint_box viali 22.685 -6.280 22.855 -0.520
     paint_box metal1 17.885 -1.100 20.875 -0.740
-    paint_box metal2 16.600 -2.500 21.170 -2.160
+    paint_box metal2 16.600 -2.500 20.630 -2.160
     paint_box via2 16.660 -2.470 16.940 -2.190
     paint_box metal3 16.600 -2.530 17.000 -2.130
     paint_box metal1 17.885 -1.100 20.875 -0.740
@@ -621,7 +624,7 @@ proc draw {} {
     paint_box metal2 18.200 -1.120 18.600 -0.720
     paint_box via2 18.260 -1.060 18.540 -0.780
     paint_box metal3 18.200 -1.120 18.600 -0.720
-    paint_box metal2 15.780 -3.570 20.630 -3.230
+    paint_box metal2 15.780 -3.570 21.170 -3.230
     paint_box metal1 19.400 -0.390 20.600 -0.030
     paint_box via1 19.470 -0.340 20.530 -0.080
     paint_box metal2 19.400 -0.410 20.600 -0.010
@@ -684,10 +687,13 @@ proc draw {} {
     paint_box metal1 49.020 -4.995 49.280 -4.675
     paint_box via1 49.020 -4.965 49.280 -4.705
     paint_box metal1 52.970 -2.610 53.230 -2.290
+    paint_box viali 53.015 -2.535 53.185 -2.365
     paint_box via1 52.970 -2.580 53.230 -2.320
     paint_box metal1 51.390 -2.610 51.650 -2.290
+    paint_box viali 51.435 -2.535 51.605 -2.365
     paint_box via1 51.390 -2.580 51.650 -2.320
     paint_box metal1 49.810 -2.610 50.070 -2.290
+    paint_box viali 49.855 -2.535 50.025 -2.365
     paint_box via1 49.810 -2.580 50.070 -2.320
     paint_box psubdiff 48.080 -0.420 54.960 0.000
     paint_box psubdiff 48.080 -7.290 54.960 -6.870
@@ -1210,28 +1216,40 @@ proc draw {} {
     paint_box via1 -8.900 21.015 -8.640 20.755
     paint_box via1 8.640 21.015 8.900 20.755
     paint_box metal1 -3.225 19.470 -2.965 19.150
+    paint_box viali -3.180 19.395 -3.010 19.225
     paint_box via1 -3.225 19.440 -2.965 19.180
     paint_box metal1 -2.145 19.470 -1.885 19.150
+    paint_box viali -2.100 19.395 -1.930 19.225
     paint_box via1 -2.145 19.440 -1.885 19.180
     paint_box metal1 -1.065 19.470 -0.805 19.150
+    paint_box viali -1.020 19.395 -0.850 19.225
     paint_box via1 -1.065 19.440 -0.805 19.180
     paint_box metal1 0.265 19.470 0.525 19.150
+    paint_box viali 0.310 19.395 0.480 19.225
     paint_box via1 0.265 19.440 0.525 19.180
     paint_box metal1 1.345 19.470 1.605 19.150
+    paint_box viali 1.390 19.395 1.560 19.225
     paint_box via1 1.345 19.440 1.605 19.180
     paint_box metal1 2.425 19.470 2.685 19.150
+    paint_box viali 2.470 19.395 2.640 19.225
     paint_box via1 2.425 19.440 2.685 19.180
     paint_box metal1 -6.715 17.895 -6.455 17.575
+    paint_box viali -6.670 17.820 -6.500 17.650
     paint_box via1 -6.715 17.865 -6.455 17.605
     paint_box metal1 -5.635 17.895 -5.375 17.575
+    paint_box viali -5.590 17.820 -5.420 17.650
     paint_box via1 -5.635 17.865 -5.375 17.605
     paint_box metal1 -4.555 17.895 -4.295 17.575
+    paint_box viali -4.510 17.820 -4.340 17.650
     paint_box via1 -4.555 17.865 -4.295 17.605
     paint_box metal1 3.755 17.895 4.015 17.575
+    paint_box viali 3.800 17.820 3.970 17.650
     paint_box via1 3.755 17.865 4.015 17.605
     paint_box metal1 4.835 17.895 5.095 17.575
+    paint_box viali 4.880 17.820 5.050 17.650
     paint_box via1 4.835 17.865 5.095 17.605
     paint_box metal1 5.915 17.895 6.175 17.575
+    paint_box viali 5.960 17.820 6.130 17.650
     paint_box via1 5.915 17.865 6.175 17.605
     paint_box metal1 -2.970 16.745 2.970 16.385
     paint_box metal1 -2.970 22.235 2.970 21.875
@@ -1255,47 +1273,47 @@ proc draw {} {
     paint_box metal1 4.155 12.600 4.655 12.240
     paint_box metal1 4.405 12.600 8.560 12.240
     paint_box metal1 4.020 14.470 8.560 14.170
-    paint_box metal1 -1.605 15.490 -1.345 15.170
-    paint_box viali -1.560 15.415 -1.390 15.245
-    paint_box via1 -1.605 15.460 -1.345 15.200
-    paint_box metal1 -0.525 15.490 -0.265 15.170
-    paint_box viali -0.480 15.415 -0.310 15.245
-    paint_box via1 -0.525 15.460 -0.265 15.200
-    paint_box metal1 0.265 15.490 0.525 15.170
-    paint_box viali 0.310 15.415 0.480 15.245
-    paint_box via1 0.265 15.460 0.525 15.200
-    paint_box metal1 1.345 15.490 1.605 15.170
-    paint_box viali 1.390 15.415 1.560 15.245
-    paint_box via1 1.345 15.460 1.605 15.200
+    paint_box metal1 -1.065 15.490 -0.805 15.170
+    paint_box viali -1.020 15.415 -0.850 15.245
+    paint_box via1 -1.065 15.460 -0.805 15.200
+    paint_box metal1 0.805 15.490 1.065 15.170
+    paint_box viali 0.850 15.415 1.020 15.245
+    paint_box via1 0.805 15.460 1.065 15.200
     paint_box metal2 -0.200 16.765 0.200 15.330
-    paint_box metal2 -1.645 15.500 1.645 15.160
-    paint_box metal1 -3.475 14.480 -3.215 14.160
-    paint_box viali -3.430 14.405 -3.260 14.235
-    paint_box via1 -3.475 14.450 -3.215 14.190
-    paint_box metal1 -2.395 14.480 -2.135 14.160
-    paint_box viali -2.350 14.405 -2.180 14.235
-    paint_box via1 -2.395 14.450 -2.135 14.190
-    paint_box metal1 2.135 14.480 2.395 14.160
-    paint_box viali 2.180 14.405 2.350 14.235
-    paint_box via1 2.135 14.450 2.395 14.190
-    paint_box metal1 3.215 14.480 3.475 14.160
-    paint_box viali 3.260 14.405 3.430 14.235
-    paint_box via1 3.215 14.450 3.475 14.190
+    paint_box metal2 -1.105 15.500 1.105 15.160
+    paint_box metal1 -2.935 14.480 -2.675 14.160
+    paint_box viali -2.890 14.405 -2.720 14.235
+    paint_box via1 -2.935 14.450 -2.675 14.190
+    paint_box metal1 2.675 14.480 2.935 14.160
+    paint_box viali 2.720 14.405 2.890 14.235
+    paint_box via1 2.675 14.450 2.935 14.190
     paint_box metal2 -3.730 16.765 -3.330 14.320
     paint_box metal2 3.330 16.765 3.730 14.320
     paint_box metal2 -3.730 14.490 3.730 14.150
-    paint_box metal1 -2.935 13.470 -2.675 13.150
-    paint_box viali -2.890 13.395 -2.720 13.225
-    paint_box via1 -2.935 13.440 -2.675 13.180
-    paint_box metal1 -1.065 13.470 -0.805 13.150
-    paint_box viali -1.020 13.395 -0.850 13.225
-    paint_box via1 -1.065 13.440 -0.805 13.180
-    paint_box metal1 0.805 13.470 1.065 13.150
-    paint_box viali 0.850 13.395 1.020 13.225
-    paint_box via1 0.805 13.440 1.065 13.180
-    paint_box metal1 2.675 13.470 2.935 13.150
-    paint_box viali 2.720 13.395 2.890 13.225
-    paint_box via1 2.675 13.440 2.935 13.180
+    paint_box metal1 -3.475 13.470 -3.215 13.150
+    paint_box viali -3.430 13.395 -3.260 13.225
+    paint_box via1 -3.475 13.440 -3.215 13.180
+    paint_box metal1 -2.395 13.470 -2.135 13.150
+    paint_box viali -2.350 13.395 -2.180 13.225
+    paint_box via1 -2.395 13.440 -2.135 13.180
+    paint_box metal1 -1.605 13.470 -1.345 13.150
+    paint_box viali -1.560 13.395 -1.390 13.225
+    paint_box via1 -1.605 13.440 -1.345 13.180
+    paint_box metal1 -0.525 13.470 -0.265 13.150
+    paint_box viali -0.480 13.395 -0.310 13.225
+    paint_box via1 -0.525 13.440 -0.265 13.180
+    paint_box metal1 0.265 13.470 0.525 13.150
+    paint_box viali 0.310 13.395 0.480 13.225
+    paint_box via1 0.265 13.440 0.525 13.180
+    paint_box metal1 1.345 13.470 1.605 13.150
+    paint_box viali 1.390 13.395 1.560 13.225
+    paint_box via1 1.345 13.440 1.605 13.180
+    paint_box metal1 2.135 13.470 2.395 13.150
+    paint_box viali 2.180 13.395 2.350 13.225
+    paint_box via1 2.135 13.440 2.395 13.180
+    paint_box metal1 3.215 13.470 3.475 13.150
+    paint_box viali 3.260 13.395 3.430 13.225
+    paint_box via1 3.215 13.440 3.475 13.180
     paint_box metal2 -8.930 13.480 8.930 13.140
     paint_box via1 -8.900 13.440 -8.640 13.180
     paint_box via1 8.640 13.440 8.900 13.180
@@ -1330,7 +1348,7 @@ proc draw {} {
     paint_box metal2 -3.400 19.480 2.725 19.140
     paint_box via2 -3.340 19.450 -3.060 19.170
     paint_box metal3 -3.400 19.510 -3.000 19.110
-    paint_box metal2 -1.800 15.500 1.645 15.160
+    paint_box metal2 -1.800 15.500 1.105 15.160
     paint_box via2 -1.740 15.470 -1.460 15.190
     paint_box metal3 -1.800 15.530 -1.400 15.130
     paint_box metal1 -3.220 12.600 3.220 12.240
@@ -1547,15 +1565,15 @@ proc draw {} {
     paint_box via2 68.660 1.460 68.940 1.740
     paint_box metal3 70.200 9.400 70.600 12.520
     paint_box via2 70.260 9.460 70.540 9.740
-    paint_box metal1 89.990 15.580 90.250 15.260
-    paint_box viali 90.035 15.505 90.205 15.335
-    paint_box via1 89.990 15.550 90.250 15.290
-    paint_box metal1 90.780 13.605 91.040 13.285
-    paint_box viali 90.825 13.530 90.995 13.360
-    paint_box via1 90.780 13.575 91.040 13.315
-    paint_box metal1 89.200 13.605 89.460 13.285
-    paint_box viali 89.245 13.530 89.415 13.360
-    paint_box via1 89.200 13.575 89.460 13.315
+    paint_box metal1 90.780 15.580 91.040 15.260
+    paint_box viali 90.825 15.505 90.995 15.335
+    paint_box via1 90.780 15.550 91.040 15.290
+    paint_box metal1 89.200 15.580 89.460 15.260
+    paint_box viali 89.245 15.505 89.415 15.335
+    paint_box via1 89.200 15.550 89.460 15.290
+    paint_box metal1 89.990 13.605 90.250 13.285
+    paint_box viali 90.035 13.530 90.205 13.360
+    paint_box via1 89.990 13.575 90.250 13.315
     paint_box psubdiff 86.520 11.620 93.720 11.200
     paint_box psubdiff 86.520 17.670 93.720 17.250
     paint_box psubdiff 93.300 17.670 93.720 11.200
@@ -1577,28 +1595,28 @@ proc draw {} {
     paint_box viali 87.040 17.545 93.200 17.375
     paint_box viali 93.425 17.150 93.595 11.720
     paint_box metal1 89.495 12.300 90.745 11.940
-    paint_box metal2 87.800 13.615 91.080 13.275
-    paint_box via2 87.860 13.585 88.140 13.305
-    paint_box metal3 87.800 13.645 88.200 13.245
+    paint_box metal2 89.950 13.615 91.400 13.275
+    paint_box via2 91.060 13.585 91.340 13.305
+    paint_box metal3 91.000 13.645 91.400 13.245
     paint_box metal1 89.440 12.300 90.745 11.940
     paint_box via1 89.470 12.250 89.730 11.990
     paint_box metal2 89.400 12.320 89.800 11.920
     paint_box via2 89.460 12.260 89.740 11.980
     paint_box metal3 89.400 12.320 89.800 11.920
-    paint_box metal2 89.950 15.590 91.400 15.250
-    paint_box via2 91.060 15.560 91.340 15.280
-    paint_box metal3 91.000 15.620 91.400 15.220
+    paint_box metal2 87.800 15.590 91.080 15.250
+    paint_box via2 87.860 15.560 88.140 15.280
+    paint_box metal3 87.800 15.620 88.200 15.220
     paint_box metal1 92.200 11.590 93.400 11.230
     paint_box via1 92.270 11.540 93.330 11.280
     paint_box metal2 92.200 11.610 93.400 11.210
     paint_box via2 92.260 11.550 93.340 11.270
     paint_box metal3 92.200 11.610 93.400 11.210
-    paint_box metal3 87.800 9.400 88.200 13.645
-    paint_box via2 87.860 9.460 88.140 9.740
+    paint_box metal3 91.000 9.400 91.400 13.645
+    paint_box via2 91.060 9.460 91.340 9.740
     paint_box metal3 89.400 0.600 89.800 12.320
     paint_box via2 89.460 0.660 89.740 0.940
-    paint_box metal3 91.000 8.600 91.400 15.620
-    paint_box via2 91.060 8.660 91.340 8.940
+    paint_box metal3 87.800 8.600 88.200 15.620
+    paint_box via2 87.860 8.660 88.140 8.940
     paint_box metal3 92.600 4.600 93.000 11.610
     paint_box via2 92.660 4.660 92.940 5.740
     paint_box metal1 114.805 16.045 115.065 15.725

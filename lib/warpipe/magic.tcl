@@ -304,8 +304,15 @@ proc ::warpipe::magic::mos_geometry {device polarity {ends {top bottom}} {column
     }
     set parameters [list w [microns $width] l [microns $length] nf $nf m 1 guard 0 \
         topc [expr {"top" in $ends}] botc [expr {"bottom" in $ends}] min_allc 0.25]
-    if {$column_metal eq "via"} {
-        lappend parameters viasrc 0 viadrn 0
+    if {[llength $column_metal] == 1} {
+        set column_metal [list $column_metal $column_metal]
+    }
+    lassign $column_metal even odd
+    if {$odd eq "via"} {
+        lappend parameters viasrc 0
+    }
+    if {$even eq "via"} {
+        lappend parameters viadrn 0
     }
     set gate_row [expr {$half_width + [units [expr {$polarity eq "n" ? 0.275 : 0.32}]]}]
 
@@ -327,12 +334,19 @@ proc ::warpipe::magic::mos_geometry {device polarity {ends {top bottom}} {column
         parameters $parameters
 }
 
-# Metal1 runs along the whole source and drain columns of the output
-# stage, which carries the largest current, and of the bias devices, whose
-# mirror ratio a drop along the columns would shift. Elsewhere it only
-# couples drain to source, so it is drawn under the bar vias alone.
-proc ::warpipe::magic::column_metal {device} {
-    expr {[dict exists $device role] && [dict get $device role] in [setting full_column_roles] ? "full" : "via"}
+# Column metal of the even and the odd columns. Metal1 runs along every
+# column of the roles drawn in full, the bias devices, whose mirror ratio a
+# drop along the columns would shift, and along the supply columns of the
+# railed roles, which carry the largest current to the rail. Elsewhere it
+# only couples drain to source, so it is drawn under the bar vias alone.
+proc ::warpipe::magic::column_metal {device even odd} {
+    variable supplies
+    set role [expr {[dict exists $device role] ? [dict get $device role] : ""}]
+    if {$role in [setting full_column_roles]} {
+        return {full full}
+    }
+    set railed [expr {$role in [setting rail_roles]}]
+    lmap net [list $even $odd] {expr {$railed && $net in $supplies ? "full" : "via"}}
 }
 
 # metal1 gate bars of a device at x, y, by end, each as its via row and extent
@@ -389,13 +403,12 @@ proc ::warpipe::magic::mos_block {device phase options} {
 
     set info [model $device]
     set polarity [dict get $info polarity]
-    set geometry [mos_geometry $device $polarity {top} [column_metal $device]]
     set pins [dict get $device pins]
     set name [dict get $device name]
 
     # Source and drain bars, a supply bar on the far side. With an even
-    # finger count the outer columns go to the supply, which leaves the
-    # signal the smaller diffusion.
+    # finger count the outer columns go to the supply, or between two
+    # signals to the source, which leaves the drain the smaller diffusion.
     set d [dict get $pins d]
     set s [dict get $pins s]
     set nets [lsort -unique [list $s $d]]
@@ -404,10 +417,16 @@ proc ::warpipe::magic::mos_block {device phase options} {
     }
     set outer $d
     set inner $s
-    if {[dict get $geometry nf] % 2 == 0 && [lindex $nets 0] in $supplies} {
-        set outer [lindex $nets 0]
-        set inner [lindex $nets end]
+    if {int([size $device nf]) % 2 == 0} {
+        if {[lindex $nets 0] in $supplies} {
+            set outer [lindex $nets 0]
+            set inner [lindex $nets end]
+        } else {
+            set outer $s
+            set inner $d
+        }
     }
+    set geometry [mos_geometry $device $polarity {top} [column_metal $device $outer $inner]]
     check_bars $geometry [llength $nets]
     set rows [bar_rows [dict get $geometry half_width] [dict get $geometry width] $nets]
 
@@ -434,7 +453,7 @@ proc ::warpipe::magic::mos_block {device phase options} {
         set j 0
         foreach x [dict get $geometry columns] {
             if {($j % 2 == 0 ? $outer : $inner) eq $net} {
-                column_via $x $y [dict get $geometry column_metal]
+                column_via $x $y [lindex [dict get $geometry column_metal] [expr {$j % 2}]]
                 lappend xs $x
             }
             incr j
@@ -716,9 +735,11 @@ proc ::warpipe::magic::pair_block {devices phase options} {
         }
         set d [dict get $devices $key pins d]
         set s [dict get $devices $key pins s]
+        set outer [expr {[dict get $geometry nf] % 2 == 0 ? $s : $d}]
+        set inner [expr {$outer eq $s ? $d : $s}]
         set j 0
         foreach column [dict get $geometry columns] {
-            dict lappend columns [expr {$j % 2 == 0 ? $d : $s}] [expr {$x + $column}]
+            dict lappend columns [expr {$j % 2 == 0 ? $outer : $inner}] [expr {$x + $column}]
             incr j
         }
     }
@@ -816,7 +837,14 @@ proc ::warpipe::magic::stack_block {devices name phase options} {
         if {[dict get $a_pins s] ne [dict get $b_pins s] || [llength [lsort -unique $nets]] != 3} {
             fail "devices '$a' and '$b' need one source and two drains of their own, the line has three bars"
         }
-        set metal [expr {"full" in [list [column_metal $a_half] [column_metal $b_half]] ? "full" : "via"}]
+        # With an even finger count in each half the outer columns go to
+        # the source, which leaves the drains the smaller diffusion.
+        set outer [expr {[dict get $a_half nf] % 2 == 0 ? "s" : "d"}]
+        set inner [expr {$outer eq "s" ? "d" : "s"}]
+        set metal [lmap a_metal [column_metal $a_half [dict get $a_pins $outer] [dict get $a_pins $inner]] \
+            b_metal [column_metal $b_half [dict get $b_pins $outer] [dict get $b_pins $inner]] {
+            expr {"full" in [list $a_metal $b_metal] ? "full" : "via"}
+        }]
         set ends [expr {[dict get $a_pins g] ne [dict get $b_pins g] ? {top bottom} : {top}}]
         set a_geometry [mos_geometry $a_half $polarity $ends $metal]
         if {[dict get $a_geometry interleave]} {
@@ -837,7 +865,7 @@ proc ::warpipe::magic::stack_block {devices name phase options} {
             set high [expr {max($high, [dict get $geometry gate_row] + [units 0.265])}]
         }
         lappend parts [dict create places $places a $a b $b nets $nets driven 0 \
-            low $low high $high geometry $a_geometry]
+            low $low high $high geometry $a_geometry outer $outer inner $inner]
     }
 
     # gates of their own, driven by the drains of the next line
@@ -943,7 +971,8 @@ proc ::warpipe::magic::stack_block {devices name phase options} {
             set pins [dict get $devices $key pins]
             set j 0
             foreach column [dict get $geometry columns] {
-                dict lappend columns [dict get $pins [expr {$j % 2 == 0 ? "d" : "s"}]] [expr {$x + $column}]
+                set pin [dict get $line [expr {$j % 2 == 0 ? "outer" : "inner"}]]
+                dict lappend columns [dict get $pins $pin] [expr {$x + $column}]
                 incr j
             }
         }
@@ -975,8 +1004,9 @@ proc ::warpipe::magic::stack_block {devices name phase options} {
         foreach net [dict get $line nets] {
             set bar_y [expr {$y + [dict get $rows $net]}]
             set xs [lsort -integer [dict get $columns $net]]
+            set odd [expr {[dict get $line inner] eq ($net eq $source ? "s" : "d")}]
             foreach x $xs {
-                column_via $x $bar_y [dict get $geometry column_metal]
+                column_via $x $bar_y [lindex [dict get $geometry column_metal] $odd]
             }
             if {$net eq $body} {
                 set end [expr {$side + [units 0.16]}]

@@ -25,5 +25,5 @@
     twins {inp inn inn inp c1p c1n c1n c1p x1p x1n x1n x1p zp zn zn zp outp outn outn outp}
     rails {top vdd bottom vss}
     rail_roles {second}
-    full_column_roles {second bias}
+    full_column_roles {bias}
 }

@@ -66,10 +66,10 @@ proc draw {} {
     device opamp_r1 sky130_fd_pr__res_high_po_0p35 {w 0.350 l 11.550 nx 26 m 1 guard 0}
     device opamp_mc1 sky130_fd_pr__nfet_01v8 {w 4.280 l 0.250 nf 6 m 1 guard 0 topc 1 botc 0 min_allc 0.25 viasrc 0 viadrn 0}
     device opamp_md1 sky130_fd_pr__nfet_01v8 {w 4.990 l 0.250 nf 1 m 1 guard 0 topc 1 botc 1 min_allc 0.25}
-    device opamp_m1_a sky130_fd_pr__nfet_01v8 {w 4.990 l 0.250 nf 10 m 1 guard 0 topc 1 botc 0 min_allc 0.25 viasrc 0 viadrn 0}
-    device opamp_m2_a sky130_fd_pr__nfet_01v8 {w 4.990 l 0.250 nf 10 m 1 guard 0 topc 0 botc 1 min_allc 0.25 viasrc 0 viadrn 0}
-    device opamp_m2_b sky130_fd_pr__nfet_01v8 {w 4.990 l 0.250 nf 10 m 1 guard 0 topc 0 botc 1 min_allc 0.25 viasrc 0 viadrn 0}
-    device opamp_m1_b sky130_fd_pr__nfet_01v8 {w 4.990 l 0.250 nf 10 m 1 guard 0 topc 1 botc 0 min_allc 0.25 viasrc 0 viadrn 0}
+    device opamp_m1_a sky130_fd_pr__nfet_01v8 {w 4.990 l 0.250 nf 10 m 1 guard 0 topc 1 botc 1 min_allc 0.25 viasrc 0 viadrn 0}
+    device opamp_m2_a sky130_fd_pr__nfet_01v8 {w 4.990 l 0.250 nf 10 m 1 guard 0 topc 1 botc 1 min_allc 0.25 viasrc 0 viadrn 0}
+    device opamp_m2_b sky130_fd_pr__nfet_01v8 {w 4.990 l 0.250 nf 10 m 1 guard 0 topc 1 botc 1 min_allc 0.25 viasrc 0 viadrn 0}
+    device opamp_m1_b sky130_fd_pr__nfet_01v8 {w 4.990 l 0.250 nf 10 m 1 guard 0 topc 1 botc 1 min_allc 0.25 viasrc 0 viadrn 0}
     device opamp_md2 sky130_fd_pr__nfet_01v8 {w 4.990 l 0.250 nf 1 m 1 guard 0 topc 1 botc 1 min_allc 0.25}
     device opamp_mc2 sky130_fd_pr__nfet_01v8 {w 4.280 l 0.250 nf 6 m 1 guard 0 topc 1 botc 0 min_allc 0.25 viasrc 0 viadrn 0}
     device opamp_r2 sky130_fd_pr__res_high_po_0p35 {w 0.350 l 11.550 nx 26 m 1 guard 0}
@@ -118,10 +118,10 @@ proc draw {} {
     place opamp_r1 r1 -35.530 -8.155 {}
     place opamp_mc1 mc1 -19.380 -3.245 {}
     place opamp_md1 md1 -13.045 -3.755 {}
-    place opamp_m1_a m1_a -9.285 -3.600 {}
-    place opamp_m2_a m2_a -3.095 -3.910 {}
-    place opamp_m2_b m2_b 3.095 -3.910 {}
-    place opamp_m1_b m1_b 9.285 -3.600 {}
+    place opamp_m1_a m1_a -9.285 -3.755 {}
+    place opamp_m2_a m2_a -3.095 -3.755 {}
+    place opamp_m2_b m2_b 3.095 -3.755 {}
+    place opamp_m1_b m1_b 9.285 -3.755 {}
     place opamp_md2 md2 13.045 -3.755 {}
     place opamp_mc2 mc2 19.380 -3.245 h
     place opamp_r2 r2 35.530 -8.155 h
@@ -381,9 +381,13 @@ proc draw {} {
     paint_box metal1 -13.960 -6.770 -13.045 -6.410
     paint_box metal1 -13.960 -3.905 -12.660 -3.605
     paint_box metal1 -11.860 -1.100 -6.710 -0.740
+    paint_box metal1 -11.860 -6.770 -6.710 -6.410
+    paint_box metal1 -5.670 -1.100 -0.520 -0.740
     paint_box metal1 -5.670 -6.770 -0.520 -6.410
+    paint_box metal1 0.520 -1.100 5.670 -0.740
     paint_box metal1 0.520 -6.770 5.670 -6.410
     paint_box metal1 6.710 -1.100 11.860 -0.740
+    paint_box metal1 6.710 -6.770 11.860 -6.410
     paint_box metal1 12.795 -1.100 13.295 -0.740
     paint_box metal1 12.795 -6.770 13.295 -6.410
     paint_box metal1 13.045 -1.100 13.960 -0.740
@@ -521,8 +525,18 @@ proc draw {} {
     paint_box metal1 11.315 -2.250 11.575 -1.930
     paint_box viali 11.360 -2.175 11.530 -2.005
     paint_box via1 11.315 -2.220 11.575 -1.960
-    paint_box metal1 -11.860 -1.100 11.860 -0.740
+    paint_box metal1 -5.670 -1.100 5.670 -0.740
     paint_box metal1 -5.670 -6.770 5.670 -6.410
+    paint_box metal1 -0.100 -6.590 0.100 -0.920
+    paint_box metal1 -11.860 -1.100 -6.030 -0.740
+    paint_box metal1 -11.860 -6.770 -6.030 -6.410
+    paint_box metal1 -6.290 -6.590 -6.090 -0.920
+    paint_box metal1 6.030 -1.100 11.860 -0.740
+    paint_box metal1 6.030 -6.770 11.860 -6.410
+    paint_box metal1 6.090 -6.590 6.290 -0.920
+    paint_box via1 -6.320 -1.050 -6.060 -0.790
+    paint_box via1 6.060 -1.050 6.320 -0.790
+    paint_box metal2 -6.390 -1.090 6.390 -0.750
     paint_box psubdiff -14.380 -0.420 14.380 0.000
     paint_box psubdiff -14.380 -7.510 14.380 -7.090
     paint_box psubdiff -14.380 -7.510 -13.960 0.000
@@ -543,11 +557,9 @@ proc draw {} {
     paint_box viali 14.085 -6.990 14.255 -0.520
     paint_box viali -13.860 -7.385 13.860 -7.215
     paint_box viali -14.255 -6.990 -14.085 -0.520
-    paint_box metal1 -11.860 -1.100 11.860 -0.740
-    paint_box via1 -2.530 -1.050 -2.270 -0.790
-    paint_box metal2 -2.600 -1.120 -2.200 -0.720
-    paint_box via2 -2.540 -1.060 -2.260 -0.780
-    paint_box metal3 -2.600 -1.120 -2.200 -0.720
+    paint_box metal2 -6.390 -1.090 6.390 -0.750
+    paint_box via2 -2.940 -1.060 -1.860 -0.780
+    paint_box metal3 -3.000 -1.120 -1.800 -0.720
     paint_box metal2 -14.380 -2.260 11.615 -1.920
     paint_box metal2 -12.200 -3.925 12.155 -3.585
     paint_box via2 -12.140 -3.895 -11.860 -3.615
@@ -559,10 +571,10 @@ proc draw {} {
     paint_box metal3 0.200 -0.410 1.400 -0.010
     paint_box metal2 -5.425 -5.590 14.380 -5.250
     paint_box metal1 -5.670 -6.770 5.670 -6.410
-    paint_box via1 2.270 -6.720 2.530 -6.460
-    paint_box metal2 2.200 -6.790 2.600 -6.390
-    paint_box via2 2.260 -6.730 2.540 -6.450
-    paint_box metal3 2.200 -6.790 2.600 -6.390
+    paint_box via1 1.870 -6.720 2.930 -6.460
+    paint_box metal2 1.800 -6.790 3.000 -6.390
+    paint_box via2 1.860 -6.730 2.940 -6.450
+    paint_box metal3 1.800 -6.790 3.000 -6.390
     paint_box metal3 -2.600 -1.120 -2.200 2.600
     paint_box via2 -2.540 2.260 -2.260 2.540
     paint_box metal3 -12.200 -3.955 -11.800 2.600

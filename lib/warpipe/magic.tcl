@@ -183,14 +183,16 @@ proc ::warpipe::magic::column_via {x y {column_metal full}} {
 # A supply strap lands on a bar or a ring through a pad as wide as a
 # supply track and a row of cuts, and on its track through a column of
 # cuts, so that the current of a large bias device does not drop across
-# single vias and shift its mirror ratio. The strap itself keeps the signal
-# width, because straps of the two rows pass each other half a slot apart
-# in the channel.
-proc ::warpipe::magic::landing_half {net} {
+# single vias and shift its mirror ratio. So do the straps of the input
+# gates, whose resistance adds a pole with the input capacitance. The strap
+# itself keeps the signal width, because straps of the two rows pass each
+# other half a slot apart in the channel.
+proc ::warpipe::magic::landing_half {net wide} {
     variable supplies
     variable strap_width
     variable supply_track_width
-    expr {[units [expr {$net in $supplies ? $supply_track_width : $strap_width}]] / 2}
+    set width [expr {$net in $supplies || $net in $wide ? $supply_track_width : $strap_width}]
+    expr {[units $width] / 2}
 }
 
 # a via region under a pad of the given half width, the kit's smallest
@@ -673,9 +675,7 @@ proc ::warpipe::magic::tie_dummy {geometry x y rx} {
 }
 
 # The input pair: dummy, A half, B, B, A half, dummy in one row inside a
-# closed p+ tap ring on the body net. The A halves have their gate contacts
-# on the channel end and the B halves on the far end, and one metal1 bar on
-# each end joins the halves of a gate.
+# closed p+ tap ring on the body net, every gate contacted at both ends.
 proc ::warpipe::magic::pair_block {devices phase options} {
     variable shapes {}
     variable clearance
@@ -692,11 +692,11 @@ proc ::warpipe::magic::pair_block {devices phase options} {
         }
     }
     set half [half $devices $a $b]
-    set half_geometry [mos_geometry $half n {top} via]
+    set half_geometry [mos_geometry $half n {top bottom} via]
     if {[dict get $half_geometry interleave]} {
         fail "device '$a': gate length below 0.25 um needs alternating gate contacts, which the pair array does not draw"
     }
-    set places [line_places $order [dict create $a $half_geometry $b [mos_geometry $half n {bottom} via] \
+    set places [line_places $order [dict create $a $half_geometry $b $half_geometry \
         $left [mos_geometry [dict get $devices $left] n] $right [mos_geometry [dict get $devices $right] n]]]
 
     # ring size first, the dummies reach it
@@ -718,6 +718,7 @@ proc ::warpipe::magic::pair_block {devices phase options} {
     set instances {}
     set reach [units 0.17]
     set gate_bars {}
+    set halves_x {}
     set columns {}
     foreach place $places {
         lassign $place key index x geometry
@@ -731,8 +732,9 @@ proc ::warpipe::magic::pair_block {devices phase options} {
         }
         check_bars $geometry 3
         dict for {end bar} [gate_bars $geometry $x] {
-            dict lappend gate_bars [dict get $devices $key pins g] $bar
+            dict lappend gate_bars [list $key $end] $bar
         }
+        dict lappend halves_x $key $x
         set d [dict get $devices $key pins d]
         set s [dict get $devices $key pins s]
         set outer [expr {[dict get $geometry nf] % 2 == 0 ? $s : $d}]
@@ -761,13 +763,26 @@ proc ::warpipe::magic::pair_block {devices phase options} {
         }
         dict lappend attaches $net [list m2 $y [expr {[lindex $xs 0] - $reach}] [expr {[lindex $xs end] + $reach}]]
     }
-    dict for {net bars} $gate_bars {
-        set y [lindex $bars 0 0]
-        set x0 [tcl::mathfunc::min {*}[lmap bar $bars {lindex $bar 1}]]
-        set x1 [tcl::mathfunc::max {*}[lmap bar $bars {lindex $bar 2}]]
-        paint metal1 $x0 [expr {$y - [units 0.18]}] $x1 [expr {$y + [units 0.18]}]
-        dict lappend attaches $net [list m1 $y $x0 $x1 $x0 $x1]
+
+    # Gates contacted at both ends. A metal2 bar along the channel end joins
+    # the A halves over the B bar and takes the strap of A, and the B bar of
+    # the far end takes B's.
+    set a_gaps {}
+    foreach group [joined_gates $gate_bars $halves_x $a $b] {
+        lassign $group key gap top bottom
+        if {$key eq $b} {
+            lassign $bottom y x0 x1
+            dict lappend attaches [dict get $b_pins g] [list m1 $y $x0 $x1 $x0 $x1]
+        } else {
+            set top_y [lindex $top 0]
+            via1 $gap $top_y
+            lappend a_gaps $gap
+        }
     }
+    set x0 [expr {[tcl::mathfunc::min {*}$a_gaps] - [units 0.2]}]
+    set x1 [expr {[tcl::mathfunc::max {*}$a_gaps] + [units 0.2]}]
+    bar metal2 $x0 $x1 $top_y
+    dict lappend attaches [dict get $a_pins g] [list m2 $top_y $x0 $x1]
 
     # p+ tap ring on vss
     tap_ring $rx $ry n
@@ -780,7 +795,8 @@ proc ::warpipe::magic::pair_block {devices phase options} {
         cells $cells instances $instances]
     set order [list [dict get $a_pins g] [dict get $a_pins d] [dict get $a_pins s] \
         $vss [dict get $b_pins d] [dict get $b_pins g]]
-    finish $block $attaches $order $phase $options
+    finish $block $attaches $order $phase \
+        [dict merge $options [list wide [list [dict get $a_pins g] [dict get $b_pins g]]]]
 }
 
 # Lines of common-centroid arrays, each dummy, A half, B, B, A half, dummy,
@@ -1393,7 +1409,7 @@ proc ::warpipe::magic::finish {block attaches order phase options} {
             continue
         }
         set x [dict get $slots $net]
-        set pad [landing_half $net]
+        set pad [landing_half $net [option $options wide]]
         set low $by1
         foreach attach [dict get $attaches $net] {
             switch -- [lindex $attach 0] {

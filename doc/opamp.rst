@@ -133,7 +133,9 @@ nulling resistors r3, r4 and the Miller capacitors c1, c2. Each Miller
 capacitor hands zp or zn to its nulling resistor across the gap in metal2,
 from a via stack at the end of a metal4 run from its top plate, so the zero
 of each half has no track in the channel. The sense resistors r1, r2 stand
-beside the cascodes, where the tracks of x1p and x1n end. The replica bias
+beside the cascodes, where the tracks of x1p and x1n end. Those two tracks
+share a row of the channel with free rows on either side, so that they run
+beside no other net. The replica bias
 (mrp, mr3 and mrc, rr, mrs) and the common-mode loop follow outwards, and the
 tail source mt and the common-mode tail m11 close the top row. The bias diode
 mb stands at the left end, outside mt, so that the tail current does not flow

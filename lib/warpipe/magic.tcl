@@ -65,10 +65,11 @@ proc ::warpipe::magic::fail {text} {
 # pair_order (the input pair) or of one of the stacks. The supply of each
 # row's rail, the roles whose devices are railed and the roles drawn with
 # full column metal are the cell's own, as are the twins, nets that share a
-# track row where they can.
+# track row where they can, and the quiet nets, whose tracks run beside no
+# other net.
 proc ::warpipe::magic::placement {cell body} {
     variable placements
-    set known {rows centres rails pair_order stacks twins rail_roles full_column_roles}
+    set known {rows centres rails pair_order stacks twins quiet rail_roles full_column_roles}
     if {[catch {dict size $body}]} {
         fail "the placement of '$cell' is not a dict"
     }
@@ -82,7 +83,7 @@ proc ::warpipe::magic::placement {cell body} {
             fail "the placement of '$cell' has no '$key'"
         }
     }
-    set defaults {pair_order {} stacks {} twins {} rail_roles {} full_column_roles {}}
+    set defaults {pair_order {} stacks {} twins {} quiet {} rail_roles {} full_column_roles {}}
     dict set placements $cell [dict merge $defaults $body [list cell $cell]]
 }
 
@@ -1779,7 +1780,9 @@ proc ::warpipe::magic::block_options {exits railed name mirrored} {
 # Left-edge channel assignment. The two nets of a differential pair go
 # into one row where they can, so that both see the same channel. Rows of
 # nets strapped mostly from the bottom row lie low in the channel, and
-# those of the top row high, to keep straps short.
+# those of the top row high, to keep straps short. The quiet nets of the
+# cell take rows of their own with a free row on either side, so that their
+# tracks run beside no other net.
 proc ::warpipe::magic::tracks {straps} {
     variable track_width
     variable supply_track_width
@@ -1788,6 +1791,7 @@ proc ::warpipe::magic::tracks {straps} {
     variable supplies
 
     set twins [setting twins]
+    set quiet [setting quiet]
     set spans {}
     set tops {}
     foreach strap $straps {
@@ -1823,7 +1827,8 @@ proc ::warpipe::magic::tracks {straps} {
             }
         }
         set row [lsearch -exact [lmap existing $rows {
-            expr {[apart $existing [lindex $group 0] $space]
+            expr {![calm $group $quiet] && ![calm $existing $quiet]
+                && [apart $existing [lindex $group 0] $space]
                 && [apart $existing [lindex $group end] $space]}
         }] 1]
         if {$row < 0} {
@@ -1849,7 +1854,28 @@ proc ::warpipe::magic::tracks {straps} {
         }
         lappend result [list [expr {$share / [llength $row]}] $height $row]
     }
-    lmap row [lsort -real -index 0 $result] {lrange $row 1 end}
+    set free [list [units $track_width] {}]
+    set spaced {}
+    foreach row [lsort -real -index 0 $result] {
+        set row [lrange $row 1 end]
+        set alone [calm [lindex $row 1] $quiet]
+        if {$alone && [llength $spaced] > 0 && [lindex $spaced end] ne $free} {
+            lappend spaced $free
+        }
+        lappend spaced $row
+        if {$alone} {
+            lappend spaced $free
+        }
+    }
+    if {[lindex $spaced end] eq $free} {
+        set spaced [lrange $spaced 0 end-1]
+    }
+    return $spaced
+}
+
+# true when a row or group of track items holds a quiet net
+proc ::warpipe::magic::calm {items quiet} {
+    expr {[llength [lmap item $items {expr {[lindex $item 0] in $quiet ? 1 : [continue]}}]] > 0}
 }
 
 # true when an item keeps the spacing from every item of a row

@@ -7,7 +7,8 @@
 # sides. Beside the stack stand the first-stage capacitors, then the nulling
 # resistors and the Miller capacitors, so that zp and zn cross the gap to
 # their resistors in metal2 and the tracks of x1p and x1n end at the sense
-# resistors beside the cascodes. The replica bias and the common-mode loop
+# resistors beside the cascodes. The tracks of x1p and x1n run between free
+# track rows, beside no other net. The replica bias and the common-mode loop
 # follow outwards. The bias diode stands at the end of the row, outside the
 # tail source, so that the tail current does not flow along the vss track
 # between their sources. Every device on vdd lies in the top row, where the
@@ -23,6 +24,7 @@
         stack {{md5 m6 m5 m5 m6 md6} {md3 m4 m3 m3 m4 md4}}
     }
     twins {inp inn inn inp c1p c1n c1n c1p x1p x1n x1n x1p zp zn zn zp outp outn outn outp}
+    quiet {x1p x1n}
     rails {top vdd bottom vss}
     rail_roles {second}
     full_column_roles {bias}

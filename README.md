@@ -20,7 +20,7 @@ The first blocks are the fully differential two-stage Miller op-amp of the resid
 | layout | `bin/warpipe layout` | build/layout/CELL.tcl for each cell with a placement (opamp, bias) |
 | GDS | Magic runs build/layout/CELL.tcl | build/gds/CELL.gds |
 
-The drawing procedures of the layout generator are in lib/warpipe/magic.tcl, and the placement of each cell (its block rows, centre blocks, common-centroid arrays, twins and rails) is in lib/warpipe/CELL_layout.tcl, which lib/warpipe/warpipe.tcl loads. `bin/warpipe layout` writes build/layout/CELL.tcl for every cell of the size file that has such a placement, so a cell is laid out by adding its placement file.
+The drawing procedures of the layout generator are in lib/warpipe/magic.tcl, and the placement of each cell (its block rows, centre blocks, common-centroid arrays, twins, quiet nets and rails) is in lib/warpipe/CELL_layout.tcl, which lib/warpipe/warpipe.tcl loads. `bin/warpipe layout` writes build/layout/CELL.tcl for every cell of the size file that has such a placement, so a cell is laid out by adding its placement file.
 
 The schematics in xschem/ and the layout scripts in layout/ are generated, committed copies of build/xschem and build/layout. After a change that moves them, `make views` copies the new ones, and sign-off fails while the committed and the built views differ.
 

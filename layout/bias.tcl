@@ -157,12 +157,15 @@ proc draw {} {
     paint_box viali -46.945 -9.160 -46.775 -0.520
     paint_box metal2 -39.095 -2.760 32.805 -2.420
     paint_box via2 -0.940 -2.730 -0.660 -2.450
+    paint_box metal3 -1.000 -2.790 -0.600 -2.390
     paint_box metal1 -38.760 -1.200 38.760 -0.840
     paint_box via1 -0.930 -1.150 -0.670 -0.890
     paint_box metal2 -1.000 -1.220 -0.600 -0.820
     paint_box via2 -0.940 -1.160 -0.660 -0.880
+    paint_box metal3 -1.000 -1.220 -0.600 -0.820
     paint_box metal2 -19.435 -5.215 13.145 -4.875
     paint_box via2 0.660 -5.185 0.940 -4.905
+    paint_box metal3 0.600 -5.245 1.000 -4.845
     paint_box via1 -32.765 -9.600 -32.505 -9.340
     paint_box metal2 -32.835 -9.670 -32.435 -9.270
     paint_box via1 38.795 -9.600 39.055 -9.340
@@ -218,10 +221,12 @@ proc draw {} {
     paint_box metal2 -53.490 10.645 -20.190 10.305
     paint_box metal2 -50.170 6.265 -23.510 5.925
     paint_box via2 -38.540 6.235 -38.260 5.955
+    paint_box metal3 -38.600 6.295 -38.200 5.895
     paint_box metal1 -53.125 3.700 -20.555 3.340
     paint_box via1 -20.930 3.650 -20.670 3.390
     paint_box metal2 -21.000 3.720 -20.600 3.320
     paint_box via2 -20.940 3.660 -20.660 3.380
+    paint_box metal3 -21.000 3.720 -20.600 3.320
     paint_box via1 -53.420 13.890 -53.160 13.630
     paint_box metal2 -53.490 13.960 -53.090 13.560
     paint_box via1 -20.520 13.890 -20.260 13.630
@@ -277,10 +282,12 @@ proc draw {} {
     paint_box metal2 -16.650 10.645 16.650 10.305
     paint_box metal2 -13.330 6.265 13.330 5.925
     paint_box via2 -0.140 6.235 0.140 5.955
+    paint_box metal3 -0.200 6.295 0.200 5.895
     paint_box metal1 -16.285 3.700 16.285 3.340
     paint_box via1 -0.130 3.650 0.130 3.390
     paint_box metal2 -0.200 3.720 0.200 3.320
     paint_box via2 -0.140 3.660 0.140 3.380
+    paint_box metal3 -0.200 3.720 0.200 3.320
     paint_box via1 -16.580 13.890 -16.320 13.630
     paint_box metal2 -16.650 13.960 -16.250 13.560
     paint_box via1 16.320 13.890 16.580 13.630
@@ -334,10 +341,12 @@ proc draw {} {
     paint_box metal2 20.190 10.645 53.490 10.305
     paint_box metal2 23.510 6.265 50.170 5.925
     paint_box via2 38.260 6.235 38.540 5.955
+    paint_box metal3 38.200 6.295 38.600 5.895
     paint_box metal1 20.555 3.700 53.125 3.340
     paint_box via1 20.670 3.650 20.930 3.390
     paint_box metal2 20.600 3.720 21.000 3.320
     paint_box via2 20.660 3.660 20.940 3.380
+    paint_box metal3 20.600 3.720 21.000 3.320
     paint_box via1 53.160 13.890 53.420 13.630
     paint_box metal2 53.090 13.960 53.490 13.560
     paint_box via1 20.260 13.890 20.520 13.630

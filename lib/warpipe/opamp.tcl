@@ -85,7 +85,7 @@ namespace eval ::warpipe::opamp {
         cmfb_load_gm_id 9.6
         ugf_margin      1.28
         pole_ratio      1.1
-        zero_ratio      0.685
+        zero_ratio      0.665
         output_pf       0.12
         x1_extra_pf     0.08
         cascode_vds     0.15

@@ -112,7 +112,7 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/stage1.toml`` at commit
-f8d54f3 (rows bias_current and bias_current_mc, extracted netlists with RC
+62a294a (rows bias_current and bias_current_mc, extracted netlists with RC
 parasitics). The schematic column comes from ``signoff sim
 signoff/stage1.toml bias_current --schematic`` at the five corners and over
 30 samples at commit 005b0d6, whose bias sizes are the same.
@@ -140,7 +140,7 @@ signoff/stage1.toml bias_current --schematic`` at the five corners and over
      - 20.276, 20.277
    * - 30 samples at tt
      - 19.550 to 20.282, sigma 0.83 %
-     - 19.524 to 20.211, sigma 0.79 %
+     - 19.524 to 20.212, sigma 0.79 %
 
 Against the predictions of the same commit:
 

@@ -378,7 +378,7 @@ to R3 belong to the residue filter, which is not built yet.
        amplified; the first biquad op-amp must hold 1.5 mV.
      - The tail current was raised to 6.5 times ibias and the input pair
        widened (gm/ID 21.6), which brought the extracted sigma from 2.80 mV
-       to 2.45 mV. Four sizings that reached 1.29 to 1.73 mV on the schematic
+       to 2.33 mV. Four sizings that reached 1.29 to 1.73 mV on the schematic
        each broke the phase margin, the unity-gain frequency or the supply
        row (Op-amp, section Offset). Not met; the row stays pending with its
        best figure.

@@ -110,45 +110,45 @@ Layout
 ------
 
 The generated script places two rows of devices about a routing channel, as
-``lib/warpipe/opamp_layout.tcl`` lists them. The input pair is a
-common-centroid array (dummy, m1, m2, m2, m1, dummy) in the middle of the
-bottom row inside a closed p+ tap ring on vss, with the cascodes directly
-beside the ring. Every input gate is contacted at both ends. Metal1 in the
-gaps between the halves joins the gate bars of the two ends, a metal2 bar
-along the channel end joins the halves of m1 over the bar of m2, and the
-input straps land on rows of cuts. Across the channel, in the middle of the top row, the loads
-and the second-stage drivers form one stack of two common-centroid arrays
-inside an n+ tap ring on vdd: md3, m4, m3, m3, m4, md4 next to the channel
-and md5, m6, m5, m5, m6, md6 beyond it. Each device is split into two halves
-and each dummy is one finger of its device. The load gates face the channel.
-The driver gates are contacted at both ends of every finger, and a short
-metal2 riser joins each driver gate bar to the load drain bar of its net. The
-gates of m5 meet the drains of m3 (x1p) in the middle, and the gates of m6
-meet the drains of m4 (x1n) at both sides, where the drain bar of m4 spans the
-line. The load drain bars lie on the far side of the load line, next to the
-risers. The drivers' source bar reaches the vdd rail through a metal3 plate.
+``lib/warpipe/opamp_layout.tcl`` lists them. The input pair is a common-
+centroid array (dummy, m1, m2, m2, m1, dummy) in the middle of the bottom row
+inside a closed p+ tap ring on vss, with the cascodes directly beside the ring.
+Every input gate is contacted at both ends. Metal1 in the gaps between the
+halves joins the gate bars of the two ends, a metal2 bar along the channel end
+joins the halves of m1 over the bar of m2, and the input straps land on rows of
+cuts. Across the channel, in the middle of the top row, the loads and the
+second-stage drivers form one stack of two common-centroid arrays inside an n+
+tap ring on vdd: md3, m4, m3, m3, m4, md4 next to the channel and md5, m6, m5,
+m5, m6, md6 beyond it. Each device is split into two halves and each dummy is
+one finger of its device. The load gates face the channel. The driver gates are
+contacted at both ends of every finger, and a short metal2 riser joins each
+driver gate bar to the load drain bar of its net. The gates of m5 meet the
+drains of m3 (x1p) in the middle, and the gates of m6 meet the drains of m4
+(x1n) at both sides, where the drain bar of m4 spans the line. The load drain
+bars lie on the far side of the load line, next to the risers. The drivers'
+source bar reaches the vdd rail through a metal3 plate.
 
 The first-stage capacitors c3, c4 stand either side of the stack, then the
 nulling resistors r3, r4 and the Miller capacitors c1, c2. Each Miller
-capacitor hands zp or zn to its nulling resistor across the gap in metal2,
-from a via stack at the end of a metal4 run from its top plate, so the zero
-of each half has no track in the channel. The sense resistors r1, r2 stand
-beside the cascodes, where the tracks of x1p and x1n end. Those two tracks
-share a row of the channel with free rows on either side, so that they run
-beside no other net. The replica bias
-(mrp, mr3 and mrc, rr, mrs) and the common-mode loop follow outwards, and the
-tail source mt and the common-mode tail m11 close the top row. The bias diode
-mb stands at the left end, outside mt, so that the tail current does not flow
-along the vss track between the sources of the tail mirror. Supply straps
-land on their bars, rings and tracks through rows of cuts. The two halves are
-mirror images. Metal1 runs along every column of the bias devices and along
-the supply columns of the second stage, and elsewhere only under the bar
-vias, because along the columns it couples drain to source. With an even
-finger count the outer columns of a device go to its supply, or else to its
-source, which leaves the signal drain the smaller diffusion. Supply rails of metal3 run
-outside each row. Every port is labelled on metal in the top cell. ``make check-guard-ring``
-runs ``scripts/check_guard_ring.tcl`` in Magic, which fails unless a closed
-ring of p+ tap on vss encloses every transistor whose gate is on inp or inn.
+capacitor hands zp or zn to its nulling resistor across the gap in metal2, from
+a via stack at the end of a metal4 run from its top plate, so the zero of each
+half has no track in the channel. The sense resistors r1, r2 stand beside the
+cascodes, where the tracks of x1p and x1n end. Those two tracks share a row of
+the channel with free rows on either side, so that they run beside no other
+net. The replica bias (mrp, mr3 and mrc, rr, mrs) and the common-mode loop
+follow outwards, and the tail source mt and the common-mode tail m11 close the
+top row. The bias diode mb stands at the left end, outside mt, so that the tail
+current does not flow along the vss track between the sources of the tail
+mirror. Supply straps land on their bars, rings and tracks through rows of
+cuts. The two halves are mirror images. Metal1 runs along every column of the
+bias devices and along the supply columns of the second stage, and elsewhere
+only under the bar vias, because along the columns it couples drain to source.
+With an even finger count the outer columns of a device go to its supply, or
+else to its source, which leaves the signal drain the smaller diffusion. Supply
+rails of metal3 run outside each row. Every port is labelled on metal in the
+top cell. ``make check-guard-ring`` runs ``scripts/check_guard_ring.tcl`` in
+Magic, which fails unless a closed ring of p+ tap on vss encloses every
+transistor whose gate is on inp or inn.
 
 Benches
 -------
@@ -214,7 +214,7 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/stage1.toml`` at commit
-f8d54f3, on the extracted netlist with RC parasitics and typical R and C. The
+62a294a, on the extracted netlist with RC parasitics and typical R and C. The
 rows run at tt, ss_hot and ff_cold, each at -40, 27 and 125 °C, so ss at -40
 °C is ss_cold and ff at 125 °C is ff_hot.
 
@@ -228,34 +228,34 @@ rows run at tt, ss_hot and ff_cold, each at -40, 27 and 125 °C, so ss at -40
      - ff 1.98 V -40, 27, 125 °C
    * - DC gain (dB)
      - at least 60
-     - 65.69, 64.18, 61.88
-     - 65.19, 63.85, 61.62
-     - 65.15, 63.68, 61.48
+     - 65.61, 64.11, 61.82
+     - 65.13, 63.81, 61.58
+     - 65.06, 63.60, 61.40
    * - Unity-gain frequency (MHz)
      - at least 200
-     - 364.9, 302.2, 236.9
-     - 324.9, 274.8, 219.2
-     - 394.8, 324.6, 252.1
+     - 376.0, 311.5, 243.9
+     - 334.2, 282.6, 225.2
+     - 407.3, 335.1, 260.1
    * - Phase margin (degrees)
      - at least 60
-     - 61.42, 67.51, 73.95
-     - 62.75, 67.51, 72.82
-     - 60.61, 67.67, 75.09
+     - 62.38, 68.48, 74.99
+     - 63.86, 68.64, 73.98
+     - 61.44, 68.49, 75.96
    * - First-stage common-mode loop margin (degrees)
      - at least 45
-     - 58.87, 58.51, 58.39
-     - 58.29, 58.06, 58.09
-     - 59.48, 59.03, 58.81
+     - 69.92, 69.58, 69.53
+     - 69.18, 68.96, 69.03
+     - 70.63, 70.23, 70.09
    * - Output common-mode loop margin (degrees)
      - at least 45
-     - 68.92, 69.12, 69.03
-     - 68.62, 68.97, 69.12
-     - 69.17, 69.29, 69.06
+     - 79.13, 80.06, 80.82
+     - 78.59, 79.65, 80.60
+     - 79.57, 80.44, 81.09
    * - Supply current (mA)
      - at most 0.8
-     - 0.605, 0.674, 0.758
-     - 0.589, 0.657, 0.738
-     - 0.620, 0.690, 0.779
+     - 0.604, 0.672, 0.757
+     - 0.588, 0.655, 0.737
+     - 0.618, 0.689, 0.778
 
 With ibias 5 % low (19 uA), at the five corners:
 
@@ -271,40 +271,43 @@ With ibias 5 % low (19 uA), at the five corners:
      - ff_hot
    * - DC gain (dB)
      - at least 60
-     - 63.98
-     - 61.48
-     - 64.95
-     - 65.10
-     - 61.29
+     - 63.91
+     - 61.44
+     - 64.86
+     - 65.05
+     - 61.22
    * - Unity-gain frequency (MHz)
      - at least 200
-     - 275.6
-     - 201.7
-     - 360.2
-     - 299.5
-     - 228.9
+     - 283.6
+     - 206.9
+     - 371.2
+     - 307.7
+     - 235.6
    * - Phase margin (degrees)
      - at least 60
-     - 69.28
-     - 73.34
-     - 63.49
-     - 64.48
-     - 76.42
+     - 70.32
+     - 74.55
+     - 64.36
+     - 65.63
+     - 77.38
 
-Over 30 mismatch samples at tt the DC gain lies between 63.93 dB and 64.33
-dB, the unity-gain frequency between 272.6 MHz and 321.9 MHz and the phase
-margin between 66.50 and 69.17 degrees. The input offset sigma is 2.45 mV
+Over 30 mismatch samples at tt the DC gain lies between 63.90 dB and 64.19
+dB, the unity-gain frequency between 290.4 MHz and 335.8 MHz and the phase
+margin between 67.09 and 69.83 degrees. The input offset sigma is 2.33 mV
 against 1.5 mV (section Offset).
 
-The cell measures 12238 um2, with 511 fF of extracted wiring capacitance. The
-margins are thin at three points: 0.61 degrees of phase margin at ff, -40 °C,
-0.9 % of unity-gain frequency at ss_hot with the low bias current, and 2.6 %
-of supply current at ff_hot. The nulling zero trades the first two against
-each other, and the second-stage pole target trades both against the third.
-The extracted netlist loses about 7.6 degrees of phase margin against the
-schematic at ff, -40 °C, most of it on x1p and x1n: in an experiment on that
-run's deck, shorting their wiring resistance gained 2.6 degrees and removing
-their wiring capacitance 3.0 degrees.
+The cell measures 14186 um2, with 517 fF of extracted wiring capacitance. The
+margins are thin at four points: 1.4 degrees of phase margin at ff, -40 °C,
+3.4 % of unity-gain frequency at ss_hot with the low bias current, 2.0 % of
+DC gain at ff_hot with the low bias current, and 2.8 % of supply current at
+ff_hot. The nulling zero trades the first two against each other, and the
+second-stage pole target trades both against the supply. The extracted
+netlist loses 5.7 degrees of phase margin against the schematic at ff, -40
+°C (67.13 degrees with ``signoff sim --schematic`` at the same commit). Before the layout gave x1p and x1n their own channel row, contacted
+the driver gates at both ends and moved zp and zn out of the channel, an
+experiment on the deck of that point found that shorting the wiring
+resistance of x1p and x1n gained 2.6 degrees and removing their wiring
+capacitance 3.0 degrees; those changes gained 2.4 degrees.
 
 Predictions
 -----------
@@ -321,24 +324,24 @@ extracted op-amp at tt in the same run:
      - Ratio
    * - DC gain
      - 63.0 dB
-     - 64.18 dB
+     - 64.11 dB
      - 1.02
    * - Unity-gain frequency
-     - 298 MHz
-     - 302.2 MHz
-     - 1.01
+     - 304 MHz
+     - 311.5 MHz
+     - 1.02
    * - Phase margin
-     - 77.0 degrees
-     - 67.5 degrees
-     - 0.88
+     - 76.9 degrees
+     - 68.5 degrees
+     - 0.89
    * - Supply current
      - 0.793 mA
-     - 0.674 mA
+     - 0.672 mA
      - 0.85
    * - Input offset sigma
      - 2.31 mV
-     - 2.45 mV
-     - 1.06
+     - 2.33 mV
+     - 1.01
 
 The supply prediction sums the nominal branch currents; the second-stage
 pfets run at a lower V_SD than their loads and carry less. The phase margin
@@ -354,8 +357,8 @@ Offset
 
 The first biquad op-amp must hold an input offset sigma of at most 1.5 mV,
 because its offset reaches the stage output about 14 times amplified. The row
-opamp_offset is not met. Its best figure is the op-amp as built, 2.45 mV
-sigma over 30 samples of the extracted netlist at tt at commit f8d54f3. Of that, the loads contribute about 1.9 mV and the input pair
+opamp_offset is not met. Its best figure is the op-amp as built, 2.33 mV
+sigma over 30 samples of the extracted netlist at tt at commit 62a294a. Of that, the loads contribute about 1.9 mV and the input pair
 about 1.4 mV (the fit in Sizing), and the second stage, cascodes and sinks
 next to nothing.
 

@@ -1,17 +1,15 @@
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from opamp_figures import FigureError, post  # noqa: E402
+
 CURRENT_FILE = "bias_current.txt"
 OUTPUTS = 2
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-
-
-class FigureError(Exception):
-    """A run from which no figure can be taken."""
 
 
 def read_currents(path, outputs=OUTPUTS):
@@ -49,21 +47,7 @@ def currents_ua(folder):
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        print("usage: bias_figures.py [FOLDER]", file=sys.stderr)
-        return 2
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "")
-    if not folder:
-        print("bias_figures: give the run folder, or run it as a bench's post with SIGNOFF_DIR set", file=sys.stderr)
-        return 2
-    try:
-        values = currents_ua(folder)
-    except FigureError as error:
-        print(f"bias_figures: {error}", file=sys.stderr)
-        return 1
-    for value in values:
-        print(f"current_ua = {value:.6g}")
-    return 0
+    return post("bias_figures", arguments, lambda folder: [("current_ua", value) for value in currents_ua(folder)])
 
 
 if __name__ == "__main__":

@@ -148,21 +148,31 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}")
 
 
-def main(arguments):
+def post(script, arguments, figures_of):
+    """Run a bench's post script: print the figures that figures_of(folder) gives as (name, value) pairs.
+
+    The folder is the one argument, or SIGNOFF_DIR where signoff runs the script. Exit code 2
+    means a wrong call, 1 a run from which no figure can be taken.
+    """
     if len(arguments) > 1:
-        print("usage: opamp_figures.py [FOLDER]", file=sys.stderr)
+        print(f"usage: {script}.py [FOLDER]", file=sys.stderr)
         return 2
     folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "")
     if not folder:
-        print("opamp_figures: give the run folder, or run it as a bench's post with SIGNOFF_DIR set", file=sys.stderr)
+        print(f"{script}: give the run folder, or run it as a bench's post with SIGNOFF_DIR set", file=sys.stderr)
         return 2
     try:
-        figures = open_loop_figures(folder)
+        figures = list(figures_of(folder))
     except FigureError as error:
-        print(f"opamp_figures: {error}", file=sys.stderr)
+        print(f"{script}: {error}", file=sys.stderr)
         return 1
-    print_figures(figures)
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(arguments):
+    return post("opamp_figures", arguments, lambda folder: open_loop_figures(folder).items())
 
 
 if __name__ == "__main__":

@@ -1,9 +1,8 @@
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from opamp_figures import FigureError, print_figures, read_columns  # noqa: E402
+from opamp_figures import FigureError, post, read_columns  # noqa: E402
 
 OFFSET_FILE = "opamp_offset.txt"
 COLUMNS = ["output_zero", "input_zero", "output_step", "input_step"]
@@ -30,20 +29,7 @@ def offset_mv(path):
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        print("usage: opamp_offset.py [FOLDER]", file=sys.stderr)
-        return 2
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "")
-    if not folder:
-        print("opamp_offset: give the run folder, or run it as a bench's post with SIGNOFF_DIR set", file=sys.stderr)
-        return 2
-    try:
-        figures = {"offset_mv": offset_mv(Path(folder) / OFFSET_FILE)}
-    except FigureError as error:
-        print(f"opamp_offset: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+    return post("opamp_offset", arguments, lambda folder: [("offset_mv", offset_mv(Path(folder) / OFFSET_FILE))])
 
 
 if __name__ == "__main__":

@@ -160,7 +160,11 @@ drives the inputs through large capacitors. The open-loop gain is the ratio of
 the output and input differences, so it does not depend on the DC loop.
 ``benches/opamp_figures.py`` takes the DC gain at 1 kHz, the first unity-gain
 crossing and the phase margin there, and the supply current (vdd plus the 20
-uA of ibias).
+uA of ibias). A crossing at which the unwrapped phase has risen above its
+low-frequency value gives no phase margin, and the script fails there rather
+than print one above 180 degrees. An extracted output common-mode loop with
+400 kohm sense resistors on the first stage once read 431 degrees that way,
+after a sharp resonance near 4 MHz swung its phase the other way round.
 
 ``benches/opamp_cm_loops.py`` copies the extracted netlist, breaks the
 first-stage common-mode loop at the gates of m3 and m4 and the output loop at

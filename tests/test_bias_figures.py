@@ -77,7 +77,7 @@ def test_unequal_currents_are_printed_in_output_order(tmp_path, capsys, name, ex
 @pytest.mark.parametrize("name, words", [
     ("absent.txt", "no such file"),
     ("empty.txt", "empty"),
-    ("bias_header_only.txt", "0 rows"),
+    ("bias_header_only.txt", "no data rows"),
     ("bias_two_rows.txt", "2 rows"),
     ("bias_swapped_columns.txt", "columns"),
     ("bias_one_output.txt", "columns"),

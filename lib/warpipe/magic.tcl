@@ -526,30 +526,37 @@ proc ::warpipe::magic::mos_block {device phase options} {
     # bar and clear of every other strap, with vias on the bar and on the
     # far side of the ring when the ring is on the supply too.
     if {$rail ne ""} {
-        set y [dict get $rows $rail]
-        set top [expr {$y + [units 0.2]}]
-        set columns [dict get $bar_columns $rail]
-        set x0 [expr {[lindex $columns 0] - [units 0.2]}]
-        set x1 [expr {[lindex $columns end] + [units 0.2]}]
-        foreach strap [dict get $block straps] {
-            lassign $strap net x low
-            if {$low < $top + [plate_clearance $x0 $x1]} {
-                fail "device '$name': the strap of '$net' crosses the way from the $rail bar to the rail"
-            }
-        }
-        set vias [lmap x $columns {list $x $y}]
-        if {[dict get $pins b] eq $rail} {
-            set y_ring [expr {-($ry + $band / 2)}]
-            foreach x [list [expr {$x0 + [units 0.2]}] [expr {$x1 - [units 0.2]}]] {
-                via1 $x $y_ring
-                square metal2 $x $y_ring 0.4
-                lappend vias [list $x $y_ring]
-            }
-            dict set block shapes $shapes
-        }
-        dict set block plate [dict create net $rail y $y top $top x0 $x0 x1 $x1 vias $vias]
+        set ring [expr {[dict get $pins b] eq $rail ? -($ry + $band / 2) : ""}]
+        set block [rail_plate $block "device '$name'" $rail \
+            [dict get $rows $rail] [dict get $bar_columns $rail] $ring]
     }
     return $block
+}
+
+# Metal3 plate from a supply bar at y over the given columns to the rail,
+# checked clear of every strap of the block, with vias on the bar and, where
+# ring_y is given, on the far side of the ring.
+proc ::warpipe::magic::rail_plate {block what rail y columns ring_y} {
+    variable shapes
+    set top [expr {$y + [units 0.2]}]
+    set x0 [expr {[lindex $columns 0] - [units 0.2]}]
+    set x1 [expr {[lindex $columns end] + [units 0.2]}]
+    foreach strap [dict get $block straps] {
+        lassign $strap net x low
+        if {$low < $top + [plate_clearance $x0 $x1]} {
+            fail "$what: the strap of '$net' crosses the way from the $rail bar to the rail"
+        }
+    }
+    set vias [lmap x $columns {list $x $y}]
+    if {$ring_y ne ""} {
+        foreach x [list [expr {$x0 + [units 0.2]}] [expr {$x1 - [units 0.2]}]] {
+            via1 $x $ring_y
+            square metal2 $x $ring_y 0.4
+            lappend vias [list $x $ring_y]
+        }
+        dict set block shapes $shapes
+    }
+    dict set block plate [dict create net $rail y $y top $top x0 $x0 x1 $x1 vias $vias]
 }
 
 # metal3 spacing to a plate, wider for one over 3 um
@@ -1095,24 +1102,7 @@ proc ::warpipe::magic::stack_block {devices name phase options} {
     # the plate of the far source bar, as for a railed device
     if {$rail ne ""} {
         lassign [lindex $sources 0] y columns
-        set top [expr {$y + [units 0.2]}]
-        set x0 [expr {[lindex $columns 0] - [units 0.2]}]
-        set x1 [expr {[lindex $columns end] + [units 0.2]}]
-        foreach strap [dict get $block straps] {
-            lassign $strap net x low
-            if {$low < $top + [plate_clearance $x0 $x1]} {
-                fail "stack '$name': the strap of '$net' crosses the way from the $rail bar to the rail"
-            }
-        }
-        set vias [lmap x $columns {list $x $y}]
-        set y_ring [expr {-($ry + $band / 2)}]
-        foreach x [list [expr {$x0 + [units 0.2]}] [expr {$x1 - [units 0.2]}]] {
-            via1 $x $y_ring
-            square metal2 $x $y_ring 0.4
-            lappend vias [list $x $y_ring]
-        }
-        dict set block shapes $shapes
-        dict set block plate [dict create net $rail y $y top $top x0 $x0 x1 $x1 vias $vias]
+        set block [rail_plate $block "stack '$name'" $rail $y $columns [expr {-($ry + $band / 2)}]]
     }
     return $block
 }

@@ -12,8 +12,8 @@ ibias vdd ibias {ibias_ua * 1e-6}
 xdut vdd vss inp inn outp outn vcm ibias opamp
 
 * biquad DC load
-rbiquadp outp vload 36k
-rbiquadn outn vload 36k
+rbiquadp outp vload {opamp_load_ohm}
+rbiquadn outn vload {opamp_load_ohm}
 vload vload 0 0.9
 
 * unity feedback, each output to the opposite input through a step source

@@ -11,14 +11,13 @@ ibias vdd ibias {ibias_ua * 1e-6}
 
 xdut vdd vss inp inn outp outn vcm ibias opamp
 
-* biquad load
-rbiquadp outp vload 36k
-rbiquadn outn vload 36k
+* The load is the least resistance and the largest capacitance that either
+* op-amp of the residue filter drives, as the sizing gives them.
+rbiquadp outp vload {opamp_load_ohm}
+rbiquadn outn vload {opamp_load_ohm}
 vload vload 0 0.9
-cbiquadp outp 0 0.44p
-cbiquadn outn 0 0.44p
-cbenchp outp 0 0.5p
-cbenchn outn 0 0.5p
+cbiquadp outp 0 {opamp_load_f}
+cbiquadn outn 0 {opamp_load_f}
 
 * Each output feeds the opposite input through an inductor, which closes the
 * differential loop at DC only, so the operating point is the one in the biquad.

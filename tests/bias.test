@@ -208,9 +208,9 @@ test bias-5.1 {warpipe size writes a bias entry beside opamp and its predictions
     set sizes [::warpipe::opamp::load_sizes [file join $build size stage1.tcl]]
     set json [::warpipe::files::read [file join $build size predictions.json]]
     list [dict keys $sizes] [dict get $sizes bias ports] [llength [dict get $sizes bias devices]] \
-        [regexp {"bias": \{\n    "current_ua": [0-9.]+,\n    "sigma_pct": [0-9.]+,\n    "systematic_pct": [0-9.]+\n  \}\n\}\n$} $json] \
+        [regexp {"bias": \{\n    "current_ua": [0-9.]+,\n    "sigma_pct": [0-9.]+,\n    "systematic_pct": [0-9.]+\n  \},\n} $json] \
         [regexp {bias predictions at tt, 27 C, each output:\n  current_ua +[0-9.]+ uA} $printed]
-} -cleanup restore -result {{opamp bias} {vdd vss ibias ib1 ib2} 7 1 1}
+} -cleanup restore -result {{opamp bias residue_filter} {vdd vss ibias ib1 ib2} 7 1 1}
 
 test bias-5.2 {predictions of two cells are two JSON objects} -body {
     ::warpipe::opamp::predictions_json {opamp {gain_db 60.25} bias {current_ua 19.98 sigma_pct 0.7}}

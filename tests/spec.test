@@ -92,8 +92,8 @@ test spec-default-1 {the default specification reads with every key converted on
     set spec [::warpipe::spec::read [::warpipe::spec::default_path]]
     list [dict keys $spec] [dict get $spec kit] [dict get $spec f_clk_mhz] \
         [dict get $spec osr] [dict get $spec flash_bits] [dict get $spec interstage_gain] \
-        [dict get $spec temp_min] [dict get $spec filter_q]
-} -result [list [::warpipe::spec::keys] sky130A 80.0 4.0 4 8 -40.0 0.707]
+        [dict get $spec temp_min] [dict get $spec input_r_ohm]
+} -result [list [::warpipe::spec::keys] sky130A 80.0 4.0 4 8 -40.0 4000.0]
 
 test spec-default-2 {the default path is spec/stage1.spec under the root} -body {
     ::warpipe::spec::default_path

@@ -22,16 +22,11 @@ namespace eval ::warpipe::spec {
         load_pf              double      0.05     5
         lattice_r_ohm        double    100     2000
         input_r_ohm          double   1000    20000
-        filter_f0_mhz        double      1       40
-        filter_q             double      0.5      2
         opamp_gain_db        double     40       90
-        opamp_ugf_mhz        double     50      600
         opamp_pm_deg         double     45       80
         opamp_cm_pm_deg      double     30       80
         opamp_swing_v        double      0.1      0.45
         opamp_supply_ma      double      0.1      2
-        opamp_feedback_kohm  double      4      200
-        opamp_load_pf        double      0.05     5
     }
 
     # Numbers are matched here rather than with string is double, which
@@ -42,6 +37,15 @@ namespace eval ::warpipe::spec {
     }
 
     variable tolerance 1e-9
+
+    # keys that the sizing now derives, refused by name
+    variable outputs {
+        filter_f0_mhz       {the Butterworth f0 follows from bandwidth_mhz}
+        filter_q            {the Butterworth Q is fixed at 0.707}
+        opamp_ugf_mhz       {the op-amp's unity-gain frequency follows from the residue filter}
+        opamp_feedback_kohm {the op-amp's load resistance follows from the residue filter}
+        opamp_load_pf       {the op-amp's load capacitance follows from the residue filter}
+    }
 }
 
 proc ::warpipe::spec::default_path {} {
@@ -70,7 +74,11 @@ proc ::warpipe::spec::read {path} {
     set pairs [load $path]
     set known [keys]
     set spec [dict create]
+    variable outputs
     foreach {key value} $pairs {
+        if {[dict exists $outputs $key]} {
+            fail $path $key "an output of the sizing, not a specification key ([dict get $outputs $key])"
+        }
         if {$key ni $known} {
             fail $path $key "unknown key"
         }

@@ -116,10 +116,39 @@ namespace eval ::warpipe::xschem {
         dummy dummies
     }
 
+    # residue filter ports: inputs and virtual grounds on the left, outputs
+    # on the right
+    variable filter_ports {
+        vdd   {iopin inout {0 -130} {0 -105}}
+        vss   {iopin inout {0 130} {0 105}}
+        inp   {ipin in {-100 -80} {-80 -80}}
+        inn   {ipin in {-100 -40} {-80 -40}}
+        sump  {iopin inout {-100 0} {-80 0}}
+        sumn  {iopin inout {-100 40} {-80 40}}
+        vcm   {ipin in {-100 80} {-80 80}}
+        ibias {ipin in {100 60} {80 60}}
+        outp  {opin out {100 -40} {80 -40}}
+        outn  {opin out {100 0} {80 0}}
+    }
+    variable filter_rows {amplifiers rin rfb rq r2 capacitors dummies}
+    variable filter_row_of {first amplifiers second amplifiers bias amplifiers rin rin rfb rfb
+        rq rq r2 r2 c1 capacitors c2 capacitors dummy dummies}
+    variable filter_titles {
+        amplifiers {op-amps and bias}
+        rin        {input resistors R_in}
+        rfb        {feedback resistors R_fb}
+        rq         {damping resistors R_q}
+        r2         {second integrator resistors R_2}
+        capacitors {integrating capacitors C_1 and C_2}
+        dummies    dummies
+    }
+
     # drawing tables of each cell by variable name, and the symbol's body
     variable cells {
         opamp {ports ports rows rows row_of row_of titles titles body amplifier}
         bias  {ports bias_ports rows bias_rows row_of bias_row_of titles bias_titles body box}
+        residue_filter {ports filter_ports rows filter_rows row_of filter_row_of
+            titles filter_titles body box}
     }
 
     variable name_pattern {^[A-Za-z][A-Za-z0-9_]*$}
@@ -139,6 +168,35 @@ proc ::warpipe::xschem::table {cell key} {
     variable cells
     variable [dict get $cells $cell $key]
     set [dict get $cells $cell $key]
+}
+
+# The symbol of a model: a kit symbol, or the symbol of another cell of the
+# size file, whose pins are that cell's ports in its order.
+proc ::warpipe::xschem::symbol_of {sizes model} {
+    variable symbols
+    if {[dict exists $symbols $model]} {
+        return [dict get $symbols $model]
+    }
+    if {![dict exists $sizes $model]} {
+        return ""
+    }
+    set pins {}
+    dict for {port place} [table $model ports] {
+        lassign [lindex $place 2] x y
+        if {$x < 0} {
+            set direction left
+        } elseif {$x > 0} {
+            set direction right
+        } elseif {$y < 0} {
+            set direction up
+        } else {
+            set direction down
+        }
+        dict set pins $port [list $x $y $direction]
+    }
+    dict create kind cell pins [dict filter $pins script {port place} {
+        expr {$port in [dict get $sizes $model ports]}
+    }] order [dict get $sizes $model ports]
 }
 
 proc ::warpipe::xschem::agree {a b} {
@@ -163,7 +221,7 @@ proc ::warpipe::xschem::size_number {path device key text} {
     return $value
 }
 
-proc ::warpipe::xschem::check_device {path cell device} {
+proc ::warpipe::xschem::check_device {path cell device sizes} {
     variable symbols
     variable keys
     variable name_pattern
@@ -181,10 +239,13 @@ proc ::warpipe::xschem::check_device {path cell device} {
         fail SIZES $path "device name '$name' is not a plain identifier"
     }
     set model [dict get $device model]
-    if {![dict exists $symbols $model]} {
-        fail SIZES $path "device '$name': model '$model' has no kit symbol here (known: [join [dict keys $symbols] {, }])"
+    if {$model eq $cell} {
+        fail SIZES $path "device '$name': $cell holds an instance of itself"
     }
-    set symbol [dict get $symbols $model]
+    set symbol [symbol_of $sizes $model]
+    if {$symbol eq ""} {
+        fail SIZES $path "device '$name': model '$model' has no kit symbol and is no cell here (known: [join [concat [dict keys $symbols] [dict keys $sizes]] {, }])"
+    }
     set role [dict get $device role]
     set row_of [table $cell row_of]
     if {![dict exists $row_of $role]} {
@@ -203,6 +264,12 @@ proc ::warpipe::xschem::check_device {path cell device} {
         }
     }
 
+    if {[dict get $symbol kind] eq "cell"} {
+        if {![string match {[xX]?*} $name]} {
+            fail SIZES $path "device '$name': an instance of cell $model must be named x..., as SPICE wants"
+        }
+        return
+    }
     foreach key [dict get $keys [dict get $symbol kind]] {
         if {![dict exists $device $key]} {
             fail SIZES $path "device '$name': key '$key' is missing"
@@ -239,12 +306,14 @@ proc ::warpipe::xschem::check_sizes {path sizes} {
                 || ![dict exists $body ports] || ![dict exists $body devices]} {
             fail SIZES $path "no $cell entry with ports and devices"
         }
-        check_cell $path $cell $body
+    }
+    dict for {cell body} $sizes {
+        check_cell $path $cell $body $sizes
     }
     return $sizes
 }
 
-proc ::warpipe::xschem::check_cell {path cell body} {
+proc ::warpipe::xschem::check_cell {path cell body sizes} {
     set places [table $cell ports]
     set port_list [dict get $body ports]
     if {[llength $port_list] == 0} {
@@ -264,7 +333,7 @@ proc ::warpipe::xschem::check_cell {path cell body} {
         fail SIZES $path "$cell has no devices"
     }
     foreach device [dict get $body devices] {
-        check_device $path $cell $device
+        check_device $path $cell $device $sizes
         set name [string tolower [dict get $device name]]
         if {$name in $names} {
             fail SIZES $path "$cell: device name '[dict get $device name]' is used twice"
@@ -290,7 +359,7 @@ proc ::warpipe::xschem::instance {symbol x y rotation flip attributes} {
     append text [join $lines \n] "}\n"
 }
 
-proc ::warpipe::xschem::schematic {name cell} {
+proc ::warpipe::xschem::schematic {name cell sizes} {
     variable symbols
     variable attributes
     variable wires
@@ -331,18 +400,25 @@ proc ::warpipe::xschem::schematic {name cell} {
             set x [expr {$column * $column_pitch}]
             incr column
             set model [dict get $device model]
-            set symbol [dict get $symbols $model]
+            set symbol [symbol_of $sizes $model]
             set values [list name [dict get $device name]]
-            foreach {attribute key} [dict get $attributes [dict get $symbol kind]] {
-                lappend values $attribute [dict get $device $key]
+            if {[dict get $symbol kind] eq "cell"} {
+                append instances [instance $model.sym $x $y 0 0 $values]
+            } else {
+                foreach {attribute key} [dict get $attributes [dict get $symbol kind]] {
+                    lappend values $attribute [dict get $device $key]
+                }
+                lappend values model $model spiceprefix X
+                append instances [instance sky130_fd_pr/$model.sym $x $y 0 0 $values]
             }
-            lappend values model $model spiceprefix X
-            append instances [instance sky130_fd_pr/$model.sym $x $y 0 0 $values]
 
             # each pin gets a short wire and a label
             dict for {pin place} [dict get $symbol pins] {
                 lassign $place dx dy direction
                 lassign [dict get $wires $direction] wx wy flip
+                if {[dict get $symbol kind] eq "cell" && $direction eq "right"} {
+                    set wx 20
+                }
                 set net [dict get $device pins $pin]
                 set x0 [expr {$x + $dx}]
                 set y0 [expr {$y + $dy}]
@@ -412,7 +488,7 @@ proc ::warpipe::xschem::write {sizes_path directory} {
     set sizes [check_sizes $sizes_path [::warpipe::opamp::load_sizes $sizes_path]]
     set pairs {}
     dict for {name cell} $sizes {
-        lappend pairs [file join $directory $name.sch] [schematic $name $cell] \
+        lappend pairs [file join $directory $name.sch] [schematic $name $cell $sizes] \
             [file join $directory $name.sym] [symbol $name $cell]
     }
     ::warpipe::files::write_all $pairs
@@ -480,8 +556,10 @@ proc ::warpipe::xschem::tokens {line} {
     regexp -all -inline {[^\s=']+='[^']*'|\S+} $line
 }
 
-# Returns {name ports devices}, devices a dict from instance name (the
-# spice prefix X removed) to {subckt nodes parameters}.
+# Returns {name ports devices subckts}, devices a dict from instance name
+# (the spice prefix X removed) to {subckt nodes parameters} of the first
+# .subckt, and subckts the names of the .subckt blocks that follow it,
+# which hold the cells it instances.
 proc ::warpipe::xschem::read_netlist {path} {
     if {![file isfile $path]} {
         fail NETLIST $path "no netlist"
@@ -504,6 +582,7 @@ proc ::warpipe::xschem::read_netlist {path} {
     set name ""
     set ports {}
     set devices [dict create]
+    set subckts {}
     foreach entry $lines {
         lassign $entry number line
         set line [string trim $line]
@@ -518,6 +597,15 @@ proc ::warpipe::xschem::read_netlist {path} {
             set state inside
         } elseif {$first eq ".ends" && $state eq "inside"} {
             set state after
+        } elseif {$first eq ".subckt" && $state eq "after" && [llength $words] >= 2} {
+            lappend subckts [lindex $words 1]
+            set state below
+        } elseif {$state eq "below"} {
+            if {$first eq ".ends"} {
+                set state after
+            } elseif {$first eq ".subckt"} {
+                fail NETLIST $path "line $number: a .subckt inside a .subckt"
+            }
         } elseif {$first eq ".end" && $state eq "after"} {
             set state ended
         } elseif {[string match x* $first] && $state eq "inside"} {
@@ -547,7 +635,7 @@ proc ::warpipe::xschem::read_netlist {path} {
     if {$state ni {after ended}} {
         fail NETLIST $path "no complete .subckt ... .ends"
     }
-    return [list $name $ports $devices]
+    return [list $name $ports $devices $subckts]
 }
 
 # Compares a netlist with a cell of the size file, by default the one that
@@ -559,7 +647,7 @@ proc ::warpipe::xschem::check_netlist {netlist_path sizes_path {expected ""}} {
     variable patterns
 
     set sizes [check_sizes $sizes_path [::warpipe::opamp::load_sizes $sizes_path]]
-    lassign [read_netlist $netlist_path] name ports devices
+    lassign [read_netlist $netlist_path] name ports devices subckts
     if {$expected eq ""} {
         set expected $name
     }
@@ -579,15 +667,24 @@ proc ::warpipe::xschem::check_netlist {netlist_path sizes_path {expected ""}} {
     foreach device [dict get $cell devices] {
         set instance [dict get $device name]
         set model [dict get $device model]
-        set symbol [dict get $symbols $model]
+        set symbol [symbol_of $sizes $model]
+        set kind [dict get $symbol kind]
+        # a cell instance carries its own x, which the reader strips
+        if {$kind eq "cell"} {
+            set instance [string range $instance 1 end]
+        }
         if {![dict exists $devices $instance]} {
-            lappend problems "$instance: missing"
+            lappend problems "[dict get $device name]: missing"
             continue
         }
         lappend seen $instance
         lassign [dict get $devices $instance] subckt nodes values
-        if {$subckt ne "sky130_fd_pr__$model"} {
-            lappend problems "$instance: subcircuit $subckt, not sky130_fd_pr__$model"
+        set wanted [expr {$kind eq "cell" ? $model : "sky130_fd_pr__$model"}]
+        if {$subckt ne $wanted} {
+            lappend problems "$instance: subcircuit $subckt, not $wanted"
+        }
+        if {$kind eq "cell" && $model ni $subckts} {
+            lappend problems "$instance: the netlist holds no .subckt $model"
         }
         set expected {}
         foreach pin [dict get $symbol order] {
@@ -596,7 +693,10 @@ proc ::warpipe::xschem::check_netlist {netlist_path sizes_path {expected ""}} {
         if {$nodes ne $expected} {
             lappend problems "$instance: nodes '$nodes', not '$expected'"
         }
-        foreach {parameter key} [dict get $parameters [dict get $symbol kind]] {
+        if {$kind eq "cell"} {
+            continue
+        }
+        foreach {parameter key} [dict get $parameters $kind] {
             if {![dict exists $values $parameter]} {
                 lappend problems "$instance: no $parameter"
                 continue

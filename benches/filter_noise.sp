@@ -1,0 +1,45 @@
+residue filter input-referred noise from the source with the DAC at code 8 and the input at +LSB/2
+
+* supplies, references and the stage's bias current
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vcommon vcm 0 0.9
+vreferencep vrefp 0 {vrefp}
+vreferencen vrefn 0 {vrefn}
+ibias vdd ibias 20u
+
+xdut vdd vss inp inn sump sumn outp outn vcm ibias residue_filter
+
+* differential source about 0.9 V, then the lattice's DC series arm
+* The source resistance is noiseless, because the figure is referred to the source.
+vsource differential 0 dc {lsb_v / 2} ac 1
+esourcep sourcep vcm differential 0 0.5
+esourcen sourcen vcm differential 0 -0.5
+rsourcep sourcep latticep {source_ohm} noisy=0
+rsourcen sourcen latticen {source_ohm} noisy=0
+rlatticep latticep inp {lattice_ohm}
+rlatticen latticen inn {lattice_ohm}
+
+* DAC at code 8
+rdacp_high sump vrefp {dac_unit_ohm / 8}
+rdacp_low sump vrefn {dac_unit_ohm / 7}
+rdacn_high sumn vrefp {dac_unit_ohm / 7}
+rdacn_low sumn vrefn {dac_unit_ohm / 8}
+
+* bench load
+cloadp outp 0 {load_pf * 1e-12}
+cloadn outn 0 {load_pf * 1e-12}
+
+* ngspice 45 has no noise analysis with KLU
+.options sparse
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v(outp, outn) vsource dec 100 1k 10meg
+setplot noise1
+wrdata filter_noise.txt inoise_spectrum
+.endc
+
+.end

@@ -1,0 +1,49 @@
+residue filter distortion for a 1 MHz sine of 1 Vppd at the output, the DAC at code 8
+
+* supplies, references and the stage's bias current
+vsupply vdd 0 {vdd}
+vground vss 0 0
+vcommon vcm 0 0.9
+vreferencep vrefp 0 {vrefp}
+vreferencen vrefn 0 {vrefn}
+ibias vdd ibias 20u
+
+xdut vdd vss inp inn sump sumn outp outn vcm ibias residue_filter
+
+* differential source about 0.9 V, then the lattice's DC series arm
+* 125 mVppd at 1 MHz on top of +LSB/2
+vsource differential 0 dc {lsb_v / 2} sin({lsb_v / 2} 62.5m 1meg)
+esourcep sourcep vcm differential 0 0.5
+esourcen sourcen vcm differential 0 -0.5
+rsourcep sourcep latticep {source_ohm}
+rsourcen sourcen latticen {source_ohm}
+rlatticep latticep inp {lattice_ohm}
+rlatticen latticen inn {lattice_ohm}
+
+* DAC at code 8
+rdacp_high sump vrefp {dac_unit_ohm / 8}
+rdacp_low sump vrefn {dac_unit_ohm / 7}
+rdacn_high sumn vrefp {dac_unit_ohm / 7}
+rdacn_low sumn vrefn {dac_unit_ohm / 8}
+
+* bench load
+cloadp outp 0 {load_pf * 1e-12}
+cloadn outn 0 {load_pf * 1e-12}
+
+.options klu
+.save v(outp) v(outn)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* one period to settle, then three on a 2 ns grid
+* The 2 ns step left a THD floor of -161 dBc on a linear stand-in, and moved
+* -103.5 dBc of a transistor-level filter by under 0.01 dB against 0.25 ns.
+tran 2n 4u 1u 2n
+linearize
+let output = v(outp) - v(outn)
+wrdata filter_thd.txt output
+.endc
+
+.end

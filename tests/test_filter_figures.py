@@ -127,7 +127,7 @@ def test_a_deck_without_the_parameter_file_fails(tmp_path):
     (tmp_path / "deck.sp").write_text(f"{title}\n.include {HEADER}\n.include {STAND_IN}\n{body}")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)},
                           capture_output=True, text=True)
-    assert done.returncode != 0 or SPICE_ERROR.search(done.stdout + done.stderr)
+    assert "Undefined parameter [dac_unit_ohm]" in done.stdout + done.stderr
     assert not (tmp_path / "filter_offset.txt").exists()
 
 

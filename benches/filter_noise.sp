@@ -10,21 +10,22 @@ ibias vdd ibias 20u
 
 xdut vdd vss inp inn sump sumn outp outn vcm ibias residue_filter
 
-* differential source about 0.9 V, then the lattice's DC series arm
+* differential source about 0.9 V, then the lattice's DC series arm, which
+* drifts with temperature as the unit strips do
 * The source resistance is noiseless, because the figure is referred to the source.
 vsource differential 0 dc {lsb_v / 2} ac 1
 esourcep sourcep vcm differential 0 0.5
 esourcen sourcen vcm differential 0 -0.5
 rsourcep sourcep latticep {source_ohm} noisy=0
 rsourcen sourcen latticen {source_ohm} noisy=0
-rlatticep latticep inp {lattice_ohm}
-rlatticen latticen inn {lattice_ohm}
+rlatticep latticep inp {lattice_ohm} tc1={strip_tc1} tc2={strip_tc2}
+rlatticen latticen inn {lattice_ohm} tc1={strip_tc1} tc2={strip_tc2}
 
 * DAC at code 8
-rdacp_high sump vrefp {dac_unit_ohm / 8}
-rdacp_low sump vrefn {dac_unit_ohm / 7}
-rdacn_high sumn vrefp {dac_unit_ohm / 7}
-rdacn_low sumn vrefn {dac_unit_ohm / 8}
+rdacp_high sump vrefp {dac_unit_ohm / 8} tc1={strip_tc1} tc2={strip_tc2}
+rdacp_low sump vrefn {dac_unit_ohm / 7} tc1={strip_tc1} tc2={strip_tc2}
+rdacn_high sumn vrefp {dac_unit_ohm / 7} tc1={strip_tc1} tc2={strip_tc2}
+rdacn_low sumn vrefn {dac_unit_ohm / 8} tc1={strip_tc1} tc2={strip_tc2}
 
 * bench load
 cloadp outp 0 {load_pf * 1e-12}

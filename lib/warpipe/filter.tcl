@@ -85,8 +85,8 @@ proc ::warpipe::filter::solve {circuit f {source 1.0} {i1 0.0} {i2 0.0} {e1 0.0}
 # DC gain, f0 where the phase has turned by 90 degrees, Q as the magnitude
 # there over the DC gain, f3db and peaking of a modelled response
 proc ::warpipe::filter::response {circuit f0} {
-    set h0 [solve $circuit 1e3]
-    set gain [cabs $h0]
+    set gain [cabs [solve $circuit 1e3]]
+    set h0 [solve $circuit 1.0]
     if {!($gain > 0) || [lindex $h0 0] <= 0} {
         fail response "the modelled filter has no positive DC gain"
     }
@@ -180,7 +180,8 @@ proc ::warpipe::filter::predistort {circuit f0 q} {
         [expr {$step + 1}] [expr {$design_f0 / 1e6}] $design_q]
 }
 
-# mismatch parameters of a res_high_po model from the kit's model file
+# mismatch and temperature parameters of a res_high_po model from the
+# kit's model file
 proc ::warpipe::filter::kit_mismatch {kit model} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         fail mismatch "PDK_ROOT is not set, so the mismatch model of $model cannot be read"
@@ -191,7 +192,7 @@ proc ::warpipe::filter::kit_mismatch {kit model} {
     }
     set text [::warpipe::files::read $path]
     set values {}
-    foreach key {body_pelgrom rend_mm rcon rsheet} {
+    foreach key {body_pelgrom rend_mm rcon rsheet tc1 tc2} {
         if {![regexp "(?n)^\\+\\s*$key\\s*=\\s*(\[0-9.eE+-\]+)\\s*$" $text -> value]
                 || ![string is double -strict $value]} {
             fail mismatch "$path gives no number for $key"
@@ -404,8 +405,8 @@ proc ::warpipe::filter::design {spec} {
         rin [dict get $plan ratio_tolerance] rl [dict get $plan ratio_tolerance] \
         rfb [dict get $plan ratio_tolerance] ru [dict get $plan dac_tolerance] \
         rq [dict get $plan filter_tolerance] r2 [dict get $plan filter_tolerance]]
-    set strip [choose_unit $values $counts [sigma_targets $units] $tolerances \
-        [kit_mismatch [dict get $spec kit] [dict get $plan unit_model]]]
+    set model [kit_mismatch [dict get $spec kit] [dict get $plan unit_model]]
+    set strip [choose_unit $values $counts [sigma_targets $units] $tolerances $model]
     set realised {}
     dict for {role composition} [dict get $strip compositions] {
         dict set realised $role [expr {[dict get $strip unit_ohm] * [composed [dict get $composition segments]]}]
@@ -438,33 +439,42 @@ proc ::warpipe::filter::design {spec} {
         noise_uvrms [noise $built [dict get $opamp_predictions noise_uvrms]] \
         gain_3sigma_pct [expr {100 * $gain_3sigma}] dac_sigma_pct [expr {100 * $dac_sigma}] \
         unit_um [dict get $strip l] resistor_area_um2 [dict get $strip area]]
+    # the bench's lattice arm and DAC resistors drift as the strips do,
+    # whose heads have no temperature coefficient
+    set body [expr {1 - [dict get $::warpipe::opamp::resistors [dict get $strip model] heads]
+        / [dict get $strip unit_ohm]}]
     set sizes [dict create unit $unit c1_units $c1_units c2_units $c2_units strip $strip \
-        requirements $requirements]
+        requirements $requirements \
+        strip_tc1 [expr {$body * [dict get $model tc1]}] strip_tc2 [expr {$body * [dict get $model tc2]}]]
     list $sizes $predictions $opamp $opamp_predictions
 }
 
-# Input-referred noise from 1 kHz to 10 MHz, differential. Each side's
-# resistors add 4kT/R into their node; R_L and R_in stand in series with
-# the source; each op-amp's input noise is split between its two inputs.
-# The op-amp noise density is its predicted noise spread evenly over the
-# band.
-proc ::warpipe::filter::noise {circuit opamp_uvrms} {
+# Input-referred noise density at f, differential. Each side's resistors
+# add 4kT/R into their node, R_L and R_in stand in series with the
+# source, and each op-amp's input noise density is split between its two
+# inputs.
+proc ::warpipe::filter::input_density {circuit f opamp_density} {
     set four_kt [expr {4 * 1.380649e-23 * 300.15}]
-    set opamp_density [expr {($opamp_uvrms * 1e-6) ** 2 / (10e6 - 1e3)}]
     dict with circuit {}
-    set x1_conductance [expr {1.0 / $rfb + 1.0 / $rdac + 1.0 / $rq}]
+    set signal [cabs [solve $circuit $f]]
+    set output [expr {$four_kt * $rnoisy * $signal ** 2
+        + $four_kt * (1.0 / $rfb + 1.0 / $rdac + 1.0 / $rq) * [cabs [solve $circuit $f 0.0 1.0]] ** 2
+        + $four_kt / $r2 * [cabs [solve $circuit $f 0.0 0.0 1.0]] ** 2
+        + $opamp_density / 2 * [cabs [solve $circuit $f 0.0 0.0 0.0 1.0]] ** 2
+        + $opamp_density / 2 * [cabs [solve $circuit $f 0.0 0.0 0.0 0.0 1.0]] ** 2}]
+    expr {2 * $output / $signal ** 2}
+}
+
+# Input-referred noise from 1 kHz to 10 MHz. The op-amp's density is its
+# predicted noise spread evenly over the band.
+proc ::warpipe::filter::noise {circuit opamp_uvrms} {
+    set opamp_density [expr {($opamp_uvrms * 1e-6) ** 2 / (10e6 - 1e3)}]
     set points 400
     set total 0.0
     set previous ""
     for {set i 0} {$i <= $points} {incr i} {
         set f [expr {1e3 * 1e4 ** (double($i) / $points)}]
-        set signal [cabs [solve $circuit $f]]
-        set output [expr {$four_kt * $rnoisy * $signal ** 2
-            + $four_kt * $x1_conductance * [cabs [solve $circuit $f 0.0 1.0]] ** 2
-            + $four_kt / $r2 * [cabs [solve $circuit $f 0.0 0.0 1.0]] ** 2
-            + $opamp_density / 2 * [cabs [solve $circuit $f 0.0 0.0 0.0 1.0]] ** 2
-            + $opamp_density / 2 * [cabs [solve $circuit $f 0.0 0.0 0.0 0.0 1.0]] ** 2}]
-        set density [expr {2 * $output / $signal ** 2}]
+        set density [input_density $circuit $f $opamp_density]
         if {$previous ne ""} {
             lassign $previous f_before density_before
             set total [expr {$total + ($f - $f_before) * ($density + $density_before) / 2}]
@@ -571,14 +581,17 @@ proc ::warpipe::filter::print_strips {sizes} {
 proc ::warpipe::filter::bench_parameters {spec sizes} {
     set strip [dict get $sizes strip]
     set ru [expr {[dict get $strip unit_ohm] * [composed [dict get $strip compositions ru segments]]}]
+    set rl [expr {[dict get $strip unit_ohm] * [composed [dict get $strip compositions rl segments]]}]
     set requirements [dict get $sizes requirements]
     set text "* generated by bin/warpipe size, do not edit\n"
     foreach {name value} [list \
         source_ohm [dict get $spec source_ohm] \
-        lattice_ohm [dict get $spec lattice_r_ohm] \
+        lattice_ohm $rl \
         dac_unit_ohm $ru \
         dac_units [expr {2 ** [dict get $spec flash_bits] - 1}] \
-        load_f [expr {[dict get $spec load_pf] * 1e-12}] \
+        load_pf [dict get $spec load_pf] \
+        strip_tc1 [dict get $sizes strip_tc1] \
+        strip_tc2 [dict get $sizes strip_tc2] \
         vrefp [dict get $spec vrefp] \
         vrefn [dict get $spec vrefn] \
         vcm [dict get $spec vcm] \

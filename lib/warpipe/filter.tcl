@@ -10,10 +10,13 @@ namespace eval ::warpipe::filter {
         gain_ratio_3sigma   0.01
         dac_ratio_sigma     0.0021
         ratio_tolerance     0.001
+        gain_tolerance      0.003
         dac_tolerance       0.0005
         filter_tolerance    0.005
         unit_model          res_high_po_1p41
         shortest_unit_um    2
+        strip_gap_um        1.2
+        strip_ends_um       3
         longest_unit_um     40
         unit_step_um        0.25
         most_in_series      64
@@ -280,9 +283,11 @@ proc ::warpipe::filter::sigma_targets {units} {
     dict create rin $dac rl $dac rfb [expr {sqrt($fb)}] ru [expr {$dac * sqrt($units)}] rq 1.0 r2 1.0
 }
 
-# The unit strip of least total area over every ratioed resistor, each
-# composed within its tolerance and sigma target. counts gives how many of
-# each resistor the stage holds.
+# The unit strip of least total footprint over every ratioed resistor,
+# each composed within its tolerance and sigma target. A strip's footprint
+# adds its spacing and its contact heads to its body, so short strips in
+# large numbers cost more than their bodies. counts gives how many of each
+# resistor the stage holds.
 proc ::warpipe::filter::choose_unit {values counts targets tolerances mismatch} {
     variable plan
     set model [dict get $plan unit_model]
@@ -291,6 +296,8 @@ proc ::warpipe::filter::choose_unit {values counts targets tolerances mismatch} 
     set shortest [dict get $plan shortest_unit_um]
     set longest [dict get $plan longest_unit_um]
     set step [dict get $plan unit_step_um]
+    set gap [dict get $plan strip_gap_um]
+    set ends [dict get $plan strip_ends_um]
     set best ""
     for {set i 0} {$shortest + $i * $step <= $longest + 1e-9} {incr i} {
         set l [expr {$shortest + $i * $step}]
@@ -305,7 +312,8 @@ proc ::warpipe::filter::choose_unit {values counts targets tolerances mismatch} 
                 break
             }
             dict set compositions $role $composition
-            set area [expr {$area + [dict get $counts $role] * [dict get $composition strips] * $w * $l}]
+            set area [expr {$area + [dict get $counts $role] * [dict get $composition strips]
+                * ($w + $gap) * ($l + $ends)}]
         }
         if {[dict size $compositions] < [dict size $values]} {
             continue
@@ -403,7 +411,7 @@ proc ::warpipe::filter::design {spec} {
     set counts [dict create rin 2 rl 2 rfb 2 ru [expr {2 * $units}] rq 2 r2 2]
     set tolerances [dict create \
         rin [dict get $plan ratio_tolerance] rl [dict get $plan ratio_tolerance] \
-        rfb [dict get $plan ratio_tolerance] ru [dict get $plan dac_tolerance] \
+        rfb [dict get $plan gain_tolerance] ru [dict get $plan dac_tolerance] \
         rq [dict get $plan filter_tolerance] r2 [dict get $plan filter_tolerance]]
     set model [kit_mismatch [dict get $spec kit] [dict get $plan unit_model]]
     set strip [choose_unit $values $counts [sigma_targets $units] $tolerances $model]

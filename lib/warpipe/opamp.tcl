@@ -68,28 +68,28 @@ namespace eval ::warpipe::opamp {
     variable plan {
         tail_ratio      6.5
         pair_l          0.25
-        pair_gm_id      21.6
+        pair_gm_id      19
         cascode_l       0.25
         cascode_gm_id   18.7
-        load_l          0.25
+        load_l          0.375
         load_gm_id      9
-        driver_l        0.25
+        driver_l        0.375
         drain_pf_per_um 0.0008
-        sink_l          0.5
+        sink_l          1
         sink_gm_id      10
         mirror_l        1
         mirror_gm_id    15.9
-        cmfb_ratio      2
+        cmfb_ratio      1.5
         cmfb_l          0.5
         cmfb_gm_id      15.7
         cmfb_load_gm_id 9.6
-        ugf_margin      1.28
-        pole_ratio      1.1
-        zero_ratio      0.665
+        ugf_margin      1.32
+        pole_ratio      1.25
+        zero_ratio      0.7
         output_pf       0.12
         x1_extra_pf     0.08
         cascode_vds     0.15
-        replica_ua      8
+        replica_ua      6
         drive_share     0.9
         rsense1_kohm    300
         rsense2_kohm    150

@@ -8,7 +8,7 @@ SPEC = spec/stage1.spec
 CELLS = opamp bias
 SCHEMATICS = $(CELLS:%=build/xschem/%.sch) $(CELLS:%=build/xschem/%.sym)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
-SIZE_LIB = $(addprefix lib/warpipe/,warpipe.tcl files.tcl spec.tcl gmid.tcl opamp.tcl bias.tcl)
+SIZE_LIB = $(addprefix lib/warpipe/,warpipe.tcl files.tcl spec.tcl gmid.tcl opamp.tcl bias.tcl filter.tcl)
 
 .PHONY: all tables size schematic netlist layout gds views test test-tcl test-python \
 	check-guard-ring signoff clean

@@ -134,10 +134,12 @@ test filter-3.6 {a sigma target that no composition meets returns nothing} -body
     ::warpipe::filter::compose 2.0 0.01 1e-6 1e-3
 } -result {}
 
-test filter-3.7 {one strip's sigma follows the kit's heads and body terms, by hand} -body {
-    # heads 254.77 * 0.033 = 8.407 ohm, body 230.05 * 10 * 0.0354 / sqrt(14.1) = 21.69 ohm
-    set mismatch {body_pelgrom 0.0354 rend_mm 0.033 rcon 254.77 rsheet 230.05 tc1 0 tc2 0}
-    near [::warpipe::filter::strip_sigma $mismatch 1.41 10.0] [expr {hypot(8.407, 21.687) / 2555.27}] 1e-3
+test filter-3.7 {one strip's sigma follows the kit's head and body terms, by hand} -body {
+    # weff 1.409, leff 22.247; head 345.8312 / 1.5648 = 221.01 ohm at
+    # 6.3 % / sqrt(1.5648) = 5.036 %, body 325 * 22.247 / 1.409 = 5131.5 ohm
+    # at 2.06 % / sqrt(1.409 * 22.247) = 0.3678 %
+    set sigma [::warpipe::filter::strip_sigma [::warpipe::filter::kit_mismatch sky130A] 1.41 22.0]
+    near $sigma [expr {hypot(221.01 * 0.05036, 5131.5 * 0.003678) / (221.01 + 5131.5)}] 1e-3
 } -result 1
 
 test filter-3.8 {the gain budget split leaves R_fb 0.42 % and each DAC unit 0.81 %} -body {
@@ -149,7 +151,7 @@ test filter-3.9 {no unit strip in a range too short for the targets is refused} 
     set saved $::warpipe::filter::plan
     dict set ::warpipe::filter::plan longest_unit_um 2.25
 } -body {
-    set mismatch {body_pelgrom 0.0354 rend_mm 0.033 rcon 254.77 rsheet 230.05 tc1 0 tc2 0}
+    set mismatch [::warpipe::filter::kit_mismatch sky130A]
     catch {::warpipe::filter::choose_unit {rin 4000} {rin 2} {rin 1e-5} {rin 1e-3} $mismatch} message options
     list [dict get $options -errorcode] [string match "*no unit strip*" $message]
 } -cleanup {
@@ -161,7 +163,7 @@ test filter-4.1 {a missing model file is refused naming it} -setup {
     set saved $::env(PDK_ROOT)
     set ::env(PDK_ROOT) $cases
 } -body {
-    catch {::warpipe::filter::kit_mismatch nokit res_high_po_1p41} message options
+    catch {::warpipe::filter::kit_mismatch nokit} message options
     list [dict get $options -errorcode] [string match "*no model file*nokit*" $message]
 } -cleanup {
     set ::env(PDK_ROOT) $saved
@@ -171,16 +173,18 @@ test filter-4.2 {a model file with a garbled number is refused naming the parame
     set saved $::env(PDK_ROOT)
     set ::env(PDK_ROOT) $cases
 } -body {
-    catch {::warpipe::filter::kit_mismatch garbled res_high_po_1p41} message options
-    list [dict get $options -errorcode] [string match "*no number for body_pelgrom*" $message]
+    catch {::warpipe::filter::kit_mismatch garbled} message options
+    list [dict get $options -errorcode] [string match "*no number for body_mm*" $message]
 } -cleanup {
     set ::env(PDK_ROOT) $saved
 } -result {{WARPIPE SIZE mismatch} 1}
 
-test filter-4.3 {the kit's 1p41 model reads} -body {
-    set model [::warpipe::filter::kit_mismatch sky130A res_high_po_1p41]
-    list [dict get $model body_pelgrom] [dict get $model rend_mm] [dict get $model tc1]
-} -result {0.0354 0.033 0.514e-3}
+test filter-4.3 {the kit's combined res_high_po model reads} -body {
+    set model [::warpipe::filter::kit_mismatch sky130A]
+    lmap key {body_mm head_mm rsheet rhead width_offset length_offset head_width_offset tc1 tc2} {
+        dict get $model $key
+    }
+} -result {2.060e-02 6.300e-02 325.0 345.8312 -0.001 0.247 0.1558 0.514e-3 0.122e-5}
 
 # capacitor and requirements
 test filter-5.1 {the first capacitor gives the noise gain it was sized for, by hand} -body {

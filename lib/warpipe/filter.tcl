@@ -183,21 +183,33 @@ proc ::warpipe::filter::predistort {circuit f0 q} {
         [expr {$step + 1}] [expr {$design_f0 / 1e6}] $design_q]
 }
 
-# mismatch and temperature parameters of a res_high_po model from the
-# kit's model file
-proc ::warpipe::filter::kit_mismatch {kit model} {
+# Mismatch and temperature parameters of res_high_po from the kit's
+# combined models, which the simulations load: the head and body mismatch
+# coefficients, the sheet and head resistances, the body's temperature
+# coefficients, and the offsets that give the effective width and length.
+proc ::warpipe::filter::kit_mismatch {kit} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        fail mismatch "PDK_ROOT is not set, so the mismatch model of $model cannot be read"
+        fail mismatch "PDK_ROOT is not set, so the res_high_po mismatch model cannot be read"
     }
-    set path [file join $::env(PDK_ROOT) $kit libs.ref sky130_fd_pr spice sky130_fd_pr__$model.model.spice]
-    if {![file isfile $path]} {
-        fail mismatch "no model file $path"
-    }
-    set text [::warpipe::files::read $path]
+    set folder [file join $::env(PDK_ROOT) $kit libs.tech combined continuous]
+    set number {([-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?)}
+    set end {(?=[\s;]|$)}
     set values {}
-    foreach key {body_pelgrom rend_mm rcon rsheet tc1 tc2} {
-        if {![regexp "(?n)^\\+\\s*$key\\s*=\\s*(\[0-9.eE+-\]+)\\s*$" $text -> value]
-                || ![string is double -strict $value]} {
+    foreach {key file pattern} [list \
+        body_mm models_global.spice "sw_mm_sky130_fd_pr__res_high_po\\s*=\\s*$number$end" \
+        head_mm models_global.spice "sw_mm_sky130_fd_pr__res_generic_po_head\\s*=\\s*$number$end" \
+        rsheet parameters_res_nom.spice "sw_sky130_fd_pr__res_high_po_rs\\s*=\\s*\\x7b$number\\+" \
+        rhead models_resistors.spice "rhead_ps\\s*=\\s*$number$end" \
+        width_offset models_resistors.spice "rbody_dw\\s*=\\s*\\x7b$number\\+" \
+        length_offset models_resistors.spice "leff\\s*=\\s*\\x7bl\\+$number\\x7d" \
+        head_width_offset models_resistors.spice "rhead r0 rb rhead_model w\\s*=\\s*\\x7bweff\\+$number\\x7d" \
+        tc1 models_resistors.spice "tc1sky130_fd_pr__res_generic_pobody\\s*=\\s*$number$end" \
+        tc2 models_resistors.spice "tc2sky130_fd_pr__res_generic_pobody\\s*=\\s*$number$end"] {
+        set path [file join $folder $file]
+        if {![file isfile $path]} {
+            fail mismatch "no model file $path"
+        }
+        if {![regexp $pattern [::warpipe::files::read $path] -> value] || ![string is double -strict $value]} {
             fail mismatch "$path gives no number for $key"
         }
         dict set values $key $value
@@ -205,13 +217,19 @@ proc ::warpipe::filter::kit_mismatch {kit model} {
     return $values
 }
 
-# Relative sigma of one strip of length l: the two heads together vary by
-# rend_mm of rcon, the body by body_pelgrom over the root of its area.
+# Relative sigma of one strip of width w and length l at tt: the head
+# varies by head_mm over the root of its width, the body by body_mm over
+# the root of its area, each on its effective size.
 proc ::warpipe::filter::strip_sigma {mismatch w l} {
     dict with mismatch {}
-    set heads [expr {$rcon * $rend_mm}]
-    set body [expr {$rsheet * $l * $body_pelgrom / sqrt($w * $l)}]
-    expr {hypot($heads, $body) / ($rcon + $rsheet * $l)}
+    set weff [expr {$w + $width_offset}]
+    set leff [expr {$l + $length_offset}]
+    set head_width [expr {$weff + $head_width_offset}]
+    set head [expr {$rhead / $head_width}]
+    set body [expr {$rsheet * $leff / $weff}]
+    set head_sigma [expr {$head * $head_mm / sqrt($head_width)}]
+    set body_sigma [expr {$body * $body_mm / sqrt($weff * $leff)}]
+    expr {hypot($head_sigma, $body_sigma) / ($head + $body)}
 }
 
 # Segments in series, n_j groups of k_j strips in parallel each, for a
@@ -413,7 +431,7 @@ proc ::warpipe::filter::design {spec} {
         rin [dict get $plan ratio_tolerance] rl [dict get $plan ratio_tolerance] \
         rfb [dict get $plan gain_tolerance] ru [dict get $plan dac_tolerance] \
         rq [dict get $plan filter_tolerance] r2 [dict get $plan filter_tolerance]]
-    set model [kit_mismatch [dict get $spec kit] [dict get $plan unit_model]]
+    set model [kit_mismatch [dict get $spec kit]]
     set strip [choose_unit $values $counts [sigma_targets $units] $tolerances $model]
     set realised {}
     dict for {role composition} [dict get $strip compositions] {
@@ -577,7 +595,8 @@ proc ::warpipe::filter::print_strips {sizes} {
     dict for {role composition} [dict get $strip compositions] {
         set parts {}
         foreach segment [dict get $composition segments] {
-            lappend parts "[lindex $segment 0] x [lindex $segment 1] parallel"
+            lassign $segment n k
+            lappend parts [expr {$k == 1 ? "$n in series" : "$n x ($k in parallel)"}]
         }
         puts [format "  %-4s %-36s %4d strips, error %+.3f %%, sigma %.3f %%" $role [join $parts " + "] \
             [dict get $composition strips] [expr {100 * [dict get $composition error]}] \

@@ -71,9 +71,9 @@ namespace eval ::warpipe::opamp {
         pair_gm_id      19
         cascode_l       0.25
         cascode_gm_id   18.7
-        load_l          0.375
+        load_l          0.38
         load_gm_id      9
-        driver_l        0.375
+        driver_l        0.38
         drain_pf_per_um 0.0008
         sink_l          1
         sink_gm_id      10

@@ -1,0 +1,162 @@
+Residue filter
+==============
+
+The cell ``residue_filter`` is the fully differential Tow-Thomas biquad that
+amplifies and filters the residue of the first stage. It has a DC gain of 8
+from the 50 ohm source through the lattice's DC arm and a Butterworth
+response with its -3 dB point at the band edge. It holds two instances of the
+op-amp (xa1, xa2), the bias cell (xbias) that feeds both, and arrays of
+res_high_po unit strips and cap_mim_m3_1 unit squares. ``bin/warpipe size``
+sizes it from the specification, together with the op-amp, whose load and
+unity-gain frequency follow from the filter. It is signed off on its
+extracted netlist at the five corners of the specification and over 30
+mismatch samples.
+
+Circuit
+-------
+
+The first op-amp xa1 is a lossy integrator. Its virtual grounds sump and sumn
+sum the input current through R_in, the DAC units (outside the cell) and the
+feedback current through R_fb, against C_1 in parallel with R_q. The second
+op-amp xa2 integrates the first one's output (o1p, o1n) through R_2 into C_2
+and drives the outputs. Inversions are made by crossing wires: inp feeds sumn,
+o1p feeds s2n, and outp feeds back into sump. With R_s the source resistance
+and R_L the lattice's series arm,
+
+.. code-block:: text
+
+   H(s) = (R_fb / (R_s + R_L + R_in)) w0^2 / (s^2 + s w0 / Q + w0^2)
+   w0^2 = 1 / (R_fb R_2 C_1 C_2),  w0 / Q = 1 / (R_q C_1)
+
+so outp follows inp at DC. The bias cell takes the stage's ibias into its
+nfet diode and returns 20 uA into the ibias port of each op-amp (ib1, ib2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.8 V (1.62 V to 1.98 V) and ground
+   * - inp, inn
+     - input
+     - into R_in, from the lattice outputs, common mode 0.9 V
+   * - sump, sumn
+     - inout
+     - the first op-amp's virtual grounds, where the DAC units connect
+   * - outp, outn
+     - output
+     - amplified residue, 1 Vppd full scale about vcm
+   * - vcm
+     - input
+     - output common-mode reference of both op-amps, 0.9 V
+   * - ibias
+     - input
+     - 20 uA sunk into the cell
+
+Sizing
+------
+
+Resistors of the signal path. R_fb is the gain times R_s + R_L + R_in, 36.4
+kohm, because the gain of 8 is taken from the source. The DAC unit R_u is 2
+(vrefp - vrefn) (R_s + R_L + R_in) / LSB, 145.6 kohm, so that one unit
+switching on each side moves the output by one LSB times the gain.
+
+Capacitors. C_1 is chosen for a noise gain of the first integrator of 10 at
+f0, where R_in + R_L + R_s, R_fb and the fifteen DAC units in parallel (2.63
+kohm) stand against R_q in parallel with C_1. The op-amp must then give a loop
+gain of 2 at f0, so its unity-gain requirement is 2 times 10 times f0, 200 MHz.
+A smaller C_1 raises R_q and lightens the first op-amp's load, but raises its
+noise gain and with it the unity-gain frequency the op-amp needs. C_2 is half
+of C_1, which doubles R_2 against equal capacitors. That halves the share of
+R_2 in the first op-amp's load and cuts the second op-amp's capacitive load,
+and it leaves the second op-amp a noise gain near 1.2 at f0. C_2 is four unit
+squares and C_1 eight, so their ratio is exact.
+
+Predistortion. Each op-amp is modelled with one pole, from its predicted DC
+gain and unity-gain frequency, and its input capacitance on each virtual
+ground. The tool solves the two-node half circuit at a frequency and takes the
+modelled f0 where the phase has turned by 90 degrees from DC, and the modelled
+Q as the magnitude there over the DC gain. The design f0 and Q are each
+multiplied by their target over the modelled value until both agree to 1e-7.
+R_2 and R_q follow from the design f0 and Q and the capacitors. A design that
+has not converged after 100 steps, or whose design Q falls below 0.05, stops
+the sizing with a message. With the predicted op-amp (273 MHz at tt) the
+design f0 is 13.8 MHz and the design Q 0.519. Without predistortion the same
+model gives an f0 of 7.54 MHz, a Q of 0.95 and 0.81 dB of peaking.
+
+Op-amp requirements. The op-amp is sized for the least load resistance and
+the largest load capacitance of either position: R_q in parallel with R_2 for
+the first op-amp (13.5 kohm), R_fb for the second, C_1 for the first and C_2
+plus the 0.5 pF bench load for the second (0.67 pF). The filter is sized
+twice, because the op-amp's predictions enter the predistortion and the
+predistorted R_q and R_2 set the op-amp's load. The open-loop and offset
+benches of the op-amp read this load from the bench parameter file.
+
+Unit strip. Every ratioed resistor (R_in, R_fb, R_q, R_2, and the lattice's
+R_L and the DAC's R_u of the later cells) is made of one unit strip of
+res_high_po_1p41, so that contact heads and bodies keep the same share in
+every ratio over temperature. A composition is segments in series, each of
+one or more strips in parallel. The mismatch of one strip comes from the
+kit's model of res_high_po_1p41: the two heads together vary by rend_mm (3.3
+%) of rcon, and the body by body_pelgrom over the square root of its area.
+A composition of n_j segments of k_j strips in parallel has a relative sigma
+of the strip's times sqrt(sum n_j / k_j^3) / sum n_j / k_j.
+
+The targets come from the two matching budgets of the stage. The DAC ratio
+(0.21 % sigma) is split evenly between the fifteen DAC units and the signal
+path, each side, so R_in and R_L hold 0.21 % each and one DAC unit 0.81 %.
+The gain ratio (1 % at 3 sigma) leaves R_fb 0.42 % after the path's share.
+The two sides of the differential path average. R_in, R_L and R_fb must lie
+within 0.1 %, 0.1 % and 0.3 % of their values, R_u within 0.05 %, and R_q and
+R_2 within 0.5 %. The tool tries unit lengths from 2 um to 40 um in 0.25 um
+steps, takes for each resistor the composition of fewest strips that meets
+its tolerance and target, and keeps the length of least total footprint, each
+strip counted with 1.2 um of spacing and 3 um of heads. The unit is 22 um long
+(5.34 kohm, 0.63 % sigma).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistor
+     - Composition
+     - Strips per side
+     - Error
+     - Sigma
+   * - R_in
+     - 3 x (4 in parallel)
+     - 12
+     - +0.087 %
+     - 0.181 %
+   * - R_fb
+     - 6 in series + 4 x (5 in parallel)
+     - 26
+     - -0.279 %
+     - 0.226 %
+   * - R_q
+     - 3 in series + 1 x (4 in parallel)
+     - 7
+     - +0.271 %
+     - 0.334 %
+   * - R_2
+     - 11 in series + 1 x (2 in parallel)
+     - 13
+     - +0.465 %
+     - 0.181 %
+   * - R_L (lattice)
+     - 3 x (32 in parallel)
+     - 96
+     - +0.087 %
+     - 0.064 %
+   * - R_u (DAC unit)
+     - 27 in series + 2 x (7 in parallel)
+     - 41
+     - +0.035 %
+     - 0.119 %
+
+The predicted gain spread is 0.59 % at 3 sigma and the DAC ratio 0.114 %
+sigma. ``bin/warpipe size`` prints the compositions and writes
+``build/size/benches.spice``, the bench parameters (source and lattice
+resistance, DAC unit, references, loads and the strips' temperature drift).

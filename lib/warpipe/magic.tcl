@@ -1957,6 +1957,7 @@ proc ::warpipe::magic::assemble {blocks tracks ports} {
     set channel_top [expr {$y - [units $track_spacing] + [units $channel_margin]}]
 
     set placed {top {} bottom {}}
+    set reached {}
     foreach row {bottom top} {
         set previous {}
         foreach block [dict get $blocks $row] {
@@ -1993,6 +1994,7 @@ proc ::warpipe::magic::assemble {blocks tracks ports} {
                 set end [expr {$track + $sign * $reach}]
                 lappend shapes [list metal3 [expr {$x - $half}] [expr {min($start, $end)}] \
                     [expr {$x + $half}] [expr {max($start, $end)}]]
+                lappend reached [list $net $x $track]
                 set reach [expr {$net in $supplies ? $reach - [units 0.06] : $size / 2}]
                 lappend shapes [list via2 [expr {$x - $size / 2}] [expr {$track - $reach}] \
                     [expr {$x + $size / 2}] [expr {$track + $reach}]]
@@ -2021,6 +2023,8 @@ proc ::warpipe::magic::assemble {blocks tracks ports} {
             }
         }
     }
+
+    set rail_boxes {}
 
     # Supply rails in metal3 beyond the far edge of each row. The railed
     # devices reach the rail through plates over their supply bars, and the
@@ -2071,6 +2075,7 @@ proc ::warpipe::magic::assemble {blocks tracks ports} {
         set middle [expr {($x0 + $x1) / 2}]
         dict set places $net [list metal3 [expr {$middle - [units 0.2]}] [expr {min($base, $outer)}] \
             [expr {$middle + [units 0.2]}] [expr {max($base, $outer)}]]
+        dict set rail_boxes $net [list $x0 [expr {min($base, $outer)}] $x1 [expr {max($base, $outer)}]]
     }
 
     # One label for each net: on its rail, on its link or on the left end
@@ -2100,7 +2105,45 @@ proc ::warpipe::magic::assemble {blocks tracks ports} {
             lappend plain $label
         }
     }
-    dict create cells $cells instances $instances shapes $shapes labels [concat $numbered $plain]
+    dict merge [dict create cells $cells instances $instances shapes $shapes \
+        labels [concat $numbered $plain]] [outline $placed $shapes $reached $rail_boxes]
+}
+
+# What a cell that places this one needs to know of it: its outline, the
+# metal4 and MIM boxes that its own metal4 must keep clear of, each strap as
+# its net, x and track, and the rails.
+proc ::warpipe::magic::outline {placed shapes reached rails} {
+    set boxes {}
+    set blocked {}
+    foreach row {bottom top} {
+        foreach block [dict get $placed $row] {
+            lassign [dict get $block bbox] bx0 by0 bx1 by1
+            set dx [dict get $block x]
+            set dy [dict get $block dy]
+            set sign [dict get $block sign]
+            set box [list [expr {$dx + $bx0}] [expr {min($dy + $sign * $by0, $dy + $sign * $by1)}] \
+                [expr {$dx + $bx1}] [expr {max($dy + $sign * $by0, $dy + $sign * $by1)}]]
+            lappend boxes $box
+            foreach generator [dict values [dict get $block cells]] {
+                if {[lindex $generator 0] eq "sky130_fd_pr__cap_mim_m3_1"} {
+                    lappend blocked $box
+                }
+            }
+        }
+    }
+    set bounds [lindex $boxes 0]
+    foreach box [concat $boxes [lmap shape $shapes {lrange $shape 1 4}]] {
+        lassign $bounds x0 y0 x1 y1
+        lassign $box bx0 by0 bx1 by1
+        set bounds [list [expr {min($x0, $bx0)}] [expr {min($y0, $by0)}] \
+            [expr {max($x1, $bx1)}] [expr {max($y1, $by1)}]]
+    }
+    foreach shape $shapes {
+        if {[lindex $shape 0] eq "metal4"} {
+            lappend blocked [lrange $shape 1 4]
+        }
+    }
+    dict create bbox $bounds metal4 $blocked straps $reached rails $rails
 }
 
 # the Magic script

@@ -21,6 +21,14 @@ namespace eval ::warpipe::magic {
     variable rail_width 3.0
     variable rail_spacing 0.6
 
+    # assemblies of laid out cells and unit arrays, in microns
+    variable cell_gap 4.0
+    variable array_gap 4.0
+    variable wire_width 0.4
+    variable wire_spacing 0.4
+    variable riser_offset 0.45
+    variable ring_clearance 0.8
+
     # placements by cell, each given in a CELL_layout.tcl of its own, and
     # the one of the cell being drawn
     variable placements {}
@@ -1580,8 +1588,12 @@ proc ::warpipe::magic::plan {sizes cell} {
     variable block_gap
     variable slot_pitch
     variable supplies
+    variable current
 
     select $cell
+    if {[dict exists $current kind]} {
+        return [assembly_plan $sizes $cell]
+    }
     set rows [setting rows]
     set rails [setting rails]
     set rail_roles [setting rail_roles]
@@ -2146,6 +2158,1050 @@ proc ::warpipe::magic::outline {placed shapes reached rails} {
     dict create bbox $bounds metal4 $blocked straps $reached rails $rails
 }
 
+# assemblies
+
+# A cell built of cells that are laid out and signed off on their own. They
+# stand whole in its top row, mirrored where the placement says, between a
+# vdd rail above and a vss rail below, each joined to both by its own rails.
+# Under the vss rail a channel of metal3 tracks runs over a bottom row of
+# unit arrays, a resistor line and MIM capacitor arrays, whose pins reach the
+# tracks by metal4 straps. Each port of a placed cell is reached in metal4
+# from its own channel, down through its bottom row, so that the metal4
+# passes over its metal2 tracks and metal3 straps. The quiet nets run
+# between vss shield tracks. The placement names the rows, the mirrored
+# cells, the capacitor pair of each array, the units in a column of an
+# array, the resistor roles in their order along the line, and the twins
+# and quiet nets of the channel.
+proc ::warpipe::magic::assembly {cell body} {
+    variable placements
+    set known {rows mirrored arrays array_rows resistors twins quiet}
+    if {[catch {dict size $body}]} {
+        fail "the placement of '$cell' is not a dict"
+    }
+    foreach key [dict keys $body] {
+        if {$key ni $known} {
+            fail "the placement of '$cell' has an unknown key '$key'"
+        }
+    }
+    foreach key {rows arrays resistors} {
+        if {![dict exists $body $key]} {
+            fail "the placement of '$cell' has no '$key'"
+        }
+    }
+    set defaults {mirrored {} array_rows 2 twins {} quiet {}}
+    dict set placements $cell [dict merge $defaults $body [list cell $cell kind assembly]]
+}
+
+proc ::warpipe::magic::overlaps {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    expr {$ax0 < $bx1 && $bx0 < $ax1 && $ay0 < $by1 && $by0 < $ay1}
+}
+
+proc ::warpipe::magic::grown {box margin} {
+    lassign $box x0 y0 x1 y1
+    list [expr {$x0 - $margin}] [expr {$y0 - $margin}] [expr {$x1 + $margin}] [expr {$y1 + $margin}]
+}
+
+# a block moved by dx and dy
+proc ::warpipe::magic::shifted {block dx dy} {
+    lassign [dict get $block bbox] x0 y0 x1 y1
+    dict set block bbox [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+    dict set block shapes [lmap shape [dict get $block shapes] {
+        lassign $shape layer x0 y0 x1 y1
+        list $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]
+    }]
+    dict set block instances [lmap instance [dict get $block instances] {
+        lassign $instance cell name x y orientation
+        list $cell $name [expr {$x + $dx}] [expr {$y + $dy}] $orientation
+    }]
+    dict set block pins [lmap pin [dict get $block pins] {
+        lassign $pin net x
+        list $net [expr {$x + $dx}]
+    }]
+    return $block
+}
+
+# Vias from metal1 up to metal4 at x, y under a metal4 strap that runs up to
+# top, the kit's smallest contacts under 0.4 um pads. The metal3 pad runs
+# on along the strap to the kit's least metal3 area.
+proc ::warpipe::magic::via_stack {x y top {from metal1}} {
+    variable wire_width
+    set half [expr {[units $wire_width] / 2}]
+    if {$from eq "metal1"} {
+        column_via $x $y
+        square_pad metal2 $x $y $half
+    }
+    via2 $x $y
+    paint metal3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half + [units 0.22]}]
+    via3 $x $y
+    paint metal4 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] $top
+}
+
+# The segments of a composed resistor from one end to the other, each as
+# its two nodes and its strips in parallel.
+proc ::warpipe::magic::chain {name strips} {
+    set groups {}
+    foreach strip $strips {
+        set p [dict get $strip pins p]
+        set m [dict get $strip pins m]
+        if {$p eq $m} {
+            fail "device '[dict get $strip name]' of '$name' has both ends on $p"
+        }
+        dict lappend groups [lsort [list $p $m]] $strip
+    }
+    set degree {}
+    foreach key [dict keys $groups] {
+        foreach node $key {
+            dict incr degree $node
+        }
+    }
+    set ends [dict keys [dict filter $degree value 1]]
+    if {[llength $ends] != 2 || [llength [dict keys [dict filter $degree script {node count} {expr {$count > 2}}]]] > 0} {
+        fail "the devices of '$name' are not segments in series"
+    }
+    set node [lindex [lsort $ends] 0]
+    set segments {}
+    set left $groups
+    while {[dict size $left] > 0} {
+        set found {}
+        dict for {key members} $left {
+            if {$node in $key} {
+                set found $key
+                break
+            }
+        }
+        if {$found eq ""} {
+            fail "the devices of '$name' are not segments in series"
+        }
+        set other [lsearch -inline -exact -not $found $node]
+        lappend segments [list $node $other [dict get $left $found]]
+        dict unset left $found
+        set node $other
+    }
+    return $segments
+}
+
+proc ::warpipe::magic::reversed_chain {segments} {
+    lmap segment [lreverse $segments] {
+        lassign $segment from to strips
+        list $to $from $strips
+    }
+}
+
+# the cut that splits the segments into two parts of strip counts as equal
+# as they can be, as the number of segments before it
+proc ::warpipe::magic::halving {segments} {
+    set total 0
+    foreach segment $segments {
+        incr total [llength [lindex $segment 2]]
+    }
+    set best 1
+    set before 0
+    set least $total
+    for {set i 0} {$i < [llength $segments] - 1} {incr i} {
+        incr before [llength [lindex $segments $i 2]]
+        if {abs($total - 2 * $before) < $least} {
+            set least [expr {abs($total - 2 * $before)}]
+            set best [expr {$i + 1}]
+        }
+    }
+    return $best
+}
+
+proc ::warpipe::magic::uniform {devices keys what} {
+    set first [lindex $devices 0]
+    foreach device $devices {
+        foreach key $keys {
+            if {[dict get $device $key] ne [dict get $first $key]} {
+                fail "device '[dict get $device name]' differs from '[dict get $first name]' in $key, and $what"
+            }
+        }
+    }
+}
+
+proc ::warpipe::magic::mean {values} {
+    expr {[tcl::mathop::+ 0.0 {*}$values] / [llength $values]}
+}
+
+# Lines of equal res_high_po strips, one kit cell of all of them, in a p+
+# tap ring on the net of the dummies. Each composed resistor lies in two
+# halves, one either side of the middle of the line at mirrored places, so
+# that both halves share one centroid, and its two sides (the resistor of
+# each half of the differential circuit) lie next to each other. The roles
+# follow each other outwards in the given order, and the dummies stand at
+# the ends. Within a half the segments run in series from strip to strip,
+# joined in metal1 at alternate heads, the end of the resistor on the outer
+# strip and the node between the halves on the inner one. A node reached on
+# a bottom head rises in metal2 over its own strip. Returns the block,
+# centred on x = 0 with its top edge at y = 0.
+proc ::warpipe::magic::resistor_line {strips roles centre targets} {
+    variable shapes {}
+    variable ring_width
+    variable wire_width
+    variable riser_offset
+    variable ring_clearance
+    variable supplies
+
+    uniform $strips {model w l} "a resistor line holds equal strips"
+    set first [lindex $strips 0]
+    set info [model $first]
+    set width [dict get $info width]
+    if {abs([size $first w] - $width) > 1e-9 * $width} {
+        fail "device '[dict get $first name]': [dict get $first model] is $width um wide, not [dict get $first w]"
+    }
+    if {[size $first l] < [dict get $info shortest] - 1e-9} {
+        fail "device '[dict get $first name]': length [dict get $first l] um is below [dict get $info shortest] um"
+    }
+    set length [even [size $first l]]
+
+    # composed resistors by role, dummies apart
+    set dummies {}
+    set composed {}
+    set sides {}
+    foreach strip $strips {
+        set role [expr {[dict exists $strip role] ? [dict get $strip role] : ""}]
+        if {$role eq "dummy"} {
+            lappend dummies $strip
+            continue
+        }
+        if {![dict exists $strip resistor]} {
+            fail "device '[dict get $strip name]' names no composed resistor"
+        }
+        set name [dict get $strip resistor]
+        if {![dict exists $composed $name]} {
+            dict lappend sides $role $name
+        }
+        dict lappend composed $name $strip
+    }
+    foreach role [dict keys $sides] {
+        if {$role ni $roles} {
+            fail "resistor role '$role' has no place in the lines"
+        }
+    }
+    foreach role $roles {
+        if {![dict exists $sides $role] || [llength [dict get $sides $role]] != 2} {
+            fail "resistor role '$role' does not have exactly two composed resistors, one for each side"
+        }
+    }
+    set nets [lsort -unique [concat {*}[lmap strip $strips {dict get $strip pins b}]]]
+    set ties [lsort -unique [concat {*}[lmap strip $dummies {dict values [dict get $strip pins]}]]]
+    if {[llength $nets] != 1 || [lindex $nets 0] ni $supplies} {
+        fail "the resistor strips lie on the substrate, one supply, not on [join $nets {, }]"
+    }
+    set tie [lindex $nets 0]
+    if {[llength $dummies] == 0 || [llength $dummies] % 2 != 0 || $ties ne [list $tie]} {
+        fail "the resistor lines need an even number of dummy strips with every pin on $tie"
+    }
+
+    # halves, each end turned towards its net
+    set pitch [expr {[units $width] + [units 0.48]}]
+    set count [llength $strips]
+    set halves {}
+    foreach role $roles {
+        foreach name [lsort -decreasing [dict get $sides $role]] {
+            set segments [chain $name [dict get $composed $name]]
+            if {[llength $segments] < 2} {
+                fail "composed resistor '$name' has one segment, which the line does not split into halves"
+            }
+            if {[turned $segments $targets $centre]} {
+                set segments [reversed_chain $segments]
+            }
+            set cut [halving $segments]
+            dict set halves $name [list [lrange $segments 0 $cut-1] [lrange $segments $cut end]]
+        }
+    }
+
+    # order along the line
+    set order {}
+    set half [expr {[llength $dummies] / 2}]
+    foreach dummy [lrange $dummies 0 $half-1] {
+        lappend order [list dummy $dummy]
+    }
+    foreach role $roles {
+        foreach name [lsort -decreasing [dict get $sides $role]] {
+            lappend order [list half [lindex [dict get $halves $name] 0]]
+        }
+    }
+    foreach role [lreverse $roles] {
+        foreach name [lsort [dict get $sides $role]] {
+            lappend order [list half [lindex [dict get $halves $name] 1]]
+        }
+    }
+    foreach dummy [lrange $dummies $half end] {
+        lappend order [list dummy $dummy]
+    }
+
+    set xs {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend xs [expr {int(round(($k - ($count - 1) / 2.0) * $pitch))}]
+    }
+    set head [expr {($length - [units 0.16]) / 2 + [units 1.08]}]
+    set metal_half [units 0.655]
+    set bar_half [units 0.2]
+    set riser [units $riser_offset]
+    set band [units $ring_width]
+    lassign [line_ring $first $count] rx ry
+    set top [expr {$ry + $band + [units 0.6]}]
+    set wire [expr {[units $wire_width] / 2}]
+
+    set pins {}
+    set k 0
+    foreach item $order {
+        lassign $item kind segments
+        if {$kind eq "dummy"} {
+            incr k
+            continue
+        }
+
+        # strips of each segment, the nodes at alternate heads
+        set spans {}
+        foreach segment $segments {
+            set n [llength [lindex $segment 2]]
+            lappend spans [list $k [expr {$k + $n - 1}]]
+            incr k $n
+        }
+        head_bar $xs $head {*}[lindex $spans 0] top
+        set side top
+        for {set i 1} {$i < [llength $spans]} {incr i} {
+            set side [expr {$side eq "top" ? "bottom" : "top"}]
+            head_bar $xs $head [lindex $spans $i-1 0] [lindex $spans $i 1] $side
+        }
+        set side [expr {$side eq "top" ? "bottom" : "top"}]
+        head_bar $xs $head {*}[lindex $spans end] $side
+
+        # the end nodes reach the channel from the outer strips
+        set terminals [list [list [lindex $segments 0 0] [lindex $spans 0 0] top] \
+            [list [lindex $segments end 1] [lindex $spans end 1] $side]]
+        foreach terminal $terminals {
+            lassign $terminal net strip at
+            set x [lindex $xs $strip]
+            if {$at eq "top"} {
+                set x [expr {$x - $riser}]
+                via_stack $x $head $top
+            } else {
+                set x [expr {$x + $riser}]
+                column_via $x -$head
+                paint metal2 [expr {$x - $wire}] [expr {-$head - $wire}] [expr {$x + $wire}] [expr {$head + $wire}]
+                via_stack $x $head $top metal2
+            }
+            lappend pins [list $net $x]
+        }
+    }
+
+    # dummies tied to the ring sides, the ring reached at both ends
+    set ends [list 0 [expr {$half - 1}] [expr {$count - 1}] [expr {$count - $half}]]
+    foreach {outer inner} $ends sign {-1 1} {
+        foreach y [list $head -$head] {
+            set x0 [expr {$sign < 0 ? -$rx - $band / 2 : [lindex $xs $inner] - $metal_half}]
+            set x1 [expr {$sign < 0 ? [lindex $xs $inner] + $metal_half : $rx + $band / 2}]
+            paint metal1 $x0 [expr {$y - $bar_half}] $x1 [expr {$y + $bar_half}]
+        }
+        set x [lindex $xs $outer]
+        via_stack $x [expr {$ry + $band / 2}] $top
+        lappend pins [list $tie $x]
+    }
+    ring $rx $ry n
+
+    set outer_x [expr {$rx + $band + [units 0.6]}]
+    set cell [setting cell]_resistors
+    set block [dict create name resistors bbox [list -$outer_x [expr {-$top}] $outer_x $top] \
+        shapes $shapes pins $pins \
+        cells [list $cell [list [dict get $info generator] \
+            [list w [format %.3f $width] l [microns $length] nx $count m 1 guard 0]]] \
+        instances [list [list $cell lines 0 0]]]
+    shifted $block 0 [expr {-$top}]
+}
+
+# True when a composed resistor must run from its last node to its first
+# for the end on the left to lie nearer the left. A quiet end decides
+# alone, so that the two sides of a resistor, each with a virtual ground
+# at one end, turn alike and that end stays short.
+proc ::warpipe::magic::turned {segments targets centre} {
+    set quiet [setting quiet]
+    set start [lindex $segments 0 0]
+    set end [lindex $segments end 1]
+    if {$start in $quiet && $end ni $quiet && [dict exists $targets $start]} {
+        return [expr {[dict get $targets $start] > $centre}]
+    }
+    if {$end in $quiet && $start ni $quiet && [dict exists $targets $end]} {
+        return [expr {[dict get $targets $end] < $centre}]
+    }
+    set here [dict exists $targets $start]
+    set there [dict exists $targets $end]
+    expr {($here && $there && [dict get $targets $start] > [dict get $targets $end])
+        || ($here && !$there && [dict get $targets $start] > $centre)
+        || (!$here && $there && [dict get $targets $end] < $centre)}
+}
+
+# the inner half sizes of the tap ring about a line of a count of strips
+proc ::warpipe::magic::line_ring {strip count} {
+    variable ring_clearance
+    set width [units [dict get [model $strip] width]]
+    set pitch [expr {$width + [units 0.48]}]
+    set head [expr {([even [size $strip l]] - [units 0.16]) / 2 + [units 1.08]}]
+    set rx [expr {int(round(($count - 1) / 2.0 * $pitch)) + $width / 2 + [units $ring_clearance]}]
+    set ry [expr {$head + [units 1.08] + [units $ring_clearance]}]
+    list [expr {$rx + $rx % 2}] [expr {$ry + $ry % 2}]
+}
+
+proc ::warpipe::magic::resistor_line_width {strip count} {
+    variable ring_width
+    lassign [line_ring $strip $count] rx
+    expr {2 * ($rx + [units $ring_width] + [units 0.6])}
+}
+
+# metal1 bar over the heads of strips k0 to k1 on one side
+proc ::warpipe::magic::head_bar {xs head k0 k1 side} {
+    set y [expr {$side eq "top" ? $head : -$head}]
+    paint metal1 [expr {[lindex $xs $k0] - [units 0.655]}] [expr {$y - [units 0.2]}] \
+        [expr {[lindex $xs $k1] + [units 0.655]}] [expr {$y + [units 0.2]}]
+}
+
+# A MIM capacitor array of two capacitors of equal unit count in columns of
+# the given number of units, with a dummy column at each end. The columns
+# stand in pairs A, B and B, A, the pairs in the order A, B, B, A again, so
+# that both capacitors share one centroid. The second column of each pair
+# is drawn mirrored, so that the bottom plate contacts of a pair face each
+# other and every capacitor faces only a capacitor of its own net, the
+# other side's top plate across a pair of pairs or a dummy, never a bottom
+# plate of the other side. The units of a column share a bottom plate, and
+# each column sends its top plate and its bottom plate to the channel in
+# metal4, the top plate along the kit's central contact strip. Unrelated
+# metal3 keeps the kit's 1.34 um from a capacitor, within the array and to
+# the channel above it. Returns the block, centred on x = 0 with its top
+# edge at y = 0.
+proc ::warpipe::magic::capacitor_array {name pair units dummies rows} {
+    variable shapes {}
+    variable mim_contact_width
+    variable wire_width
+
+    set all [concat [dict get $units [lindex $pair 0]] [dict get $units [lindex $pair 1]] $dummies]
+    uniform $all {model w l} "a capacitor array holds equal units"
+    set first [lindex $all 0]
+    set w [even [size $first w]]
+    set l [even [size $first l]]
+    if {$w < [units 2] || $l < [units 2] || $w > [units 30] || $l > [units 30]} {
+        fail "device '[dict get $first name]': MIM sides must lie within the kit's 2 um to 30 um"
+    }
+    set counts [lmap side $pair {llength [dict get $units $side]}]
+    if {[lindex $counts 0] != [lindex $counts 1] || [lindex $counts 0] % $rows != 0} {
+        fail "array '$name': [join $pair { and }] have [join $counts { and }] units, not equal counts in columns of $rows"
+    }
+    if {[llength $dummies] != 2 * $rows} {
+        fail "array '$name' needs [expr {2 * $rows}] dummy units, a column at each end, and has [llength $dummies]"
+    }
+    foreach dummy $dummies {
+        if {[dict get $dummy pins c0] ne [dict get $dummy pins c1]} {
+            fail "dummy '[dict get $dummy name]' has its plates on two nets"
+        }
+    }
+
+    # columns as units and mirroring, the dummies turned to face the array
+    # with their capacitors
+    set pairs [expr {[lindex $counts 0] / $rows}]
+    set order [list [list [lrange $dummies 0 $rows-1] 1]]
+    set taken {0 0}
+    for {set i 0} {$i < $pairs} {incr i} {
+        set sides [expr {$i % 4 == 0 || $i % 4 == 3 ? {0 1} : {1 0}}]
+        foreach side $sides mirrored {0 1} {
+            set start [expr {[lindex $taken $side] * $rows}]
+            lappend order [list [lrange [dict get $units [lindex $pair $side]] $start [expr {$start + $rows - 1}]] $mirrored]
+            lset taken $side [expr {[lindex $taken $side] + 1}]
+        }
+    }
+    lappend order [list [lrange $dummies $rows end] 0]
+
+    # The kit centres its cell on the bottom plate, the capacitor 0.73 um
+    # towards the far side from its contact column.
+    set plate_x [expr {$w / 2 + [units 0.93]}]
+    set plate_y [expr {$l / 2 + [units 0.2]}]
+    set centre [units 0.73]
+    set contact [expr {$plate_x - [units 0.26]}]
+    set facing [expr {2 * $plate_x + [units 0.5]}]
+    set apart [expr {$w + [units 3.0]}]
+    set step [expr {$l + [units 1.0]}]
+    set top [expr {$l / 2 + [units 1.34]}]
+    set wire [expr {[units $wire_width] / 2}]
+    set strip [expr {min([units $mim_contact_width], $w - [units 0.4])}]
+    set cover [expr {100.0 * $strip / ($w - [units 0.4])}]
+    set cell [setting cell]_unit
+    set instances {}
+    set pins {}
+    set xs {}
+    set x 0
+    set previous 1
+    foreach column $order {
+        lassign $column members mirrored
+        if {[llength $xs] > 0} {
+            incr x [expr {!$previous && $mirrored ? $facing : $apart}]
+        }
+        lappend xs $x
+        set previous $mirrored
+    }
+    set shift [expr {([lindex $xs 0] + [lindex $xs end]) / 2}]
+    set low [expr {-($rows - 1) * $step}]
+    foreach column $order x $xs {
+        lassign $column members mirrored
+        set x [expr {$x - $shift}]
+        set sign [expr {$mirrored ? -1 : 1}]
+        set j 0
+        foreach unit $members {
+            set y [expr {-$j * $step}]
+            lappend instances [list $cell [dict get $unit name] $x $y [expr {$mirrored ? "h" : ""}]]
+            if {$j > 0} {
+                paint metal3 [expr {$x - $plate_x}] [expr {$y + $plate_y - [units 0.02]}] \
+                    [expr {$x + $plate_x}] [expr {$y + $step - $plate_y + [units 0.02]}]
+            }
+            incr j
+        }
+        set unit [lindex $members 0]
+        foreach key {c0 c1} offset [list [expr {-$sign * $centre}] [expr {$sign * $contact}]] {
+            set at [expr {$x + $offset}]
+            paint metal4 [expr {$at - $wire}] $low [expr {$at + $wire}] $top
+            lappend pins [list [dict get $unit pins $key] $at]
+        }
+    }
+    set outer_x [expr {([lindex $xs end] - [lindex $xs 0]) / 2 + $plate_x + [units 0.6]}]
+    set outer_y [expr {($rows - 1) * $step + $plate_y + [units 0.6]}]
+    set block [dict create name $name bbox [list -$outer_x -$outer_y $outer_x $top] \
+        shapes $shapes pins $pins instances $instances \
+        cells [list $cell [list sky130_fd_pr__cap_mim_m3_1 \
+            [list w [microns $w] l [microns $l] m 1 ccov [format %.6g $cover]]]]]
+    shifted $block 0 [expr {-$top}]
+}
+
+# A metal4 way from a port's track in a placed cell down to the cell's bottom
+# edge, in the cell's own coordinates: a via3 on one of the net's straps where
+# it meets its track, metal4 along the track to a free column and down from
+# there. The column is the nearest to a strap that keeps clear of the given
+# metal4 boxes and of the forbidden columns. Returns the strap's x, the
+# column and the track.
+proc ::warpipe::magic::reach {plan net blocked forbidden} {
+    variable wire_width
+    variable wire_spacing
+    set half [expr {[units $wire_width] / 2}]
+    set space [units $wire_spacing]
+    set bottom [expr {[lindex [dict get $plan bbox] 1] - $space}]
+    set step [units 0.05]
+    set limit [units 80]
+    set best {}
+    foreach strap [dict get $plan straps] {
+        lassign $strap strap_net x track
+        if {$strap_net ne $net} {
+            continue
+        }
+        for {set k 0} {$k * $step <= 2 * $limit} {incr k} {
+            set offset [expr {($k + 1) / 2 * $step * ($k % 2 ? 1 : -1)}]
+            if {$best ne "" && abs($offset) >= [lindex $best 0]} {
+                break
+            }
+            set column [expr {$x + $offset}]
+            set ways [list \
+                [list [expr {$column - $half}] $bottom [expr {$column + $half}] [expr {$track + $half}]] \
+                [list [expr {min($x, $column) - $half}] [expr {$track - $half}] \
+                    [expr {max($x, $column) + $half}] [expr {$track + $half}]]]
+            set clear 1
+            foreach way $ways {
+                foreach box $blocked {
+                    if {[overlaps [grown $way $space] $box]} {
+                        set clear 0
+                        break
+                    }
+                }
+            }
+            foreach column_taken $forbidden {
+                if {abs($column - $column_taken) < 2 * $half + $space} {
+                    set clear 0
+                }
+            }
+            if {$clear} {
+                set best [list [expr {abs($offset)}] $x $column $track]
+                break
+            }
+        }
+    }
+    if {$best eq ""} {
+        fail "net '$net' finds no metal4 way down within [microns $limit] um of its straps"
+    }
+    lrange $best 1 end
+}
+
+proc ::warpipe::magic::assembly_plan {sizes cell} {
+    variable cell_gap
+    variable array_gap
+    variable supplies
+    variable wire_width
+    variable wire_spacing
+    variable channel_margin
+    variable track_spacing
+    variable track_width
+    variable supply_track_width
+    variable rail_width
+    variable rail_spacing
+
+    if {![dict exists $sizes $cell ports] || ![dict exists $sizes $cell devices]} {
+        fail "the sizes hold no $cell with ports and devices"
+    }
+    set ports [dict get $sizes $cell ports]
+
+    # placed cells, resistor strips and capacitor units
+    set placed {}
+    set strips {}
+    set units {}
+    set unit_dummies {}
+    set names {}
+    foreach device [dict get $sizes $cell devices] {
+        foreach key {name model pins} {
+            if {![dict exists $device $key]} {
+                fail "a device has no '$key': $device"
+            }
+        }
+        set name [dict get $device name]
+        if {$name in $names} {
+            fail "device '$name' is given twice"
+        }
+        lappend names $name
+        set model [dict get $device model]
+        if {[dict exists $sizes $model] && $model ne $cell} {
+            if {[lsort [dict keys [dict get $device pins]]] ne [lsort [dict get $sizes $model ports]]} {
+                fail "device '$name': pins [dict keys [dict get $device pins]] are not the ports of $model"
+            }
+            dict set placed $name $device
+            continue
+        }
+        set kind [dict get [model $device] kind]
+        set wanted [dict get {mos {b d g s} resistor {b m p} mim {c0 c1}} $kind]
+        if {[lsort [dict keys [dict get $device pins]]] ne $wanted} {
+            fail "device '$name': pins [dict get $device pins] are not the $kind pins $wanted"
+        }
+        switch -- $kind {
+            resistor {
+                lappend strips $device
+            }
+            mim {
+                if {[dict exists $device role] && [dict get $device role] eq "dummy"} {
+                    lappend unit_dummies $device
+                } elseif {[dict exists $device capacitor]} {
+                    dict lappend units [dict get $device capacitor] $device
+                } else {
+                    fail "device '$name' names no composed capacitor"
+                }
+            }
+            default {
+                fail "device '$name': a $kind device is drawn only in a cell of its own"
+            }
+        }
+    }
+
+    # the plans of the placed cells, each from its own placement
+    set plans {}
+    foreach device [dict values $placed] {
+        set model [dict get $device model]
+        if {![dict exists $plans $model]} {
+            dict set plans $model [plan $sizes $model]
+        }
+    }
+    select $cell
+    set rows [setting rows]
+    foreach row {top bottom} {
+        if {![dict exists $rows $row]} {
+            fail "the placement of '$cell' has no $row row"
+        }
+    }
+    foreach name [dict keys $placed] {
+        if {$name ni [dict get $rows top]} {
+            fail "cell '$name' has no place in the top row"
+        }
+    }
+    set arrays [setting arrays]
+    set bottom [dict get $rows bottom]
+    foreach name $bottom {
+        if {$name ne "resistors" && ![dict exists $arrays $name]} {
+            fail "block '$name' of the bottom row is neither the resistors nor an array"
+        }
+    }
+    foreach capacitor [dict keys $units] {
+        if {$capacitor ni [concat {*}[dict values $arrays]]} {
+            fail "capacitor '$capacitor' has no place in an array"
+        }
+    }
+    if {[llength $strips] > 0 && "resistors" ni $bottom} {
+        fail "the resistor strips have no place in the bottom row"
+    }
+
+    # top row, bottoms aligned, centred on x = 0
+    set gap [units $cell_gap]
+    set x 0
+    set top {}
+    foreach name [dict get $rows top] {
+        if {![dict exists $placed $name]} {
+            fail "cell '$name' of the top row is not in the sizes"
+        }
+        set device [dict get $placed $name]
+        set model [dict get $device model]
+        set mirrored [expr {$name in [setting mirrored]}]
+        lassign [dict get $plans $model bbox] x0 y0 x1 y1
+        if {$mirrored} {
+            lassign [list [expr {-$x1}] [expr {-$x0}]] x0 x1
+        }
+        set origin [expr {$x - $x0}]
+        lappend top [dict create name $name model $model mirrored $mirrored x $origin \
+            pins [dict get $device pins]]
+        set x [expr {$origin + $x1 + $gap}]
+    }
+    set shift [expr {($x - $gap) / 2}]
+    set top [lmap entry $top {dict set entry x [expr {[dict get $entry x] - $shift}]}]
+
+    # where each net meets the placed cells
+    set targets {}
+    set spots {}
+    foreach entry $top {
+        set sign [expr {[dict get $entry mirrored] ? -1 : 1}]
+        foreach strap [dict get $plans [dict get $entry model] straps] {
+            lassign $strap net x
+            if {[dict exists $entry pins $net]} {
+                dict lappend spots [dict get $entry pins $net] [expr {[dict get $entry x] + $sign * $x}]
+            }
+        }
+    }
+    dict for {net xs} $spots {
+        dict set targets $net [mean $xs]
+    }
+
+    # bottom row blocks, each as near the mean of its top plates' nets as
+    # the blocks before it allow, the resistors between their neighbours
+    set dummies $unit_dummies
+    set rows_per [setting array_rows]
+    set blocks {}
+    foreach name $bottom {
+        if {$name eq "resistors"} {
+            lappend blocks [list $name [resistor_line_width [lindex $strips 0] [llength $strips]] {}]
+            continue
+        }
+        set pair [dict get $arrays $name]
+        set taken [lrange $dummies 0 [expr {2 * $rows_per - 1}]]
+        set dummies [lrange $dummies [expr {2 * $rows_per}] end]
+        foreach capacitor $pair {
+            if {![dict exists $units $capacitor]} {
+                fail "array '$name': capacitor '$capacitor' is not in the sizes"
+            }
+        }
+        set block [capacitor_array $name $pair $units $taken $rows_per]
+        lassign [dict get $block bbox] x0 y0 x1 y1
+        set nets [lmap capacitor $pair {dict get [lindex [dict get $units $capacitor] 0] pins c0}]
+        set wanted [lmap net $nets {expr {[dict exists $targets $net] ? [dict get $targets $net] : [continue]}}]
+        lappend blocks [list $name [expr {$x1 - $x0}] $block [expr {[llength $wanted] ? [mean $wanted] : ""}]]
+    }
+    if {[llength $dummies] > 0} {
+        fail "[llength $dummies] dummy capacitor units are left over, the arrays take [expr {2 * $rows_per}] each"
+    }
+    set gap [units $array_gap]
+    set count [llength $blocks]
+    set wants {}
+    for {set i 0} {$i < $count} {incr i} {
+        set want [lindex $blocks $i 3]
+        if {$want eq ""} {
+            set near [lmap other $blocks {expr {[lindex $other 3] ne "" ? [lindex $other 3] : [continue]}}]
+            set want [expr {[llength $near] ? [mean $near] : 0}]
+        }
+        lappend wants $want
+    }
+    set places {}
+    set edge {}
+    foreach entry $blocks want $wants {
+        set width [lindex $entry 1]
+        set x [expr {int(round($want))}]
+        if {$edge ne "" && $x - $width / 2 < $edge + $gap} {
+            set x [expr {$edge + $gap + $width / 2}]
+        }
+        lappend places $x
+        set edge [expr {$x + $width - $width / 2}]
+    }
+    set lower {}
+    foreach entry $blocks x $places {
+        lassign $entry name width block
+        if {$name eq "resistors"} {
+            set block [resistor_line $strips [setting resistors] $x $targets]
+        }
+        lappend lower [shifted $block $x 0]
+    }
+
+    # pins of the bottom row, where no reach may come down
+    set pins {}
+    foreach block $lower {
+        foreach pin [dict get $block pins] {
+            lappend pins $pin
+        }
+    }
+    set columns [lmap pin $pins {lindex $pin 1}]
+
+    # reaches of the ports of each placed cell
+    set reaches {}
+    foreach entry $top {
+        set plan [dict get $plans [dict get $entry model]]
+        set sign [expr {[dict get $entry mirrored] ? -1 : 1}]
+        set origin [dict get $entry x]
+        set forbidden [lmap x $columns {expr {$sign * ($x - $origin)}}]
+        set blocked [dict get $plan metal4]
+        dict for {port net} [dict get $entry pins] {
+            if {$port in $supplies} {
+                continue
+            }
+            lassign [reach $plan $port $blocked $forbidden] strap column track
+            set half [expr {[units $wire_width] / 2}]
+            lappend blocked [list [expr {min($strap, $column) - $half}] [expr {$track - $half}] \
+                [expr {max($strap, $column) + $half}] [expr {$track + $half}]] \
+                [list [expr {$column - $half}] [lindex [dict get $plan bbox] 1] [expr {$column + $half}] $track]
+            lappend forbidden $column
+            lappend reaches [list $net [expr {$origin + $sign * $strap}] [expr {$origin + $sign * $column}] \
+                $track [dict get $entry name]]
+        }
+    }
+
+    # channel tracks, the supplies on rails of their own
+    set straps {}
+    foreach pin $pins {
+        lassign $pin net x
+        if {$net ni $supplies} {
+            lappend straps [list $net $x bottom]
+        }
+    }
+    foreach reach $reaches {
+        lappend straps [list [lindex $reach 0] [lindex $reach 2] top]
+    }
+    lassign $supplies vdd vss
+    set tracks [shielded [tracks $straps] $vss]
+
+    set shapes {}
+    set places_of {}
+    set shields {}
+    set half [expr {[units $wire_width] / 2}]
+    set y [units $channel_margin]
+    set track_y {}
+    foreach track_row $tracks {
+        lassign $track_row height items
+        set middle [expr {$y + $height / 2}]
+        foreach item $items {
+            lassign $item net lo hi
+            set half_height [expr {[units $track_width] / 2}]
+            lappend shapes [list metal3 $lo [expr {$middle - $half_height}] $hi [expr {$middle + $half_height}]]
+            if {$net eq $vss} {
+                lappend shields [list $lo $hi $middle]
+                continue
+            }
+            dict set track_y $net $middle
+            dict set places_of $net [list metal3 $lo [expr {$middle - $half_height}] \
+                [expr {min($hi, $lo + [units 0.4])}] [expr {$middle + $half_height}]]
+        }
+        set y [expr {$y + $height + [units $track_spacing]}]
+    }
+    set channel_top [expr {$y - [units $track_spacing] + [units $channel_margin]}]
+
+    # rails: vss over the channel, the top row above it, vdd over the top row
+    set left [tcl::mathfunc::min {*}[lmap block $lower {lindex [dict get $block bbox] 0}] \
+        {*}[lmap entry $top {expr {[dict get $entry x] + [lindex [cell_box $plans $entry] 0]}}]]
+    set right [tcl::mathfunc::max {*}[lmap block $lower {lindex [dict get $block bbox] 2}] \
+        {*}[lmap entry $top {expr {[dict get $entry x] + [lindex [cell_box $plans $entry] 2]}}]]
+    set vss_low $channel_top
+    set vss_high [expr {$vss_low + [units $rail_width]}]
+    set base [expr {$vss_high + [units $rail_spacing]}]
+    set row_top $base
+    foreach entry $top {
+        lassign [cell_box $plans $entry] x0 y0 x1 y1
+        set row_top [expr {max($row_top, $base + $y1 - $y0)}]
+    }
+    set vdd_low [expr {$row_top + [units $rail_spacing]}]
+    set vdd_high [expr {$vdd_low + [units $rail_width]}]
+    lappend shapes [list metal3 $left $vss_low $right $vss_high] [list metal3 $left $vdd_low $right $vdd_high]
+    set middle [expr {($left + $right) / 2}]
+    dict set places_of $vss [list metal3 [expr {$middle - [units 0.2]}] $vss_low [expr {$middle + [units 0.2]}] $vss_high]
+    dict set places_of $vdd [list metal3 [expr {$middle - [units 0.2]}] $vdd_low [expr {$middle + [units 0.2]}] $vdd_high]
+
+    # placed cells and their rails joined to the rails of this cell
+    set instances {}
+    set subcells {}
+    set top [lmap entry $top {
+        lassign [dict get $plans [dict get $entry model] bbox] x0 y0 x1 y1
+        dict set entry dy [expr {$base - $y0}]
+    }]
+    foreach entry $top {
+        set model [dict get $entry model]
+        set dy [dict get $entry dy]
+        set sign [expr {[dict get $entry mirrored] ? -1 : 1}]
+        set dx [dict get $entry x]
+        lappend instances [list $model [dict get $entry name] $dx $dy [expr {$sign < 0 ? "h" : ""}]]
+        if {$model ni $subcells} {
+            lappend subcells $model
+        }
+        lassign [dict get $plans $model bbox] x0 y0 x1 y1
+        foreach supply $supplies edge [list $y1 $y0] side {top bottom} {
+            set port [lsearch -inline -exact [dict keys [dict get $entry pins]] $supply]
+            if {$port eq "" || [dict get $entry pins $port] ne $supply} {
+                fail "cell '[dict get $entry name]' has no port $supply on $supply"
+            }
+            if {![dict exists $plans $model rails $supply]
+                    || [lindex [dict get $plans $model rails $supply] [expr {$side eq "top" ? 3 : 1}]] != $edge} {
+                fail "cell '[dict get $entry name]' has no $supply rail along its $side edge"
+            }
+        }
+        dict for {net box} [dict get $plans $model rails] {
+            set filter_net [dict get $entry pins $net]
+            lassign $box rx0 ry0 rx1 ry1
+            set rx0 [expr {$dx + $sign * $rx0}]
+            set rx1 [expr {$dx + $sign * $rx1}]
+            if {$filter_net eq $vss} {
+                lappend shapes [list metal3 [expr {min($rx0, $rx1)}] $vss_high [expr {max($rx0, $rx1)}] [expr {$dy + $ry0}]]
+            } elseif {$filter_net eq $vdd} {
+                lappend shapes [list metal3 [expr {min($rx0, $rx1)}] [expr {$dy + $ry1}] [expr {max($rx0, $rx1)}] $vdd_low]
+            } else {
+                fail "cell '[dict get $entry name]' has a rail on '$filter_net', which is no supply here"
+            }
+        }
+    }
+
+    # reaches, each down from its cell's track to its track here
+    set size [units 0.28]
+    foreach reach $reaches {
+        lassign $reach net strap column track name
+        foreach candidate $top {
+            if {[dict get $candidate name] eq $name} {
+                set entry $candidate
+            }
+        }
+        set y [expr {[dict get $entry dy] + $track}]
+        set end [dict get $track_y $net]
+        lappend shapes [list via3 [expr {$strap - [units 0.16]}] [expr {$y - [units 0.16]}] \
+                [expr {$strap + [units 0.16]}] [expr {$y + [units 0.16]}]] \
+            [list metal4 [expr {min($strap, $column) - $half}] [expr {$y - $half}] \
+                [expr {max($strap, $column) + $half}] [expr {$y + $half}]] \
+            [list metal4 [expr {$column - $half}] [expr {$end - $half}] [expr {$column + $half}] [expr {$y + $half}]] \
+            [list via3 [expr {$column - [units 0.16]}] [expr {$end - [units 0.16]}] \
+                [expr {$column + [units 0.16]}] [expr {$end + [units 0.16]}]]
+    }
+
+    # shields up to the vss rail near both ends, in columns that no strap takes
+    set taken [concat $columns [lmap reach $reaches {lindex $reach 2}]]
+    foreach shield $shields {
+        lassign $shield lo hi y
+        set found 0
+        foreach from [list $lo $hi] step [list [units 0.05] [units -0.05]] {
+            for {set x [expr {$from + $step * 8}]} {$x > $lo && $x < $hi} {incr x $step} {
+                set clear 1
+                foreach column $taken {
+                    if {abs($x - $column) < 2 * $half + [units $wire_spacing]} {
+                        set clear 0
+                        break
+                    }
+                }
+                if {$clear} {
+                    lappend taken $x
+                    lappend pins [list $vss $x $y]
+                    incr found
+                    break
+                }
+            }
+        }
+        if {$found == 0} {
+            fail "a shield track from [microns $lo] um to [microns $hi] um finds no free column up to the $vss rail"
+        }
+    }
+
+    # straps of the bottom row and of the shields, the supplies up to their rail
+    foreach pin $pins {
+        lassign $pin net x from
+        if {$from eq ""} {
+            set from 0
+        }
+        if {$net eq $vss} {
+            lappend shapes [list metal4 [expr {$x - $half}] [expr {$from - $half}] [expr {$x + $half}] [expr {$vss_high - [units 0.2]}]]
+            set cuts [list [expr {$vss_low + [units 0.6]}] [expr {($vss_low + $vss_high) / 2}] [expr {$vss_high - [units 0.6]}]]
+            if {$from > 0} {
+                lappend cuts $from
+            }
+            foreach y $cuts {
+                lappend shapes [list via3 [expr {$x - [units 0.16]}] [expr {$y - [units 0.16]}] \
+                    [expr {$x + [units 0.16]}] [expr {$y + [units 0.16]}]]
+            }
+            continue
+        }
+        if {$net in $supplies} {
+            fail "the bottom row reaches '$net', which has no rail over the channel"
+        }
+        set end [dict get $track_y $net]
+        lappend shapes [list metal4 [expr {$x - $half}] 0 [expr {$x + $half}] [expr {$end + $half}]] \
+            [list via3 [expr {$x - [units 0.16]}] [expr {$end - [units 0.16]}] \
+                [expr {$x + [units 0.16]}] [expr {$end + [units 0.16]}]]
+    }
+
+    # bottom row blocks, the kit devices of each a cell of their own
+    set cells {}
+    foreach block $lower {
+        dict for {device_cell generator} [dict get $block cells] {
+            dict set cells $device_cell $generator
+        }
+        lappend instances {*}[dict get $block instances]
+        lappend shapes {*}[dict get $block shapes]
+    }
+
+    # one label for each net, ports numbered in port order
+    foreach port $ports {
+        if {![dict exists $places_of $port]} {
+            fail "port '$port' is not connected to any device"
+        }
+    }
+    set labels {}
+    dict for {net place} $places_of {
+        lappend labels [list $net [expr {[lsearch $ports $net] + 1}] {*}$place]
+    }
+    set labels [lsort -integer -index 1 [lsort -index 0 $labels]]
+    set numbered [lmap label $labels {expr {[lindex $label 1] > 0 ? $label : [continue]}}]
+    set plain [lmap label $labels {expr {[lindex $label 1] == 0 ? $label : [continue]}}]
+    dict create cell $cell cells $cells instances $instances shapes $shapes \
+        labels [concat $numbered $plain] subcells $subcells
+}
+
+# Free rows beside quiet rows turned into shield tracks on the given net,
+# each 0.8 um longer at both ends than the quiet tracks beside it, so that
+# the quiet nets couple to no other net along the channel.
+proc ::warpipe::magic::shielded {rows net} {
+    set quiet [setting quiet]
+    set result {}
+    set count [llength $rows]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $rows $i] height items
+        if {[llength $items] == 0} {
+            set ends {}
+            foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+                if {$j < 0 || $j >= $count} {
+                    continue
+                }
+                foreach item [lindex $rows $j 1] {
+                    lassign $item other lo hi
+                    if {$other in $quiet} {
+                        lappend ends $lo $hi
+                    }
+                }
+            }
+            if {[llength $ends] > 0} {
+                set items [list [list $net [expr {[tcl::mathfunc::min {*}$ends] - [units 0.8]}] \
+                    [expr {[tcl::mathfunc::max {*}$ends] + [units 0.8]}]]]
+            }
+        }
+        lappend result [list $height $items]
+    }
+    return $result
+}
+
+# the outline of a placed cell as it stands, mirrored or not
+proc ::warpipe::magic::cell_box {plans entry} {
+    lassign [dict get $plans [dict get $entry model] bbox] x0 y0 x1 y1
+    if {[dict get $entry mirrored]} {
+        return [list [expr {-$x1}] $y0 [expr {-$x0}] $y1]
+    }
+    list $x0 $y0 $x1 $y1
+}
+
 # the Magic script
 
 proc ::warpipe::magic::script {plan} {
@@ -2216,6 +3272,13 @@ proc write_gds {output cell} {
     dict for {cell generator} [dict get $plan cells] {
         lassign $generator name parameters
         append text "    device $cell $name [list $parameters]\n"
+    }
+    if {[dict exists $plan subcells]} {
+        append text "\n    # cells laid out and signed off on their own, kept as they are\n"
+        append text "    gds readonly true\n"
+        foreach subcell [dict get $plan subcells] {
+            append text "    gds read \[file join \$::output $subcell.gds\]\n"
+        }
     }
     set top [dict get $plan cell]
     append text "\n    cellname create $top\n    load $top\n\n    # placement\n"

@@ -48,6 +48,9 @@ build/gds/%.gds: build/layout/%.tcl
 	$(MAGIC) $< </dev/null
 	test -s $@
 
+# the filter reads the op-amp and bias cells from their own GDS
+build/gds/residue_filter.gds: build/gds/opamp.gds build/gds/bias.gds
+
 # committed copies of the generated views
 views: schematic layout
 	cp build/xschem/*.sch build/xschem/*.sym xschem/

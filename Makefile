@@ -5,7 +5,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 SPEC = spec/stage1.spec
-CELLS = opamp bias
+CELLS = opamp bias residue_filter
 SCHEMATICS = $(CELLS:%=build/xschem/%.sch) $(CELLS:%=build/xschem/%.sym)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 SIZE_LIB = $(addprefix lib/warpipe/,warpipe.tcl files.tcl spec.tcl gmid.tcl opamp.tcl bias.tcl)

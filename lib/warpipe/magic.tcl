@@ -2121,9 +2121,9 @@ proc ::warpipe::magic::assemble {blocks tracks ports} {
         labels [concat $numbered $plain]] [outline $placed $shapes $reached $rail_boxes]
 }
 
-# What a cell that places this one needs to know of it: its outline, the
-# metal4 and MIM boxes that its own metal4 must keep clear of, each strap as
-# its net, x and track, and the rails.
+# What a cell that places this one needs to know of it, which is its
+# outline, the metal4 and MIM boxes that its own metal4 must keep clear of,
+# each strap as its net, x and track, and the rails.
 proc ::warpipe::magic::outline {placed shapes reached rails} {
     set boxes {}
     set blocked {}
@@ -2672,9 +2672,9 @@ proc ::warpipe::magic::capacitor_array {name pair units dummies rows} {
 }
 
 # A metal4 way from a port's track in a placed cell down to the cell's bottom
-# edge, in the cell's own coordinates: a via3 on one of the net's straps where
-# it meets its track, metal4 along the track to a free column and down from
-# there. The column is the nearest to a strap that keeps clear of the given
+# edge, in the cell's own coordinates. A via3 lands on one of the net's
+# straps where it meets its track, and metal4 runs along the track to a free
+# column and down from there. The column is the nearest to a strap that keeps clear of the given
 # metal4 boxes and of the forbidden columns. Returns the strap's x, the
 # column and the track.
 proc ::warpipe::magic::reach {plan net blocked forbidden} {
@@ -2998,7 +2998,7 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
     }
     set channel_top [expr {$y - [units $track_spacing] + [units $channel_margin]}]
 
-    # rails: vss over the channel, the top row above it, vdd over the top row
+    # vss rail over the channel, the top row, vdd rail over the top row
     set left [tcl::mathfunc::min {*}[lmap block $lower {lindex [dict get $block bbox] 0}] \
         {*}[lmap entry $top {expr {[dict get $entry x] + [lindex [cell_box $plans $entry] 0]}}]]
     set right [tcl::mathfunc::max {*}[lmap block $lower {lindex [dict get $block bbox] 2}] \

@@ -5,7 +5,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 SPEC = spec/stage1.spec
-CELLS = opamp bias
+CELLS = opamp bias residue_filter
 SCHEMATICS = $(CELLS:%=build/xschem/%.sch) $(CELLS:%=build/xschem/%.sym)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 SIZE_LIB = $(addprefix lib/warpipe/,warpipe.tcl files.tcl spec.tcl gmid.tcl opamp.tcl bias.tcl filter.tcl)
@@ -47,6 +47,9 @@ gds: $(CELLS:%=build/gds/%.gds)
 build/gds/%.gds: build/layout/%.tcl
 	$(MAGIC) $< </dev/null
 	test -s $@
+
+# the filter reads the op-amp and bias cells from their own GDS
+build/gds/residue_filter.gds: build/gds/opamp.gds build/gds/bias.gds
 
 # committed copies of the generated views
 views: schematic layout

@@ -19,11 +19,12 @@ namespace eval ::warpipe::filter {
         strip_ends_um       3
         longest_unit_um     40
         unit_step_um        0.25
+        least_in_series     2
         most_in_series      64
         most_in_parallel    32
         most_in_remainder   12
-        resistor_lines      2
-        capacitor_dummies   12
+        resistor_lines      1
+        capacitor_dummies   8
         predistortion_steps 100
         predistortion_tolerance 1e-7
     }
@@ -233,11 +234,13 @@ proc ::warpipe::filter::strip_sigma {mismatch w l} {
 }
 
 # Segments in series, n_j groups of k_j strips in parallel each, for a
-# value of x unit strips. Relative sigma of the whole is the strip's times
+# value of x unit strips. The layout splits each resistor into halves
+# between its groups, so at least least_in_series groups are wanted. Relative sigma of the whole is the strip's times
 # sqrt(sum n/k^3) / sum n/k. The composition of fewest strips within the
 # tolerance and the sigma target is returned, or "" when none is.
 proc ::warpipe::filter::compose {x strip_sigma sigma_target tolerance} {
     variable plan
+    set least_series [dict get $plan least_in_series]
     set most_series [dict get $plan most_in_series]
     set most_parallel [dict get $plan most_in_parallel]
     set most_remainder [dict get $plan most_in_remainder]
@@ -269,7 +272,7 @@ proc ::warpipe::filter::compose {x strip_sigma sigma_target tolerance} {
                 incr strips [expr {$n * $k}]
                 incr series $n
             }
-            if {$value == 0 || $series > $most_series} {
+            if {$value == 0 || $series < $least_series || $series > $most_series} {
                 continue
             }
             set error [expr {$value / $x - 1}]

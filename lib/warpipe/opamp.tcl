@@ -86,7 +86,7 @@ namespace eval ::warpipe::opamp {
         ugf_margin      1.32
         pole_ratio      1.25
         zero_ratio      0.7
-        output_pf       0.12
+        output_pf       0.09
         x1_extra_pf     0.08
         cascode_vds     0.15
         replica_ua      6

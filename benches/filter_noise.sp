@@ -34,6 +34,11 @@ cloadn outn 0 {load_pf * 1e-12}
 * ngspice 45 has no noise analysis with KLU
 .options sparse
 
+* Both op-amps start at the common mode. Without this the operating point
+* of the extracted cell needs gmin stepping, which takes twice as long.
+.nodeset v(outp)=0.9 v(outn)=0.9 v(sump)=0.9 v(sumn)=0.9
++ v(xdut.o1p)=0.9 v(xdut.o1n)=0.9 v(xdut.s2p)=0.9 v(xdut.s2n)=0.9
+
 .control
 set num_threads=1
 set wr_singlescale

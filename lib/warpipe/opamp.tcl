@@ -79,14 +79,14 @@ namespace eval ::warpipe::opamp {
         sink_gm_id      10
         mirror_l        1
         mirror_gm_id    15.9
-        cmfb_ratio      1.5
+        cmfb_ratio      1.25
         cmfb_l          0.5
         cmfb_gm_id      15.7
         cmfb_load_gm_id 9.6
-        ugf_margin      1.32
+        ugf_margin      1.38
         pole_ratio      1.25
         zero_ratio      0.7
-        output_pf       0.09
+        output_pf       0.06
         x1_extra_pf     0.08
         cascode_vds     0.15
         replica_ua      6

@@ -41,7 +41,7 @@ The ibias port is the bias diode mb itself, about 0.61 V to 0.72 V over the
 corners, so the plain pfet mirror outputs of the bias cell that feed it keep
 about 0.9 V of V_SD at 1.62 V.
 
-The nulling zero lies below the output pole, at 0.72 of it. Between the zero
+The nulling zero lies below the output pole, at 0.7 of it. Between the zero
 and the output pole the loop gain falls more slowly, so the Miller capacitor
 can be larger for the same unity-gain frequency. At the cold corners the input
 pair's gm is highest and the second stage carries the least current, because
@@ -79,9 +79,13 @@ Sizing
 ``bin/warpipe size`` reads the specification and the tt tables of
 ``bin/warpipe tables``. The tail current is a fixed multiple of ibias, and
 each device width follows from its current and a chosen gm/ID at a chosen
-length (the ``plan`` in ``lib/warpipe/opamp.tcl``). The Miller capacitor is
-set by gm1 and a unity-gain target at tt that lies above the op-amp's 200 MHz
-by ``ugf_margin``. The drivers' current density is read off the table at the
+length (the ``plan`` in ``lib/warpipe/opamp.tcl``). The op-amp's load and
+its unity-gain requirement are outputs of the residue filter's sizing
+(Residue filter, section Sizing): the least load resistance and the largest
+load capacitance of the two biquad positions (13.7 kohm and 0.67 pF per side
+for the specification), and 200 MHz. The Miller capacitor is set by gm1 and a
+unity-gain target at tt that lies above that requirement by ``ugf_margin``
+(1.38). The drivers' current density is read off the table at the
 loads' V_SG, and the second-stage transconductance is found by iteration for
 an output pole at ``pole_ratio`` times that target, with the first-stage
 output capacitance taken from the tables and the loads' drain capacitance.
@@ -102,7 +106,7 @@ mV) and once with the loads' quadrupled (1.55 mV). ngspice ignores ``mult`` and
 ``m`` on the kit's res_high_po subcircuits, so every resistor is a single
 device of ``mult`` 1; the layout may draw a long one as equal strips in series.
 
-The common-mode loop runs at twice the bias current (m11), and the nfet diode
+The common-mode loop runs at 1.25 times the bias current (m11), and the nfet diode
 m14 is sized for the second-stage pfet's current, which is about 0.9 of its
 width ratio to the load because it runs at a lower V_SD.
 
@@ -153,8 +157,9 @@ transistor whose gate is on inp or inn.
 Benches
 -------
 
-``benches/opamp_open_loop.sp`` loads each output with the biquad's load (36
-kohm to 0.9 V, 0.44 pF and the 0.5 pF bench load), closes the differential
+``benches/opamp_open_loop.sp`` loads each output with the load that the
+sizing gives (``opamp_load_ohm`` to 0.9 V and ``opamp_load_f``, read from the
+generated ``build/size/benches.spice``), closes the differential
 loop at DC through large inductors from each output to the opposite input, and
 drives the inputs through large capacitors. The open-loop gain is the ratio of
 the output and input differences, so it does not depend on the DC loop.
@@ -174,7 +179,7 @@ side, two AC runs). The probes are test equipment in the copy only.
 
 ``benches/opamp_offset.sp`` ties each output to the opposite input through a
 0 V source, which is unity feedback at DC, and loads each output with the
-biquad's DC load (36 kohm to 0.9 V). The input common mode therefore settles
+same load resistance to 0.9 V. The input common mode therefore settles
 at the output common mode. Two operating points are solved, the second with a
 10 mV differential step split between the two feedback sources, so that the
 input common mode stays where it was. Mismatch would otherwise turn a
@@ -218,9 +223,10 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/stage1.toml`` at commit
-62a294a, on the extracted netlist with RC parasitics and typical R and C. The
-rows run at tt, ss_hot and ff_cold, each at -40, 27 and 125 °C, so ss at -40
-°C is ss_cold and ff at 125 °C is ff_hot.
+17ee8a3, on the extracted netlist with RC parasitics and typical R and C, with
+the load of the first biquad op-amp (13.7 kohm and 0.67 pF per side). The rows
+run at tt, ss_hot and ff_cold, each at -40, 27 and 125 °C, so ss at -40 °C is
+ss_cold and ff at 125 °C is ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -232,34 +238,34 @@ rows run at tt, ss_hot and ff_cold, each at -40, 27 and 125 °C, so ss at -40
      - ff 1.98 V -40, 27, 125 °C
    * - DC gain (dB)
      - at least 60
-     - 65.61, 64.11, 61.82
-     - 65.13, 63.81, 61.58
-     - 65.06, 63.60, 61.40
+     - 66.10, 64.65, 62.51
+     - 63.45, 63.02, 61.49
+     - 66.55, 65.07, 62.89
    * - Unity-gain frequency (MHz)
      - at least 200
-     - 376.0, 311.5, 243.9
-     - 334.2, 282.6, 225.2
-     - 407.3, 335.1, 260.1
+     - 391.6, 314.3, 243.5
+     - 321.2, 274.4, 221.9
+     - 430.3, 342.5, 261.3
    * - Phase margin (degrees)
      - at least 60
-     - 62.38, 68.48, 74.99
-     - 63.86, 68.64, 73.98
-     - 61.44, 68.49, 75.96
+     - 64.47, 70.74, 76.03
+     - 70.41, 72.73, 75.70
+     - 62.02, 69.79, 76.55
    * - First-stage common-mode loop margin (degrees)
      - at least 45
-     - 69.92, 69.58, 69.53
-     - 69.18, 68.96, 69.03
-     - 70.63, 70.23, 70.09
+     - 47.66, 46.98, 46.73
+     - 46.76, 46.22, 46.06
+     - 48.52, 47.76, 47.47
    * - Output common-mode loop margin (degrees)
      - at least 45
-     - 79.13, 80.06, 80.82
-     - 78.59, 79.65, 80.60
-     - 79.57, 80.44, 81.09
+     - 49.18, 48.36, 47.80
+     - 48.29, 47.66, 47.24
+     - 50.03, 49.09, 48.45
    * - Supply current (mA)
      - at most 0.8
-     - 0.604, 0.672, 0.757
-     - 0.588, 0.655, 0.737
-     - 0.618, 0.689, 0.778
+     - 0.685, 0.721, 0.767
+     - 0.662, 0.702, 0.749
+     - 0.703, 0.737, 0.784
 
 With ibias 5 % low (19 uA), at the five corners:
 
@@ -275,49 +281,109 @@ With ibias 5 % low (19 uA), at the five corners:
      - ff_hot
    * - DC gain (dB)
      - at least 60
-     - 63.91
-     - 61.44
-     - 64.86
-     - 65.05
-     - 61.22
+     - 64.38
+     - 61.27
+     - 66.28
+     - 63.58
+     - 62.61
    * - Unity-gain frequency (MHz)
      - at least 200
-     - 283.6
-     - 206.9
-     - 371.2
-     - 307.7
-     - 235.6
+     - 289.6
+     - 207.2
+     - 397.2
+     - 303.9
+     - 239.6
    * - Phase margin (degrees)
      - at least 60
-     - 70.32
-     - 74.55
-     - 64.36
-     - 65.63
-     - 77.38
+     - 72.35
+     - 75.87
+     - 65.03
+     - 71.21
+     - 77.59
 
-Over 30 mismatch samples at tt the DC gain lies between 63.90 dB and 64.19
-dB, the unity-gain frequency between 290.4 MHz and 335.8 MHz and the phase
-margin between 67.09 and 69.83 degrees. The input offset sigma is 2.33 mV
+Over 30 mismatch samples at tt the DC gain lies between 64.28 dB and 64.87
+dB, the unity-gain frequency between 291.6 MHz and 327.2 MHz and the phase
+margin between 69.65 and 72.19 degrees. The input offset sigma is 2.33 mV
 against 1.5 mV (section Offset).
 
-The cell measures 14186 um2, with 517 fF of extracted wiring capacitance. The
-margins are thin at four points: 1.4 degrees of phase margin at ff, -40 °C,
-3.4 % of unity-gain frequency at ss_hot with the low bias current, 2.0 % of
-DC gain at ff_hot with the low bias current, and 2.8 % of supply current at
-ff_hot. The nulling zero trades the first two against each other, and the
-second-stage pole target trades both against the supply. The extracted
-netlist loses 5.7 degrees of phase margin against the schematic at ff, -40
-°C (67.13 degrees with ``signoff sim --schematic`` at the same commit). Before the layout gave x1p and x1n their own channel row, contacted
-the driver gates at both ends and moved zp and zn out of the channel, an
-experiment on the deck of that point found that shorting the wiring
-resistance of x1p and x1n gained 2.6 degrees and removing their wiring
-capacitance 3.0 degrees; those changes gained 2.4 degrees.
+The cell measures 13608 um2, with 540 fF of extracted wiring capacitance. The
+margins are thin at five points: 1.1 degrees of first-stage common-mode loop
+margin at ss_hot, 2.0 degrees of phase margin at ff, -40 °C, 3.6 % of
+unity-gain frequency at ss_hot with the low bias current, 2.0 % of supply
+current at ff_hot, and 2.1 % of DC gain at ss_hot with the low bias current.
+The unity-gain frequency at ss_hot and the phase margin at ff, -40 °C trade
+against each other through ``ugf_margin`` and ``zero_ratio``, and both against
+the supply through ``pole_ratio`` and ``output_pf``. The extraction costs about
+4.5 % of unity-gain frequency at ss_hot and 4 degrees of phase margin at ff,
+-40 °C against the schematic.
+
+Load of the first biquad op-amp
+-------------------------------
+
+Until the residue filter was sized, the open-loop bench loaded the op-amp as
+the second biquad op-amp is loaded (36 kohm and 0.94 pF). The first one drives
+R_q in parallel with R_2, 13.5 to 13.7 kohm per side as the filter's sizing
+settled. With that load the op-amp as then signed off gave 59.19 dB at tt, 125
+°C on the schematic, so it was resized. Each sizing below was made by the
+sizing of commit 1d7c050 with the ``plan`` values changed and simulated with
+``signoff sim --schematic`` on the open-loop bench at tt, ss_hot and ff_cold
+at -40, 27 and 125 °C and at the five corners with 19 uA. Each figure is the
+worst point of its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change against the op-amp as then signed off
+     - Gain (dB)
+     - UGF (MHz)
+     - PM (degrees)
+     - Supply (mA)
+   * - none, with the new load
+     - 57.45
+     - 204.0
+     - 69.7
+     - 0.65
+   * - loads and drivers at L 0.35 um
+     - 60.08
+     - 219.3
+     - 54.6
+     - 0.69
+   * - the same with the output pole at 1.3 times the target
+     - 61.16
+     - 210.7
+     - 60.5
+     - 0.81
+   * - loads and drivers at L 0.5 um, output pole at 1.1
+     - 64.59
+     - 247.2
+     - 35.4
+     - 0.80
+   * - loads and drivers at L 0.35 um, pair at gm/ID 19, sinks at L 1 um,
+       output pole 1.25, zero 0.7, ``ugf_margin`` 1.3
+     - 60.24
+     - 207.4
+     - 71.0
+     - 0.77
+   * - as signed off, extracted (commit 17ee8a3): L 0.38 um, gm/ID 19,
+       sinks 1 um, output pole 1.25, zero 0.7, ``ugf_margin`` 1.38,
+       ``output_pf`` 0.06, common-mode loop at 1.25 times ibias
+     - 61.27
+     - 207.2
+     - 62.0
+     - 0.78
+
+Longer loads raise the first stage's gain, and the drivers, which share their
+length and density, add gate capacitance on x1p and x1n that the second stage
+pays for in current. The pair at gm/ID 19 instead of 21.6 makes its
+transconductance less dependent on temperature, which narrows the spread of
+the unity-gain frequency between ss_hot and ff, -40 °C and so buys phase
+margin at the cold corners, at the cost of input offset.
 
 Predictions
 -----------
 
 ``bin/warpipe size`` prints its predictions at tt from the tables. Against the
-extracted op-amp at tt in the same run:
+extracted op-amp at tt in the run of commit 17ee8a3:
 
 .. list-table::
    :header-rows: 1
@@ -327,44 +393,43 @@ extracted op-amp at tt in the same run:
      - Extracted, tt
      - Ratio
    * - DC gain
-     - 63.0 dB
-     - 64.11 dB
-     - 1.02
+     - 65.8 dB
+     - 64.65 dB
+     - 0.98
    * - Unity-gain frequency
-     - 304 MHz
-     - 311.5 MHz
-     - 1.02
+     - 281 MHz
+     - 314.3 MHz
+     - 1.12
    * - Phase margin
-     - 76.9 degrees
-     - 68.5 degrees
-     - 0.89
+     - 68.7 degrees
+     - 70.7 degrees
+     - 1.03
    * - Supply current
-     - 0.793 mA
-     - 0.672 mA
-     - 0.85
+     - 0.811 mA
+     - 0.721 mA
+     - 0.89
    * - Input offset sigma
-     - 2.31 mV
+     - 2.94 mV
      - 2.33 mV
-     - 1.01
+     - 0.79
 
 The supply prediction sums the nominal branch currents; the second-stage
-pfets run at a lower V_SD than their loads and carry less. The phase margin
-prediction leaves out the wiring of x1p and x1n, which costs most of the
-difference. The noise prediction (14.9 uVrms, thermal noise of the pair and
-the loads only) was not compared again for this sizing; for the op-amp as
-first built an ngspice .noise run of the schematic gave 2.8 times the
-prediction, mostly flicker noise of the input pair, and the noise bench of the
-stage, not built yet, is where it will be signed off.
+pfets run at a lower V_SD than their loads and carry less. The offset
+prediction uses the mismatch coefficients fitted at the earlier sizing, whose
+pair was wider and whose loads were shorter. The noise prediction (16.2
+uVrms, thermal noise of the pair and the loads only) leaves out flicker noise;
+the residue filter's noise bench, where it is signed off, shows the
+difference (Residue filter, section Predictions).
 
 Offset
 ------
 
 The first biquad op-amp must hold an input offset sigma of at most 1.5 mV,
 because its offset reaches the stage output about 14 times amplified. The row
-opamp_offset is not met. Its best figure is the op-amp as built, 2.33 mV
-sigma over 30 samples of the extracted netlist at tt at commit 62a294a. Of that, the loads contribute about 1.9 mV and the input pair
-about 1.4 mV (the fit in Sizing), and the second stage, cascodes and sinks
-next to nothing.
+opamp_offset is not met. Its best figure is 2.33 mV sigma over 30 samples of
+the extracted netlist at tt, both for the op-amp as first signed off (commit
+62a294a) and as resized for the first biquad op-amp's load (2.325 mV, commit
+17ee8a3). The second stage, cascodes and sinks add next to nothing.
 
 Four other sizings were tried. Each was sized by ``bin/warpipe size`` from
 commit d1fd969 with the ``plan`` values below changed, its schematic was
@@ -399,6 +464,30 @@ samples.
      - 1.38 mV
      - Phase margin 31 degrees at ff, -40 °C and 36 degrees at ss, -40 °C.
 
+Three more sizings were tried on the op-amp as resized, each made by the
+sizing of commit 53746d0 with loads and drivers at L 0.38 um, ``output_pf``
+0.09 and the ``plan`` values below changed, and simulated as above on the
+open-loop bench; their offset is the sizing's prediction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - Offset sigma, predicted
+     - What broke
+   * - Pair at L 0.5 um
+     - 1.89 mV
+     - Phase margin 57.5 degrees on the schematic, against 67.6 at L 0.25
+       um.
+   * - Pair at L 0.5 um and gm/ID 21.6
+     - 1.44 mV
+     - Phase margin 32.5 degrees and DC gain 54.4 dB.
+   * - Pair at L 0.75 um
+     - 1.67 mV
+     - Phase margin 43.6 degrees and DC gain 58.5 dB.
+
+Why the phase margin falls with a longer pair was not examined.
+
 One op-amp serves both biquad positions. A variant for the first position
 would have to hold the same open-loop rows, and every sizing above that came
 near 1.5 mV cost 5 to 40 degrees of phase margin at the cold corners, so a
@@ -411,6 +500,6 @@ Limits of this sign-off
 Resistors and capacitors are at their typical models; the RC process spread is
 not signed off. The nulling zero depends on the nulling resistor, so a
 resistor 15 % off would move the unity-gain frequency by about a quarter. The
-bench loads the op-amp as the second biquad op-amp is loaded; the first one
-drives about 15 kohm per side, and the residue filter's own bench must cover
+open-loop bench breaks the loop with unity feedback; in the biquad both op-amps
+see a smaller feedback factor, and the residue filter's own bench must cover
 it, with its in-situ loop margin. The offset row is not met.

@@ -6,10 +6,11 @@ the failing case behind each, its severity, the change it made to the design and
 the test or run that covers it. The design as it stands after these changes is
 described in the architecture of the stage.
 
-The first block, the op-amp cell, is built and signed off with its open-loop
-bench, its common-mode loop bench, its guard-ring check and the specification
-reader. L2 and L4 are covered by its rows and tests. No bench, fault or run that
-covers any other finding of the plan has run yet. The findings of a review of
+The op-amp, the bias cell and the residue filter are built and signed off with
+their own benches, the op-amp's guard-ring check and the specification reader.
+L2 and L4 are covered by the op-amp's rows and tests, and L3, B3 and A8 by the
+residue filter's faults. No bench, fault or run that covers any other finding
+of the plan has run yet. The findings of a review of
 the op-amp as built, and of a second reading of the plan, follow the plan's
 findings.
 
@@ -323,9 +324,13 @@ simulated the schematic netlist. The findings and what was done about them:
      - medium
      - With R_q parallel to R_2 (about 15 kohm per side) as the load, the
        schematic gain at ss_hot was 60.6 dB.
-     - None yet. The rule is written into the pending row of the residue
-       filter, whose bench must load the first op-amp as the biquad does.
-     - The residue filter bench. Not run yet.
+     - The op-amp's load is now an output of the residue filter's sizing:
+       the least resistance and the largest capacitance of the two biquad
+       positions (13.7 kohm and 0.67 pF), read by the open-loop and offset
+       benches. The op-amp was resized for it (Op-amp, section Load of the
+       first biquad op-amp).
+     - The op-amp's rows at commit 17ee8a3: 61.27 dB at ss_hot with 19 uA,
+       extracted, the worst point.
    * - A6
      - The op-amp offset is missing from the overrange budget.
      - medium
@@ -359,7 +364,7 @@ Second review of the plan: the residue path and the op-amp as built
 
 The plan's second review (design review of the architecture, section "Second
 review") found R1 to R6. R4 to R6 concern the op-amp and are taken up here; R1
-to R3 belong to the residue filter, which is not built yet.
+to R3 belong to the residue filter and follow in its own section.
 
 .. list-table::
    :header-rows: 1
@@ -536,3 +541,121 @@ Second reading of the plan
        a project row must hold the delay mismatch between the flash-DAC path
        and the lattice within 0.55 ns at every corner.
      - The delay lattice and comparator benches. Not run yet.
+
+Residue filter
+--------------
+
+R1 to R3 come from the plan's second review (design review of the
+architecture, section "Second review"). F1 to F6 come from a reviewer who saw
+only the plan, the specification and the change that sized the filter and
+resized the op-amp for it, and who simulated the schematic netlists of commit
+8ea78ba with ``signoff sim`` and decks of its own in the kit's compatibility
+mode. The figures under "Covered by" come from ``signoff run
+signoff/stage1.toml`` at commit 17ee8a3 on the cell extracted with
+capacitances (Residue filter, section Results).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 7 31 24 18
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - R1
+     - Predistorting Q alone fails the bandwidth row at every corner.
+     - high
+     - With the op-amp's extracted unity-gain frequency and no
+       predistortion, f0 and Q came to 7.76 MHz and 0.95 at tt; with R_q
+       alone set for a flat tt response, f3db was 7.7 to 8.4 MHz.
+     - The sizing predistorts f0 and Q together for a one-pole model of the
+       op-amp with its predicted DC gain, unity-gain frequency and input
+       capacitance (design f0 13.7 MHz, design Q 0.52), and prints f0, Q
+       and f3db.
+     - filter_f3db: 9.74 to 10.81 MHz at the five corners, 10.39 to 10.51
+       MHz over 30 samples; filter_peaking at most 0.14 dB. Tests filter-2.1
+       to filter-2.4.
+   * - R2
+     - No matching requirement on the resistor unit strip.
+     - high
+     - 40 mismatch samples with the shortest 4 kohm strip gave a gain sigma
+       of 2.25 %.
+     - One unit strip of res_high_po_1p41 (22 um) for every ratioed
+       resistor, composed in series and parallel, with each resistor's
+       strip count set by the kit's mismatch model for the gain and DAC
+       ratio targets (0.49 % gain at 3 sigma predicted).
+     - filter_gain_mc: 7.928 to 7.986 over 30 samples. Tests filter-3.1 to
+       filter-3.10.
+   * - R3
+     - The 50 ohm source was left out of R_fb and R_u.
+     - medium-high
+     - The gain from the source was 7.905 against 7.993 at the input pins.
+     - R_fb is 8 (R_s + R_L + R_in) and R_u 2 (vrefp - vrefn) (R_s + R_L +
+       R_in) / LSB; the benches drive through 50 ohm and the lattice arm.
+     - filter_gain: 7.955 to 7.977 at the five corners; the output at code 8
+       with the input at +LSB/2 is -0.40 mV at tt (filter_offset bench).
+   * - F1
+     - The first op-amp misses its 1.5 mV offset, so the filter misses its
+       offset row; the pair is the larger part of the offset.
+     - high
+     - opamp_offset 2.66 mV sigma and filter_offset 129.8 mV at 3 sigma on
+       the schematic at tt, 30 samples; about 16 mV input-referred against
+       the 8 mV allowance.
+     - Not fixed. Three more sizings with a longer pair (0.5 and 0.75 um)
+       reached 1.44 to 1.89 mV predicted and broke the phase margin (Op-amp,
+       section Offset). The sizing does not stop on the predicted offset,
+       because it would then build nothing while the unmet rows stand in
+       signoff/pending with their best figures.
+     - opamp_offset 2.33 mV and filter_offset 164 mV, extracted, both
+       pending.
+   * - F2
+     - The noise prediction leaves out flicker noise.
+     - medium
+     - Predicted 72.9 uVrms against 133 uVrms simulated at tt, outside 0.77
+       to 1.3; 148 uVrms at ss_hot.
+     - Not fixed; the difference is written down (Residue filter, section
+       Predictions).
+     - filter_noise: at most 150.8 uVrms at ff_hot against 200.
+   * - F3
+     - The build did not follow the filter's sizing code.
+     - medium
+     - After ``touch lib/warpipe/filter.tcl``, ``make -n all`` ran neither
+       the sizing nor the schematic, so a fault patch of filter.tcl could be
+       simulated on the unpatched build.
+     - filter.tcl is in the Makefile's sizing sources and residue_filter in
+       its cells.
+     - The fault double_feedback_resistor, caught at 15.98 to 16.02 V/V.
+   * - F4
+     - The strip mismatch was read from the model files that the
+       simulations do not load, 1.5 times too pessimistic.
+     - low
+     - 400 samples of the composed resistors gave 0.417 % per strip against
+       0.63 % claimed.
+     - The sizing reads the head and body mismatch of the kit's combined
+       models, which ``signoff`` loads: 0.41 % per strip.
+     - Tests filter-3.7 and filter-4.3; filter_gain_mc.
+   * - F5
+     - The open-loop bench cannot show the first op-amp's gain margin in the
+       biquad, where the loop gain falls only 1 to 2 dB per octave above
+       50 MHz.
+     - low
+     - In-situ gain margin 11.4 dB at ff_cold, 13.1 dB at tt and 14.6 dB at
+       ss_hot, phase margin at least 136 degrees (schematic).
+     - None yet. No bench measures the in-situ loop gain; the filter's
+       peaking and f3db rows at the five corners see only its effect on the
+       response.
+     - Not run on the extracted cell.
+   * - F6
+     - The sizing accepts an op-amp whose own predictions break its
+       requirements, and the margins are thin.
+     - low
+     - Predicted supply 0.823 mA against 0.8 mA; gain 60.9 dB at ss_hot
+       with 19 uA on the schematic.
+     - None in the sizing: the supply prediction sums nominal branch
+       currents and reads about 0.89 of it high, and the op-amp's rows
+       judge the real figures. The margins are stated in the op-amp's
+       document.
+     - The op-amp's rows, all met: 61.27 dB, 207.2 MHz, 62.0 degrees and
+       0.784 mA at their worst points.

@@ -160,3 +160,74 @@ The predicted gain spread is 0.59 % at 3 sigma and the DAC ratio 0.114 %
 sigma. ``bin/warpipe size`` prints the compositions and writes
 ``build/size/benches.spice``, the bench parameters (source and lattice
 resistance, DAC unit, references, loads and the strips' temperature drift).
+
+Layout
+------
+
+``lib/warpipe/residue_filter_layout.tcl`` places the cell as an assembly of
+signed-off cells over a routing channel and a bottom row. The top row holds
+xa1 (mirrored), xbias and xa2, each read from its own GDS and placed as it was
+signed off, so that the ibias and vcm ports of both op-amps lie next to the
+bias cell. A metal3 vdd rail runs above the row and a vss rail below it. Each
+port of a subcell is reached in metal4 down through that cell's own bottom
+row, and the channel carries metal3 tracks with metal4 straps. The nets
+sump, sumn, s2p and s2n run between vss shield tracks, so that they couple to
+neither op-amp's output along the channel.
+
+The bottom row holds the C_1 array under the inputs of xa1, one line of all
+resistor strips in the middle and the C_2 array under the inputs of xa2. The
+resistor line is one kit device of equal res_high_po_1p41 strips inside a p+
+ring on vss, with a dummy strip at each end. Each composed resistor is split
+into two halves between its groups, placed at mirrored places along the line,
+with the two sides of each resistor next to each other; metal1 head bars join
+the strips of a group and the groups in series. The capacitor arrays are
+unit squares in columns of two, placed as facing pairs (A B, then B A) with a
+dummy column at each end, which brought the coupling of sump to o1n and of
+sumn to o1p within 0.04 fF of each other (11.54 and 11.50 fF). Every port is
+labelled in the top cell, and LVS runs on the whole layout with no black box.
+
+Benches
+-------
+
+Every bench drives the cell from a differential source about 0.9 V through
+50 ohm per side and then a bench resistor equal to the lattice's DC series
+arm, loads the virtual grounds with the DAC at code 8 (sump through R_u / 8 to
+vrefp and R_u / 7 to vrefn, sumn the other way round) and each output with
+0.5 pF. The input sits at +LSB/2 (31.25 mV differential at the source), which
+the DAC at code 8 cancels, so the output is zero at DC. The lattice arm and
+the DAC resistors are test equipment with the temperature drift of the unit
+strips (tc1 and tc2 of the body times its share of a strip), because in the
+stage they are made of the same strips and track R_in. The values come from
+the generated ``build/size/benches.spice``. Both op-amps start from the common
+mode (``.nodeset`` on the outputs and virtual grounds).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Stimulus
+     - Figures
+   * - ``benches/filter_ac.sp``
+     - .ac from 1 kHz to 1 GHz, 100 points per decade
+     - ``dc_gain`` at 1 kHz from the source, ``f3db_mhz`` where the magnitude
+       falls to 1/sqrt(2) of it, ``peaking_db`` above it
+   * - ``benches/filter_noise.sp``
+     - .noise from 1 kHz to 10 MHz, the 50 ohm source noiseless
+     - ``input_uvrms`` referred to the source
+   * - ``benches/filter_thd.sp``
+     - 1 MHz sine of 125 mVppd at the source on the +LSB/2 offset, 1 Vppd at
+       the output, 2 ns steps, three periods after one of settling
+     - ``thd_dbc``, nine harmonics from an FFT of the last three periods
+   * - ``benches/filter_offset.sp``
+     - operating point
+     - ``offset_mv``, the differential output
+
+``benches/filter_figures.py`` reads what each deck writes and fails on a
+missing, empty, cut or garbled file. Its THD agreed with ngspice's own
+``fourier`` within 0.01 dB on the first schematic of the cell (-103.48 dBc at
+tt), and the method's floor on a linear stand-in is -161.5 dBc.
+
+The cell is extracted with capacitances only (``parasitics = "c"``). With
+wire resistance (``"rc"``) one THD run of the extracted cell took more than
+eight minutes against 25 seconds, and the filter's rows hold 105 runs. The
+op-amp and the bias cell are signed off with wire resistance on their own.

@@ -231,3 +231,143 @@ The cell is extracted with capacitances only (``parasitics = "c"``). With
 wire resistance (``"rc"``) one THD run of the extracted cell took more than
 eight minutes against 25 seconds, and the filter's rows hold 105 runs. The
 op-amp and the bias cell are signed off with wire resistance on their own.
+
+Results
+-------
+
+The figures below come from ``signoff run signoff/stage1.toml`` at commit
+17ee8a3, on the cell extracted with capacitances and typical R and C, at the
+five corners of the specification (tt 1.8 V 27 °C, ss_hot 1.62 V 125 °C,
+ff_cold 1.98 V -40 °C, ss_cold 1.62 V -40 °C, ff_hot 1.98 V 125 °C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - ff_hot
+   * - filter_gain (V/V)
+     - 7.76 to 8.24
+     - 7.966
+     - 7.961
+     - 7.972
+     - 7.955
+     - 7.977
+   * - filter_f3db (MHz)
+     - 8.5 to 11.5
+     - 10.43
+     - 9.87
+     - 10.65
+     - 10.81
+     - 9.74
+   * - filter_peaking (dB)
+     - at most 0.5
+     - 0.055
+     - 0.142
+     - 0.012
+     - 0.061
+     - 0.089
+   * - filter_thd (dBc)
+     - at most -55, stretch -65
+     - -107.8
+     - -97.2
+     - -114.9
+     - -103.9
+     - -106.9
+   * - filter_noise (uVrms)
+     - at most 200
+     - 132.8
+     - 147.8
+     - 125.5
+     - 120.6
+     - 150.8
+
+Over 30 mismatch samples at tt the gain lies between 7.928 and 7.986 and
+f3db between 10.39 and 10.51 MHz. The output offset is 164 mV at 3 sigma
+about the mean against 64 mV (section Offset). The cell measures 65606 um2,
+with 2147 fF of extracted wiring capacitance.
+
+The gain sits 0.4 % below 8: R_fb is composed 0.28 % short and R_in 0.09 %
+long, and the op-amps' finite gain takes about 0.1 %. f3db rises at the cold
+corners, where the op-amps are fastest, and falls at the hot ones, within
++4 % and -7 % of the tt figure. THD has more than 40 dB of margin, so the
+stretch row is met too.
+
+Predictions
+-----------
+
+``bin/warpipe size`` prints its predictions at tt. Against the extracted
+cell at tt in the run of commit 17ee8a3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Predicted
+     - Extracted, tt
+     - Ratio
+   * - DC gain
+     - 7.962 V/V
+     - 7.966 V/V
+     - 1.00
+   * - f3db
+     - 9.99 MHz
+     - 10.43 MHz
+     - 1.04
+   * - Peaking
+     - 0 dB
+     - 0.055 dB
+     - n/a
+   * - Input-referred noise
+     - 72.7 uVrms
+     - 132.8 uVrms
+     - 1.83
+
+The noise prediction is outside 0.77 to 1.3. It takes the op-amp's input
+noise as its predicted thermal noise of the pair and the loads (16.2 uVrms)
+spread evenly over the band, and leaves out flicker noise. On the schematic
+at tt the input-referred density is 733 nV/sqrt(Hz) at 1 kHz and 31
+nV/sqrt(Hz) at 10 MHz (design review findings, F2). The filter's modelled f0 and Q are 10.0
+MHz and 0.706; the bench measures f3db and peaking, not f0 and Q.
+
+Offset
+------
+
+The first op-amp's input offset reaches the output through the noise gain of
+the first integrator at DC, about 15 including the DAC units' load on the
+virtual ground. Over 30 samples at tt the op-amp's offset sigma is 2.33 mV
+(row opamp_offset, 1.5 mV), and the filter's output offset is 164 mV at 3
+sigma against 64 mV. Both rows stand in signoff/pending with these figures.
+The sizings tried for a lower offset are in the op-amp's document (Op-amp,
+section Offset).
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Row
+     - Result
+   * - double_feedback_resistor
+     - R_fb sized twice as large in the sizing
+     - filter_gain
+     - caught: 15.98 to 16.02 V/V at the five corners
+   * - open_biquad_resistor
+     - the layout leaves the end of R_2 at s2n unconnected
+     - lvs of residue_filter
+     - caught: s2n and s2p unmatched
+   * - quarter_input_pair_noise
+     - the op-amp input pair a quarter as wide in the sizing
+     - filter_noise
+     - see below
+   * - quarter_input_pair_thd
+     - the same patch
+     - filter_thd
+     - see below

@@ -83,13 +83,14 @@ Q as the magnitude there over the DC gain. The design f0 and Q are each
 multiplied by their target over the modelled value until both agree to 1e-7.
 R_2 and R_q follow from the design f0 and Q and the capacitors. A design that
 has not converged after 100 steps, or whose design Q falls below 0.05, stops
-the sizing with a message. With the predicted op-amp (273 MHz at tt) the
-design f0 is 13.8 MHz and the design Q 0.519. Without predistortion the same
-model gives an f0 of 7.54 MHz, a Q of 0.95 and 0.81 dB of peaking.
+the sizing with a message. With the predicted op-amp (281 MHz and 65.8 dB at
+tt, 0.049 pF of input capacitance) the design f0 is 13.7 MHz and the design Q
+0.522. Without predistortion the same model gives an f0 of 7.5 MHz, a Q of
+0.95 and 0.8 dB of peaking.
 
 Op-amp requirements. The op-amp is sized for the least load resistance and
 the largest load capacitance of either position: R_q in parallel with R_2 for
-the first op-amp (13.5 kohm), R_fb for the second, C_1 for the first and C_2
+the first op-amp (13.7 kohm), R_fb for the second, C_1 for the first and C_2
 plus the 0.5 pF bench load for the second (0.67 pF). The filter is sized
 twice, because the op-amp's predictions enter the predistortion and the
 predistorted R_q and R_2 set the op-amp's load. The open-loop and offset
@@ -99,23 +100,27 @@ Unit strip. Every ratioed resistor (R_in, R_fb, R_q, R_2, and the lattice's
 R_L and the DAC's R_u of the later cells) is made of one unit strip of
 res_high_po_1p41, so that contact heads and bodies keep the same share in
 every ratio over temperature. A composition is segments in series, each of
-one or more strips in parallel. The mismatch of one strip comes from the
-kit's model of res_high_po_1p41: the two heads together vary by rend_mm (3.3
-%) of rcon, and the body by body_pelgrom over the square root of its area.
-A composition of n_j segments of k_j strips in parallel has a relative sigma
-of the strip's times sqrt(sum n_j / k_j^3) / sum n_j / k_j.
+one or more strips in parallel, with at least two segments so that the layout
+can split it into halves. The mismatch of one strip comes from the kit's
+combined res_high_po model, which the simulations load: the head varies by
+6.3 % over the square root of its effective width (1.565 um) and the body by
+2.06 % over the square root of its effective area, each on a resistance from
+the head and sheet resistances of the same model. A composition of n_j
+segments of k_j strips in parallel has a relative sigma of the strip's times
+sqrt(sum n_j / k_j^3) / sum n_j / k_j.
 
 The targets come from the two matching budgets of the stage. The DAC ratio
 (0.21 % sigma) is split evenly between the fifteen DAC units and the signal
 path, each side, so R_in and R_L hold 0.21 % each and one DAC unit 0.81 %.
 The gain ratio (1 % at 3 sigma) leaves R_fb 0.42 % after the path's share.
-The two sides of the differential path average. R_in, R_L and R_fb must lie
-within 0.1 %, 0.1 % and 0.3 % of their values, R_u within 0.05 %, and R_q and
-R_2 within 0.5 %. The tool tries unit lengths from 2 um to 40 um in 0.25 um
+The two sides of the differential path average. R_in and R_L must lie within
+0.1 % of their values, R_fb within 0.3 %, R_u within 0.05 %, and R_q and R_2
+within 0.5 %. The tool tries unit lengths from 2 um to 40 um in 0.25 um
 steps, takes for each resistor the composition of fewest strips that meets
 its tolerance and target, and keeps the length of least total footprint, each
 strip counted with 1.2 um of spacing and 3 um of heads. The unit is 22 um long
-(5.34 kohm, 0.63 % sigma).
+(5.34 kohm, 0.41 % sigma). The DAC units, thirty of them, weigh most in that
+choice.
 
 .. list-table::
    :header-rows: 1
@@ -126,37 +131,37 @@ strip counted with 1.2 um of spacing and 3 um of heads. The unit is 22 um long
      - Error
      - Sigma
    * - R_in
-     - 3 x (4 in parallel)
-     - 12
+     - 1 x (2 in parallel) + 1 x (4 in parallel)
+     - 6
      - +0.087 %
-     - 0.181 %
+     - 0.205 %
    * - R_fb
      - 6 in series + 4 x (5 in parallel)
      - 26
      - -0.279 %
-     - 0.226 %
+     - 0.148 %
    * - R_q
-     - 3 in series + 1 x (4 in parallel)
-     - 7
-     - +0.271 %
-     - 0.334 %
+     - 3 in series + 2 x (7 in parallel)
+     - 17
+     - -0.170 %
+     - 0.216 %
    * - R_2
-     - 11 in series + 1 x (2 in parallel)
-     - 13
-     - +0.465 %
-     - 0.181 %
+     - 11 in series + 2 x (3 in parallel)
+     - 17
+     - +0.222 %
+     - 0.117 %
    * - R_L (lattice)
      - 3 x (32 in parallel)
      - 96
      - +0.087 %
-     - 0.064 %
+     - 0.042 %
    * - R_u (DAC unit)
      - 27 in series + 2 x (7 in parallel)
      - 41
      - +0.035 %
-     - 0.119 %
+     - 0.078 %
 
-The predicted gain spread is 0.59 % at 3 sigma and the DAC ratio 0.114 %
+The predicted gain spread is 0.49 % at 3 sigma and the DAC ratio 0.128 %
 sigma. ``bin/warpipe size`` prints the compositions and writes
 ``build/size/benches.spice``, the bench parameters (source and lattice
 resistance, DAC unit, references, loads and the strips' temperature drift).

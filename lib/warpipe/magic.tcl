@@ -207,10 +207,15 @@ proc ::warpipe::magic::landing_half {net wide} {
 # a via region under a pad of the given half width, the kit's smallest
 # contact under a signal strap
 proc ::warpipe::magic::via_row {kind x y half} {
+    set size [units [dict get {via1 0.26 via2 0.28 via3 0.32} $kind]]
+    set half_x [via_row_half $kind $half]
+    paint $kind [expr {$x - $half_x}] [expr {$y - $size / 2}] [expr {$x + $half_x}] [expr {$y + $size / 2}]
+}
+
+proc ::warpipe::magic::via_row_half {kind half} {
     variable strap_width
     set size [units [dict get {via1 0.26 via2 0.28 via3 0.32} $kind]]
-    set half_x [expr {$half - [units $strap_width] / 2 + $size / 2}]
-    paint $kind [expr {$x - $half_x}] [expr {$y - $size / 2}] [expr {$x + $half_x}] [expr {$y + $size / 2}]
+    expr {$half - [units $strap_width] / 2 + $size / 2}
 }
 
 # a pad 0.4 um high under a strap, as wide as the pad half width allows
@@ -612,10 +617,12 @@ proc ::warpipe::magic::half {devices a b} {
     dict merge $first [list w [expr {[size $first w] / 2.0}] nf [expr {int($nf) / 2}]]
 }
 
-# places along a line in its order, 0.5 um apart and centred on the origin,
-# each as {key index x geometry}
-proc ::warpipe::magic::line_places {order geometries} {
-    set gap [units 0.5]
+# places along a line in its order, 0.5 um apart unless a wider gap is
+# given and centred on the origin, each as {key index x geometry}
+proc ::warpipe::magic::line_places {order geometries {gap ""}} {
+    if {$gap eq ""} {
+        set gap [units 0.5]
+    }
     set places {}
     set x 0
     set counts [dict create]
@@ -712,8 +719,20 @@ proc ::warpipe::magic::pair_block {devices phase options} {
     if {[dict get $half_geometry interleave]} {
         fail "device '$a': gate length below 0.25 um needs alternating gate contacts, which the pair array does not draw"
     }
+
+    # The strap of B lands on its far gate bar between the A gate bars,
+    # which end 0.16 um short of the middle between an A and a B half. The
+    # halves stand more than 0.5 um apart when the span between them, less
+    # the via row of the landing and the metal1 spacing at both ends, would
+    # not hold one slot pitch, as in a pair of one finger a half.
+    set b_gate [dict get $devices $b pins g]
+    set wide [list [dict get $devices $a pins g] $b_gate]
+    set clear [expr {[units 0.14] + [via_row_half via1 [landing_half $b_gate $wide]]}]
+    set apart [expr {max([units 0.5], [units $slot_pitch] / 2 + [units 0.16] + $clear \
+        - 2 * [dict get $half_geometry diffusion_half])}]
+    set apart [expr {$apart + $apart % 2}]
     set places [line_places $order [dict create $a $half_geometry $b $half_geometry \
-        $left [mos_geometry [dict get $devices $left] n] $right [mos_geometry [dict get $devices $right] n]]]
+        $left [mos_geometry [dict get $devices $left] n] $right [mos_geometry [dict get $devices $right] n]] $apart]
 
     # ring size first, the dummies reach it
     set left_edge [expr {[lindex $places 0 2] - [dict get [lindex $places 0 3] diffusion_half]}]
@@ -782,17 +801,30 @@ proc ::warpipe::magic::pair_block {devices phase options} {
 
     # Gates contacted at both ends. A metal2 bar along the channel end joins
     # the A halves over the B bar and takes the strap of A, and the B bar of
-    # the far end takes B's.
+    # the far end takes B's. That bar may run on towards the A bars for as
+    # far as the via row of its landing keeps the metal1 spacing to them,
+    # and finish keeps a slot 0.16 um inside the limits given here.
     set a_gaps {}
-    foreach group [joined_gates $gate_bars $halves_x $a $b] {
+    set a_ends {}
+    set groups [joined_gates $gate_bars $halves_x $a $b]
+    foreach group $groups {
         lassign $group key gap top bottom
-        if {$key eq $b} {
-            lassign $bottom y x0 x1
-            dict lappend attaches [dict get $b_pins g] [list m1 $y $x0 $x1 $x0 $x1]
-        } else {
+        if {$key ne $b} {
             set top_y [lindex $top 0]
             via1 $gap $top_y
             lappend a_gaps $gap
+            lappend a_ends {*}[lrange $bottom 1 2]
+        }
+    }
+    foreach group $groups {
+        lassign $group key gap top bottom
+        if {$key eq $b} {
+            lassign $bottom y x0 x1
+            set inner [lmap end $a_ends {expr {$end < $gap ? $end : [continue]}}]
+            set outer [lmap end $a_ends {expr {$end > $gap ? $end : [continue]}}]
+            set least [expr {[tcl::mathfunc::max {*}$inner] + $clear - [units 0.16]}]
+            set most [expr {[tcl::mathfunc::min {*}$outer] - $clear + [units 0.16]}]
+            dict lappend attaches $b_gate [list m1 $y $x0 $x1 $least $most]
         }
     }
     set x0 [expr {[tcl::mathfunc::min {*}$a_gaps] - [units 0.2]}]
@@ -811,8 +843,7 @@ proc ::warpipe::magic::pair_block {devices phase options} {
         cells $cells instances $instances]
     set order [list [dict get $a_pins g] [dict get $a_pins d] [dict get $a_pins s] \
         $vss [dict get $b_pins d] [dict get $b_pins g]]
-    finish $block $attaches $order $phase \
-        [dict merge $options [list wide [list [dict get $a_pins g] [dict get $b_pins g]]]]
+    finish $block $attaches $order $phase [dict merge $options [list wide $wide]]
 }
 
 # Lines of common-centroid arrays, each dummy, A half, B, B, A half, dummy,

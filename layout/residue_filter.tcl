@@ -110,33 +110,33 @@ proc draw {} {
     place residue_filter_unit cdummy_8 192.350 -9.090 {}
 
     # wiring, rings and wells
-    paint_box metal3 -117.975 0.600 121.755 1.000
-    paint_box metal3 -110.415 1.400 117.975 1.800
-    paint_box metal3 120.165 1.400 120.765 1.800
-    paint_box metal3 123.945 1.400 124.545 1.800
-    paint_box metal3 -82.065 2.200 97.185 2.600
-    paint_box metal3 -53.715 3.000 76.395 3.400
-    paint_box metal3 -40.485 3.800 57.495 4.200
-    paint_box metal3 -201.040 4.600 -51.325 5.000
-    paint_box metal3 -200.240 5.400 -52.125 5.800
-    paint_box metal3 -201.040 6.200 -38.095 6.600
-    paint_box metal3 -191.920 7.000 -38.895 7.400
-    paint_box metal3 -192.720 7.800 -38.095 8.200
-    paint_box metal3 -220.940 8.600 55.605 9.000
-    paint_box metal3 95.595 8.600 220.940 9.000
-    paint_box metal3 -196.590 9.400 74.505 9.800
+    paint_box metal3 -118.825 0.600 122.605 1.000
+    paint_box metal3 -111.265 1.400 118.825 1.800
+    paint_box metal3 119.315 1.400 120.715 1.800
+    paint_box metal3 123.095 1.400 124.495 1.800
+    paint_box metal3 -82.915 2.200 98.035 2.600
+    paint_box metal3 -54.565 3.000 77.245 3.400
+    paint_box metal3 -41.335 3.800 58.345 4.200
+    paint_box metal3 -201.040 4.600 -50.475 5.000
+    paint_box metal3 -200.240 5.400 -51.275 5.800
+    paint_box metal3 -201.040 6.200 -37.245 6.600
+    paint_box metal3 -191.920 7.000 -38.045 7.400
+    paint_box metal3 -192.720 7.800 -37.245 8.200
+    paint_box metal3 -220.940 8.600 56.455 9.000
+    paint_box metal3 94.745 8.600 220.940 9.000
+    paint_box metal3 -196.590 9.400 75.355 9.800
     paint_box metal3 111.540 9.400 182.230 9.800
-    paint_box metal3 19.195 10.200 178.360 10.600
-    paint_box metal3 19.995 11.000 177.560 11.400
-    paint_box metal3 19.195 11.800 186.680 12.200
-    paint_box metal3 37.005 12.600 185.880 13.000
-    paint_box metal3 36.205 13.400 186.680 13.800
-    paint_box metal3 -64.940 14.200 -38.050 14.600
-    paint_box metal3 -27.255 14.200 38.595 14.600
-    paint_box metal3 -13.035 15.000 21.585 15.400
-    paint_box metal3 38.800 15.000 64.940 15.400
+    paint_box metal3 18.345 10.200 178.360 10.600
+    paint_box metal3 19.145 11.000 177.560 11.400
+    paint_box metal3 18.345 11.800 186.680 12.200
+    paint_box metal3 36.155 12.600 185.880 13.000
+    paint_box metal3 35.355 13.400 186.680 13.800
+    paint_box metal3 -64.940 14.200 -37.200 14.600
+    paint_box metal3 -28.105 14.200 39.445 14.600
+    paint_box metal3 -12.985 15.000 22.435 15.400
+    paint_box metal3 39.650 15.000 64.940 15.400
     paint_box metal3 -1.100 15.800 -0.500 16.200
-    paint_box metal3 2.085 15.800 4.575 16.200
+    paint_box metal3 2.135 15.800 5.425 16.200
     paint_box metal3 -101.740 16.600 101.740 17.000
     paint_box metal3 -291.520 17.600 291.520 20.600
     paint_box metal3 -291.520 80.150 291.520 83.150
@@ -175,13 +175,13 @@ proc draw {} {
     paint_box metal4 -1.000 15.800 -0.600 35.480
     paint_box via3 -0.960 15.840 -0.640 16.160
     paint_box via3 -38.560 35.920 -38.240 36.240
-    paint_box metal4 -38.600 35.880 -38.150 36.280
-    paint_box metal4 -38.550 14.200 -38.150 36.280
-    paint_box via3 -38.510 14.240 -38.190 14.560
+    paint_box metal4 -38.600 35.880 -37.300 36.280
+    paint_box metal4 -37.700 14.200 -37.300 36.280
+    paint_box via3 -37.660 14.240 -37.340 14.560
     paint_box via3 38.240 35.920 38.560 36.240
-    paint_box metal4 38.200 35.880 39.300 36.280
-    paint_box metal4 38.900 15.000 39.300 36.280
-    paint_box via3 38.940 15.040 39.260 15.360
+    paint_box metal4 38.200 35.880 40.150 36.280
+    paint_box metal4 39.750 15.000 40.150 36.280
+    paint_box via3 39.790 15.040 40.110 15.360
     paint_box via3 172.480 43.350 172.800 43.670
     paint_box metal4 172.440 43.310 172.840 43.710
     paint_box metal4 172.440 11.000 172.840 43.710
@@ -254,70 +254,70 @@ proc draw {} {
     paint_box via3 -139.010 18.040 -138.690 18.360
     paint_box via3 -139.010 18.940 -138.690 19.260
     paint_box via3 -139.010 19.840 -138.690 20.160
-    paint_box metal4 -124.445 0.000 -124.045 5.800
-    paint_box via3 -124.405 5.440 -124.085 5.760
-    paint_box metal4 -117.875 0.000 -117.475 1.000
-    paint_box via3 -117.835 0.640 -117.515 0.960
-    paint_box metal4 -116.885 0.000 -116.485 7.400
-    paint_box via3 -116.845 7.040 -116.525 7.360
-    paint_box metal4 -110.315 0.000 -109.915 1.800
-    paint_box via3 -110.275 1.440 -109.955 1.760
-    paint_box metal4 -109.325 0.000 -108.925 7.400
-    paint_box via3 -109.285 7.040 -108.965 7.360
-    paint_box metal4 -81.965 0.000 -81.565 2.600
-    paint_box via3 -81.925 2.240 -81.605 2.560
-    paint_box metal4 -80.975 0.000 -80.575 5.800
-    paint_box via3 -80.935 5.440 -80.615 5.760
-    paint_box metal4 -53.615 0.000 -53.215 3.400
-    paint_box via3 -53.575 3.040 -53.255 3.360
-    paint_box metal4 -52.625 0.000 -52.225 5.800
-    paint_box via3 -52.585 5.440 -52.265 5.760
-    paint_box metal4 -40.385 0.000 -39.985 4.200
-    paint_box via3 -40.345 3.840 -40.025 4.160
-    paint_box metal4 -39.395 0.000 -38.995 7.400
-    paint_box via3 -39.355 7.040 -39.035 7.360
-    paint_box metal4 -27.155 0.000 -26.755 14.600
-    paint_box via3 -27.115 14.240 -26.795 14.560
-    paint_box metal4 -26.165 0.000 -25.765 9.800
-    paint_box via3 -26.125 9.440 -25.805 9.760
-    paint_box metal4 -12.935 0.000 -12.535 15.400
-    paint_box via3 -12.895 15.040 -12.575 15.360
-    paint_box metal4 -11.045 0.000 -10.645 9.000
-    paint_box via3 -11.005 8.640 -10.685 8.960
-    paint_box metal4 2.185 0.000 2.585 16.200
-    paint_box via3 2.225 15.840 2.545 16.160
-    paint_box metal4 4.075 0.000 4.475 16.200
-    paint_box via3 4.115 15.840 4.435 16.160
-    paint_box metal4 20.095 0.000 20.495 11.400
-    paint_box via3 20.135 11.040 20.455 11.360
-    paint_box metal4 21.085 0.000 21.485 15.400
-    paint_box via3 21.125 15.040 21.445 15.360
-    paint_box metal4 37.105 0.000 37.505 13.000
-    paint_box via3 37.145 12.640 37.465 12.960
-    paint_box metal4 38.095 0.000 38.495 14.600
-    paint_box via3 38.135 14.240 38.455 14.560
-    paint_box metal4 55.105 0.000 55.505 9.000
-    paint_box via3 55.145 8.640 55.465 8.960
-    paint_box metal4 56.995 0.000 57.395 4.200
-    paint_box via3 57.035 3.840 57.355 4.160
-    paint_box metal4 74.005 0.000 74.405 9.800
-    paint_box via3 74.045 9.440 74.365 9.760
-    paint_box metal4 75.895 0.000 76.295 3.400
-    paint_box via3 75.935 3.040 76.255 3.360
-    paint_box metal4 95.695 0.000 96.095 9.000
-    paint_box via3 95.735 8.640 96.055 8.960
-    paint_box metal4 96.685 0.000 97.085 2.600
-    paint_box via3 96.725 2.240 97.045 2.560
-    paint_box metal4 116.485 0.000 116.885 9.800
-    paint_box via3 116.525 9.440 116.845 9.760
-    paint_box metal4 117.475 0.000 117.875 1.800
-    paint_box via3 117.515 1.440 117.835 1.760
-    paint_box metal4 120.265 0.000 120.665 1.800
-    paint_box via3 120.305 1.440 120.625 1.760
-    paint_box metal4 121.255 0.000 121.655 1.000
-    paint_box via3 121.295 0.640 121.615 0.960
-    paint_box metal4 124.045 0.000 124.445 1.800
-    paint_box via3 124.085 1.440 124.405 1.760
+    paint_box metal4 -124.395 0.000 -123.195 5.800
+    paint_box via3 -124.355 5.440 -123.235 5.760
+    paint_box metal4 -118.725 0.000 -117.525 1.000
+    paint_box via3 -118.685 0.640 -117.565 0.960
+    paint_box metal4 -116.835 0.000 -115.635 7.400
+    paint_box via3 -116.795 7.040 -115.675 7.360
+    paint_box metal4 -111.165 0.000 -109.965 1.800
+    paint_box via3 -111.125 1.440 -110.005 1.760
+    paint_box metal4 -109.275 0.000 -108.075 7.400
+    paint_box via3 -109.235 7.040 -108.115 7.360
+    paint_box metal4 -82.815 0.000 -81.615 2.600
+    paint_box via3 -82.775 2.240 -81.655 2.560
+    paint_box metal4 -80.925 0.000 -79.725 5.800
+    paint_box via3 -80.885 5.440 -79.765 5.760
+    paint_box metal4 -54.465 0.000 -53.265 3.400
+    paint_box via3 -54.425 3.040 -53.305 3.360
+    paint_box metal4 -52.575 0.000 -51.375 5.800
+    paint_box via3 -52.535 5.440 -51.415 5.760
+    paint_box metal4 -41.235 0.000 -40.035 4.200
+    paint_box via3 -41.195 3.840 -40.075 4.160
+    paint_box metal4 -39.345 0.000 -38.145 7.400
+    paint_box via3 -39.305 7.040 -38.185 7.360
+    paint_box metal4 -28.005 0.000 -26.805 14.600
+    paint_box via3 -27.965 14.240 -26.845 14.560
+    paint_box metal4 -26.115 0.000 -24.915 9.800
+    paint_box via3 -26.075 9.440 -24.955 9.760
+    paint_box metal4 -12.885 0.000 -11.685 15.400
+    paint_box via3 -12.845 15.040 -11.725 15.360
+    paint_box metal4 -10.995 0.000 -9.795 9.000
+    paint_box via3 -10.955 8.640 -9.835 8.960
+    paint_box metal4 2.235 0.000 3.435 16.200
+    paint_box via3 2.275 15.840 3.395 16.160
+    paint_box metal4 4.125 0.000 5.325 16.200
+    paint_box via3 4.165 15.840 5.285 16.160
+    paint_box metal4 19.245 0.000 20.445 11.400
+    paint_box via3 19.285 11.040 20.405 11.360
+    paint_box metal4 21.135 0.000 22.335 15.400
+    paint_box via3 21.175 15.040 22.295 15.360
+    paint_box metal4 36.255 0.000 37.455 13.000
+    paint_box via3 36.295 12.640 37.415 12.960
+    paint_box metal4 38.145 0.000 39.345 14.600
+    paint_box via3 38.185 14.240 39.305 14.560
+    paint_box metal4 55.155 0.000 56.355 9.000
+    paint_box via3 55.195 8.640 56.315 8.960
+    paint_box metal4 57.045 0.000 58.245 4.200
+    paint_box via3 57.085 3.840 58.205 4.160
+    paint_box metal4 74.055 0.000 75.255 9.800
+    paint_box via3 74.095 9.440 75.215 9.760
+    paint_box metal4 75.945 0.000 77.145 3.400
+    paint_box via3 75.985 3.040 77.105 3.360
+    paint_box metal4 94.845 0.000 96.045 9.000
+    paint_box via3 94.885 8.640 96.005 8.960
+    paint_box metal4 96.735 0.000 97.935 2.600
+    paint_box via3 96.775 2.240 97.895 2.560
+    paint_box metal4 115.635 0.000 116.835 9.800
+    paint_box via3 115.675 9.440 116.795 9.760
+    paint_box metal4 117.525 0.000 118.725 1.800
+    paint_box via3 117.565 1.440 118.685 1.760
+    paint_box metal4 119.415 0.000 120.615 1.800
+    paint_box via3 119.455 1.440 120.575 1.760
+    paint_box metal4 121.305 0.000 122.505 1.000
+    paint_box via3 121.345 0.640 122.465 0.960
+    paint_box metal4 123.195 0.000 124.395 1.800
+    paint_box via3 123.235 1.440 124.355 1.760
     paint_box metal4 -125.885 -0.200 -125.485 20.400
     paint_box via3 -125.845 18.040 -125.525 18.360
     paint_box via3 -125.845 18.940 -125.525 19.260
@@ -363,56 +363,56 @@ proc draw {} {
     paint_box via3 -199.300 18.940 -198.980 19.260
     paint_box via3 -199.300 19.840 -198.980 20.160
     paint_box via3 -199.300 4.640 -198.980 4.960
-    paint_box metal4 -54.425 4.600 -54.025 20.400
-    paint_box via3 -54.385 18.040 -54.065 18.360
-    paint_box via3 -54.385 18.940 -54.065 19.260
-    paint_box via3 -54.385 19.840 -54.065 20.160
-    paint_box via3 -54.385 4.640 -54.065 4.960
+    paint_box metal4 -55.275 4.600 -54.875 20.400
+    paint_box via3 -55.235 18.040 -54.915 18.360
+    paint_box via3 -55.235 18.940 -54.915 19.260
+    paint_box via3 -55.235 19.840 -54.915 20.160
+    paint_box via3 -55.235 4.640 -54.915 4.960
     paint_box metal4 -198.540 6.200 -198.140 20.400
     paint_box via3 -198.500 18.040 -198.180 18.360
     paint_box via3 -198.500 18.940 -198.180 19.260
     paint_box via3 -198.500 19.840 -198.180 20.160
     paint_box via3 -198.500 6.240 -198.180 6.560
-    paint_box metal4 -41.195 6.200 -40.795 20.400
-    paint_box via3 -41.155 18.040 -40.835 18.360
-    paint_box via3 -41.155 18.940 -40.835 19.260
-    paint_box via3 -41.155 19.840 -40.835 20.160
-    paint_box via3 -41.155 6.240 -40.835 6.560
+    paint_box metal4 -42.045 6.200 -41.645 20.400
+    paint_box via3 -42.005 18.040 -41.685 18.360
+    paint_box via3 -42.005 18.940 -41.685 19.260
+    paint_box via3 -42.005 19.840 -41.685 20.160
+    paint_box via3 -42.005 6.240 -41.685 6.560
     paint_box metal4 -191.020 7.800 -190.620 20.400
     paint_box via3 -190.980 18.040 -190.660 18.360
     paint_box via3 -190.980 18.940 -190.660 19.260
     paint_box via3 -190.980 19.840 -190.660 20.160
     paint_box via3 -190.980 7.840 -190.660 8.160
-    paint_box metal4 -41.995 7.800 -41.595 20.400
-    paint_box via3 -41.955 18.040 -41.635 18.360
-    paint_box via3 -41.955 18.940 -41.635 19.260
-    paint_box via3 -41.955 19.840 -41.635 20.160
-    paint_box via3 -41.955 7.840 -41.635 8.160
-    paint_box metal4 21.895 10.200 22.295 20.400
-    paint_box via3 21.935 18.040 22.255 18.360
-    paint_box via3 21.935 18.940 22.255 19.260
-    paint_box via3 21.935 19.840 22.255 20.160
-    paint_box via3 21.935 10.240 22.255 10.560
+    paint_box metal4 -42.845 7.800 -42.445 20.400
+    paint_box via3 -42.805 18.040 -42.485 18.360
+    paint_box via3 -42.805 18.940 -42.485 19.260
+    paint_box via3 -42.805 19.840 -42.485 20.160
+    paint_box via3 -42.805 7.840 -42.485 8.160
+    paint_box metal4 22.745 10.200 23.145 20.400
+    paint_box via3 22.785 18.040 23.105 18.360
+    paint_box via3 22.785 18.940 23.105 19.260
+    paint_box via3 22.785 19.840 23.105 20.160
+    paint_box via3 22.785 10.240 23.105 10.560
     paint_box metal4 174.810 10.200 175.210 20.400
     paint_box via3 174.850 18.040 175.170 18.360
     paint_box via3 174.850 18.940 175.170 19.260
     paint_box via3 174.850 19.840 175.170 20.160
     paint_box via3 174.850 10.240 175.170 10.560
-    paint_box metal4 22.695 11.800 23.095 20.400
-    paint_box via3 22.735 18.040 23.055 18.360
-    paint_box via3 22.735 18.940 23.055 19.260
-    paint_box via3 22.735 19.840 23.055 20.160
-    paint_box via3 22.735 11.840 23.055 12.160
+    paint_box metal4 23.545 11.800 23.945 20.400
+    paint_box via3 23.585 18.040 23.905 18.360
+    paint_box via3 23.585 18.940 23.905 19.260
+    paint_box via3 23.585 19.840 23.905 20.160
+    paint_box via3 23.585 11.840 23.905 12.160
     paint_box metal4 184.580 11.800 184.980 20.400
     paint_box via3 184.620 18.040 184.940 18.360
     paint_box via3 184.620 18.940 184.940 19.260
     paint_box via3 184.620 19.840 184.940 20.160
     paint_box via3 184.620 11.840 184.940 12.160
-    paint_box metal4 39.705 13.400 40.105 20.400
-    paint_box via3 39.745 18.040 40.065 18.360
-    paint_box via3 39.745 18.940 40.065 19.260
-    paint_box via3 39.745 19.840 40.065 20.160
-    paint_box via3 39.745 13.440 40.065 13.760
+    paint_box metal4 40.555 13.400 40.955 20.400
+    paint_box via3 40.595 18.040 40.915 18.360
+    paint_box via3 40.595 18.940 40.915 19.260
+    paint_box via3 40.595 19.840 40.915 20.160
+    paint_box via3 40.595 13.440 40.915 13.760
     paint_box metal4 183.780 13.400 184.180 20.400
     paint_box via3 183.820 18.040 184.140 18.360
     paint_box via3 183.820 18.940 184.140 19.260
@@ -450,104 +450,92 @@ proc draw {} {
     paint_box metal4 -139.050 -9.090 -138.650 0.000
     paint_box metal1 -124.450 -3.100 -117.470 -2.700
     paint_box metal1 -124.450 -27.100 -117.470 -26.700
-    paint_box metal1 -124.375 -3.060 -124.115 -2.740
-    paint_box via1 -124.375 -3.030 -124.115 -2.770
-    paint_box metal2 -124.445 -3.100 -124.045 -2.700
-    paint_box via2 -124.385 -3.040 -124.105 -2.760
-    paint_box metal3 -124.445 -3.100 -124.045 -2.480
-    paint_box via3 -124.405 -3.060 -124.085 -2.740
-    paint_box metal4 -124.445 -3.100 -124.045 0.000
-    paint_box metal1 -117.805 -27.060 -117.545 -26.740
-    paint_box via1 -117.805 -27.030 -117.545 -26.770
-    paint_box metal2 -117.875 -27.100 -117.475 -2.700
-    paint_box via2 -117.815 -3.040 -117.535 -2.760
-    paint_box metal3 -117.875 -3.100 -117.475 -2.480
-    paint_box via3 -117.835 -3.060 -117.515 -2.740
-    paint_box metal4 -117.875 -3.100 -117.475 0.000
+    paint_box via1 -124.355 -3.660 -123.235 -2.140
+    paint_box metal2 -124.395 -3.700 -123.195 -2.100
+    paint_box via2 -124.355 -3.660 -123.235 -2.140
+    paint_box metal3 -124.395 -3.700 -123.195 -2.100
+    paint_box via3 -124.355 -3.660 -123.235 -2.140
+    paint_box metal4 -124.395 -3.700 -123.195 0.000
+    paint_box via1 -118.685 -27.660 -117.565 -26.140
+    paint_box metal2 -118.725 -27.700 -117.525 -26.100
+    paint_box via2 -118.685 -27.660 -117.565 -26.140
+    paint_box metal3 -118.725 -27.700 -117.525 -26.100
+    paint_box via3 -118.685 -27.660 -117.565 -26.140
+    paint_box metal4 -118.725 -27.700 -117.525 0.000
     paint_box metal1 -116.890 -3.100 -109.910 -2.700
     paint_box metal1 -116.890 -27.100 -109.910 -26.700
-    paint_box metal1 -116.815 -3.060 -116.555 -2.740
-    paint_box via1 -116.815 -3.030 -116.555 -2.770
-    paint_box metal2 -116.885 -3.100 -116.485 -2.700
-    paint_box via2 -116.825 -3.040 -116.545 -2.760
-    paint_box metal3 -116.885 -3.100 -116.485 -2.480
-    paint_box via3 -116.845 -3.060 -116.525 -2.740
-    paint_box metal4 -116.885 -3.100 -116.485 0.000
-    paint_box metal1 -110.245 -27.060 -109.985 -26.740
-    paint_box via1 -110.245 -27.030 -109.985 -26.770
-    paint_box metal2 -110.315 -27.100 -109.915 -2.700
-    paint_box via2 -110.255 -3.040 -109.975 -2.760
-    paint_box metal3 -110.315 -3.100 -109.915 -2.480
-    paint_box via3 -110.275 -3.060 -109.955 -2.740
-    paint_box metal4 -110.315 -3.100 -109.915 0.000
+    paint_box via1 -116.795 -3.660 -115.675 -2.140
+    paint_box metal2 -116.835 -3.700 -115.635 -2.100
+    paint_box via2 -116.795 -3.660 -115.675 -2.140
+    paint_box metal3 -116.835 -3.700 -115.635 -2.100
+    paint_box via3 -116.795 -3.660 -115.675 -2.140
+    paint_box metal4 -116.835 -3.700 -115.635 0.000
+    paint_box via1 -111.125 -27.660 -110.005 -26.140
+    paint_box metal2 -111.165 -27.700 -109.965 -26.100
+    paint_box via2 -111.125 -27.660 -110.005 -26.140
+    paint_box metal3 -111.165 -27.700 -109.965 -26.100
+    paint_box via3 -111.125 -27.660 -110.005 -26.140
+    paint_box metal4 -111.165 -27.700 -109.965 0.000
     paint_box metal1 -109.330 -3.100 -100.460 -2.700
     paint_box metal1 -109.330 -27.100 -91.010 -26.700
     paint_box metal1 -99.880 -3.100 -81.560 -2.700
     paint_box metal1 -90.430 -27.100 -81.560 -26.700
-    paint_box metal1 -109.255 -3.060 -108.995 -2.740
-    paint_box via1 -109.255 -3.030 -108.995 -2.770
-    paint_box metal2 -109.325 -3.100 -108.925 -2.700
-    paint_box via2 -109.265 -3.040 -108.985 -2.760
-    paint_box metal3 -109.325 -3.100 -108.925 -2.480
-    paint_box via3 -109.285 -3.060 -108.965 -2.740
-    paint_box metal4 -109.325 -3.100 -108.925 0.000
-    paint_box metal1 -81.895 -27.060 -81.635 -26.740
-    paint_box via1 -81.895 -27.030 -81.635 -26.770
-    paint_box metal2 -81.965 -27.100 -81.565 -2.700
-    paint_box via2 -81.905 -3.040 -81.625 -2.760
-    paint_box metal3 -81.965 -3.100 -81.565 -2.480
-    paint_box via3 -81.925 -3.060 -81.605 -2.740
-    paint_box metal4 -81.965 -3.100 -81.565 0.000
+    paint_box via1 -109.235 -3.660 -108.115 -2.140
+    paint_box metal2 -109.275 -3.700 -108.075 -2.100
+    paint_box via2 -109.235 -3.660 -108.115 -2.140
+    paint_box metal3 -109.275 -3.700 -108.075 -2.100
+    paint_box via3 -109.235 -3.660 -108.115 -2.140
+    paint_box metal4 -109.275 -3.700 -108.075 0.000
+    paint_box via1 -82.775 -27.660 -81.655 -26.140
+    paint_box metal2 -82.815 -27.700 -81.615 -26.100
+    paint_box via2 -82.775 -27.660 -81.655 -26.140
+    paint_box metal3 -82.815 -27.700 -81.615 -26.100
+    paint_box via3 -82.775 -27.660 -81.655 -26.140
+    paint_box metal4 -82.815 -27.700 -81.615 0.000
     paint_box metal1 -80.980 -3.100 -72.110 -2.700
     paint_box metal1 -80.980 -27.100 -62.660 -26.700
     paint_box metal1 -71.530 -3.100 -53.210 -2.700
     paint_box metal1 -62.080 -27.100 -53.210 -26.700
-    paint_box metal1 -80.905 -3.060 -80.645 -2.740
-    paint_box via1 -80.905 -3.030 -80.645 -2.770
-    paint_box metal2 -80.975 -3.100 -80.575 -2.700
-    paint_box via2 -80.915 -3.040 -80.635 -2.760
-    paint_box metal3 -80.975 -3.100 -80.575 -2.480
-    paint_box via3 -80.935 -3.060 -80.615 -2.740
-    paint_box metal4 -80.975 -3.100 -80.575 0.000
-    paint_box metal1 -53.545 -27.060 -53.285 -26.740
-    paint_box via1 -53.545 -27.030 -53.285 -26.770
-    paint_box metal2 -53.615 -27.100 -53.215 -2.700
-    paint_box via2 -53.555 -3.040 -53.275 -2.760
-    paint_box metal3 -53.615 -3.100 -53.215 -2.480
-    paint_box via3 -53.575 -3.060 -53.255 -2.740
-    paint_box metal4 -53.615 -3.100 -53.215 0.000
+    paint_box via1 -80.885 -3.660 -79.765 -2.140
+    paint_box metal2 -80.925 -3.700 -79.725 -2.100
+    paint_box via2 -80.885 -3.660 -79.765 -2.140
+    paint_box metal3 -80.925 -3.700 -79.725 -2.100
+    paint_box via3 -80.885 -3.660 -79.765 -2.140
+    paint_box metal4 -80.925 -3.700 -79.725 0.000
+    paint_box via1 -54.425 -27.660 -53.305 -26.140
+    paint_box metal2 -54.465 -27.700 -53.265 -26.100
+    paint_box via2 -54.425 -27.660 -53.305 -26.140
+    paint_box metal3 -54.465 -27.700 -53.265 -26.100
+    paint_box via3 -54.425 -27.660 -53.305 -26.140
+    paint_box metal4 -54.465 -27.700 -53.265 0.000
     paint_box metal1 -52.630 -3.100 -39.980 -2.700
     paint_box metal1 -52.630 -27.100 -39.980 -26.700
-    paint_box metal1 -52.555 -3.060 -52.295 -2.740
-    paint_box via1 -52.555 -3.030 -52.295 -2.770
-    paint_box metal2 -52.625 -3.100 -52.225 -2.700
-    paint_box via2 -52.565 -3.040 -52.285 -2.760
-    paint_box metal3 -52.625 -3.100 -52.225 -2.480
-    paint_box via3 -52.585 -3.060 -52.265 -2.740
-    paint_box metal4 -52.625 -3.100 -52.225 0.000
-    paint_box metal1 -40.315 -27.060 -40.055 -26.740
-    paint_box via1 -40.315 -27.030 -40.055 -26.770
-    paint_box metal2 -40.385 -27.100 -39.985 -2.700
-    paint_box via2 -40.325 -3.040 -40.045 -2.760
-    paint_box metal3 -40.385 -3.100 -39.985 -2.480
-    paint_box via3 -40.345 -3.060 -40.025 -2.740
-    paint_box metal4 -40.385 -3.100 -39.985 0.000
+    paint_box via1 -52.535 -3.660 -51.415 -2.140
+    paint_box metal2 -52.575 -3.700 -51.375 -2.100
+    paint_box via2 -52.535 -3.660 -51.415 -2.140
+    paint_box metal3 -52.575 -3.700 -51.375 -2.100
+    paint_box via3 -52.535 -3.660 -51.415 -2.140
+    paint_box metal4 -52.575 -3.700 -51.375 0.000
+    paint_box via1 -41.195 -27.660 -40.075 -26.140
+    paint_box metal2 -41.235 -27.700 -40.035 -26.100
+    paint_box via2 -41.195 -27.660 -40.075 -26.140
+    paint_box metal3 -41.235 -27.700 -40.035 -26.100
+    paint_box via3 -41.195 -27.660 -40.075 -26.140
+    paint_box metal4 -41.235 -27.700 -40.035 0.000
     paint_box metal1 -39.400 -3.100 -26.750 -2.700
     paint_box metal1 -39.400 -27.100 -26.750 -26.700
-    paint_box metal1 -39.325 -3.060 -39.065 -2.740
-    paint_box via1 -39.325 -3.030 -39.065 -2.770
-    paint_box metal2 -39.395 -3.100 -38.995 -2.700
-    paint_box via2 -39.335 -3.040 -39.055 -2.760
-    paint_box metal3 -39.395 -3.100 -38.995 -2.480
-    paint_box via3 -39.355 -3.060 -39.035 -2.740
-    paint_box metal4 -39.395 -3.100 -38.995 0.000
-    paint_box metal1 -27.085 -27.060 -26.825 -26.740
-    paint_box via1 -27.085 -27.030 -26.825 -26.770
-    paint_box metal2 -27.155 -27.100 -26.755 -2.700
-    paint_box via2 -27.095 -3.040 -26.815 -2.760
-    paint_box metal3 -27.155 -3.100 -26.755 -2.480
-    paint_box via3 -27.115 -3.060 -26.795 -2.740
-    paint_box metal4 -27.155 -3.100 -26.755 0.000
+    paint_box via1 -39.305 -3.660 -38.185 -2.140
+    paint_box metal2 -39.345 -3.700 -38.145 -2.100
+    paint_box via2 -39.305 -3.660 -38.185 -2.140
+    paint_box metal3 -39.345 -3.700 -38.145 -2.100
+    paint_box via3 -39.305 -3.660 -38.185 -2.140
+    paint_box metal4 -39.345 -3.700 -38.145 0.000
+    paint_box via1 -27.965 -27.660 -26.845 -26.140
+    paint_box metal2 -28.005 -27.700 -26.805 -26.100
+    paint_box via2 -27.965 -27.660 -26.845 -26.140
+    paint_box metal3 -28.005 -27.700 -26.805 -26.100
+    paint_box via3 -27.965 -27.660 -26.845 -26.140
+    paint_box metal4 -28.005 -27.700 -26.805 0.000
     paint_box metal1 -26.170 -3.100 -24.860 -2.700
     paint_box metal1 -26.170 -27.100 -22.970 -26.700
     paint_box metal1 -24.280 -3.100 -21.080 -2.700
@@ -557,20 +545,18 @@ proc draw {} {
     paint_box metal1 -16.720 -3.100 -13.520 -2.700
     paint_box metal1 -14.830 -27.100 -11.630 -26.700
     paint_box metal1 -12.940 -3.100 -11.630 -2.700
-    paint_box metal1 -26.095 -3.060 -25.835 -2.740
-    paint_box via1 -26.095 -3.030 -25.835 -2.770
-    paint_box metal2 -26.165 -3.100 -25.765 -2.700
-    paint_box via2 -26.105 -3.040 -25.825 -2.760
-    paint_box metal3 -26.165 -3.100 -25.765 -2.480
-    paint_box via3 -26.125 -3.060 -25.805 -2.740
-    paint_box metal4 -26.165 -3.100 -25.765 0.000
-    paint_box metal1 -12.865 -3.060 -12.605 -2.740
-    paint_box via1 -12.865 -3.030 -12.605 -2.770
-    paint_box metal2 -12.935 -3.100 -12.535 -2.700
-    paint_box via2 -12.875 -3.040 -12.595 -2.760
-    paint_box metal3 -12.935 -3.100 -12.535 -2.480
-    paint_box via3 -12.895 -3.060 -12.575 -2.740
-    paint_box metal4 -12.935 -3.100 -12.535 0.000
+    paint_box via1 -26.075 -3.660 -24.955 -2.140
+    paint_box metal2 -26.115 -3.700 -24.915 -2.100
+    paint_box via2 -26.075 -3.660 -24.955 -2.140
+    paint_box metal3 -26.115 -3.700 -24.915 -2.100
+    paint_box via3 -26.075 -3.660 -24.955 -2.140
+    paint_box metal4 -26.115 -3.700 -24.915 0.000
+    paint_box via1 -12.845 -3.660 -11.725 -2.140
+    paint_box metal2 -12.885 -3.700 -11.685 -2.100
+    paint_box via2 -12.845 -3.660 -11.725 -2.140
+    paint_box metal3 -12.885 -3.700 -11.685 -2.100
+    paint_box via3 -12.845 -3.660 -11.725 -2.140
+    paint_box metal4 -12.885 -3.700 -11.685 0.000
     paint_box metal1 -11.050 -3.100 -9.740 -2.700
     paint_box metal1 -11.050 -27.100 -7.850 -26.700
     paint_box metal1 -9.160 -3.100 -5.960 -2.700
@@ -580,98 +566,88 @@ proc draw {} {
     paint_box metal1 -1.600 -3.100 1.600 -2.700
     paint_box metal1 0.290 -27.100 3.490 -26.700
     paint_box metal1 2.180 -3.100 3.490 -2.700
-    paint_box metal1 -10.975 -3.060 -10.715 -2.740
-    paint_box via1 -10.975 -3.030 -10.715 -2.770
-    paint_box metal2 -11.045 -3.100 -10.645 -2.700
-    paint_box via2 -10.985 -3.040 -10.705 -2.760
-    paint_box metal3 -11.045 -3.100 -10.645 -2.480
-    paint_box via3 -11.005 -3.060 -10.685 -2.740
-    paint_box metal4 -11.045 -3.100 -10.645 0.000
-    paint_box metal1 2.255 -3.060 2.515 -2.740
-    paint_box via1 2.255 -3.030 2.515 -2.770
-    paint_box metal2 2.185 -3.100 2.585 -2.700
-    paint_box via2 2.245 -3.040 2.525 -2.760
-    paint_box metal3 2.185 -3.100 2.585 -2.480
-    paint_box via3 2.225 -3.060 2.545 -2.740
-    paint_box metal4 2.185 -3.100 2.585 0.000
+    paint_box via1 -10.955 -3.660 -9.835 -2.140
+    paint_box metal2 -10.995 -3.700 -9.795 -2.100
+    paint_box via2 -10.955 -3.660 -9.835 -2.140
+    paint_box metal3 -10.995 -3.700 -9.795 -2.100
+    paint_box via3 -10.955 -3.660 -9.835 -2.140
+    paint_box metal4 -10.995 -3.700 -9.795 0.000
+    paint_box via1 2.275 -3.660 3.395 -2.140
+    paint_box metal2 2.235 -3.700 3.435 -2.100
+    paint_box via2 2.275 -3.660 3.395 -2.140
+    paint_box metal3 2.235 -3.700 3.435 -2.100
+    paint_box via3 2.275 -3.660 3.395 -2.140
+    paint_box metal4 2.235 -3.700 3.435 0.000
     paint_box metal1 4.070 -3.100 5.380 -2.700
     paint_box metal1 4.070 -27.100 7.270 -26.700
     paint_box metal1 5.960 -3.100 9.160 -2.700
     paint_box metal1 7.850 -27.100 14.830 -26.700
     paint_box metal1 9.740 -3.100 20.500 -2.700
     paint_box metal1 15.410 -27.100 20.500 -26.700
-    paint_box metal1 4.145 -3.060 4.405 -2.740
-    paint_box via1 4.145 -3.030 4.405 -2.770
-    paint_box metal2 4.075 -3.100 4.475 -2.700
-    paint_box via2 4.135 -3.040 4.415 -2.760
-    paint_box metal3 4.075 -3.100 4.475 -2.480
-    paint_box via3 4.115 -3.060 4.435 -2.740
-    paint_box metal4 4.075 -3.100 4.475 0.000
-    paint_box metal1 20.165 -27.060 20.425 -26.740
-    paint_box via1 20.165 -27.030 20.425 -26.770
-    paint_box metal2 20.095 -27.100 20.495 -2.700
-    paint_box via2 20.155 -3.040 20.435 -2.760
-    paint_box metal3 20.095 -3.100 20.495 -2.480
-    paint_box via3 20.135 -3.060 20.455 -2.740
-    paint_box metal4 20.095 -3.100 20.495 0.000
+    paint_box via1 4.165 -3.660 5.285 -2.140
+    paint_box metal2 4.125 -3.700 5.325 -2.100
+    paint_box via2 4.165 -3.660 5.285 -2.140
+    paint_box metal3 4.125 -3.700 5.325 -2.100
+    paint_box via3 4.165 -3.660 5.285 -2.140
+    paint_box metal4 4.125 -3.700 5.325 0.000
+    paint_box via1 19.285 -27.660 20.405 -26.140
+    paint_box metal2 19.245 -27.700 20.445 -26.100
+    paint_box via2 19.285 -27.660 20.405 -26.140
+    paint_box metal3 19.245 -27.700 20.445 -26.100
+    paint_box via3 19.285 -27.660 20.405 -26.140
+    paint_box metal4 19.245 -27.700 20.445 0.000
     paint_box metal1 21.080 -3.100 22.390 -2.700
     paint_box metal1 21.080 -27.100 24.280 -26.700
     paint_box metal1 22.970 -3.100 26.170 -2.700
     paint_box metal1 24.860 -27.100 31.840 -26.700
     paint_box metal1 26.750 -3.100 37.510 -2.700
     paint_box metal1 32.420 -27.100 37.510 -26.700
-    paint_box metal1 21.155 -3.060 21.415 -2.740
-    paint_box via1 21.155 -3.030 21.415 -2.770
-    paint_box metal2 21.085 -3.100 21.485 -2.700
-    paint_box via2 21.145 -3.040 21.425 -2.760
-    paint_box metal3 21.085 -3.100 21.485 -2.480
-    paint_box via3 21.125 -3.060 21.445 -2.740
-    paint_box metal4 21.085 -3.100 21.485 0.000
-    paint_box metal1 37.175 -27.060 37.435 -26.740
-    paint_box via1 37.175 -27.030 37.435 -26.770
-    paint_box metal2 37.105 -27.100 37.505 -2.700
-    paint_box via2 37.165 -3.040 37.445 -2.760
-    paint_box metal3 37.105 -3.100 37.505 -2.480
-    paint_box via3 37.145 -3.060 37.465 -2.740
-    paint_box metal4 37.105 -3.100 37.505 0.000
+    paint_box via1 21.175 -3.660 22.295 -2.140
+    paint_box metal2 21.135 -3.700 22.335 -2.100
+    paint_box via2 21.175 -3.660 22.295 -2.140
+    paint_box metal3 21.135 -3.700 22.335 -2.100
+    paint_box via3 21.175 -3.660 22.295 -2.140
+    paint_box metal4 21.135 -3.700 22.335 0.000
+    paint_box via1 36.295 -27.660 37.415 -26.140
+    paint_box metal2 36.255 -27.700 37.455 -26.100
+    paint_box via2 36.295 -27.660 37.415 -26.140
+    paint_box metal3 36.255 -27.700 37.455 -26.100
+    paint_box via3 36.295 -27.660 37.415 -26.140
+    paint_box metal4 36.255 -27.700 37.455 0.000
     paint_box metal1 38.090 -3.100 50.740 -2.700
     paint_box metal1 38.090 -27.100 52.630 -26.700
     paint_box metal1 51.320 -3.100 54.520 -2.700
     paint_box metal1 53.210 -27.100 56.410 -26.700
     paint_box metal1 55.100 -3.100 56.410 -2.700
-    paint_box metal1 38.165 -3.060 38.425 -2.740
-    paint_box via1 38.165 -3.030 38.425 -2.770
-    paint_box metal2 38.095 -3.100 38.495 -2.700
-    paint_box via2 38.155 -3.040 38.435 -2.760
-    paint_box metal3 38.095 -3.100 38.495 -2.480
-    paint_box via3 38.135 -3.060 38.455 -2.740
-    paint_box metal4 38.095 -3.100 38.495 0.000
-    paint_box metal1 55.175 -3.060 55.435 -2.740
-    paint_box via1 55.175 -3.030 55.435 -2.770
-    paint_box metal2 55.105 -3.100 55.505 -2.700
-    paint_box via2 55.165 -3.040 55.445 -2.760
-    paint_box metal3 55.105 -3.100 55.505 -2.480
-    paint_box via3 55.145 -3.060 55.465 -2.740
-    paint_box metal4 55.105 -3.100 55.505 0.000
+    paint_box via1 38.185 -3.660 39.305 -2.140
+    paint_box metal2 38.145 -3.700 39.345 -2.100
+    paint_box via2 38.185 -3.660 39.305 -2.140
+    paint_box metal3 38.145 -3.700 39.345 -2.100
+    paint_box via3 38.185 -3.660 39.305 -2.140
+    paint_box metal4 38.145 -3.700 39.345 0.000
+    paint_box via1 55.195 -3.660 56.315 -2.140
+    paint_box metal2 55.155 -3.700 56.355 -2.100
+    paint_box via2 55.195 -3.660 56.315 -2.140
+    paint_box metal3 55.155 -3.700 56.355 -2.100
+    paint_box via3 55.195 -3.660 56.315 -2.140
+    paint_box metal4 55.155 -3.700 56.355 0.000
     paint_box metal1 56.990 -3.100 69.640 -2.700
     paint_box metal1 56.990 -27.100 71.530 -26.700
     paint_box metal1 70.220 -3.100 73.420 -2.700
     paint_box metal1 72.110 -27.100 75.310 -26.700
     paint_box metal1 74.000 -3.100 75.310 -2.700
-    paint_box metal1 57.065 -3.060 57.325 -2.740
-    paint_box via1 57.065 -3.030 57.325 -2.770
-    paint_box metal2 56.995 -3.100 57.395 -2.700
-    paint_box via2 57.055 -3.040 57.335 -2.760
-    paint_box metal3 56.995 -3.100 57.395 -2.480
-    paint_box via3 57.035 -3.060 57.355 -2.740
-    paint_box metal4 56.995 -3.100 57.395 0.000
-    paint_box metal1 74.075 -3.060 74.335 -2.740
-    paint_box via1 74.075 -3.030 74.335 -2.770
-    paint_box metal2 74.005 -3.100 74.405 -2.700
-    paint_box via2 74.065 -3.040 74.345 -2.760
-    paint_box metal3 74.005 -3.100 74.405 -2.480
-    paint_box via3 74.045 -3.060 74.365 -2.740
-    paint_box metal4 74.005 -3.100 74.405 0.000
+    paint_box via1 57.085 -3.660 58.205 -2.140
+    paint_box metal2 57.045 -3.700 58.245 -2.100
+    paint_box via2 57.085 -3.660 58.205 -2.140
+    paint_box metal3 57.045 -3.700 58.245 -2.100
+    paint_box via3 57.085 -3.660 58.205 -2.140
+    paint_box metal4 57.045 -3.700 58.245 0.000
+    paint_box via1 74.095 -3.660 75.215 -2.140
+    paint_box metal2 74.055 -3.700 75.255 -2.100
+    paint_box via2 74.095 -3.660 75.215 -2.140
+    paint_box metal3 74.055 -3.700 75.255 -2.100
+    paint_box via3 74.095 -3.660 75.215 -2.140
+    paint_box metal4 74.055 -3.700 75.255 0.000
     paint_box metal1 75.890 -3.100 84.760 -2.700
     paint_box metal1 75.890 -27.100 86.650 -26.700
     paint_box metal1 85.340 -3.100 88.540 -2.700
@@ -680,20 +656,18 @@ proc draw {} {
     paint_box metal1 91.010 -27.100 94.210 -26.700
     paint_box metal1 92.900 -3.100 96.100 -2.700
     paint_box metal1 94.790 -27.100 96.100 -26.700
-    paint_box metal1 75.965 -3.060 76.225 -2.740
-    paint_box via1 75.965 -3.030 76.225 -2.770
-    paint_box metal2 75.895 -3.100 76.295 -2.700
-    paint_box via2 75.955 -3.040 76.235 -2.760
-    paint_box metal3 75.895 -3.100 76.295 -2.480
-    paint_box via3 75.935 -3.060 76.255 -2.740
-    paint_box metal4 75.895 -3.100 76.295 0.000
-    paint_box metal1 95.765 -27.060 96.025 -26.740
-    paint_box via1 95.765 -27.030 96.025 -26.770
-    paint_box metal2 95.695 -27.100 96.095 -2.700
-    paint_box via2 95.755 -3.040 96.035 -2.760
-    paint_box metal3 95.695 -3.100 96.095 -2.480
-    paint_box via3 95.735 -3.060 96.055 -2.740
-    paint_box metal4 95.695 -3.100 96.095 0.000
+    paint_box via1 75.985 -3.660 77.105 -2.140
+    paint_box metal2 75.945 -3.700 77.145 -2.100
+    paint_box via2 75.985 -3.660 77.105 -2.140
+    paint_box metal3 75.945 -3.700 77.145 -2.100
+    paint_box via3 75.985 -3.660 77.105 -2.140
+    paint_box metal4 75.945 -3.700 77.145 0.000
+    paint_box via1 94.885 -27.660 96.005 -26.140
+    paint_box metal2 94.845 -27.700 96.045 -26.100
+    paint_box via2 94.885 -27.660 96.005 -26.140
+    paint_box metal3 94.845 -27.700 96.045 -26.100
+    paint_box via3 94.885 -27.660 96.005 -26.140
+    paint_box metal4 94.845 -27.700 96.045 0.000
     paint_box metal1 96.680 -3.100 105.550 -2.700
     paint_box metal1 96.680 -27.100 107.440 -26.700
     paint_box metal1 106.130 -3.100 109.330 -2.700
@@ -702,52 +676,46 @@ proc draw {} {
     paint_box metal1 111.800 -27.100 115.000 -26.700
     paint_box metal1 113.690 -3.100 116.890 -2.700
     paint_box metal1 115.580 -27.100 116.890 -26.700
-    paint_box metal1 96.755 -3.060 97.015 -2.740
-    paint_box via1 96.755 -3.030 97.015 -2.770
-    paint_box metal2 96.685 -3.100 97.085 -2.700
-    paint_box via2 96.745 -3.040 97.025 -2.760
-    paint_box metal3 96.685 -3.100 97.085 -2.480
-    paint_box via3 96.725 -3.060 97.045 -2.740
-    paint_box metal4 96.685 -3.100 97.085 0.000
-    paint_box metal1 116.555 -27.060 116.815 -26.740
-    paint_box via1 116.555 -27.030 116.815 -26.770
-    paint_box metal2 116.485 -27.100 116.885 -2.700
-    paint_box via2 116.545 -3.040 116.825 -2.760
-    paint_box metal3 116.485 -3.100 116.885 -2.480
-    paint_box via3 116.525 -3.060 116.845 -2.740
-    paint_box metal4 116.485 -3.100 116.885 0.000
+    paint_box via1 96.775 -3.660 97.895 -2.140
+    paint_box metal2 96.735 -3.700 97.935 -2.100
+    paint_box via2 96.775 -3.660 97.895 -2.140
+    paint_box metal3 96.735 -3.700 97.935 -2.100
+    paint_box via3 96.775 -3.660 97.895 -2.140
+    paint_box metal4 96.735 -3.700 97.935 0.000
+    paint_box via1 115.675 -27.660 116.795 -26.140
+    paint_box metal2 115.635 -27.700 116.835 -26.100
+    paint_box via2 115.675 -27.660 116.795 -26.140
+    paint_box metal3 115.635 -27.700 116.835 -26.100
+    paint_box via3 115.675 -27.660 116.795 -26.140
+    paint_box metal4 115.635 -27.700 116.835 0.000
     paint_box metal1 117.470 -3.100 120.670 -2.700
     paint_box metal1 117.470 -27.100 120.670 -26.700
-    paint_box metal1 117.545 -3.060 117.805 -2.740
-    paint_box via1 117.545 -3.030 117.805 -2.770
-    paint_box metal2 117.475 -3.100 117.875 -2.700
-    paint_box via2 117.535 -3.040 117.815 -2.760
-    paint_box metal3 117.475 -3.100 117.875 -2.480
-    paint_box via3 117.515 -3.060 117.835 -2.740
-    paint_box metal4 117.475 -3.100 117.875 0.000
-    paint_box metal1 120.335 -27.060 120.595 -26.740
-    paint_box via1 120.335 -27.030 120.595 -26.770
-    paint_box metal2 120.265 -27.100 120.665 -2.700
-    paint_box via2 120.325 -3.040 120.605 -2.760
-    paint_box metal3 120.265 -3.100 120.665 -2.480
-    paint_box via3 120.305 -3.060 120.625 -2.740
-    paint_box metal4 120.265 -3.100 120.665 0.000
+    paint_box via1 117.565 -3.660 118.685 -2.140
+    paint_box metal2 117.525 -3.700 118.725 -2.100
+    paint_box via2 117.565 -3.660 118.685 -2.140
+    paint_box metal3 117.525 -3.700 118.725 -2.100
+    paint_box via3 117.565 -3.660 118.685 -2.140
+    paint_box metal4 117.525 -3.700 118.725 0.000
+    paint_box via1 119.455 -27.660 120.575 -26.140
+    paint_box metal2 119.415 -27.700 120.615 -26.100
+    paint_box via2 119.455 -27.660 120.575 -26.140
+    paint_box metal3 119.415 -27.700 120.615 -26.100
+    paint_box via3 119.455 -27.660 120.575 -26.140
+    paint_box metal4 119.415 -27.700 120.615 0.000
     paint_box metal1 121.250 -3.100 124.450 -2.700
     paint_box metal1 121.250 -27.100 124.450 -26.700
-    paint_box metal1 121.325 -3.060 121.585 -2.740
-    paint_box via1 121.325 -3.030 121.585 -2.770
-    paint_box metal2 121.255 -3.100 121.655 -2.700
-    paint_box via2 121.315 -3.040 121.595 -2.760
-    paint_box metal3 121.255 -3.100 121.655 -2.480
-    paint_box via3 121.295 -3.060 121.615 -2.740
-    paint_box metal4 121.255 -3.100 121.655 0.000
-    paint_box metal1 124.115 -27.060 124.375 -26.740
-    paint_box via1 124.115 -27.030 124.375 -26.770
-    paint_box metal2 124.045 -27.100 124.445 -2.700
-    paint_box via2 124.105 -3.040 124.385 -2.760
-    paint_box metal3 124.045 -3.100 124.445 -2.480
-    paint_box via3 124.085 -3.060 124.405 -2.740
-    paint_box metal4 124.045 -3.100 124.445 0.000
+    paint_box via1 121.345 -3.660 122.465 -2.140
+    paint_box metal2 121.305 -3.700 122.505 -2.100
+    paint_box via2 121.345 -3.660 122.465 -2.140
+    paint_box metal3 121.305 -3.700 122.505 -2.100
+    paint_box via3 121.345 -3.660 122.465 -2.140
+    paint_box metal4 121.305 -3.700 122.505 0.000
+    paint_box via1 123.235 -27.660 124.355 -26.140
+    paint_box metal2 123.195 -27.700 124.395 -26.100
+    paint_box via2 123.235 -27.660 124.355 -26.140
+    paint_box metal3 123.195 -27.700 124.395 -26.100
+    paint_box via3 123.235 -27.660 124.355 -26.140
+    paint_box metal4 123.195 -27.700 124.395 0.000
     paint_box metal1 -127.400 -3.100 -125.030 -2.700
     paint_box metal1 -127.400 -27.100 -125.030 -26.700
     paint_box metal1 -125.815 -0.970 -125.555 -0.650
@@ -808,28 +776,28 @@ proc draw {} {
     # net names and ports
     net_label vdd 1 metal3 -0.200 80.150 0.200 83.150
     net_label vss 2 metal3 -0.200 17.600 0.200 20.600
-    net_label inp 3 metal3 123.945 1.400 124.345 1.800
-    net_label inn 4 metal3 120.165 1.400 120.565 1.800
+    net_label inp 3 metal3 123.095 1.400 123.495 1.800
+    net_label inn 4 metal3 119.315 1.400 119.715 1.800
     net_label sump 5 metal3 -191.920 7.000 -191.520 7.400
     net_label sumn 6 metal3 -200.240 5.400 -199.840 5.800
     net_label outp 7 metal3 111.540 9.400 111.940 9.800
-    net_label outn 8 metal3 95.595 8.600 95.995 9.000
+    net_label outn 8 metal3 94.745 8.600 95.145 9.000
     net_label vcm 9 metal3 -101.740 16.600 -101.340 17.000
     net_label ibias 10 metal3 -1.100 15.800 -0.700 16.200
     net_label ib1 0 metal3 -64.940 14.200 -64.540 14.600
-    net_label ib2 0 metal3 38.800 15.000 39.200 15.400
+    net_label ib2 0 metal3 39.650 15.000 40.050 15.400
     net_label o1n 0 metal3 -220.940 8.600 -220.540 9.000
     net_label o1p 0 metal3 -196.590 9.400 -196.190 9.800
-    net_label r2_n_n8 0 metal3 2.085 15.800 2.485 16.200
-    net_label r2_p_n8 0 metal3 -13.035 15.000 -12.635 15.400
-    net_label rfb_n_n7 0 metal3 -53.715 3.000 -53.315 3.400
-    net_label rfb_p_n7 0 metal3 -82.065 2.200 -81.665 2.600
-    net_label rin_n_n1 0 metal3 -110.415 1.400 -110.015 1.800
-    net_label rin_p_n1 0 metal3 -117.975 0.600 -117.575 1.000
-    net_label rq_n_n4 0 metal3 -27.255 14.200 -26.855 14.600
-    net_label rq_p_n4 0 metal3 -40.485 3.800 -40.085 4.200
-    net_label s2n 0 metal3 37.005 12.600 37.405 13.000
-    net_label s2p 0 metal3 19.995 11.000 20.395 11.400
+    net_label r2_n_n8 0 metal3 2.135 15.800 2.535 16.200
+    net_label r2_p_n8 0 metal3 -12.985 15.000 -12.585 15.400
+    net_label rfb_n_n7 0 metal3 -54.565 3.000 -54.165 3.400
+    net_label rfb_p_n7 0 metal3 -82.915 2.200 -82.515 2.600
+    net_label rin_n_n1 0 metal3 -111.265 1.400 -110.865 1.800
+    net_label rin_p_n1 0 metal3 -118.825 0.600 -118.425 1.000
+    net_label rq_n_n4 0 metal3 -28.105 14.200 -27.705 14.600
+    net_label rq_p_n4 0 metal3 -41.335 3.800 -40.935 4.200
+    net_label s2n 0 metal3 36.155 12.600 36.555 13.000
+    net_label s2p 0 metal3 19.145 11.000 19.545 11.400
 }
 
 set cell residue_filter

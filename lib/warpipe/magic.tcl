@@ -28,6 +28,7 @@ namespace eval ::warpipe::magic {
     variable wire_spacing 0.4
     variable riser_offset 0.45
     variable ring_clearance 0.8
+    variable terminal_width 1.2
 
     # placements by cell, each given in a CELL_layout.tcl of its own, and
     # the one of the cell being drawn
@@ -1815,7 +1816,8 @@ proc ::warpipe::magic::block_options {exits railed name mirrored} {
 # nets strapped mostly from the bottom row lie low in the channel, and
 # those of the top row high, to keep straps short. The quiet nets of the
 # cell take rows of their own with a free row on either side, so that their
-# tracks run beside no other net.
+# tracks run beside no other net. A strap may give the half width of its
+# metal after its row.
 proc ::warpipe::magic::tracks {straps} {
     variable track_width
     variable supply_track_width
@@ -1828,21 +1830,25 @@ proc ::warpipe::magic::tracks {straps} {
     set spans {}
     set tops {}
     foreach strap $straps {
-        lassign $strap net x row
+        lassign $strap net x row half
+        if {$half eq ""} {
+            set half [expr {[units $strap_width] / 2}]
+        }
+        set lo [expr {$x - $half}]
+        set hi [expr {$x + $half}]
         if {[dict exists $spans $net]} {
-            lassign [dict get $spans $net] lo hi
-            dict set spans $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+            lassign [dict get $spans $net] least most
+            dict set spans $net [list [expr {min($least, $lo)}] [expr {max($most, $hi)}]]
         } else {
-            dict set spans $net [list $x $x]
+            dict set spans $net [list $lo $hi]
         }
         dict lappend tops $net [expr {$row eq "top"}]
     }
-    set half [expr {[units $strap_width] / 2}]
     set space [units $track_spacing]
     set items {}
     dict for {net span} $spans {
         lassign $span lo hi
-        lappend items [list $net [expr {$lo - $half - [units 0.1]}] [expr {$hi + $half + [units 0.1]}]]
+        lappend items [list $net [expr {$lo - [units 0.1]}] [expr {$hi + [units 0.1]}]]
     }
     set items [lsort -integer -index 1 [lsort -index 0 $items]]
     set rows {}
@@ -2247,8 +2253,7 @@ proc ::warpipe::magic::shifted {block dx dy} {
         list $cell $name [expr {$x + $dx}] [expr {$y + $dy}] $orientation
     }]
     dict set block pins [lmap pin [dict get $block pins] {
-        lassign $pin net x
-        list $net [expr {$x + $dx}]
+        lset pin 1 [expr {[lindex $pin 1] + $dx}]
     }]
     return $block
 }
@@ -2256,17 +2261,32 @@ proc ::warpipe::magic::shifted {block dx dy} {
 # Vias from metal1 up to metal4 at x, y under a metal4 strap that runs up to
 # top, the kit's smallest contacts under 0.4 um pads. The metal3 pad runs
 # on along the strap to the kit's least metal3 area.
-proc ::warpipe::magic::via_stack {x y top {from metal1}} {
+proc ::warpipe::magic::via_stack {x y top} {
     variable wire_width
     set half [expr {[units $wire_width] / 2}]
-    if {$from eq "metal1"} {
-        column_via $x $y
-        square_pad metal2 $x $y $half
-    }
+    column_via $x $y
+    square_pad metal2 $x $y $half
     via2 $x $y
     paint metal3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half + [units 0.22]}]
     via3 $x $y
     paint metal4 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] $top
+}
+
+# Vias from a strip head at x, y up to metal4, each an array of cuts under
+# pads 1.6 um high and of the given half width, and the metal4 strap on up
+# to top. The current of the precision resistors flows through them, and
+# single cuts (4.5 ohm of via1, 3.4 ohm of via2 and of via3) would add
+# some 15 ohm to a resistor with the landing on the track. The via regions
+# keep 0.04 um inside their pads, as the kit's smallest contacts do.
+proc ::warpipe::magic::terminal_stack {x y half top} {
+    set rise [units 0.8]
+    set inset [units 0.04]
+    foreach layer {via1 metal2 via2 metal3 via3} {
+        set margin [expr {[string match via* $layer] ? $inset : 0}]
+        paint $layer [expr {$x - $half + $margin}] [expr {$y - $rise + $margin}] \
+            [expr {$x + $half - $margin}] [expr {$y + $rise - $margin}]
+    }
+    paint metal4 [expr {$x - $half}] [expr {$y - $rise}] [expr {$x + $half}] $top
 }
 
 # The segments of a composed resistor from one end to the other, each as
@@ -2363,16 +2383,18 @@ proc ::warpipe::magic::mean {values} {
 # follow each other outwards in the given order, and the dummies stand at
 # the ends. Within a half the segments run in series from strip to strip,
 # joined in metal1 at alternate heads, the end of the resistor on the outer
-# strip and the node between the halves on the inner one. A node reached on
-# a bottom head rises in metal2 over its own strip. Returns the block,
-# centred on x = 0 with its top edge at y = 0.
+# strip and the node between the halves on the inner one. Each end node
+# rises over its own strip in a metal4 strap as wide as a terminal, from
+# either head, and on a strip that holds both ends of a half the two take
+# lanes either side of its middle. Returns the block, centred on x = 0 with
+# its top edge at y = 0, and its pins as net, x and strap width.
 proc ::warpipe::magic::resistor_line {strips roles centre targets} {
     variable shapes {}
     variable ring_width
-    variable wire_width
     variable riser_offset
     variable ring_clearance
     variable supplies
+    variable terminal_width
 
     uniform $strips {model w l} "a resistor line holds equal strips"
     set first [lindex $strips 0]
@@ -2474,7 +2496,6 @@ proc ::warpipe::magic::resistor_line {strips roles centre targets} {
     set band [units $ring_width]
     lassign [line_ring $first $count] rx ry
     set top [expr {$ry + $band + [units 0.6]}]
-    set wire [expr {[units $wire_width] / 2}]
 
     set pins {}
     set k 0
@@ -2502,21 +2523,19 @@ proc ::warpipe::magic::resistor_line {strips roles centre targets} {
         head_bar $xs $head {*}[lindex $spans end] $side
 
         # the end nodes reach the channel from the outer strips
-        set terminals [list [list [lindex $segments 0 0] [lindex $spans 0 0] top] \
-            [list [lindex $segments end 1] [lindex $spans end 1] $side]]
-        foreach terminal $terminals {
-            lassign $terminal net strip at
+        set terminals [list [list [lindex $segments 0 0] [lindex $spans 0 0] $head] \
+            [list [lindex $segments end 1] [lindex $spans end 1] [expr {$side eq "top" ? $head : -$head}]]]
+        set shared [expr {[lindex $terminals 0 1] == [lindex $terminals 1 1]}]
+        foreach terminal $terminals sign {-1 1} {
+            lassign $terminal net strip y
             set x [lindex $xs $strip]
-            if {$at eq "top"} {
-                set x [expr {$x - $riser}]
-                via_stack $x $head $top
-            } else {
-                set x [expr {$x + $riser}]
-                column_via $x -$head
-                paint metal2 [expr {$x - $wire}] [expr {-$head - $wire}] [expr {$x + $wire}] [expr {$head + $wire}]
-                via_stack $x $head $top metal2
+            set pad_half [expr {[units $terminal_width] / 2}]
+            if {$shared} {
+                set x [expr {$x + $sign * $riser}]
+                set pad_half [expr {$riser - [units 0.15]}]
             }
-            lappend pins [list $net $x]
+            terminal_stack $x $y $pad_half $top
+            lappend pins [list $net $x [expr {2 * $pad_half}]]
         }
     }
 
@@ -2706,8 +2725,8 @@ proc ::warpipe::magic::capacitor_array {name pair units dummies rows} {
 # edge, in the cell's own coordinates. A via3 lands on one of the net's
 # straps where it meets its track, and metal4 runs along the track to a free
 # column and down from there. The column is the nearest to a strap that keeps clear of the given
-# metal4 boxes and of the forbidden columns. Returns the strap's x, the
-# column and the track.
+# metal4 boxes and of the forbidden columns, each given as its x and the
+# half width of its strap. Returns the strap's x, the column and the track.
 proc ::warpipe::magic::reach {plan net blocked forbidden} {
     variable wire_width
     variable wire_spacing
@@ -2741,8 +2760,9 @@ proc ::warpipe::magic::reach {plan net blocked forbidden} {
                     }
                 }
             }
-            foreach column_taken $forbidden {
-                if {abs($column - $column_taken) < 2 * $half + $space} {
+            foreach taken $forbidden {
+                lassign $taken column_taken taken_half
+                if {abs($column - $column_taken) < $half + $taken_half + $space} {
                     set clear 0
                 }
             }
@@ -2958,14 +2978,19 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
         lappend lower [shifted $block $x 0]
     }
 
-    # pins of the bottom row, where no reach may come down
+    # pins of the bottom row as net, x and strap width, where no reach may
+    # come down
     set pins {}
     foreach block $lower {
         foreach pin [dict get $block pins] {
-            lappend pins $pin
+            lassign $pin net x width
+            if {$width eq ""} {
+                set width [units $wire_width]
+            }
+            lappend pins [list $net $x $width]
         }
     }
-    set columns [lmap pin $pins {lindex $pin 1}]
+    set columns [lmap pin $pins {list [lindex $pin 1] [expr {[lindex $pin 2] / 2}]}]
 
     # reaches of the ports of each placed cell
     set reaches {}
@@ -2973,7 +2998,10 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
         set plan [dict get $plans [dict get $entry model]]
         set sign [expr {[dict get $entry mirrored] ? -1 : 1}]
         set origin [dict get $entry x]
-        set forbidden [lmap x $columns {expr {$sign * ($x - $origin)}}]
+        set forbidden [lmap column $columns {
+            lassign $column x column_half
+            list [expr {$sign * ($x - $origin)}] $column_half
+        }]
         set blocked [dict get $plan metal4]
         dict for {port net} [dict get $entry pins] {
             if {$port in $supplies} {
@@ -2984,7 +3012,7 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
             lappend blocked [list [expr {min($strap, $column) - $half}] [expr {$track - $half}] \
                 [expr {max($strap, $column) + $half}] [expr {$track + $half}]] \
                 [list [expr {$column - $half}] [lindex [dict get $plan bbox] 1] [expr {$column + $half}] $track]
-            lappend forbidden $column
+            lappend forbidden [list $column $half]
             lappend reaches [list $net [expr {$origin + $sign * $strap}] [expr {$origin + $sign * $column}] \
                 $track [dict get $entry name]]
         }
@@ -2993,9 +3021,9 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
     # channel tracks, the supplies on rails of their own
     set straps {}
     foreach pin $pins {
-        lassign $pin net x
+        lassign $pin net x width
         if {$net ni $supplies} {
-            lappend straps [list $net $x bottom]
+            lappend straps [list $net $x bottom [expr {$width / 2}]]
         }
     }
     foreach reach $reaches {
@@ -3010,12 +3038,14 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
     set half [expr {[units $wire_width] / 2}]
     set y [units $channel_margin]
     set track_y {}
+    set track_half {}
     foreach track_row $tracks {
         lassign $track_row height items
         set middle [expr {$y + $height / 2}]
         foreach item $items {
             lassign $item net lo hi
             set half_height [expr {[units $track_width] / 2}]
+            dict set track_half $net $half_height
             lappend shapes [list metal3 $lo [expr {$middle - $half_height}] $hi [expr {$middle + $half_height}]]
             if {$net eq $vss} {
                 lappend shields [list $lo $hi $middle]
@@ -3112,7 +3142,7 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
     }
 
     # shields up to the vss rail near both ends, in columns that no strap takes
-    set taken [concat $columns [lmap reach $reaches {lindex $reach 2}]]
+    set taken [concat $columns [lmap reach $reaches {list [lindex $reach 2] $half}]]
     foreach shield $shields {
         lassign $shield lo hi y
         set found 0
@@ -3120,14 +3150,15 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
             for {set x [expr {$from + $step * 8}]} {$x > $lo && $x < $hi} {incr x $step} {
                 set clear 1
                 foreach column $taken {
-                    if {abs($x - $column) < 2 * $half + [units $wire_spacing]} {
+                    lassign $column column_x column_half
+                    if {abs($x - $column_x) < $half + $column_half + [units $wire_spacing]} {
                         set clear 0
                         break
                     }
                 }
                 if {$clear} {
-                    lappend taken $x
-                    lappend pins [list $vss $x $y]
+                    lappend taken [list $x $half]
+                    lappend pins [list $vss $x [units $wire_width] $y]
                     incr found
                     break
                 }
@@ -3138,9 +3169,12 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
         }
     }
 
-    # straps of the bottom row and of the shields, the supplies up to their rail
+    # Straps of the bottom row and of the shields, the supplies up to their
+    # rail. The others land on their tracks through via3 regions over the
+    # whole overlap, which hold arrays of cuts where strap and track are
+    # wide.
     foreach pin $pins {
-        lassign $pin net x from
+        lassign $pin net x width from
         if {$from eq ""} {
             set from 0
         }
@@ -3160,9 +3194,12 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
             fail "the bottom row reaches '$net', which has no rail over the channel"
         }
         set end [dict get $track_y $net]
-        lappend shapes [list metal4 [expr {$x - $half}] 0 [expr {$x + $half}] [expr {$end + $half}]] \
-            [list via3 [expr {$x - [units 0.16]}] [expr {$end - [units 0.16]}] \
-                [expr {$x + [units 0.16]}] [expr {$end + [units 0.16]}]]
+        set strap_half [expr {$width / 2}]
+        set track_half_height [dict get $track_half $net]
+        set inset [units 0.04]
+        lappend shapes [list metal4 [expr {$x - $strap_half}] 0 [expr {$x + $strap_half}] [expr {$end + $track_half_height}]] \
+            [list via3 [expr {$x - $strap_half + $inset}] [expr {$end - $track_half_height + $inset}] \
+                [expr {$x + $strap_half - $inset}] [expr {$end + $track_half_height - $inset}]]
     }
 
     # bottom row blocks, the kit devices of each a cell of their own

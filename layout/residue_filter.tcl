@@ -72,9 +72,9 @@ proc draw {} {
     load residue_filter
 
     # placement
-    place opamp xa1 -175.040 41.110 h
-    place bias xbias 0.000 34.480 {}
-    place opamp xa2 175.040 41.110 {}
+    place opamp xa1 -175.040 63.510 h
+    place bias xbias 0.000 56.880 {}
+    place opamp xa2 175.040 63.510 {}
     place residue_filter_unit cdummy_1 -206.710 -3.590 h
     place residue_filter_unit cdummy_2 -206.710 -9.090 h
     place residue_filter_unit c1_p_1 -199.210 -3.590 {}
@@ -110,314 +110,314 @@ proc draw {} {
     place residue_filter_unit cdummy_8 192.350 -9.090 {}
 
     # wiring, rings and wells
-    paint_box metal3 -118.825 0.600 122.605 1.000
-    paint_box metal3 -111.265 1.400 118.825 1.800
-    paint_box metal3 119.315 1.400 120.715 1.800
-    paint_box metal3 123.095 1.400 124.495 1.800
-    paint_box metal3 -82.915 2.200 98.035 2.600
-    paint_box metal3 -54.565 3.000 77.245 3.400
-    paint_box metal3 -41.335 3.800 58.345 4.200
-    paint_box metal3 -201.040 4.600 -50.475 5.000
-    paint_box metal3 -200.240 5.400 -51.275 5.800
-    paint_box metal3 -201.040 6.200 -37.245 6.600
-    paint_box metal3 -191.920 7.000 -38.045 7.400
-    paint_box metal3 -192.720 7.800 -37.245 8.200
-    paint_box metal3 -220.940 8.600 56.455 9.000
-    paint_box metal3 94.745 8.600 220.940 9.000
-    paint_box metal3 -196.590 9.400 75.355 9.800
-    paint_box metal3 111.540 9.400 182.230 9.800
-    paint_box metal3 18.345 10.200 178.360 10.600
-    paint_box metal3 19.145 11.000 177.560 11.400
-    paint_box metal3 18.345 11.800 186.680 12.200
-    paint_box metal3 36.155 12.600 185.880 13.000
-    paint_box metal3 35.355 13.400 186.680 13.800
-    paint_box metal3 -64.940 14.200 -37.200 14.600
-    paint_box metal3 -28.105 14.200 39.445 14.600
-    paint_box metal3 -12.985 15.000 22.435 15.400
-    paint_box metal3 39.650 15.000 64.940 15.400
-    paint_box metal3 -1.100 15.800 -0.500 16.200
-    paint_box metal3 2.135 15.800 5.425 16.200
-    paint_box metal3 -101.740 16.600 101.740 17.000
-    paint_box metal3 -291.520 17.600 291.520 20.600
-    paint_box metal3 -291.520 80.150 291.520 83.150
-    paint_box metal3 -234.890 20.600 -115.190 21.200
-    paint_box metal3 -248.405 79.550 -100.885 80.150
-    paint_box metal3 -32.835 20.600 39.125 21.200
-    paint_box metal3 -53.490 52.250 53.490 80.150
-    paint_box metal3 115.190 20.600 234.890 21.200
-    paint_box metal3 100.885 79.550 248.405 80.150
-    paint_box via3 -172.800 43.350 -172.480 43.670
-    paint_box metal4 -172.840 43.310 -172.440 43.710
-    paint_box metal4 -172.840 7.000 -172.440 43.710
-    paint_box via3 -172.800 7.040 -172.480 7.360
-    paint_box via3 -176.000 43.350 -175.680 43.670
-    paint_box metal4 -176.040 43.310 -175.640 43.710
-    paint_box metal4 -176.040 5.400 -175.640 43.710
-    paint_box via3 -176.000 5.440 -175.680 5.760
-    paint_box via3 -112.000 44.150 -111.680 44.470
-    paint_box metal4 -112.040 44.110 -111.640 44.510
-    paint_box metal4 -112.040 9.400 -111.640 44.510
-    paint_box via3 -112.000 9.440 -111.680 9.760
-    paint_box via3 -220.800 44.150 -220.480 44.470
-    paint_box metal4 -220.840 44.110 -220.440 44.510
-    paint_box metal4 -220.840 8.600 -220.440 44.510
-    paint_box via3 -220.800 8.640 -220.480 8.960
-    paint_box via3 -101.600 51.350 -101.280 51.670
-    paint_box metal4 -101.640 51.310 -101.240 51.710
-    paint_box metal4 -101.640 16.600 -101.240 51.710
-    paint_box via3 -101.600 16.640 -101.280 16.960
-    paint_box via3 -64.800 50.550 -64.480 50.870
-    paint_box metal4 -64.840 50.510 -64.440 50.910
-    paint_box metal4 -64.840 14.200 -64.440 50.910
-    paint_box via3 -64.800 14.240 -64.480 14.560
-    paint_box via3 -0.960 35.120 -0.640 35.440
-    paint_box metal4 -1.000 35.080 -0.600 35.480
-    paint_box metal4 -1.000 15.800 -0.600 35.480
-    paint_box via3 -0.960 15.840 -0.640 16.160
-    paint_box via3 -38.560 35.920 -38.240 36.240
-    paint_box metal4 -38.600 35.880 -37.300 36.280
-    paint_box metal4 -37.700 14.200 -37.300 36.280
-    paint_box via3 -37.660 14.240 -37.340 14.560
-    paint_box via3 38.240 35.920 38.560 36.240
-    paint_box metal4 38.200 35.880 40.150 36.280
-    paint_box metal4 39.750 15.000 40.150 36.280
-    paint_box via3 39.790 15.040 40.110 15.360
-    paint_box via3 172.480 43.350 172.800 43.670
-    paint_box metal4 172.440 43.310 172.840 43.710
-    paint_box metal4 172.440 11.000 172.840 43.710
-    paint_box via3 172.480 11.040 172.800 11.360
-    paint_box via3 175.680 43.350 176.000 43.670
-    paint_box metal4 175.640 43.310 176.040 43.710
-    paint_box metal4 175.640 12.600 176.040 43.710
-    paint_box via3 175.680 12.640 176.000 12.960
-    paint_box via3 111.680 44.150 112.000 44.470
-    paint_box metal4 111.640 44.110 112.040 44.510
-    paint_box metal4 111.640 9.400 112.040 44.510
-    paint_box via3 111.680 9.440 112.000 9.760
-    paint_box via3 220.480 44.150 220.800 44.470
-    paint_box metal4 220.440 44.110 220.840 44.510
-    paint_box metal4 220.440 8.600 220.840 44.510
-    paint_box via3 220.480 8.640 220.800 8.960
-    paint_box via3 101.280 51.350 101.600 51.670
-    paint_box metal4 101.240 51.310 101.640 51.710
-    paint_box metal4 101.240 16.600 101.640 51.710
-    paint_box via3 101.280 16.640 101.600 16.960
-    paint_box via3 64.480 50.550 64.800 50.870
-    paint_box metal4 64.440 50.510 64.840 50.910
-    paint_box metal4 64.440 15.000 64.840 50.910
-    paint_box via3 64.480 15.040 64.800 15.360
-    paint_box metal4 -206.180 -0.200 -205.780 20.400
-    paint_box via3 -206.140 18.040 -205.820 18.360
-    paint_box via3 -206.140 18.940 -205.820 19.260
-    paint_box via3 -206.140 19.840 -205.820 20.160
-    paint_box metal4 -209.830 -0.200 -209.430 20.400
-    paint_box via3 -209.790 18.040 -209.470 18.360
-    paint_box via3 -209.790 18.940 -209.470 19.260
-    paint_box via3 -209.790 19.840 -209.470 20.160
-    paint_box metal4 -200.140 0.000 -199.740 5.800
-    paint_box via3 -200.100 5.440 -199.780 5.760
-    paint_box metal4 -196.490 0.000 -196.090 9.800
-    paint_box via3 -196.450 9.440 -196.130 9.760
-    paint_box metal4 -191.820 0.000 -191.420 7.400
-    paint_box via3 -191.780 7.040 -191.460 7.360
-    paint_box metal4 -195.470 0.000 -195.070 9.000
-    paint_box via3 -195.430 8.640 -195.110 8.960
-    paint_box metal4 -185.780 0.000 -185.380 7.400
-    paint_box via3 -185.740 7.040 -185.420 7.360
-    paint_box metal4 -182.130 0.000 -181.730 9.000
-    paint_box via3 -182.090 8.640 -181.770 8.960
-    paint_box metal4 -177.460 0.000 -177.060 5.800
-    paint_box via3 -177.420 5.440 -177.100 5.760
-    paint_box metal4 -181.110 0.000 -180.710 9.800
-    paint_box via3 -181.070 9.440 -180.750 9.760
-    paint_box metal4 -171.420 0.000 -171.020 7.400
-    paint_box via3 -171.380 7.040 -171.060 7.360
-    paint_box metal4 -167.770 0.000 -167.370 9.000
-    paint_box via3 -167.730 8.640 -167.410 8.960
-    paint_box metal4 -163.100 0.000 -162.700 5.800
-    paint_box via3 -163.060 5.440 -162.740 5.760
-    paint_box metal4 -166.750 0.000 -166.350 9.800
-    paint_box via3 -166.710 9.440 -166.390 9.760
-    paint_box metal4 -157.060 0.000 -156.660 5.800
-    paint_box via3 -157.020 5.440 -156.700 5.760
-    paint_box metal4 -153.410 0.000 -153.010 9.800
-    paint_box via3 -153.370 9.440 -153.050 9.760
-    paint_box metal4 -148.740 0.000 -148.340 7.400
-    paint_box via3 -148.700 7.040 -148.380 7.360
-    paint_box metal4 -152.390 0.000 -151.990 9.000
-    paint_box via3 -152.350 8.640 -152.030 8.960
-    paint_box metal4 -142.700 -0.200 -142.300 20.400
-    paint_box via3 -142.660 18.040 -142.340 18.360
-    paint_box via3 -142.660 18.940 -142.340 19.260
-    paint_box via3 -142.660 19.840 -142.340 20.160
-    paint_box metal4 -139.050 -0.200 -138.650 20.400
-    paint_box via3 -139.010 18.040 -138.690 18.360
-    paint_box via3 -139.010 18.940 -138.690 19.260
-    paint_box via3 -139.010 19.840 -138.690 20.160
-    paint_box metal4 -124.395 0.000 -123.195 5.800
-    paint_box via3 -124.355 5.440 -123.235 5.760
-    paint_box metal4 -118.725 0.000 -117.525 1.000
-    paint_box via3 -118.685 0.640 -117.565 0.960
-    paint_box metal4 -116.835 0.000 -115.635 7.400
-    paint_box via3 -116.795 7.040 -115.675 7.360
-    paint_box metal4 -111.165 0.000 -109.965 1.800
-    paint_box via3 -111.125 1.440 -110.005 1.760
-    paint_box metal4 -109.275 0.000 -108.075 7.400
-    paint_box via3 -109.235 7.040 -108.115 7.360
-    paint_box metal4 -82.815 0.000 -81.615 2.600
-    paint_box via3 -82.775 2.240 -81.655 2.560
-    paint_box metal4 -80.925 0.000 -79.725 5.800
-    paint_box via3 -80.885 5.440 -79.765 5.760
-    paint_box metal4 -54.465 0.000 -53.265 3.400
-    paint_box via3 -54.425 3.040 -53.305 3.360
-    paint_box metal4 -52.575 0.000 -51.375 5.800
-    paint_box via3 -52.535 5.440 -51.415 5.760
-    paint_box metal4 -41.235 0.000 -40.035 4.200
-    paint_box via3 -41.195 3.840 -40.075 4.160
-    paint_box metal4 -39.345 0.000 -38.145 7.400
-    paint_box via3 -39.305 7.040 -38.185 7.360
-    paint_box metal4 -28.005 0.000 -26.805 14.600
-    paint_box via3 -27.965 14.240 -26.845 14.560
-    paint_box metal4 -26.115 0.000 -24.915 9.800
-    paint_box via3 -26.075 9.440 -24.955 9.760
-    paint_box metal4 -12.885 0.000 -11.685 15.400
-    paint_box via3 -12.845 15.040 -11.725 15.360
-    paint_box metal4 -10.995 0.000 -9.795 9.000
-    paint_box via3 -10.955 8.640 -9.835 8.960
-    paint_box metal4 2.235 0.000 3.435 16.200
-    paint_box via3 2.275 15.840 3.395 16.160
-    paint_box metal4 4.125 0.000 5.325 16.200
-    paint_box via3 4.165 15.840 5.285 16.160
-    paint_box metal4 19.245 0.000 20.445 11.400
-    paint_box via3 19.285 11.040 20.405 11.360
-    paint_box metal4 21.135 0.000 22.335 15.400
-    paint_box via3 21.175 15.040 22.295 15.360
-    paint_box metal4 36.255 0.000 37.455 13.000
-    paint_box via3 36.295 12.640 37.415 12.960
-    paint_box metal4 38.145 0.000 39.345 14.600
-    paint_box via3 38.185 14.240 39.305 14.560
-    paint_box metal4 55.155 0.000 56.355 9.000
-    paint_box via3 55.195 8.640 56.315 8.960
-    paint_box metal4 57.045 0.000 58.245 4.200
-    paint_box via3 57.085 3.840 58.205 4.160
-    paint_box metal4 74.055 0.000 75.255 9.800
-    paint_box via3 74.095 9.440 75.215 9.760
-    paint_box metal4 75.945 0.000 77.145 3.400
-    paint_box via3 75.985 3.040 77.105 3.360
-    paint_box metal4 94.845 0.000 96.045 9.000
-    paint_box via3 94.885 8.640 96.005 8.960
-    paint_box metal4 96.735 0.000 97.935 2.600
-    paint_box via3 96.775 2.240 97.895 2.560
-    paint_box metal4 115.635 0.000 116.835 9.800
-    paint_box via3 115.675 9.440 116.795 9.760
-    paint_box metal4 117.525 0.000 118.725 1.800
-    paint_box via3 117.565 1.440 118.685 1.760
-    paint_box metal4 119.415 0.000 120.615 1.800
-    paint_box via3 119.455 1.440 120.575 1.760
-    paint_box metal4 121.305 0.000 122.505 1.000
-    paint_box via3 121.345 0.640 122.465 0.960
-    paint_box metal4 123.195 0.000 124.395 1.800
-    paint_box via3 123.235 1.440 124.355 1.760
-    paint_box metal4 -125.885 -0.200 -125.485 20.400
-    paint_box via3 -125.845 18.040 -125.525 18.360
-    paint_box via3 -125.845 18.940 -125.525 19.260
-    paint_box via3 -125.845 19.840 -125.525 20.160
-    paint_box metal4 125.485 -0.200 125.885 20.400
-    paint_box via3 125.525 18.040 125.845 18.360
-    paint_box via3 125.525 18.940 125.845 19.260
-    paint_box via3 125.525 19.840 125.845 20.160
-    paint_box metal4 156.660 -0.200 157.060 20.400
-    paint_box via3 156.700 18.040 157.020 18.360
-    paint_box via3 156.700 18.940 157.020 19.260
-    paint_box via3 156.700 19.840 157.020 20.160
-    paint_box metal4 153.010 -0.200 153.410 20.400
-    paint_box via3 153.050 18.040 153.370 18.360
-    paint_box via3 153.050 18.940 153.370 19.260
-    paint_box via3 153.050 19.840 153.370 20.160
-    paint_box metal4 162.700 0.000 163.100 13.000
-    paint_box via3 162.740 12.640 163.060 12.960
-    paint_box metal4 166.350 0.000 166.750 9.800
-    paint_box via3 166.390 9.440 166.710 9.760
-    paint_box metal4 171.020 0.000 171.420 11.400
-    paint_box via3 171.060 11.040 171.380 11.360
-    paint_box metal4 167.370 0.000 167.770 9.000
-    paint_box via3 167.410 8.640 167.730 8.960
-    paint_box metal4 177.060 0.000 177.460 11.400
-    paint_box via3 177.100 11.040 177.420 11.360
-    paint_box metal4 180.710 0.000 181.110 9.000
-    paint_box via3 180.750 8.640 181.070 8.960
-    paint_box metal4 185.380 0.000 185.780 13.000
-    paint_box via3 185.420 12.640 185.740 12.960
-    paint_box metal4 181.730 0.000 182.130 9.800
-    paint_box via3 181.770 9.440 182.090 9.760
-    paint_box metal4 191.420 -0.200 191.820 20.400
-    paint_box via3 191.460 18.040 191.780 18.360
-    paint_box via3 191.460 18.940 191.780 19.260
-    paint_box via3 191.460 19.840 191.780 20.160
-    paint_box metal4 195.070 -0.200 195.470 20.400
-    paint_box via3 195.110 18.040 195.430 18.360
-    paint_box via3 195.110 18.940 195.430 19.260
-    paint_box via3 195.110 19.840 195.430 20.160
-    paint_box metal4 -199.340 4.600 -198.940 20.400
-    paint_box via3 -199.300 18.040 -198.980 18.360
-    paint_box via3 -199.300 18.940 -198.980 19.260
-    paint_box via3 -199.300 19.840 -198.980 20.160
-    paint_box via3 -199.300 4.640 -198.980 4.960
-    paint_box metal4 -55.275 4.600 -54.875 20.400
-    paint_box via3 -55.235 18.040 -54.915 18.360
-    paint_box via3 -55.235 18.940 -54.915 19.260
-    paint_box via3 -55.235 19.840 -54.915 20.160
-    paint_box via3 -55.235 4.640 -54.915 4.960
-    paint_box metal4 -198.540 6.200 -198.140 20.400
-    paint_box via3 -198.500 18.040 -198.180 18.360
-    paint_box via3 -198.500 18.940 -198.180 19.260
-    paint_box via3 -198.500 19.840 -198.180 20.160
-    paint_box via3 -198.500 6.240 -198.180 6.560
-    paint_box metal4 -42.045 6.200 -41.645 20.400
-    paint_box via3 -42.005 18.040 -41.685 18.360
-    paint_box via3 -42.005 18.940 -41.685 19.260
-    paint_box via3 -42.005 19.840 -41.685 20.160
-    paint_box via3 -42.005 6.240 -41.685 6.560
-    paint_box metal4 -191.020 7.800 -190.620 20.400
-    paint_box via3 -190.980 18.040 -190.660 18.360
-    paint_box via3 -190.980 18.940 -190.660 19.260
-    paint_box via3 -190.980 19.840 -190.660 20.160
-    paint_box via3 -190.980 7.840 -190.660 8.160
-    paint_box metal4 -42.845 7.800 -42.445 20.400
-    paint_box via3 -42.805 18.040 -42.485 18.360
-    paint_box via3 -42.805 18.940 -42.485 19.260
-    paint_box via3 -42.805 19.840 -42.485 20.160
-    paint_box via3 -42.805 7.840 -42.485 8.160
-    paint_box metal4 22.745 10.200 23.145 20.400
-    paint_box via3 22.785 18.040 23.105 18.360
-    paint_box via3 22.785 18.940 23.105 19.260
-    paint_box via3 22.785 19.840 23.105 20.160
-    paint_box via3 22.785 10.240 23.105 10.560
-    paint_box metal4 174.810 10.200 175.210 20.400
-    paint_box via3 174.850 18.040 175.170 18.360
-    paint_box via3 174.850 18.940 175.170 19.260
-    paint_box via3 174.850 19.840 175.170 20.160
-    paint_box via3 174.850 10.240 175.170 10.560
-    paint_box metal4 23.545 11.800 23.945 20.400
-    paint_box via3 23.585 18.040 23.905 18.360
-    paint_box via3 23.585 18.940 23.905 19.260
-    paint_box via3 23.585 19.840 23.905 20.160
-    paint_box via3 23.585 11.840 23.905 12.160
-    paint_box metal4 184.580 11.800 184.980 20.400
-    paint_box via3 184.620 18.040 184.940 18.360
-    paint_box via3 184.620 18.940 184.940 19.260
-    paint_box via3 184.620 19.840 184.940 20.160
-    paint_box via3 184.620 11.840 184.940 12.160
-    paint_box metal4 40.555 13.400 40.955 20.400
-    paint_box via3 40.595 18.040 40.915 18.360
-    paint_box via3 40.595 18.940 40.915 19.260
-    paint_box via3 40.595 19.840 40.915 20.160
-    paint_box via3 40.595 13.440 40.915 13.760
-    paint_box metal4 183.780 13.400 184.180 20.400
-    paint_box via3 183.820 18.040 184.140 18.360
-    paint_box via3 183.820 18.940 184.140 19.260
-    paint_box via3 183.820 19.840 184.140 20.160
-    paint_box via3 183.820 13.440 184.140 13.760
+    paint_box metal3 -118.825 0.600 122.605 2.600
+    paint_box metal3 -111.265 3.000 118.825 5.000
+    paint_box metal3 119.315 3.000 120.715 5.000
+    paint_box metal3 123.095 3.000 124.495 5.000
+    paint_box metal3 -82.915 5.400 98.035 7.400
+    paint_box metal3 -54.565 7.800 77.245 9.800
+    paint_box metal3 -41.335 10.200 58.345 12.200
+    paint_box metal3 -201.040 12.600 -50.475 13.000
+    paint_box metal3 -200.240 13.400 -51.275 15.400
+    paint_box metal3 -201.040 15.800 -37.245 16.200
+    paint_box metal3 -191.920 16.600 -38.045 18.600
+    paint_box metal3 -192.720 19.000 -37.245 19.400
+    paint_box metal3 -220.940 19.800 56.455 21.800
+    paint_box metal3 94.745 19.800 220.940 21.800
+    paint_box metal3 -196.590 22.200 75.355 24.200
+    paint_box metal3 111.540 22.200 182.230 24.200
+    paint_box metal3 18.345 24.600 178.360 25.000
+    paint_box metal3 19.145 25.400 177.560 27.400
+    paint_box metal3 18.345 27.800 186.680 28.200
+    paint_box metal3 36.155 28.600 185.880 30.600
+    paint_box metal3 35.355 31.000 186.680 31.400
+    paint_box metal3 -64.940 32.600 -37.200 33.000
+    paint_box metal3 -28.105 31.800 39.445 33.800
+    paint_box metal3 -12.985 34.200 22.435 36.200
+    paint_box metal3 39.650 35.000 64.940 35.400
+    paint_box metal3 -1.100 37.400 -0.500 37.800
+    paint_box metal3 2.135 36.600 5.425 38.600
+    paint_box metal3 -101.740 39.000 101.740 39.400
+    paint_box metal3 -291.520 40.000 291.520 43.000
+    paint_box metal3 -291.520 102.550 291.520 105.550
+    paint_box metal3 -234.890 43.000 -115.190 43.600
+    paint_box metal3 -248.405 101.950 -100.885 102.550
+    paint_box metal3 -32.835 43.000 39.125 43.600
+    paint_box metal3 -53.490 74.650 53.490 102.550
+    paint_box metal3 115.190 43.000 234.890 43.600
+    paint_box metal3 100.885 101.950 248.405 102.550
+    paint_box via3 -172.800 65.750 -172.480 66.070
+    paint_box metal4 -172.840 65.710 -172.440 66.110
+    paint_box metal4 -172.840 17.400 -172.440 66.110
+    paint_box via3 -172.800 17.440 -172.480 17.760
+    paint_box via3 -176.000 65.750 -175.680 66.070
+    paint_box metal4 -176.040 65.710 -175.640 66.110
+    paint_box metal4 -176.040 14.200 -175.640 66.110
+    paint_box via3 -176.000 14.240 -175.680 14.560
+    paint_box via3 -112.000 66.550 -111.680 66.870
+    paint_box metal4 -112.040 66.510 -111.640 66.910
+    paint_box metal4 -112.040 23.000 -111.640 66.910
+    paint_box via3 -112.000 23.040 -111.680 23.360
+    paint_box via3 -220.800 66.550 -220.480 66.870
+    paint_box metal4 -220.840 66.510 -220.440 66.910
+    paint_box metal4 -220.840 20.600 -220.440 66.910
+    paint_box via3 -220.800 20.640 -220.480 20.960
+    paint_box via3 -101.600 73.750 -101.280 74.070
+    paint_box metal4 -101.640 73.710 -101.240 74.110
+    paint_box metal4 -101.640 39.000 -101.240 74.110
+    paint_box via3 -101.600 39.040 -101.280 39.360
+    paint_box via3 -64.800 72.950 -64.480 73.270
+    paint_box metal4 -64.840 72.910 -64.440 73.310
+    paint_box metal4 -64.840 32.600 -64.440 73.310
+    paint_box via3 -64.800 32.640 -64.480 32.960
+    paint_box via3 -0.960 57.520 -0.640 57.840
+    paint_box metal4 -1.000 57.480 -0.600 57.880
+    paint_box metal4 -1.000 37.400 -0.600 57.880
+    paint_box via3 -0.960 37.440 -0.640 37.760
+    paint_box via3 -38.560 58.320 -38.240 58.640
+    paint_box metal4 -38.600 58.280 -37.300 58.680
+    paint_box metal4 -37.700 32.600 -37.300 58.680
+    paint_box via3 -37.660 32.640 -37.340 32.960
+    paint_box via3 38.240 58.320 38.560 58.640
+    paint_box metal4 38.200 58.280 40.150 58.680
+    paint_box metal4 39.750 35.000 40.150 58.680
+    paint_box via3 39.790 35.040 40.110 35.360
+    paint_box via3 172.480 65.750 172.800 66.070
+    paint_box metal4 172.440 65.710 172.840 66.110
+    paint_box metal4 172.440 26.200 172.840 66.110
+    paint_box via3 172.480 26.240 172.800 26.560
+    paint_box via3 175.680 65.750 176.000 66.070
+    paint_box metal4 175.640 65.710 176.040 66.110
+    paint_box metal4 175.640 29.400 176.040 66.110
+    paint_box via3 175.680 29.440 176.000 29.760
+    paint_box via3 111.680 66.550 112.000 66.870
+    paint_box metal4 111.640 66.510 112.040 66.910
+    paint_box metal4 111.640 23.000 112.040 66.910
+    paint_box via3 111.680 23.040 112.000 23.360
+    paint_box via3 220.480 66.550 220.800 66.870
+    paint_box metal4 220.440 66.510 220.840 66.910
+    paint_box metal4 220.440 20.600 220.840 66.910
+    paint_box via3 220.480 20.640 220.800 20.960
+    paint_box via3 101.280 73.750 101.600 74.070
+    paint_box metal4 101.240 73.710 101.640 74.110
+    paint_box metal4 101.240 39.000 101.640 74.110
+    paint_box via3 101.280 39.040 101.600 39.360
+    paint_box via3 64.480 72.950 64.800 73.270
+    paint_box metal4 64.440 72.910 64.840 73.310
+    paint_box metal4 64.440 35.000 64.840 73.310
+    paint_box via3 64.480 35.040 64.800 35.360
+    paint_box metal4 -206.180 -0.200 -205.780 42.800
+    paint_box via3 -206.140 40.440 -205.820 40.760
+    paint_box via3 -206.140 41.340 -205.820 41.660
+    paint_box via3 -206.140 42.240 -205.820 42.560
+    paint_box metal4 -209.830 -0.200 -209.430 42.800
+    paint_box via3 -209.790 40.440 -209.470 40.760
+    paint_box via3 -209.790 41.340 -209.470 41.660
+    paint_box via3 -209.790 42.240 -209.470 42.560
+    paint_box metal4 -200.140 0.000 -199.740 15.400
+    paint_box via3 -200.100 13.440 -199.780 15.360
+    paint_box metal4 -196.490 0.000 -196.090 24.200
+    paint_box via3 -196.450 22.240 -196.130 24.160
+    paint_box metal4 -191.820 0.000 -191.420 18.600
+    paint_box via3 -191.780 16.640 -191.460 18.560
+    paint_box metal4 -195.470 0.000 -195.070 21.800
+    paint_box via3 -195.430 19.840 -195.110 21.760
+    paint_box metal4 -185.780 0.000 -185.380 18.600
+    paint_box via3 -185.740 16.640 -185.420 18.560
+    paint_box metal4 -182.130 0.000 -181.730 21.800
+    paint_box via3 -182.090 19.840 -181.770 21.760
+    paint_box metal4 -177.460 0.000 -177.060 15.400
+    paint_box via3 -177.420 13.440 -177.100 15.360
+    paint_box metal4 -181.110 0.000 -180.710 24.200
+    paint_box via3 -181.070 22.240 -180.750 24.160
+    paint_box metal4 -171.420 0.000 -171.020 18.600
+    paint_box via3 -171.380 16.640 -171.060 18.560
+    paint_box metal4 -167.770 0.000 -167.370 21.800
+    paint_box via3 -167.730 19.840 -167.410 21.760
+    paint_box metal4 -163.100 0.000 -162.700 15.400
+    paint_box via3 -163.060 13.440 -162.740 15.360
+    paint_box metal4 -166.750 0.000 -166.350 24.200
+    paint_box via3 -166.710 22.240 -166.390 24.160
+    paint_box metal4 -157.060 0.000 -156.660 15.400
+    paint_box via3 -157.020 13.440 -156.700 15.360
+    paint_box metal4 -153.410 0.000 -153.010 24.200
+    paint_box via3 -153.370 22.240 -153.050 24.160
+    paint_box metal4 -148.740 0.000 -148.340 18.600
+    paint_box via3 -148.700 16.640 -148.380 18.560
+    paint_box metal4 -152.390 0.000 -151.990 21.800
+    paint_box via3 -152.350 19.840 -152.030 21.760
+    paint_box metal4 -142.700 -0.200 -142.300 42.800
+    paint_box via3 -142.660 40.440 -142.340 40.760
+    paint_box via3 -142.660 41.340 -142.340 41.660
+    paint_box via3 -142.660 42.240 -142.340 42.560
+    paint_box metal4 -139.050 -0.200 -138.650 42.800
+    paint_box via3 -139.010 40.440 -138.690 40.760
+    paint_box via3 -139.010 41.340 -138.690 41.660
+    paint_box via3 -139.010 42.240 -138.690 42.560
+    paint_box metal4 -124.395 0.000 -123.195 15.400
+    paint_box via3 -124.355 13.440 -123.235 15.360
+    paint_box metal4 -118.725 0.000 -117.525 2.600
+    paint_box via3 -118.685 0.640 -117.565 2.560
+    paint_box metal4 -116.835 0.000 -115.635 18.600
+    paint_box via3 -116.795 16.640 -115.675 18.560
+    paint_box metal4 -111.165 0.000 -109.965 5.000
+    paint_box via3 -111.125 3.040 -110.005 4.960
+    paint_box metal4 -109.275 0.000 -108.075 18.600
+    paint_box via3 -109.235 16.640 -108.115 18.560
+    paint_box metal4 -82.815 0.000 -81.615 7.400
+    paint_box via3 -82.775 5.440 -81.655 7.360
+    paint_box metal4 -80.925 0.000 -79.725 15.400
+    paint_box via3 -80.885 13.440 -79.765 15.360
+    paint_box metal4 -54.465 0.000 -53.265 9.800
+    paint_box via3 -54.425 7.840 -53.305 9.760
+    paint_box metal4 -52.575 0.000 -51.375 15.400
+    paint_box via3 -52.535 13.440 -51.415 15.360
+    paint_box metal4 -41.235 0.000 -40.035 12.200
+    paint_box via3 -41.195 10.240 -40.075 12.160
+    paint_box metal4 -39.345 0.000 -38.145 18.600
+    paint_box via3 -39.305 16.640 -38.185 18.560
+    paint_box metal4 -28.005 0.000 -26.805 33.800
+    paint_box via3 -27.965 31.840 -26.845 33.760
+    paint_box metal4 -26.115 0.000 -24.915 24.200
+    paint_box via3 -26.075 22.240 -24.955 24.160
+    paint_box metal4 -12.885 0.000 -11.685 36.200
+    paint_box via3 -12.845 34.240 -11.725 36.160
+    paint_box metal4 -10.995 0.000 -9.795 21.800
+    paint_box via3 -10.955 19.840 -9.835 21.760
+    paint_box metal4 2.235 0.000 3.435 38.600
+    paint_box via3 2.275 36.640 3.395 38.560
+    paint_box metal4 4.125 0.000 5.325 38.600
+    paint_box via3 4.165 36.640 5.285 38.560
+    paint_box metal4 19.245 0.000 20.445 27.400
+    paint_box via3 19.285 25.440 20.405 27.360
+    paint_box metal4 21.135 0.000 22.335 36.200
+    paint_box via3 21.175 34.240 22.295 36.160
+    paint_box metal4 36.255 0.000 37.455 30.600
+    paint_box via3 36.295 28.640 37.415 30.560
+    paint_box metal4 38.145 0.000 39.345 33.800
+    paint_box via3 38.185 31.840 39.305 33.760
+    paint_box metal4 55.155 0.000 56.355 21.800
+    paint_box via3 55.195 19.840 56.315 21.760
+    paint_box metal4 57.045 0.000 58.245 12.200
+    paint_box via3 57.085 10.240 58.205 12.160
+    paint_box metal4 74.055 0.000 75.255 24.200
+    paint_box via3 74.095 22.240 75.215 24.160
+    paint_box metal4 75.945 0.000 77.145 9.800
+    paint_box via3 75.985 7.840 77.105 9.760
+    paint_box metal4 94.845 0.000 96.045 21.800
+    paint_box via3 94.885 19.840 96.005 21.760
+    paint_box metal4 96.735 0.000 97.935 7.400
+    paint_box via3 96.775 5.440 97.895 7.360
+    paint_box metal4 115.635 0.000 116.835 24.200
+    paint_box via3 115.675 22.240 116.795 24.160
+    paint_box metal4 117.525 0.000 118.725 5.000
+    paint_box via3 117.565 3.040 118.685 4.960
+    paint_box metal4 119.415 0.000 120.615 5.000
+    paint_box via3 119.455 3.040 120.575 4.960
+    paint_box metal4 121.305 0.000 122.505 2.600
+    paint_box via3 121.345 0.640 122.465 2.560
+    paint_box metal4 123.195 0.000 124.395 5.000
+    paint_box via3 123.235 3.040 124.355 4.960
+    paint_box metal4 -125.885 -0.200 -125.485 42.800
+    paint_box via3 -125.845 40.440 -125.525 40.760
+    paint_box via3 -125.845 41.340 -125.525 41.660
+    paint_box via3 -125.845 42.240 -125.525 42.560
+    paint_box metal4 125.485 -0.200 125.885 42.800
+    paint_box via3 125.525 40.440 125.845 40.760
+    paint_box via3 125.525 41.340 125.845 41.660
+    paint_box via3 125.525 42.240 125.845 42.560
+    paint_box metal4 156.660 -0.200 157.060 42.800
+    paint_box via3 156.700 40.440 157.020 40.760
+    paint_box via3 156.700 41.340 157.020 41.660
+    paint_box via3 156.700 42.240 157.020 42.560
+    paint_box metal4 153.010 -0.200 153.410 42.800
+    paint_box via3 153.050 40.440 153.370 40.760
+    paint_box via3 153.050 41.340 153.370 41.660
+    paint_box via3 153.050 42.240 153.370 42.560
+    paint_box metal4 162.700 0.000 163.100 30.600
+    paint_box via3 162.740 28.640 163.060 30.560
+    paint_box metal4 166.350 0.000 166.750 24.200
+    paint_box via3 166.390 22.240 166.710 24.160
+    paint_box metal4 171.020 0.000 171.420 27.400
+    paint_box via3 171.060 25.440 171.380 27.360
+    paint_box metal4 167.370 0.000 167.770 21.800
+    paint_box via3 167.410 19.840 167.730 21.760
+    paint_box metal4 177.060 0.000 177.460 27.400
+    paint_box via3 177.100 25.440 177.420 27.360
+    paint_box metal4 180.710 0.000 181.110 21.800
+    paint_box via3 180.750 19.840 181.070 21.760
+    paint_box metal4 185.380 0.000 185.780 30.600
+    paint_box via3 185.420 28.640 185.740 30.560
+    paint_box metal4 181.730 0.000 182.130 24.200
+    paint_box via3 181.770 22.240 182.090 24.160
+    paint_box metal4 191.420 -0.200 191.820 42.800
+    paint_box via3 191.460 40.440 191.780 40.760
+    paint_box via3 191.460 41.340 191.780 41.660
+    paint_box via3 191.460 42.240 191.780 42.560
+    paint_box metal4 195.070 -0.200 195.470 42.800
+    paint_box via3 195.110 40.440 195.430 40.760
+    paint_box via3 195.110 41.340 195.430 41.660
+    paint_box via3 195.110 42.240 195.430 42.560
+    paint_box metal4 -199.340 12.600 -198.940 42.800
+    paint_box via3 -199.300 40.440 -198.980 40.760
+    paint_box via3 -199.300 41.340 -198.980 41.660
+    paint_box via3 -199.300 42.240 -198.980 42.560
+    paint_box via3 -199.300 12.640 -198.980 12.960
+    paint_box metal4 -55.275 12.600 -54.875 42.800
+    paint_box via3 -55.235 40.440 -54.915 40.760
+    paint_box via3 -55.235 41.340 -54.915 41.660
+    paint_box via3 -55.235 42.240 -54.915 42.560
+    paint_box via3 -55.235 12.640 -54.915 12.960
+    paint_box metal4 -198.540 15.800 -198.140 42.800
+    paint_box via3 -198.500 40.440 -198.180 40.760
+    paint_box via3 -198.500 41.340 -198.180 41.660
+    paint_box via3 -198.500 42.240 -198.180 42.560
+    paint_box via3 -198.500 15.840 -198.180 16.160
+    paint_box metal4 -42.045 15.800 -41.645 42.800
+    paint_box via3 -42.005 40.440 -41.685 40.760
+    paint_box via3 -42.005 41.340 -41.685 41.660
+    paint_box via3 -42.005 42.240 -41.685 42.560
+    paint_box via3 -42.005 15.840 -41.685 16.160
+    paint_box metal4 -191.020 19.000 -190.620 42.800
+    paint_box via3 -190.980 40.440 -190.660 40.760
+    paint_box via3 -190.980 41.340 -190.660 41.660
+    paint_box via3 -190.980 42.240 -190.660 42.560
+    paint_box via3 -190.980 19.040 -190.660 19.360
+    paint_box metal4 -42.845 19.000 -42.445 42.800
+    paint_box via3 -42.805 40.440 -42.485 40.760
+    paint_box via3 -42.805 41.340 -42.485 41.660
+    paint_box via3 -42.805 42.240 -42.485 42.560
+    paint_box via3 -42.805 19.040 -42.485 19.360
+    paint_box metal4 22.745 24.600 23.145 42.800
+    paint_box via3 22.785 40.440 23.105 40.760
+    paint_box via3 22.785 41.340 23.105 41.660
+    paint_box via3 22.785 42.240 23.105 42.560
+    paint_box via3 22.785 24.640 23.105 24.960
+    paint_box metal4 174.810 24.600 175.210 42.800
+    paint_box via3 174.850 40.440 175.170 40.760
+    paint_box via3 174.850 41.340 175.170 41.660
+    paint_box via3 174.850 42.240 175.170 42.560
+    paint_box via3 174.850 24.640 175.170 24.960
+    paint_box metal4 23.545 27.800 23.945 42.800
+    paint_box via3 23.585 40.440 23.905 40.760
+    paint_box via3 23.585 41.340 23.905 41.660
+    paint_box via3 23.585 42.240 23.905 42.560
+    paint_box via3 23.585 27.840 23.905 28.160
+    paint_box metal4 184.580 27.800 184.980 42.800
+    paint_box via3 184.620 40.440 184.940 40.760
+    paint_box via3 184.620 41.340 184.940 41.660
+    paint_box via3 184.620 42.240 184.940 42.560
+    paint_box via3 184.620 27.840 184.940 28.160
+    paint_box metal4 40.555 31.000 40.955 42.800
+    paint_box via3 40.595 40.440 40.915 40.760
+    paint_box via3 40.595 41.340 40.915 41.660
+    paint_box via3 40.595 42.240 40.915 42.560
+    paint_box via3 40.595 31.040 40.915 31.360
+    paint_box metal4 183.780 31.000 184.180 42.800
+    paint_box via3 183.820 40.440 184.140 40.760
+    paint_box via3 183.820 41.340 184.140 41.660
+    paint_box via3 183.820 42.240 184.140 42.560
+    paint_box via3 183.820 31.040 184.140 31.360
     paint_box metal3 -209.890 -6.660 -203.530 -6.020
     paint_box metal4 -206.180 -9.090 -205.780 0.000
     paint_box metal4 -209.830 -9.090 -209.430 0.000
@@ -774,30 +774,30 @@ proc draw {} {
     paint_box metal4 195.070 -9.090 195.470 0.000
 
     # net names and ports
-    net_label vdd 1 metal3 -0.200 80.150 0.200 83.150
-    net_label vss 2 metal3 -0.200 17.600 0.200 20.600
-    net_label inp 3 metal3 123.095 1.400 123.495 1.800
-    net_label inn 4 metal3 119.315 1.400 119.715 1.800
-    net_label sump 5 metal3 -191.920 7.000 -191.520 7.400
-    net_label sumn 6 metal3 -200.240 5.400 -199.840 5.800
-    net_label outp 7 metal3 111.540 9.400 111.940 9.800
-    net_label outn 8 metal3 94.745 8.600 95.145 9.000
-    net_label vcm 9 metal3 -101.740 16.600 -101.340 17.000
-    net_label ibias 10 metal3 -1.100 15.800 -0.700 16.200
-    net_label ib1 0 metal3 -64.940 14.200 -64.540 14.600
-    net_label ib2 0 metal3 39.650 15.000 40.050 15.400
-    net_label o1n 0 metal3 -220.940 8.600 -220.540 9.000
-    net_label o1p 0 metal3 -196.590 9.400 -196.190 9.800
-    net_label r2_n_n8 0 metal3 2.135 15.800 2.535 16.200
-    net_label r2_p_n8 0 metal3 -12.985 15.000 -12.585 15.400
-    net_label rfb_n_n7 0 metal3 -54.565 3.000 -54.165 3.400
-    net_label rfb_p_n7 0 metal3 -82.915 2.200 -82.515 2.600
-    net_label rin_n_n1 0 metal3 -111.265 1.400 -110.865 1.800
-    net_label rin_p_n1 0 metal3 -118.825 0.600 -118.425 1.000
-    net_label rq_n_n4 0 metal3 -28.105 14.200 -27.705 14.600
-    net_label rq_p_n4 0 metal3 -41.335 3.800 -40.935 4.200
-    net_label s2n 0 metal3 36.155 12.600 36.555 13.000
-    net_label s2p 0 metal3 19.145 11.000 19.545 11.400
+    net_label vdd 1 metal3 -0.200 102.550 0.200 105.550
+    net_label vss 2 metal3 -0.200 40.000 0.200 43.000
+    net_label inp 3 metal3 123.095 3.000 123.495 5.000
+    net_label inn 4 metal3 119.315 3.000 119.715 5.000
+    net_label sump 5 metal3 -191.920 16.600 -191.520 18.600
+    net_label sumn 6 metal3 -200.240 13.400 -199.840 15.400
+    net_label outp 7 metal3 111.540 22.200 111.940 24.200
+    net_label outn 8 metal3 94.745 19.800 95.145 21.800
+    net_label vcm 9 metal3 -101.740 39.000 -101.340 39.400
+    net_label ibias 10 metal3 -1.100 37.400 -0.700 37.800
+    net_label ib1 0 metal3 -64.940 32.600 -64.540 33.000
+    net_label ib2 0 metal3 39.650 35.000 40.050 35.400
+    net_label o1n 0 metal3 -220.940 19.800 -220.540 21.800
+    net_label o1p 0 metal3 -196.590 22.200 -196.190 24.200
+    net_label r2_n_n8 0 metal3 2.135 36.600 2.535 38.600
+    net_label r2_p_n8 0 metal3 -12.985 34.200 -12.585 36.200
+    net_label rfb_n_n7 0 metal3 -54.565 7.800 -54.165 9.800
+    net_label rfb_p_n7 0 metal3 -82.915 5.400 -82.515 7.400
+    net_label rin_n_n1 0 metal3 -111.265 3.000 -110.865 5.000
+    net_label rin_p_n1 0 metal3 -118.825 0.600 -118.425 2.600
+    net_label rq_n_n4 0 metal3 -28.105 31.800 -27.705 33.800
+    net_label rq_p_n4 0 metal3 -41.335 10.200 -40.935 12.200
+    net_label s2n 0 metal3 36.155 28.600 36.555 30.600
+    net_label s2p 0 metal3 19.145 25.400 19.545 27.400
 }
 
 set cell residue_filter

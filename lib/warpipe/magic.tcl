@@ -29,6 +29,7 @@ namespace eval ::warpipe::magic {
     variable riser_offset 0.45
     variable ring_clearance 0.8
     variable terminal_width 1.2
+    variable terminal_track_width 2.0
 
     # placements by cell, each given in a CELL_layout.tcl of its own, and
     # the one of the cell being drawn
@@ -1817,8 +1818,9 @@ proc ::warpipe::magic::block_options {exits railed name mirrored} {
 # those of the top row high, to keep straps short. The quiet nets of the
 # cell take rows of their own with a free row on either side, so that their
 # tracks run beside no other net. A strap may give the half width of its
-# metal after its row.
-proc ::warpipe::magic::tracks {straps} {
+# metal after its row, and heights the track height of a net that takes a
+# wider track than its kind.
+proc ::warpipe::magic::tracks {straps {heights {}}} {
     variable track_width
     variable supply_track_width
     variable track_spacing
@@ -1886,7 +1888,10 @@ proc ::warpipe::magic::tracks {straps} {
         foreach item $row {
             set net [lindex $item 0]
             if {$net in $supplies} {
-                set height [units $supply_track_width]
+                set height [expr {max($height, [units $supply_track_width])}]
+            }
+            if {[dict exists $heights $net]} {
+                set height [expr {max($height, [dict get $heights $net])}]
             }
             set flags [dict get $tops $net]
             set share [expr {$share + double([tcl::mathop::+ {*}$flags]) / [llength $flags]}]
@@ -2790,6 +2795,7 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
     variable supply_track_width
     variable rail_width
     variable rail_spacing
+    variable terminal_track_width
 
     if {![dict exists $sizes $cell ports] || ![dict exists $sizes $cell devices]} {
         fail "the sizes hold no $cell with ports and devices"
@@ -2979,13 +2985,17 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
     }
 
     # pins of the bottom row as net, x and strap width, where no reach may
-    # come down
+    # come down, and the nets of the resistor terminals
     set pins {}
+    set terminal_nets {}
     foreach block $lower {
         foreach pin [dict get $block pins] {
             lassign $pin net x width
             if {$width eq ""} {
                 set width [units $wire_width]
+            }
+            if {[dict get $block name] eq "resistors" && $net ni $supplies && $net ni $terminal_nets} {
+                lappend terminal_nets $net
             }
             lappend pins [list $net $x $width]
         }
@@ -3018,7 +3028,10 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
         }
     }
 
-    # channel tracks, the supplies on rails of their own
+    # Channel tracks, the supplies on rails of their own. The nets of the
+    # resistor terminals take wide tracks, because the current of the
+    # precision resistors runs along them and a 0.4 um track of metal3
+    # adds 0.12 ohm a micron.
     set straps {}
     foreach pin $pins {
         lassign $pin net x width
@@ -3029,8 +3042,12 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
     foreach reach $reaches {
         lappend straps [list [lindex $reach 0] [lindex $reach 2] top]
     }
+    set heights {}
+    foreach net $terminal_nets {
+        dict set heights $net [units $terminal_track_width]
+    }
     lassign $supplies vdd vss
-    set tracks [shielded [tracks $straps] $vss]
+    set tracks [shielded [tracks $straps $heights] $vss]
 
     set shapes {}
     set places_of {}
@@ -3044,7 +3061,7 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
         set middle [expr {$y + $height / 2}]
         foreach item $items {
             lassign $item net lo hi
-            set half_height [expr {[units $track_width] / 2}]
+            set half_height [expr {([dict exists $heights $net] ? [dict get $heights $net] : [units $track_width]) / 2}]
             dict set track_half $net $half_height
             lappend shapes [list metal3 $lo [expr {$middle - $half_height}] $hi [expr {$middle + $half_height}]]
             if {$net eq $vss} {

@@ -448,8 +448,8 @@ proc draw {} {
     paint_box metal3 -144.950 -6.660 -138.590 -6.020
     paint_box metal4 -142.700 -9.090 -142.300 0.000
     paint_box metal4 -139.050 -9.090 -138.650 0.000
-    paint_box metal1 -124.450 -3.100 -117.470 -2.700
-    paint_box metal1 -124.450 -27.100 -117.470 -26.700
+    paint_box metal1 -124.450 -3.900 -117.470 -1.900
+    paint_box metal1 -124.450 -27.900 -117.470 -25.900
     paint_box via1 -124.355 -3.660 -123.235 -2.140
     paint_box metal2 -124.395 -3.700 -123.195 -2.100
     paint_box via2 -124.355 -3.660 -123.235 -2.140
@@ -462,8 +462,8 @@ proc draw {} {
     paint_box metal3 -118.725 -27.700 -117.525 -26.100
     paint_box via3 -118.685 -27.660 -117.565 -26.140
     paint_box metal4 -118.725 -27.700 -117.525 0.000
-    paint_box metal1 -116.890 -3.100 -109.910 -2.700
-    paint_box metal1 -116.890 -27.100 -109.910 -26.700
+    paint_box metal1 -116.890 -3.900 -109.910 -1.900
+    paint_box metal1 -116.890 -27.900 -109.910 -25.900
     paint_box via1 -116.795 -3.660 -115.675 -2.140
     paint_box metal2 -116.835 -3.700 -115.635 -2.100
     paint_box via2 -116.795 -3.660 -115.675 -2.140
@@ -476,10 +476,10 @@ proc draw {} {
     paint_box metal3 -111.165 -27.700 -109.965 -26.100
     paint_box via3 -111.125 -27.660 -110.005 -26.140
     paint_box metal4 -111.165 -27.700 -109.965 0.000
-    paint_box metal1 -109.330 -3.100 -100.460 -2.700
-    paint_box metal1 -109.330 -27.100 -91.010 -26.700
-    paint_box metal1 -99.880 -3.100 -81.560 -2.700
-    paint_box metal1 -90.430 -27.100 -81.560 -26.700
+    paint_box metal1 -109.330 -3.900 -100.460 -1.900
+    paint_box metal1 -109.330 -27.900 -91.010 -25.900
+    paint_box metal1 -99.880 -3.900 -81.560 -1.900
+    paint_box metal1 -90.430 -27.900 -81.560 -25.900
     paint_box via1 -109.235 -3.660 -108.115 -2.140
     paint_box metal2 -109.275 -3.700 -108.075 -2.100
     paint_box via2 -109.235 -3.660 -108.115 -2.140
@@ -492,10 +492,10 @@ proc draw {} {
     paint_box metal3 -82.815 -27.700 -81.615 -26.100
     paint_box via3 -82.775 -27.660 -81.655 -26.140
     paint_box metal4 -82.815 -27.700 -81.615 0.000
-    paint_box metal1 -80.980 -3.100 -72.110 -2.700
-    paint_box metal1 -80.980 -27.100 -62.660 -26.700
-    paint_box metal1 -71.530 -3.100 -53.210 -2.700
-    paint_box metal1 -62.080 -27.100 -53.210 -26.700
+    paint_box metal1 -80.980 -3.900 -72.110 -1.900
+    paint_box metal1 -80.980 -27.900 -62.660 -25.900
+    paint_box metal1 -71.530 -3.900 -53.210 -1.900
+    paint_box metal1 -62.080 -27.900 -53.210 -25.900
     paint_box via1 -80.885 -3.660 -79.765 -2.140
     paint_box metal2 -80.925 -3.700 -79.725 -2.100
     paint_box via2 -80.885 -3.660 -79.765 -2.140
@@ -508,8 +508,8 @@ proc draw {} {
     paint_box metal3 -54.465 -27.700 -53.265 -26.100
     paint_box via3 -54.425 -27.660 -53.305 -26.140
     paint_box metal4 -54.465 -27.700 -53.265 0.000
-    paint_box metal1 -52.630 -3.100 -39.980 -2.700
-    paint_box metal1 -52.630 -27.100 -39.980 -26.700
+    paint_box metal1 -52.630 -3.900 -39.980 -1.900
+    paint_box metal1 -52.630 -27.900 -39.980 -25.900
     paint_box via1 -52.535 -3.660 -51.415 -2.140
     paint_box metal2 -52.575 -3.700 -51.375 -2.100
     paint_box via2 -52.535 -3.660 -51.415 -2.140
@@ -522,8 +522,8 @@ proc draw {} {
     paint_box metal3 -41.235 -27.700 -40.035 -26.100
     paint_box via3 -41.195 -27.660 -40.075 -26.140
     paint_box metal4 -41.235 -27.700 -40.035 0.000
-    paint_box metal1 -39.400 -3.100 -26.750 -2.700
-    paint_box metal1 -39.400 -27.100 -26.750 -26.700
+    paint_box metal1 -39.400 -3.900 -26.750 -1.900
+    paint_box metal1 -39.400 -27.900 -26.750 -25.900
     paint_box via1 -39.305 -3.660 -38.185 -2.140
     paint_box metal2 -39.345 -3.700 -38.145 -2.100
     paint_box via2 -39.305 -3.660 -38.185 -2.140
@@ -536,15 +536,15 @@ proc draw {} {
     paint_box metal3 -28.005 -27.700 -26.805 -26.100
     paint_box via3 -27.965 -27.660 -26.845 -26.140
     paint_box metal4 -28.005 -27.700 -26.805 0.000
-    paint_box metal1 -26.170 -3.100 -24.860 -2.700
-    paint_box metal1 -26.170 -27.100 -22.970 -26.700
-    paint_box metal1 -24.280 -3.100 -21.080 -2.700
-    paint_box metal1 -22.390 -27.100 -19.190 -26.700
-    paint_box metal1 -20.500 -3.100 -17.300 -2.700
-    paint_box metal1 -18.610 -27.100 -15.410 -26.700
-    paint_box metal1 -16.720 -3.100 -13.520 -2.700
-    paint_box metal1 -14.830 -27.100 -11.630 -26.700
-    paint_box metal1 -12.940 -3.100 -11.630 -2.700
+    paint_box metal1 -26.170 -3.900 -24.860 -1.900
+    paint_box metal1 -26.170 -27.900 -22.970 -25.900
+    paint_box metal1 -24.280 -3.900 -21.080 -1.900
+    paint_box metal1 -22.390 -27.900 -19.190 -25.900
+    paint_box metal1 -20.500 -3.900 -17.300 -1.900
+    paint_box metal1 -18.610 -27.900 -15.410 -25.900
+    paint_box metal1 -16.720 -3.900 -13.520 -1.900
+    paint_box metal1 -14.830 -27.900 -11.630 -25.900
+    paint_box metal1 -12.940 -3.900 -11.630 -1.900
     paint_box via1 -26.075 -3.660 -24.955 -2.140
     paint_box metal2 -26.115 -3.700 -24.915 -2.100
     paint_box via2 -26.075 -3.660 -24.955 -2.140
@@ -557,15 +557,15 @@ proc draw {} {
     paint_box metal3 -12.885 -3.700 -11.685 -2.100
     paint_box via3 -12.845 -3.660 -11.725 -2.140
     paint_box metal4 -12.885 -3.700 -11.685 0.000
-    paint_box metal1 -11.050 -3.100 -9.740 -2.700
-    paint_box metal1 -11.050 -27.100 -7.850 -26.700
-    paint_box metal1 -9.160 -3.100 -5.960 -2.700
-    paint_box metal1 -7.270 -27.100 -4.070 -26.700
-    paint_box metal1 -5.380 -3.100 -2.180 -2.700
-    paint_box metal1 -3.490 -27.100 -0.290 -26.700
-    paint_box metal1 -1.600 -3.100 1.600 -2.700
-    paint_box metal1 0.290 -27.100 3.490 -26.700
-    paint_box metal1 2.180 -3.100 3.490 -2.700
+    paint_box metal1 -11.050 -3.900 -9.740 -1.900
+    paint_box metal1 -11.050 -27.900 -7.850 -25.900
+    paint_box metal1 -9.160 -3.900 -5.960 -1.900
+    paint_box metal1 -7.270 -27.900 -4.070 -25.900
+    paint_box metal1 -5.380 -3.900 -2.180 -1.900
+    paint_box metal1 -3.490 -27.900 -0.290 -25.900
+    paint_box metal1 -1.600 -3.900 1.600 -1.900
+    paint_box metal1 0.290 -27.900 3.490 -25.900
+    paint_box metal1 2.180 -3.900 3.490 -1.900
     paint_box via1 -10.955 -3.660 -9.835 -2.140
     paint_box metal2 -10.995 -3.700 -9.795 -2.100
     paint_box via2 -10.955 -3.660 -9.835 -2.140
@@ -578,12 +578,12 @@ proc draw {} {
     paint_box metal3 2.235 -3.700 3.435 -2.100
     paint_box via3 2.275 -3.660 3.395 -2.140
     paint_box metal4 2.235 -3.700 3.435 0.000
-    paint_box metal1 4.070 -3.100 5.380 -2.700
-    paint_box metal1 4.070 -27.100 7.270 -26.700
-    paint_box metal1 5.960 -3.100 9.160 -2.700
-    paint_box metal1 7.850 -27.100 14.830 -26.700
-    paint_box metal1 9.740 -3.100 20.500 -2.700
-    paint_box metal1 15.410 -27.100 20.500 -26.700
+    paint_box metal1 4.070 -3.900 5.380 -1.900
+    paint_box metal1 4.070 -27.900 7.270 -25.900
+    paint_box metal1 5.960 -3.900 9.160 -1.900
+    paint_box metal1 7.850 -27.900 14.830 -25.900
+    paint_box metal1 9.740 -3.900 20.500 -1.900
+    paint_box metal1 15.410 -27.900 20.500 -25.900
     paint_box via1 4.165 -3.660 5.285 -2.140
     paint_box metal2 4.125 -3.700 5.325 -2.100
     paint_box via2 4.165 -3.660 5.285 -2.140
@@ -596,12 +596,12 @@ proc draw {} {
     paint_box metal3 19.245 -27.700 20.445 -26.100
     paint_box via3 19.285 -27.660 20.405 -26.140
     paint_box metal4 19.245 -27.700 20.445 0.000
-    paint_box metal1 21.080 -3.100 22.390 -2.700
-    paint_box metal1 21.080 -27.100 24.280 -26.700
-    paint_box metal1 22.970 -3.100 26.170 -2.700
-    paint_box metal1 24.860 -27.100 31.840 -26.700
-    paint_box metal1 26.750 -3.100 37.510 -2.700
-    paint_box metal1 32.420 -27.100 37.510 -26.700
+    paint_box metal1 21.080 -3.900 22.390 -1.900
+    paint_box metal1 21.080 -27.900 24.280 -25.900
+    paint_box metal1 22.970 -3.900 26.170 -1.900
+    paint_box metal1 24.860 -27.900 31.840 -25.900
+    paint_box metal1 26.750 -3.900 37.510 -1.900
+    paint_box metal1 32.420 -27.900 37.510 -25.900
     paint_box via1 21.175 -3.660 22.295 -2.140
     paint_box metal2 21.135 -3.700 22.335 -2.100
     paint_box via2 21.175 -3.660 22.295 -2.140
@@ -614,11 +614,11 @@ proc draw {} {
     paint_box metal3 36.255 -27.700 37.455 -26.100
     paint_box via3 36.295 -27.660 37.415 -26.140
     paint_box metal4 36.255 -27.700 37.455 0.000
-    paint_box metal1 38.090 -3.100 50.740 -2.700
-    paint_box metal1 38.090 -27.100 52.630 -26.700
-    paint_box metal1 51.320 -3.100 54.520 -2.700
-    paint_box metal1 53.210 -27.100 56.410 -26.700
-    paint_box metal1 55.100 -3.100 56.410 -2.700
+    paint_box metal1 38.090 -3.900 50.740 -1.900
+    paint_box metal1 38.090 -27.900 52.630 -25.900
+    paint_box metal1 51.320 -3.900 54.520 -1.900
+    paint_box metal1 53.210 -27.900 56.410 -25.900
+    paint_box metal1 55.100 -3.900 56.410 -1.900
     paint_box via1 38.185 -3.660 39.305 -2.140
     paint_box metal2 38.145 -3.700 39.345 -2.100
     paint_box via2 38.185 -3.660 39.305 -2.140
@@ -631,11 +631,11 @@ proc draw {} {
     paint_box metal3 55.155 -3.700 56.355 -2.100
     paint_box via3 55.195 -3.660 56.315 -2.140
     paint_box metal4 55.155 -3.700 56.355 0.000
-    paint_box metal1 56.990 -3.100 69.640 -2.700
-    paint_box metal1 56.990 -27.100 71.530 -26.700
-    paint_box metal1 70.220 -3.100 73.420 -2.700
-    paint_box metal1 72.110 -27.100 75.310 -26.700
-    paint_box metal1 74.000 -3.100 75.310 -2.700
+    paint_box metal1 56.990 -3.900 69.640 -1.900
+    paint_box metal1 56.990 -27.900 71.530 -25.900
+    paint_box metal1 70.220 -3.900 73.420 -1.900
+    paint_box metal1 72.110 -27.900 75.310 -25.900
+    paint_box metal1 74.000 -3.900 75.310 -1.900
     paint_box via1 57.085 -3.660 58.205 -2.140
     paint_box metal2 57.045 -3.700 58.245 -2.100
     paint_box via2 57.085 -3.660 58.205 -2.140
@@ -648,14 +648,14 @@ proc draw {} {
     paint_box metal3 74.055 -3.700 75.255 -2.100
     paint_box via3 74.095 -3.660 75.215 -2.140
     paint_box metal4 74.055 -3.700 75.255 0.000
-    paint_box metal1 75.890 -3.100 84.760 -2.700
-    paint_box metal1 75.890 -27.100 86.650 -26.700
-    paint_box metal1 85.340 -3.100 88.540 -2.700
-    paint_box metal1 87.230 -27.100 90.430 -26.700
-    paint_box metal1 89.120 -3.100 92.320 -2.700
-    paint_box metal1 91.010 -27.100 94.210 -26.700
-    paint_box metal1 92.900 -3.100 96.100 -2.700
-    paint_box metal1 94.790 -27.100 96.100 -26.700
+    paint_box metal1 75.890 -3.900 84.760 -1.900
+    paint_box metal1 75.890 -27.900 86.650 -25.900
+    paint_box metal1 85.340 -3.900 88.540 -1.900
+    paint_box metal1 87.230 -27.900 90.430 -25.900
+    paint_box metal1 89.120 -3.900 92.320 -1.900
+    paint_box metal1 91.010 -27.900 94.210 -25.900
+    paint_box metal1 92.900 -3.900 96.100 -1.900
+    paint_box metal1 94.790 -27.900 96.100 -25.900
     paint_box via1 75.985 -3.660 77.105 -2.140
     paint_box metal2 75.945 -3.700 77.145 -2.100
     paint_box via2 75.985 -3.660 77.105 -2.140
@@ -668,14 +668,14 @@ proc draw {} {
     paint_box metal3 94.845 -27.700 96.045 -26.100
     paint_box via3 94.885 -27.660 96.005 -26.140
     paint_box metal4 94.845 -27.700 96.045 0.000
-    paint_box metal1 96.680 -3.100 105.550 -2.700
-    paint_box metal1 96.680 -27.100 107.440 -26.700
-    paint_box metal1 106.130 -3.100 109.330 -2.700
-    paint_box metal1 108.020 -27.100 111.220 -26.700
-    paint_box metal1 109.910 -3.100 113.110 -2.700
-    paint_box metal1 111.800 -27.100 115.000 -26.700
-    paint_box metal1 113.690 -3.100 116.890 -2.700
-    paint_box metal1 115.580 -27.100 116.890 -26.700
+    paint_box metal1 96.680 -3.900 105.550 -1.900
+    paint_box metal1 96.680 -27.900 107.440 -25.900
+    paint_box metal1 106.130 -3.900 109.330 -1.900
+    paint_box metal1 108.020 -27.900 111.220 -25.900
+    paint_box metal1 109.910 -3.900 113.110 -1.900
+    paint_box metal1 111.800 -27.900 115.000 -25.900
+    paint_box metal1 113.690 -3.900 116.890 -1.900
+    paint_box metal1 115.580 -27.900 116.890 -25.900
     paint_box via1 96.775 -3.660 97.895 -2.140
     paint_box metal2 96.735 -3.700 97.935 -2.100
     paint_box via2 96.775 -3.660 97.895 -2.140
@@ -688,8 +688,8 @@ proc draw {} {
     paint_box metal3 115.635 -27.700 116.835 -26.100
     paint_box via3 115.675 -27.660 116.795 -26.140
     paint_box metal4 115.635 -27.700 116.835 0.000
-    paint_box metal1 117.470 -3.100 120.670 -2.700
-    paint_box metal1 117.470 -27.100 120.670 -26.700
+    paint_box metal1 117.470 -3.900 120.670 -1.900
+    paint_box metal1 117.470 -27.900 120.670 -25.900
     paint_box via1 117.565 -3.660 118.685 -2.140
     paint_box metal2 117.525 -3.700 118.725 -2.100
     paint_box via2 117.565 -3.660 118.685 -2.140
@@ -702,8 +702,8 @@ proc draw {} {
     paint_box metal3 119.415 -27.700 120.615 -26.100
     paint_box via3 119.455 -27.660 120.575 -26.140
     paint_box metal4 119.415 -27.700 120.615 0.000
-    paint_box metal1 121.250 -3.100 124.450 -2.700
-    paint_box metal1 121.250 -27.100 124.450 -26.700
+    paint_box metal1 121.250 -3.900 124.450 -1.900
+    paint_box metal1 121.250 -27.900 124.450 -25.900
     paint_box via1 121.345 -3.660 122.465 -2.140
     paint_box metal2 121.305 -3.700 122.505 -2.100
     paint_box via2 121.345 -3.660 122.465 -2.140

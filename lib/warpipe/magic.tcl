@@ -2606,11 +2606,13 @@ proc ::warpipe::magic::resistor_line_width {strip count} {
     expr {2 * ($rx + [units $ring_width] + [units 0.6])}
 }
 
-# metal1 bar over the heads of strips k0 to k1 on one side
+# Metal1 bar over the heads of strips k0 to k1 on one side, 2 um high like
+# the kit's own metal1 over each head, because the current of the strips
+# in parallel runs along it to the terminal.
 proc ::warpipe::magic::head_bar {xs head k0 k1 side} {
     set y [expr {$side eq "top" ? $head : -$head}]
-    paint metal1 [expr {[lindex $xs $k0] - [units 0.655]}] [expr {$y - [units 0.2]}] \
-        [expr {[lindex $xs $k1] + [units 0.655]}] [expr {$y + [units 0.2]}]
+    paint metal1 [expr {[lindex $xs $k0] - [units 0.655]}] [expr {$y - [units 1.0]}] \
+        [expr {[lindex $xs $k1] + [units 0.655]}] [expr {$y + [units 1.0]}]
 }
 
 # A MIM capacitor array of two capacitors of equal unit count in columns of

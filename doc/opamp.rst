@@ -120,7 +120,9 @@ inside a closed p+ tap ring on vss, with the cascodes directly beside the ring.
 Every input gate is contacted at both ends. Metal1 in the gaps between the
 halves joins the gate bars of the two ends, a metal2 bar along the channel end
 joins the halves of m1 over the bar of m2, and the input straps land on rows of
-cuts. Across the channel, in the middle of the top row, the loads and the
+cuts. The halves stand 0.5 um apart, or further in a pair of one finger a half,
+so that the strap of m2 lands on its far gate bar between the gate bars of m1.
+Across the channel, in the middle of the top row, the loads and the
 second-stage drivers form one stack of two common-centroid arrays inside an n+
 tap ring on vdd: md3, m4, m3, m3, m4, md4 next to the channel and md5, m6, m5,
 m5, m6, md6 beyond it. Each device is split into two halves and each dummy is

@@ -191,6 +191,49 @@ dummy column at each end, which brought the coupling of sump to o1n and of
 sumn to o1p within 0.04 fF of each other (11.54 and 11.50 fF). Every port is
 labelled in the top cell, and LVS runs on the whole layout with no black box.
 
+The gain is a ratio of strips, so the wiring in series with them is held to a
+few ohms. Each end of a composed resistor leaves its outer strip from
+whichever head it lies on through arrays of 12 via1, 12 via2 and 12 via3 cuts,
+rises in a metal4 strap 1.2 um wide and lands on its track through an array of
+via3 cuts. The nets of the resistor terminals run on metal3 tracks 2 um wide,
+and the head bars are 2 um high, as high as the kit's own metal over each
+head.
+
+The table gives the resistance from each net to the strip terminals it
+reaches, along the shortest path over the wire resistors of an extraction with
+parasitics = "rc", before this wiring (commit 896d094) and with it (commit
+caa8d1b). For a net between the two halves of a composed resistor it is the
+largest between two of its terminals. Every figure includes about 10.6 ohm of
+the strip's own head, between the end of its body and its contact, which the
+wiring does not change. The DC gain at tt of that extraction rose from 7.81 to
+7.94, against 7.97 with capacitances only, and the cell grew from 65606 um2 to
+78671 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Before (ohm)
+     - After (ohm)
+   * - inp, inn
+     - 33.4 to 33.6
+     - 13.0
+   * - sump, sumn
+     - 35.2 to 46.0
+     - 14.2 to 16.8
+   * - s2p, s2n
+     - 34.5 to 35.2
+     - 13.8 to 14.2
+   * - o1p, o1n
+     - 46.8 to 59.1
+     - 16.7 to 19.1
+   * - outp, outn
+     - 34.2 to 34.9
+     - 13.6 to 13.8
+   * - nodes between the halves
+     - 55 to 88
+     - 27 to 31
+
 Benches
 -------
 

@@ -131,7 +131,9 @@ Limits, errors and mode changes
      - None. The design is not weakened to catch a fault. The fault stays in the
        list, and if its run does not fail the row it is recorded as a miss with
        the figure reached.
-     - The fault quarter_input_pair_thd. Not run yet.
+     - The fault quarter_input_pair_thd on the residue filter's row
+       filter_thd: caught at ss_cold only (-45.4 dBc), -95.3 dBc or better
+       at the other corners (commit aea1fe4).
    * - L4
      - Tcl 8.6's own number tests accept bad values.
      - medium
@@ -205,7 +207,8 @@ Budgets
        inside the -55 dBc row. The same patch does fail noise, which rises from
        51 to 106 uVrms for one device.
      - None, as for L3. The fault stays and a miss is listed with its figure.
-     - The fault quarter_input_pair_thd. Not run yet.
+     - The fault quarter_input_pair_thd on filter_thd: caught at one corner
+       of five (commit aea1fe4, as for L3).
    * - B4
      - The zero-delay fault is caught only through mismatch draws.
      - medium
@@ -357,7 +360,10 @@ simulated the schematic netlist. The findings and what was done about them:
        the pair at a quarter of its width, both under 200 uVrms.
      - None. The design is not weakened to catch a fault; the fault will be
        listed as a miss with its figure.
-     - The fault quarter_input_pair_noise. Not written yet.
+     - The fault quarter_input_pair_noise on the residue filter's row
+       filter_noise: caught at all five corners, 205 to 241 uVrms against
+       150.8 uVrms at most without it (commit aea1fe4). The finding's
+       figures came from a stage noise estimate with a wider pair.
 
 Second review of the plan: the residue path and the op-amp as built
 -------------------------------------------------------------------
@@ -551,7 +557,7 @@ only the plan, the specification and the change that sized the filter and
 resized the op-amp for it, and who simulated the schematic netlists of commit
 8ea78ba with ``signoff sim`` and decks of its own in the kit's compatibility
 mode. The figures under "Covered by" come from ``signoff run
-signoff/stage1.toml`` at commit 17ee8a3 on the cell extracted with
+signoff/stage1.toml`` at commit aea1fe4 on the cell extracted with
 capacitances (Residue filter, section Results).
 
 .. list-table::
@@ -574,8 +580,8 @@ capacitances (Residue filter, section Results).
        op-amp with its predicted DC gain, unity-gain frequency and input
        capacitance (design f0 13.7 MHz, design Q 0.52), and prints f0, Q
        and f3db.
-     - filter_f3db: 9.74 to 10.81 MHz at the five corners, 10.39 to 10.51
-       MHz over 30 samples; filter_peaking at most 0.14 dB. Tests filter-2.1
+     - filter_f3db: 9.86 to 10.95 MHz at the five corners, 10.53 to 10.59
+       MHz over 30 samples; filter_peaking at most 0.19 dB. Tests filter-2.1
        to filter-2.4.
    * - R2
      - No matching requirement on the resistor unit strip.
@@ -586,7 +592,7 @@ capacitances (Residue filter, section Results).
        resistor, composed in series and parallel, with each resistor's
        strip count set by the kit's mismatch model for the gain and DAC
        ratio targets (0.49 % gain at 3 sigma predicted).
-     - filter_gain_mc: 7.928 to 7.986 over 30 samples. Tests filter-3.1 to
+     - filter_gain_mc: 7.937 to 7.993 over 30 samples. Tests filter-3.1 to
        filter-3.10.
    * - R3
      - The 50 ohm source was left out of R_fb and R_u.
@@ -594,8 +600,10 @@ capacitances (Residue filter, section Results).
      - The gain from the source was 7.905 against 7.993 at the input pins.
      - R_fb is 8 (R_s + R_L + R_in) and R_u 2 (vrefp - vrefn) (R_s + R_L +
        R_in) / LSB; the benches drive through 50 ohm and the lattice arm.
-     - filter_gain: 7.955 to 7.977 at the five corners; the output at code 8
-       with the input at +LSB/2 is -0.40 mV at tt (filter_offset bench).
+     - filter_gain: 7.955 to 7.977 at the five corners. The output at code 8
+       with the input at +LSB/2 is -0.40 mV at tt (``signoff sim
+       signoff/stage1.toml filter_offset --corner tt --samples 0`` after the
+       run of commit aea1fe4).
    * - F1
      - The first op-amp misses its 1.5 mV offset, so the filter misses its
        offset row; the pair is the larger part of the offset.
@@ -608,7 +616,7 @@ capacitances (Residue filter, section Results).
        section Offset). The sizing does not stop on the predicted offset,
        because it would then build nothing while the unmet rows stand in
        signoff/pending with their best figures.
-     - opamp_offset 2.33 mV and filter_offset 164 mV, extracted, both
+     - opamp_offset 2.33 mV and filter_offset 118 mV, extracted, both
        pending.
    * - F2
      - The noise prediction leaves out flicker noise.

@@ -276,15 +276,43 @@ missing, empty, cut or garbled file. Its THD agreed with ngspice's own
 tt), and the method's floor on a linear stand-in is -161.5 dBc.
 
 The cell is extracted with capacitances only (``parasitics = "c"``). With
-wire resistance (``"rc"``) one THD run of the extracted cell took more than
-eight minutes against 25 seconds, and the filter's rows hold 105 runs. The
-op-amp and the bias cell are signed off with wire resistance on their own.
+wire resistance (``"rc"``) one THD run of the extracted cell had not finished
+after 30 minutes against 25 seconds with capacitances, and one .ac run took 77
+seconds, while the filter's rows and faults hold about 120 runs. The op-amp
+and the bias cell are signed off with wire resistance on their own. At tt the
+two extractions of commit aea1fe4 compare as below (``signoff sim`` of each
+bench at tt, the ``"rc"`` one from a copy of the configuration that differs
+only in that key). The wire resistance left in series with the strips, about
+13 ohm per terminal of which 10.6 ohm lie inside the kit's strip heads (section
+Layout), lowers the gain by 0.27 % and moves the output by 2.3 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - ``"c"``
+     - ``"rc"``
+   * - dc_gain
+     - 7.966
+     - 7.945
+   * - f3db_mhz
+     - 10.57
+     - 10.52
+   * - peaking_db
+     - 0.087
+     - 0.109
+   * - input_uvrms
+     - 132.9
+     - 133.9
+   * - offset_mv
+     - -0.40
+     - -2.66
 
 Results
 -------
 
 The figures below come from ``signoff run signoff/stage1.toml`` at commit
-17ee8a3, on the cell extracted with capacitances and typical R and C, at the
+aea1fe4, on the cell extracted with capacitances and typical R and C, at the
 five corners of the specification (tt 1.8 V 27 °C, ss_hot 1.62 V 125 °C,
 ff_cold 1.98 V -40 °C, ss_cold 1.62 V -40 °C, ff_hot 1.98 V 125 °C).
 
@@ -307,49 +335,49 @@ ff_cold 1.98 V -40 °C, ss_cold 1.62 V -40 °C, ff_hot 1.98 V 125 °C).
      - 7.977
    * - filter_f3db (MHz)
      - 8.5 to 11.5
-     - 10.43
-     - 9.87
-     - 10.65
-     - 10.81
-     - 9.74
+     - 10.57
+     - 10.00
+     - 10.80
+     - 10.95
+     - 9.86
    * - filter_peaking (dB)
      - at most 0.5
-     - 0.055
-     - 0.142
-     - 0.012
-     - 0.061
-     - 0.089
+     - 0.087
+     - 0.191
+     - 0.030
+     - 0.095
+     - 0.130
    * - filter_thd (dBc)
      - at most -55, stretch -65
-     - -107.8
-     - -97.2
-     - -114.9
-     - -103.9
-     - -106.9
+     - -107.7
+     - -97.1
+     - -114.8
+     - -103.8
+     - -106.8
    * - filter_noise (uVrms)
      - at most 200
-     - 132.8
-     - 147.8
-     - 125.5
+     - 132.9
+     - 147.9
+     - 125.6
      - 120.6
      - 150.8
 
-Over 30 mismatch samples at tt the gain lies between 7.928 and 7.986 and
-f3db between 10.39 and 10.51 MHz. The output offset is 164 mV at 3 sigma
-about the mean against 64 mV (section Offset). The cell measures 65606 um2,
-with 2147 fF of extracted wiring capacitance.
+Over 30 mismatch samples at tt the gain lies between 7.937 and 7.993 and
+f3db between 10.53 and 10.59 MHz. The output offset is 118 mV at 3 sigma
+about the mean against 64 mV (section Offset). The cell measures 78671 um2,
+with 2330 fF of extracted wiring capacitance.
 
 The gain sits 0.4 % below 8: R_fb is composed 0.28 % short and R_in 0.09 %
 long, and the op-amps' finite gain takes about 0.1 %. f3db rises at the cold
 corners, where the op-amps are fastest, and falls at the hot ones, within
-+4 % and -7 % of the tt figure. THD has more than 40 dB of margin, so the
-stretch row is met too.
++4 % and -7 % of the tt figure, and 4.8 % below the upper limit at ss_cold.
+THD has more than 40 dB of margin, so the stretch row is met too.
 
 Predictions
 -----------
 
 ``bin/warpipe size`` prints its predictions at tt. Against the extracted
-cell at tt in the run of commit 17ee8a3:
+cell at tt in the run of commit aea1fe4:
 
 .. list-table::
    :header-rows: 1
@@ -364,15 +392,15 @@ cell at tt in the run of commit 17ee8a3:
      - 1.00
    * - f3db
      - 9.99 MHz
-     - 10.43 MHz
-     - 1.04
+     - 10.57 MHz
+     - 1.06
    * - Peaking
      - 0 dB
-     - 0.055 dB
+     - 0.087 dB
      - n/a
    * - Input-referred noise
      - 72.7 uVrms
-     - 132.8 uVrms
+     - 132.9 uVrms
      - 1.83
 
 The noise prediction is outside 0.77 to 1.3. It takes the op-amp's input
@@ -388,8 +416,9 @@ Offset
 The first op-amp's input offset reaches the output through the noise gain of
 the first integrator at DC, about 15 including the DAC units' load on the
 virtual ground. Over 30 samples at tt the op-amp's offset sigma is 2.33 mV
-(row opamp_offset, 1.5 mV), and the filter's output offset is 164 mV at 3
-sigma against 64 mV. Both rows stand in signoff/pending with these figures.
+(row opamp_offset, 1.5 mV), and the filter's output offset is 118 mV at 3
+sigma about the mean against 64 mV, two of the 30 samples beyond it (-113
+and +118 mV at their extremes). Both rows stand in signoff/pending with these figures.
 The sizings tried for a lower offset are in the op-amp's document (Op-amp,
 section Offset).
 
@@ -414,8 +443,14 @@ Faults
    * - quarter_input_pair_noise
      - the op-amp input pair a quarter as wide in the sizing
      - filter_noise
-     - see below
+     - caught: 205 to 241 uVrms at the five corners
    * - quarter_input_pair_thd
      - the same patch
      - filter_thd
-     - see below
+     - caught at ss_cold only: -45.4 dBc; the other corners stay at -95.3
+       dBc or better
+
+All four are caught in the run of commit aea1fe4. The quartered pair fails
+the THD row at one corner only, so that catch is narrow; at the other four
+THD stays 40 dB inside the row. Why ss_cold alone distorts with the
+quartered pair was not examined.

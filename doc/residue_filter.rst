@@ -276,9 +276,10 @@ missing, empty, cut or garbled file. Its THD agreed with ngspice's own
 tt), and the method's floor on a linear stand-in is -161.5 dBc.
 
 The cell is extracted with capacitances only (``parasitics = "c"``). With
-wire resistance (``"rc"``) one THD run of the extracted cell had not finished
-after 30 minutes against 25 seconds with capacitances, and one .ac run took 77
-seconds, while the filter's rows and faults hold about 120 runs. The op-amp
+wire resistance (``"rc"``) one THD run of the extracted cell of commit
+17ee8a3 had not finished after 30 minutes against 25 seconds with
+capacitances, and one .ac run took 77 seconds, while the filter's rows and
+faults hold 90 runs. The op-amp
 and the bias cell are signed off with wire resistance on their own. At tt the
 two extractions of commit aea1fe4 compare as below (``signoff sim`` of each
 bench at tt, the ``"rc"`` one from a copy of the configuration that differs

@@ -770,5 +770,69 @@ test xschem-6.9 {the netlist command netlists every cell} -setup {
             "[file join $build netlist bias.spice]: 7 devices, as in the size file"] \n]}]
 } -cleanup restore -result {{bias.spice opamp.spice} 1}
 
+# cells placed as instances in another cell
+
+set filter_ports {vdd vss inp inn sump sumn outp outn vcm ibias}
+set first_pins {vdd vdd vss vss inp sump inn sumn outp o1p outn o1n vcm vcm ibias ib1}
+
+proc filter_sizes {name model} {
+    dict create opamp [dict get $::design_point opamp] \
+        residue_filter [dict create ports $::filter_ports devices [list \
+            [dict create model $model name $name pins $::first_pins role first]]]
+}
+
+test xschem-7.1 {an op-amp instance in the filter reads, with the op-amp's ports as its pins} -body {
+    set sizes [::warpipe::xschem::check_sizes test.tcl [filter_sizes xa1 opamp]]
+    dict get [::warpipe::xschem::symbol_of $sizes opamp] order
+} -result {vdd vss inp inn outp outn vcm ibias}
+
+test xschem-7.2 {an instance of a cell not named x... is refused, since SPICE reads a as a code model} -body {
+    refused {::warpipe::xschem::check_sizes test.tcl [filter_sizes a1 opamp]} \
+        {WARPIPE SIZES test.tcl} "device 'a1'" "must be named x"
+} -result ok
+
+test xschem-7.3 {a cell holding an instance of itself is refused} -body {
+    set sizes [filter_sizes xa1 residue_filter]
+    dict set sizes residue_filter devices [list [dict create model residue_filter name xa1 \
+        pins [concat {*}[lmap port $::filter_ports {list $port $port}]] role first]]
+    refused {::warpipe::xschem::check_sizes test.tcl $sizes} {WARPIPE SIZES test.tcl} "instance of itself"
+} -result ok
+
+test xschem-7.4 {an instance whose pins are not the cell's ports is refused} -body {
+    set sizes [filter_sizes xa1 opamp]
+    dict set sizes residue_filter devices [list [dict create model opamp name xa1 \
+        pins [lrange $::first_pins 0 end-2] role first]]
+    refused {::warpipe::xschem::check_sizes test.tcl $sizes} {WARPIPE SIZES test.tcl} "do not name exactly the pins"
+} -result ok
+
+proc filter_netlist {name blocks} {
+    set path [file join $::scratch filter $name.spice]
+    set text "** test netlist\n.subckt residue_filter $::filter_ports\n"
+    append text "xa1 vdd vss sump sumn o1p o1n vcm ib1 opamp\n.ends\n"
+    foreach block $blocks {
+        append text ".subckt $block vdd vss\nxm1 vdd vss vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1\n.ends\n"
+    }
+    write_text $path "$text.end\n"
+    return $path
+}
+
+test xschem-7.5 {the netlist reader takes the first .subckt and names the ones below it} -body {
+    lassign [::warpipe::xschem::read_netlist [filter_netlist below {opamp bias}]] name ports devices subckts
+    list $name [dict keys $devices] [lindex [dict get $devices a1] 0] $subckts
+} -result {residue_filter a1 opamp {opamp bias}}
+
+test xschem-7.6 {a netlist of the filter with its op-amp's .subckt agrees with the size file} -body {
+    set path [file join $scratch filter sizes.tcl]
+    write_text $path "# test\n[::warpipe::opamp::format_sizes [filter_sizes xa1 opamp]]"
+    ::warpipe::xschem::check_netlist [filter_netlist whole opamp] $path residue_filter
+} -result 1
+
+test xschem-7.7 {a netlist of the filter without its op-amp's .subckt is refused} -body {
+    set path [file join $scratch filter sizes.tcl]
+    set netlist [filter_netlist bare {}]
+    refused {::warpipe::xschem::check_netlist $netlist $path residue_filter} \
+        [list WARPIPE NETLIST $netlist] "no .subckt opamp"
+} -result ok
+
 file delete -force $scratch
 cleanupTests

@@ -78,8 +78,13 @@ proc ::warpipe::magic::fail {text} {
 # track row where they can, and the quiet nets, whose tracks run beside no
 # other net.
 proc ::warpipe::magic::placement {cell body} {
+    register $cell $body {rows centres rails pair_order stacks twins quiet rail_roles full_column_roles} \
+        {rows centres rails} {pair_order {} stacks {} twins {} quiet {} rail_roles {} full_column_roles {}} {}
+}
+
+# checks a placement's keys and keeps it with its defaults
+proc ::warpipe::magic::register {cell body known required defaults extra} {
     variable placements
-    set known {rows centres rails pair_order stacks twins quiet rail_roles full_column_roles}
     if {[catch {dict size $body}]} {
         fail "the placement of '$cell' is not a dict"
     }
@@ -88,13 +93,12 @@ proc ::warpipe::magic::placement {cell body} {
             fail "the placement of '$cell' has an unknown key '$key'"
         }
     }
-    foreach key {rows centres rails} {
+    foreach key $required {
         if {![dict exists $body $key]} {
             fail "the placement of '$cell' has no '$key'"
         }
     }
-    set defaults {pair_order {} stacks {} twins {} quiet {} rail_roles {} full_column_roles {}}
-    dict set placements $cell [dict merge $defaults $body [list cell $cell]]
+    dict set placements $cell [dict merge $defaults $body [list cell $cell] $extra]
 }
 
 proc ::warpipe::magic::select {cell} {
@@ -2215,23 +2219,8 @@ proc ::warpipe::magic::outline {placed shapes reached rails} {
 # array, the resistor roles in their order along the line, and the twins
 # and quiet nets of the channel.
 proc ::warpipe::magic::assembly {cell body} {
-    variable placements
-    set known {rows mirrored arrays array_rows resistors twins quiet}
-    if {[catch {dict size $body}]} {
-        fail "the placement of '$cell' is not a dict"
-    }
-    foreach key [dict keys $body] {
-        if {$key ni $known} {
-            fail "the placement of '$cell' has an unknown key '$key'"
-        }
-    }
-    foreach key {rows arrays resistors} {
-        if {![dict exists $body $key]} {
-            fail "the placement of '$cell' has no '$key'"
-        }
-    }
-    set defaults {mirrored {} array_rows 2 twins {} quiet {}}
-    dict set placements $cell [dict merge $defaults $body [list cell $cell kind assembly]]
+    register $cell $body {rows mirrored arrays array_rows resistors twins quiet} \
+        {rows arrays resistors} {mirrored {} array_rows 2 twins {} quiet {}} {kind assembly}
 }
 
 proc ::warpipe::magic::overlaps {a b} {

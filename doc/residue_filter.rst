@@ -455,3 +455,15 @@ All four are caught in the run of commit aea1fe4. The quartered pair fails
 the THD row at one corner only, so that catch is narrow; at the other four
 THD stays 40 dB inside the row. Why ss_cold alone distorts with the
 quartered pair was not examined.
+
+Limits of this sign-off
+-----------------------
+
+Resistors and capacitors are at their typical models, so the RC process
+spread, which moves f0 by about -25 % to +27 %, is not signed off; it needs
+the capacitor trim of the later RC spread study. The cell is signed off with
+its wiring capacitance but without its wiring resistance, which lowers the
+gain by 0.27 % at tt (section Benches). No bench measures the loop gain of
+either op-amp inside the biquad; its effect shows only in the f3db and
+peaking rows (design review findings, F5). The output offset row is not met,
+and the noise prediction leaves out flicker noise.

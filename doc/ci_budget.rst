@@ -3,12 +3,12 @@ CI budget
 
 CI runs ``.ci/run``, which installs numpy, scipy and pytest into build/venv,
 runs ``make test`` and prints signoff/pending. The machine has 8 cores. The
-whole-run lines below were measured on commit e08a02b in fresh clones with an
-empty HOME, once on all 8 cores and once restricted to 2 cores with ``taskset
--c 0,1``, one after the other. The single steps were timed with
-``/usr/bin/time`` on cores 2 to 7 of a clone of commit a40f18c, which differs
-only in a document, while the 2-core run used cores 0 and 1,
-and each bench's run on core 2 alone.
+whole-run lines below were measured in fresh clones with an empty HOME, the
+8-core run on commit 307b84f and the 2-core run, restricted with ``taskset -c
+0,1``, on commit f534905, which adds seven Tcl tests. The single steps were
+timed with ``/usr/bin/time`` on cores 4 to 7 of a clone of commit f534905
+while the 2-core run used cores 0 and 1, and each bench's run was repeated
+alone on core 2 from the run folders of the 8-core run.
 
 Whole run
 ---------
@@ -21,17 +21,19 @@ Whole run
      - CPU time (user and system)
      - Verdict
    * - 8
-     - 8 min 00 s
-     - 2837 s
+     - 9 min 40 s
+     - 2832 s
      - SIGNOFF OPEN, exit 0
    * - 2
-     - 22 min 16 s
-     - 2526 s
+     - 22 min 21 s
+     - 2445 s
      - SIGNOFF OPEN, exit 0
 
-Both lines are inside the 60-minute limit. The op-amp and the bias cell are
-built; the stage-level transients that the plan expects to dominate are not in
-the run yet.
+Both lines are inside the 60-minute limit. The op-amp, the bias cell and the
+residue filter are built; the stage-level transients that the plan expects to
+dominate are not in the run yet. The residue filter is extracted with
+capacitances only, because with wire resistance one of its THD runs did not
+finish in 30 minutes (Residue filter, section Benches).
 
 Steps
 -----
@@ -43,34 +45,34 @@ Steps
      - Command
      - Wall time
      - CPU time
-   * - Tcl tests (386)
+   * - Tcl tests (419)
      - ``make test-tcl``
-     - 70.7 s
-     - 70.6 s
-   * - Python tests (121)
+     - 74.5 s
+     - 74.5 s
+   * - Python tests (211)
      - ``make test-python``
-     - 4.6 s
-     - 10.6 s
+     - 10.4 s
+     - 14.0 s
    * - gm/ID tables
      - ``make tables``
-     - 10.4 s
-     - 10.4 s
+     - 7.8 s
+     - 7.8 s
    * - sizing
      - ``make size``
-     - 0.2 s
-     - 0.2 s
+     - 1.3 s
+     - 1.3 s
    * - schematics and netlists
      - ``make schematic netlist``
-     - 0.4 s
-     - 0.4 s
+     - 0.9 s
+     - 0.9 s
    * - layout scripts and GDS
      - ``make gds``
-     - 4.2 s
-     - 4.2 s
+     - 6.1 s
+     - 6.1 s
    * - guard-ring check
      - ``make check-guard-ring``
-     - 2.2 s
-     - 2.2 s
+     - 1.9 s
+     - 1.9 s
 
 Inside the sign-off run, signoff reported these wall times per check:
 
@@ -80,27 +82,27 @@ Inside the sign-off run, signoff reported these wall times per check:
    * - Check
      - 8 cores
      - 2 cores
-   * - drc (opamp and bias)
-     - 11 s
-     - 13 s
+   * - drc (opamp, bias and residue_filter)
+     - 19 s
+     - 21 s
    * - lvs
-     - 3 s
-     - 3 s
-   * - pex
-     - 9 s
-     - 16 s
-   * - spec
-     - 353 s
-     - 1209 s
-   * - faults (removed_guard_ring)
      - 8 s
-     - 9 s
+     - 26 s
+   * - pex
+     - 12 s
+     - 31 s
+   * - spec
+     - 317 s
+     - 1057 s
+   * - faults (five)
+     - 117 s
+     - 138 s
 
 Benches
 -------
 
-Each run of a bench was repeated alone on one core from the run folders of
-the 8-core run. The count is the number of runs in one sign-off.
+The count is the number of runs in one sign-off; the faults add five runs
+each of filter_ac, filter_noise and filter_thd on their patched copies.
 
 .. list-table::
    :header-rows: 1
@@ -111,20 +113,37 @@ the 8-core run. The count is the number of runs in one sign-off.
      - CPU time in all
    * - opamp_open_loop (9 temperature points, 5 low-bias points, 30 samples)
      - 44
-     - 14.3 s
-     - 630 s
+     - 16.3 s
+     - 717 s
    * - opamp_offset (30 samples)
      - 30
-     - 15.7 s
-     - 471 s
+     - 11.2 s
+     - 336 s
    * - opamp_cm_loops (9 temperature points)
      - 9
-     - 63.8 s
-     - 574 s
+     - 53.9 s
+     - 485 s
    * - bias_current (5 corners, 30 samples; two extracted op-amps as load)
      - 35
-     - 21.2 s
-     - 742 s
+     - 6.9 s
+     - 242 s
+   * - filter_ac (5 corners, 30 samples)
+     - 35
+     - 7.3 s
+     - 256 s
+   * - filter_noise (5 corners)
+     - 5
+     - 7.2 s
+     - 36 s
+   * - filter_thd (5 corners)
+     - 5
+     - 15.8 s
+     - 79 s
+   * - filter_offset (30 samples)
+     - 30
+     - 5.9 s
+     - 177 s
 
-The spec check holds almost all of the CPU time, and the bias bench, which
-simulates two extracted op-amps as its load, is the largest share of it.
+The spec check holds almost all of the CPU time. The open-loop bench of the
+op-amp is the largest share, and the residue filter's benches together take
+about a fifth of it.

@@ -146,4 +146,4 @@ each of filter_ac, filter_noise and filter_thd on their patched copies.
 
 The spec check holds almost all of the CPU time. The open-loop bench of the
 op-amp is the largest share, and the residue filter's benches together take
-about a fifth of it.
+about a quarter of it.

@@ -7,6 +7,7 @@ namespace eval ::warpipe::filter {
         loop_gain           2
         capacitor_ratio     0.5
         c2_units            4
+        units_per_column    2
         gain_ratio_3sigma   0.01
         dac_ratio_sigma     0.0021
         ratio_tolerance     0.001
@@ -405,13 +406,15 @@ proc ::warpipe::filter::design {spec} {
     set rdac [expr {$ru / $units}]
     set rpar [expr {1.0 / (1.0 / $rsource + 1.0 / $rfb + 1.0 / $rdac)}]
 
-    # capacitors: C_2 in c2_units unit squares, C_1 in whole units
+    # Capacitors: C_2 in c2_units unit squares, C_1 in whole columns of
+    # units_per_column, as the layout's arrays stack them.
     set c1_target [first_capacitor [dict get $plan noise_gain] $q $w0 $rpar]
     set c2_units [dict get $plan c2_units]
+    set column [dict get $plan units_per_column]
     set unit [::warpipe::opamp::capacitor \
         [expr {[dict get $plan capacitor_ratio] * $c1_target / $c2_units}]]
     set cu [::warpipe::opamp::capacitance $unit]
-    set c1_units [expr {max(1, int(round($c1_target / $cu)))}]
+    set c1_units [expr {$column * max(1, int(round($c1_target / $cu / $column)))}]
     set circuit [dict create a0 1e12 wt 1e18 cin 0.0 rsource $rsource rnoisy [expr {$rl + $rin}] \
         rfb $rfb rdac $rdac \
         c1 [expr {$c1_units * $cu}] c2 [expr {$c2_units * $cu}] rq 0.0 r2 0.0]

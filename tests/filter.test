@@ -239,4 +239,58 @@ test filter-6.2 {an op-amp density appears at the input times the first node's n
     near [expr {$total - $resistors}] [expr {$density * ($first ** 2 + $second ** 2)}] 1e-4
 } -result 1
 
+# another specification gives another filter and another op-amp
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] warpipe-filter-[pid]]
+file delete -force $scratch
+set repository [file normalize [file join [file dirname [info script]] ..]]
+set saved_build [expr {[info exists ::env(WARPIPE_BUILD)] ? $::env(WARPIPE_BUILD) : ""}]
+
+proc size_with {name changes} {
+    set text [::warpipe::files::read [::warpipe::spec::default_path]]
+    foreach {key value} $changes {
+        regsub -line "^$key .*$" $text "$key $value" text
+    }
+    set path [file join $::scratch $name.spec]
+    ::warpipe::files::write_all [list $path $text]
+    set ::env(WARPIPE_BUILD) [file join $::scratch build]
+    exec tclsh [file join $::repository bin warpipe] size $path 2>@1
+}
+
+proc printed {output cell key} {
+    set section [string range $output [string first "$cell predictions" $output] end]
+    regexp -line "^  $key +(\\S+)" $section -> value
+    return $value
+}
+
+test filter-7.1 {a band of 5 MHz halves the op-amp's unity-gain requirement and puts f3db at 5 MHz} -setup {
+    set ::env(WARPIPE_BUILD) [file join $scratch build]
+    exec tclsh [file join $repository bin warpipe] tables 2>@1
+} -body {
+    set output [size_with band5 {bandwidth_mhz 5 osr 8}]
+    list [printed $output residue_filter opamp_ugf_mhz] \
+        [near [printed $output residue_filter f3db_mhz] 5.0 0.02]
+} -result {100 1}
+
+test filter-7.2 {a 3-bit flash and a gain of 4 halve R_fb, so the modelled gain is 4} -body {
+    set output [size_with gain4 {flash_bits 3 interstage_gain 4}]
+    near [printed $output residue_filter dc_gain] 4.0 0.01
+} -result 1
+
+test filter-7.3 {a specification naming the op-amp's unity-gain frequency is refused and replaces nothing} -body {
+    set before [file mtime [file join $scratch build size stage1.tcl]]
+    set path [file join $scratch named.spec]
+    ::warpipe::files::write_all [list $path "[::warpipe::files::read [::warpipe::spec::default_path]]\nopamp_ugf_mhz 200\n"]
+    after 1100
+    set code [catch {exec tclsh [file join $repository bin warpipe] size $path 2>@1} output]
+    list $code [string match "*key 'opamp_ugf_mhz': an output of the sizing*" $output] \
+        [expr {[file mtime [file join $scratch build size stage1.tcl]] == $before}]
+} -cleanup {
+    if {$saved_build eq ""} {
+        unset -nocomplain ::env(WARPIPE_BUILD)
+    } else {
+        set ::env(WARPIPE_BUILD) $saved_build
+    }
+    file delete -force $scratch
+} -result {1 1 1}
+
 cleanupTests

@@ -623,9 +623,12 @@ capacitances (Residue filter, section Results).
      - medium
      - Predicted 72.9 uVrms against 133 uVrms simulated at tt, outside 0.77
        to 1.3; 148 uVrms at ss_hot.
-     - Not fixed; the difference is written down (Residue filter, section
-       Predictions).
-     - filter_noise: at most 150.8 uVrms at ff_hot against 200.
+     - The op-amp's noise model adds the flicker noise of the pair and the
+       loads, from gate-referred densities per gate area and their slopes
+       read off ngspice .noise (Residue filter, section Predictions). The
+       prediction is 129.9 uVrms against 132.9 uVrms extracted at tt.
+     - filter_noise: at most 150.8 uVrms at ff_hot against 200. Tests
+       opamp-7.1 to opamp-7.3.
    * - F3
      - The build did not follow the filter's sizing code.
      - medium

@@ -418,10 +418,10 @@ extracted op-amp at tt in the run of commit 17ee8a3:
 The supply prediction sums the nominal branch currents; the second-stage
 pfets run at a lower V_SD than their loads and carry less. The offset
 prediction uses the mismatch coefficients fitted at the earlier sizing, whose
-pair was wider and whose loads were shorter. The noise prediction (16.2
-uVrms, thermal noise of the pair and the loads only) leaves out flicker noise;
-the residue filter's noise bench, where it is signed off, shows the
-difference (Residue filter, section Predictions).
+pair was wider and whose loads were shorter. The noise prediction (59.7
+uVrms from 1 kHz to 10 MHz) adds the thermal and flicker noise of the pair
+and the loads; the op-amp has no noise row of its own, and the residue
+filter's noise bench compares it (Residue filter, section Predictions).
 
 Offset
 ------

@@ -400,15 +400,21 @@ cell at tt in the run of commit aea1fe4:
      - 0.087 dB
      - n/a
    * - Input-referred noise
-     - 72.7 uVrms
+     - 129.9 uVrms
      - 132.9 uVrms
-     - 1.83
+     - 1.02
 
-The noise prediction is outside 0.77 to 1.3. It takes the op-amp's input
-noise as its predicted thermal noise of the pair and the loads (16.2 uVrms)
-spread evenly over the band, and leaves out flicker noise. On the schematic
-at tt the input-referred density is 733 nV/sqrt(Hz) at 1 kHz and 31
-nV/sqrt(Hz) at 10 MHz (design review findings, F2). The filter's modelled f0 and Q are 10.0
+The noise prediction integrates the modelled half circuit's noise from 1 kHz
+to 10 MHz: 4kT/R of each resistor into its node, R_L and R_in in series with
+the source, and each op-amp's input noise split between its inputs. The
+op-amp's input noise is the thermal noise of its pair and loads and their
+flicker noise, the loads' referred through gm3/gm1. The flicker density of a
+device referred to its gate is a density at 1 kHz per gate area and a slope,
+read off ngspice .noise of the pair device and the load as sized
+(``scripts/flicker_noise.sp``): 5.43e-13 V^2 um^2/Hz falling as f^-0.84 for
+nfet_01v8, 1.13e-13 V^2 um^2/Hz falling as f^-0.99 for pfet_01v8. With
+thermal noise alone the prediction was 72.7 uVrms (design review findings,
+F2). The filter's modelled f0 and Q are 10.0
 MHz and 0.706; the bench measures f3db and peaking, not f0 and Q.
 
 Offset
@@ -465,5 +471,4 @@ the capacitor trim of the later RC spread study. The cell is signed off with
 its wiring capacitance but without its wiring resistance, which lowers the
 gain by 0.27 % at tt (section Benches). No bench measures the loop gain of
 either op-amp inside the biquad; its effect shows only in the f3db and
-peaking rows (design review findings, F5). The output offset row is not met,
-and the noise prediction leaves out flicker noise.
+peaking rows (design review findings, F5). The output offset row is not met.

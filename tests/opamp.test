@@ -91,4 +91,26 @@ test opamp-6.2 {a zero above p2 asks for a smaller resistor than one below} -bod
     expr {[::warpipe::opamp::nulling 2e-3 300e6 1.2 0.8e-12] < [::warpipe::opamp::nulling 2e-3 300e6 0.7 0.8e-12]}
 } -result 1
 
+# noise model: thermal floor and flicker terms falling from 1 kHz
+test opamp-7.1 {the noise density at 1 kHz is the floor plus both flicker terms, and falls by the slopes} -body {
+    set model {thermal 1e-17 pair 4e-14 pair_slope 1.0 load 1e-14 load_slope 0.5}
+    list [expr {abs([::warpipe::opamp::noise_density $model 1e3] / 5.001e-14 - 1) < 1e-9}] \
+        [expr {abs([::warpipe::opamp::noise_density $model 1e5] / (1e-17 + 4e-16 + 1e-15) - 1) < 1e-9}]
+} -result {1 1}
+
+test opamp-7.2 {noise power of 1/f and 1/sqrt(f) terms, by hand} -body {
+    # 4e-14 * 1e3 * ln(1e4) + 1e-14 * sqrt(1e3) * 2 (sqrt(1e7) - sqrt(1e3)) + 1e-17 (1e7 - 1e3)
+    set model {thermal 1e-17 pair 4e-14 pair_slope 1.0 load 1e-14 load_slope 0.5}
+    set hand [expr {4e-14 * 1e3 * log(1e4) + 1e-14 * sqrt(1e3) * 2 * (sqrt(1e7) - sqrt(1e3))
+        + 1e-17 * (1e7 - 1e3)}]
+    expr {abs([::warpipe::opamp::noise_power $model 1e3 1e7] / $hand - 1) < 1e-9}
+} -result 1
+
+test opamp-7.3 {flicker referred to the gate falls with the gate area} -body {
+    set small [::warpipe::opamp::flicker_at_1khz nfet_01v8 {w 10 l 0.25} 2.0]
+    set large [::warpipe::opamp::flicker_at_1khz nfet_01v8 {w 20 l 0.5} 2.0]
+    list [expr {abs($small / $large - 4) < 1e-9}] \
+        [expr {abs($small / (2 * 5.43e-13 / 2.5) - 1) < 1e-9}]
+} -result {1 1}
+
 cleanupTests

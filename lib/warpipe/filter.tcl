@@ -468,7 +468,7 @@ proc ::warpipe::filter::design {spec} {
         opamp_ugf_mhz [dict get $requirements ugf_mhz] \
         opamp_load_kohm [dict get $requirements load_kohm] \
         opamp_load_pf [dict get $requirements load_pf] \
-        noise_uvrms [noise $built [dict get $opamp_predictions noise_uvrms]] \
+        noise_uvrms [noise $built [dict get $opamp noise_model]] \
         gain_3sigma_pct [expr {100 * $gain_3sigma}] dac_sigma_pct [expr {100 * $dac_sigma}] \
         unit_um [dict get $strip l] resistor_area_um2 [dict get $strip area]]
     # the bench's lattice arm and DAC resistors drift as the strips do,
@@ -497,16 +497,15 @@ proc ::warpipe::filter::input_density {circuit f opamp_density} {
     expr {2 * $output / $signal ** 2}
 }
 
-# Input-referred noise from 1 kHz to 10 MHz. The op-amp's density is its
-# predicted noise spread evenly over the band.
-proc ::warpipe::filter::noise {circuit opamp_uvrms} {
-    set opamp_density [expr {($opamp_uvrms * 1e-6) ** 2 / (10e6 - 1e3)}]
+# Input-referred noise from 1 kHz to 10 MHz, with the op-amp's thermal and
+# flicker noise from its noise model.
+proc ::warpipe::filter::noise {circuit opamp_model} {
     set points 400
     set total 0.0
     set previous ""
     for {set i 0} {$i <= $points} {incr i} {
         set f [expr {1e3 * 1e4 ** (double($i) / $points)}]
-        set density [input_density $circuit $f $opamp_density]
+        set density [input_density $circuit $f [::warpipe::opamp::noise_density $opamp_model $f]]
         if {$previous ne ""} {
             lassign $previous f_before density_before
             set total [expr {$total + ($f - $f_before) * ($density + $density_before) / 2}]

@@ -115,6 +115,16 @@ namespace eval ::warpipe::opamp {
 
     # cap_mim_m3_1 at tt, read off ngspice: F per um2 and per um of edge
     variable mim {area 2.0e-15 edge 0.151e-15}
+
+    # Flicker noise referred to the gate: density at 1 kHz times the gate
+    # area, V^2 um^2 / Hz, and the slope of its fall with frequency, read off
+    # ngspice .noise at tt of the pair device (28.38/0.25, 60 uA) and the
+    # load (16.88/0.38, 67 uA) as sized at commit 17ee8a3, with
+    # scripts/flicker_noise.sp.
+    variable flicker {
+        nfet_01v8 {area 5.43e-13 slope 0.84}
+        pfet_01v8 {area 1.13e-13 slope 0.99}
+    }
 }
 
 proc ::warpipe::opamp::lookup {device l column by value} {
@@ -186,6 +196,7 @@ proc ::warpipe::opamp::capacitance {device} {
 # least load resistance and largest load capacitance of either position.
 proc ::warpipe::opamp::design {spec requirements} {
     variable plan
+    variable flicker
     variable avt
     dict with plan {}
     set nfet_avt [dict get $avt nfet_01v8]
@@ -293,10 +304,15 @@ proc ::warpipe::opamp::design {spec requirements} {
     set ugf [unity $gbw $p2 $zero $p3]
     set pm [expr {90 - atan($ugf / $p2) * 180 / $pi + atan($ugf / $zero) * 180 / $pi
         - atan($ugf / $p3) * 180 / $pi}]
-    # thermal noise of the pair and loads, both halves, input-referred
+    # thermal and flicker noise of the pair and loads, both halves,
+    # input-referred, the loads' through gm3/gm1
     set k 1.380649e-23
     set psd [expr {2 * 4 * $k * 300.15 * (2.0 / 3) / $gm1 * (1 + $gm3 / $gm1)}]
-    set noise [expr {sqrt($psd * (10e6 - 1e3)) * 1e6}]
+    set noise_model [dict create thermal $psd \
+        pair [flicker_at_1khz $n $pair 2.0] pair_slope [dict get $flicker $n slope] \
+        load [flicker_at_1khz $p $load [expr {2 * ($gm3 / $gm1) ** 2}]] \
+        load_slope [dict get $flicker $p slope]]
+    set noise [expr {sqrt([noise_power $noise_model 1e3 10e6]) * 1e6}]
     set supply [expr {($ibias + $tail_i + 2 * $drive_i + $cmfb_i + $cmfb_i / 2 + 2 * $replica_i) * 1e3}]
     # input offset from the threshold mismatch of the pair and of the loads
     set pair_area [expr {[dict get $pair w] * [dict get $pair l]}]
@@ -308,7 +324,35 @@ proc ::warpipe::opamp::design {spec requirements} {
         pm_deg $pm p2_mhz [expr {$p2 / 1e6}] zero_mhz [expr {$zero / 1e6}] \
         noise_uvrms $noise supply_ma $supply offset_mv $offset \
         input_pf [expr {$input_c * 1e12}]]
+    dict set sizes noise_model $noise_model
     list $sizes $predictions
+}
+
+# input-referred flicker density at 1 kHz of count devices of a size
+proc ::warpipe::opamp::flicker_at_1khz {model device count} {
+    variable flicker
+    expr {$count * [dict get $flicker $model area] / ([dict get $device w] * [dict get $device l])}
+}
+
+# input-referred noise density at f of a noise model
+proc ::warpipe::opamp::noise_density {model f} {
+    dict with model {}
+    expr {$thermal + $pair * (1e3 / $f) ** $pair_slope + $load * (1e3 / $f) ** $load_slope}
+}
+
+# noise power of a noise model from f1 to f2
+proc ::warpipe::opamp::noise_power {model f1 f2} {
+    dict with model {}
+    set power [expr {$thermal * ($f2 - $f1)}]
+    foreach {density slope} [list $pair $pair_slope $load $load_slope] {
+        if {abs($slope - 1) < 1e-9} {
+            set power [expr {$power + $density * 1e3 * log($f2 / $f1)}]
+        } else {
+            set power [expr {$power + $density * 1e3 ** $slope
+                * ($f2 ** (1 - $slope) - $f1 ** (1 - $slope)) / (1 - $slope)}]
+        }
+    }
+    return $power
 }
 
 # replica branch of the cascode bias: mr3 and mrp at the load's density,

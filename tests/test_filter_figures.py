@@ -16,8 +16,10 @@ HEADER = ROOT / "tests" / "cases" / "benches" / "header.spice"
 STAND_IN = CASES / "residue_filter.spice"
 PARAMETERS = CASES / "benches.spice"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import filter_figures as figures  # noqa: E402
+from spice_cases import parameters  # noqa: E402
 from opamp_cm_loops import SPICE_ERROR  # noqa: E402
 
 BENCHES = ["filter_ac", "filter_noise", "filter_thd", "filter_offset"]
@@ -26,21 +28,6 @@ SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=1
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
 SWEEP = numpy.logspace(3, 9, 601)
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(text):
-    number, suffix = re.fullmatch(r"(?i)([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text).groups()
-    return float(number) * SUFFIXES.get((suffix or "").lower(), 1.0)
-
-
-def parameters(path):
-    found = {}
-    for line in path.read_text().splitlines():
-        if line.lower().startswith(".param "):
-            for name, value in re.findall(r"(\w+)=(\S+)", line):
-                found[name.lower()] = spice_number(value)
-    return found
 
 
 def run_ngspice(folder, text):

@@ -13,8 +13,10 @@ from scipy.optimize import brentq
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "benches"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import opamp_cm_loops as loops  # noqa: E402
+from spice_cases import parameters  # noqa: E402
 import opamp_figures as figures  # noqa: E402
 
 # test equipment of both benches
@@ -22,24 +24,6 @@ LOAD_OHMS = 36e3
 LOAD_FARADS = 0.44e-12 + 0.5e-12
 FEEDBACK_HENRIES = 1e6
 DRIVE_FARADS = 1e-3
-
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(text):
-    number, suffix = re.fullmatch(r"(?i)([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text).groups()
-    return float(number) * SUFFIXES.get((suffix or "").lower(), 1.0)
-
-
-def parameters(path):
-    """The top-level .param values of a case netlist, which the hand calculations share with it."""
-    found = {}
-    for line in path.read_text().splitlines():
-        if line.lower().startswith(".param "):
-            for name, value in re.findall(r"(\w+)=(\S+)", line):
-                found[name.lower()] = spice_number(value)
-    return found
-
 
 def environment(folder):
     (folder / ".spiceinit").write_text("set num_threads=1\n")

@@ -19,11 +19,12 @@ import opamp_cm_loops as loops  # noqa: E402
 from spice_cases import parameters  # noqa: E402
 import opamp_figures as figures  # noqa: E402
 
-# test equipment of both benches
+# test equipment of both benches; the load is the one the case header gives
 LOAD_OHMS = 36e3
 LOAD_FARADS = 0.44e-12 + 0.5e-12
 FEEDBACK_HENRIES = 1e6
 DRIVE_FARADS = 1e-3
+
 
 def environment(folder):
     (folder / ".spiceinit").write_text("set num_threads=1\n")

@@ -411,7 +411,7 @@ op-amp's input noise is the thermal noise of its pair and loads and their
 flicker noise, the loads' referred through gm3/gm1. The flicker density of a
 device referred to its gate is a density at 1 kHz per gate area and a slope,
 read off ngspice .noise of the pair device and the load as sized
-(``scripts/flicker_noise.sp``): 5.43e-13 V^2 um^2/Hz falling as f^-0.84 for
+(``scripts/flicker_noise.tcl``): 5.43e-13 V^2 um^2/Hz falling as f^-0.84 for
 nfet_01v8, 1.13e-13 V^2 um^2/Hz falling as f^-0.99 for pfet_01v8. With
 thermal noise alone the prediction was 72.7 uVrms (design review findings,
 F2). The filter's modelled f0 and Q are 10.0

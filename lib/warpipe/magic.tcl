@@ -2144,6 +2144,13 @@ proc ::warpipe::magic::assemble {blocks tracks ports} {
             dict set places $net [list metal2 $x0 $y0 [expr {min($x1, $x0 + [units 0.4])}] $y1]
         }
     }
+    dict merge [dict create cells $cells instances $instances shapes $shapes \
+        labels [port_labels $ports $places]] [outline $placed $shapes $reached $rail_boxes]
+}
+
+# One label for each net, the ports first and numbered in port order, then
+# the other nets by name. Every port must have a place.
+proc ::warpipe::magic::port_labels {ports places} {
     foreach port $ports {
         if {![dict exists $places $port]} {
             fail "port '$port' is not connected to any device"
@@ -2154,17 +2161,9 @@ proc ::warpipe::magic::assemble {blocks tracks ports} {
         lappend labels [list $net [expr {[lsearch $ports $net] + 1}] {*}$place]
     }
     set labels [lsort -integer -index 1 [lsort -index 0 $labels]]
-    set numbered {}
-    set plain {}
-    foreach label $labels {
-        if {[lindex $label 1] > 0} {
-            lappend numbered $label
-        } else {
-            lappend plain $label
-        }
-    }
-    dict merge [dict create cells $cells instances $instances shapes $shapes \
-        labels [concat $numbered $plain]] [outline $placed $shapes $reached $rail_boxes]
+    set numbered [lmap label $labels {expr {[lindex $label 1] > 0 ? $label : [continue]}}]
+    set plain [lmap label $labels {expr {[lindex $label 1] == 0 ? $label : [continue]}}]
+    concat $numbered $plain
 }
 
 # What a cell that places this one needs to know of it, which is its
@@ -3220,21 +3219,8 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
         lappend shapes {*}[dict get $block shapes]
     }
 
-    # one label for each net, ports numbered in port order
-    foreach port $ports {
-        if {![dict exists $places_of $port]} {
-            fail "port '$port' is not connected to any device"
-        }
-    }
-    set labels {}
-    dict for {net place} $places_of {
-        lappend labels [list $net [expr {[lsearch $ports $net] + 1}] {*}$place]
-    }
-    set labels [lsort -integer -index 1 [lsort -index 0 $labels]]
-    set numbered [lmap label $labels {expr {[lindex $label 1] > 0 ? $label : [continue]}}]
-    set plain [lmap label $labels {expr {[lindex $label 1] == 0 ? $label : [continue]}}]
     dict create cell $cell cells $cells instances $instances shapes $shapes \
-        labels [concat $numbered $plain] subcells $subcells
+        labels [port_labels $ports $places_of] subcells $subcells
 }
 
 # Free rows beside quiet rows turned into shield tracks on the given net,

@@ -120,7 +120,7 @@ namespace eval ::warpipe::opamp {
     # area, V^2 um^2 / Hz, and the slope of its fall with frequency, read off
     # ngspice .noise at tt of the pair device (28.38/0.25, 60 uA) and the
     # load (16.88/0.38, 67 uA) as sized at commit 17ee8a3, with
-    # scripts/flicker_noise.sp.
+    # scripts/flicker_noise.tcl.
     variable flicker {
         nfet_01v8 {area 5.43e-13 slope 0.84}
         pfet_01v8 {area 1.13e-13 slope 0.99}

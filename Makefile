@@ -5,10 +5,10 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 SPEC = spec/stage1.spec
-CELLS = opamp bias residue_filter
+CELLS = opamp bias residue_filter delay_lattice dac_switch dac stage1
 SCHEMATICS = $(CELLS:%=build/xschem/%.sch) $(CELLS:%=build/xschem/%.sym)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
-SIZE_LIB = $(addprefix lib/warpipe/,warpipe.tcl files.tcl spec.tcl gmid.tcl opamp.tcl bias.tcl filter.tcl)
+SIZE_LIB = $(addprefix lib/warpipe/,warpipe.tcl files.tcl spec.tcl gmid.tcl opamp.tcl bias.tcl filter.tcl stage.tcl)
 
 .PHONY: all tables size schematic netlist layout gds views test test-tcl test-python \
 	check-guard-ring signoff clean

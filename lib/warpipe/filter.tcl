@@ -11,6 +11,8 @@ namespace eval ::warpipe::filter {
         gain_ratio_3sigma   0.01
         dac_ratio_sigma     0.0021
         ratio_tolerance     0.001
+        lattice_tolerance   0.05
+        area_slack          0.02
         gain_tolerance      0.003
         dac_tolerance       0.0005
         filter_tolerance    0.005
@@ -310,7 +312,7 @@ proc ::warpipe::filter::sigma_targets {units} {
 # adds its spacing and its contact heads to its body, so short strips in
 # large numbers cost more than their bodies. counts gives how many of each
 # resistor the stage holds.
-proc ::warpipe::filter::choose_unit {values counts targets tolerances mismatch} {
+proc ::warpipe::filter::choose_unit {values counts targets tolerances mismatch {path {}}} {
     variable plan
     set model [dict get $plan unit_model]
     set r [dict get $::warpipe::opamp::resistors $model]
@@ -320,29 +322,87 @@ proc ::warpipe::filter::choose_unit {values counts targets tolerances mismatch} 
     set step [dict get $plan unit_step_um]
     set gap [dict get $plan strip_gap_um]
     set ends [dict get $plan strip_ends_um]
-    set best ""
+    # The lengths of the grid, and those that make the DAC unit, which the
+    # stage holds many times over, a whole number of strips in series.
+    set lengths {}
     for {set i 0} {$shortest + $i * $step <= $longest + 1e-9} {incr i} {
-        set l [expr {$shortest + $i * $step}]
+        lappend lengths [expr {$shortest + $i * $step}]
+    }
+    set offsets [expr {[dict exists $path offsets] ? [dict get $path offsets] : {}}]
+    if {[dict exists $values ru]} {
+        set ru [dict get $values ru]
+        if {[dict exists $offsets ru]} {
+            set ru [expr {$ru - [dict get $offsets ru]}]
+        }
+        for {set n [dict get $plan least_in_series]} {$n <= [dict get $plan most_in_series]} {incr n} {
+            set l [expr {round(100.0 * ($ru / $n - [dict get $r heads])
+                / [dict get $r per_um]) / 100.0}]
+            if {$l >= $shortest && $l <= $longest} {
+                lappend lengths $l
+            }
+        }
+    }
+    set candidates {}
+    foreach l $lengths {
         set unit [expr {[dict get $r heads] + [dict get $r per_um] * $l}]
         set sigma [strip_sigma $mismatch $w $l]
         set area 0.0
         set compositions {}
-        foreach role [dict keys $values] {
-            set composition [compose [expr {[dict get $values $role] / $unit}] $sigma \
+        set factor 1.0
+        set path_roles [expr {[dict exists $path roles] ? [dict get $path roles] : {}}]
+        set follows [expr {[dict exists $path follows] ? [dict get $path follows] : {}}]
+        set order [concat $path_roles [lmap role [dict keys $values] {expr {$role in $path_roles ? [continue] : $role}}]]
+        foreach role $order {
+            set value [dict get $values $role]
+            if {$role in $follows} {
+                set value [expr {$value * $factor}]
+            }
+            if {[dict exists $offsets $role]} {
+                set value [expr {$value - [dict get $offsets $role]}]
+            }
+            set composition [compose [expr {$value / $unit}] $sigma \
                 [dict get $targets $role] [dict get $tolerances $role]]
             if {$composition eq ""} {
                 break
             }
             dict set compositions $role $composition
+            if {[llength $path_roles] > 0 && $role eq [lindex $path_roles end]} {
+                set nominal [dict get $path source]
+                set realised [dict get $path source]
+                foreach path_role $path_roles {
+                    set nominal [expr {$nominal + [dict get $values $path_role]}]
+                    set realised [expr {$realised + $unit * [composed [dict get $compositions $path_role segments]]}]
+                }
+                set factor [expr {$realised / $nominal}]
+            }
             set area [expr {$area + [dict get $counts $role] * [dict get $composition strips]
                 * ($w + $gap) * ($l + $ends)}]
         }
         if {[dict size $compositions] < [dict size $values]} {
             continue
         }
-        if {$best eq "" || $area < [dict get $best area]} {
-            set best [dict create l $l w $w model $model unit_ohm $unit strip_sigma $sigma \
-                area $area compositions $compositions]
+        set strips 0
+        dict for {role composition} $compositions {
+            incr strips [expr {[dict get $counts $role] * [dict get $composition strips]}]
+        }
+        lappend candidates [dict create l $l w $w model $model unit_ohm $unit strip_sigma $sigma \
+            area $area strips $strips compositions $compositions]
+    }
+
+    # Of the strips within area_slack of the least area, the one of fewest
+    # strips, because every strip adds its own contacts and wiring.
+    set best ""
+    if {[llength $candidates] > 0} {
+        set least [tcl::mathfunc::min {*}[lmap candidate $candidates {dict get $candidate area}]]
+        foreach candidate $candidates {
+            if {[dict get $candidate area] > $least * (1 + [dict get $plan area_slack])} {
+                continue
+            }
+            if {$best eq "" || [dict get $candidate strips] < [dict get $best strips]
+                    || ([dict get $candidate strips] == [dict get $best strips]
+                        && [dict get $candidate area] < [dict get $best area])} {
+                set best $candidate
+            }
         }
     }
     if {$best eq ""} {
@@ -429,16 +489,19 @@ proc ::warpipe::filter::design {spec} {
         lassign [predistort $circuit $f0 $q] circuit design_f0 design_q
     }
 
-    # unit strip and compositions
+    # unit strip and compositions, the DAC unit's strips short by the
+    # nominal resistance of its switch
+    set switch [::warpipe::stage::switch_design $spec $ru]
     set values [dict create rin $rin rl $rl rfb $rfb ru $ru \
         rq [dict get $circuit rq] r2 [dict get $circuit r2]]
     set counts [dict create rin 2 rl 2 rfb 2 ru [expr {2 * $units}] rq 2 r2 2]
     set tolerances [dict create \
-        rin [dict get $plan ratio_tolerance] rl [dict get $plan ratio_tolerance] \
+        rin [dict get $plan ratio_tolerance] rl [dict get $plan lattice_tolerance] \
         rfb [dict get $plan gain_tolerance] ru [dict get $plan dac_tolerance] \
         rq [dict get $plan filter_tolerance] r2 [dict get $plan filter_tolerance]]
     set model [kit_mismatch [dict get $spec kit]]
-    set strip [choose_unit $values $counts [sigma_targets $units] $tolerances $model]
+    set path [dict create source $rs roles {rl rin} follows {rfb ru} offsets [list ru [dict get $switch nominal]]]
+    set strip [choose_unit $values $counts [sigma_targets $units] $tolerances $model $path]
     set realised {}
     dict for {role composition} [dict get $strip compositions] {
         dict set realised $role [expr {[dict get $strip unit_ohm] * [composed [dict get $composition segments]]}]
@@ -449,7 +512,7 @@ proc ::warpipe::filter::design {spec} {
     dict set built rsource [expr {$rs + [dict get $realised rl] + [dict get $realised rin]}]
     dict set built rnoisy [expr {[dict get $realised rl] + [dict get $realised rin]}]
     dict set built rfb [dict get $realised rfb]
-    dict set built rdac [expr {[dict get $realised ru] / $units}]
+    dict set built rdac [expr {([dict get $realised ru] + [dict get $switch nominal]) / $units}]
     dict set built rq [dict get $realised rq]
     dict set built r2 [dict get $realised r2]
     set modelled [response $built $f0]
@@ -476,7 +539,7 @@ proc ::warpipe::filter::design {spec} {
     set body [expr {1 - [dict get $::warpipe::opamp::resistors [dict get $strip model] heads]
         / [dict get $strip unit_ohm]}]
     set sizes [dict create unit $unit c1_units $c1_units c2_units $c2_units strip $strip \
-        requirements $requirements \
+        requirements $requirements circuit $built ru_target $ru switch $switch \
         strip_tc1 [expr {$body * [dict get $model tc1]}] strip_tc2 [expr {$body * [dict get $model tc2]}]]
     list $sizes $predictions $opamp $opamp_predictions
 }
@@ -515,33 +578,15 @@ proc ::warpipe::filter::noise {circuit opamp_model} {
     expr {sqrt($total) * 1e6}
 }
 
-# device list of the residue filter: the two op-amps and the bias cell as
-# instances, each composed resistor as unit strips, each capacitor as unit
-# squares, and the dummies of both arrays
-proc ::warpipe::filter::devices {sizes} {
-    variable plan
-    set list [list \
-        [dict create model opamp name xa1 role first \
-            pins {vdd vdd vss vss inp sump inn sumn outp o1p outn o1n vcm vcm ibias ib1}] \
-        [dict create model opamp name xa2 role second \
-            pins {vdd vdd vss vss inp s2p inn s2n outp outp outn outn vcm vcm ibias ib2}] \
-        [dict create model bias name xbias role bias \
-            pins {vdd vdd vss vss ibias ibias ib1 ib1 ib2 ib2}]]
-
-    set strip [dict get $sizes strip]
-    set geometry [dict create model [dict get $strip model] w [dict get $strip w] \
-        l [dict get $strip l] mult 1]
-    foreach {role name from to} {
-        rin rin_p inp sumn   rin rin_n inn sump
-        rfb rfb_p outp sump  rfb rfb_n outn sumn
-        rq  rq_p o1p sumn    rq  rq_n o1n sump
-        r2  r2_p o1p s2n     r2  r2_n o1n s2p
-    } {
-        set segments [dict get $strip compositions $role segments]
-        set series 0
-        foreach segment $segments {
-            incr series [lindex $segment 0]
-        }
+# Unit strips of composed resistors, each given as its name and its two
+# end nodes, in series segments of n groups of k strips in parallel.
+proc ::warpipe::filter::composed_strips {geometry segments role ends} {
+    set series 0
+    foreach segment $segments {
+        incr series [lindex $segment 0]
+    }
+    set list {}
+    foreach {name from to} $ends {
         set node $from
         set joined 0
         set index 0
@@ -558,6 +603,33 @@ proc ::warpipe::filter::devices {sizes} {
                 set node $next
             }
         }
+    }
+    return $list
+}
+
+# device list of the residue filter: the two op-amps and the bias cell as
+# instances, each composed resistor as unit strips, each capacitor as unit
+# squares, and the dummies of both arrays
+proc ::warpipe::filter::devices {sizes} {
+    variable plan
+    set list [list \
+        [dict create model opamp name xa1 role first \
+            pins {vdd vdd vss vss inp sump inn sumn outp o1p outn o1n vcm vcm ibias ib1}] \
+        [dict create model opamp name xa2 role second \
+            pins {vdd vdd vss vss inp s2p inn s2n outp outp outn outn vcm vcm ibias ib2}] \
+        [dict create model bias name xbias role bias \
+            pins {vdd vdd vss vss ibias ibias ib1 ib1 ib2 ib2}]]
+
+    set strip [dict get $sizes strip]
+    set geometry [dict create model [dict get $strip model] w [dict get $strip w] \
+        l [dict get $strip l] mult 1]
+    foreach {role ends} {
+        rin {rin_p inp sumn   rin_n inn sump}
+        rfb {rfb_p outp sump  rfb_n outn sumn}
+        rq  {rq_p o1p sumn    rq_n o1n sump}
+        r2  {r2_p o1p s2n     r2_n o1n s2p}
+    } {
+        lappend list {*}[composed_strips $geometry [dict get $strip compositions $role segments] $role $ends]
     }
     for {set i 1} {$i <= 2 * [dict get $plan resistor_lines]} {incr i} {
         lappend list [dict merge $geometry [dict create name rdummy_$i \
@@ -612,13 +684,16 @@ proc ::warpipe::filter::print_strips {sizes} {
 # the bench's test equipment, from the specification and the sizing
 proc ::warpipe::filter::bench_parameters {spec sizes} {
     set strip [dict get $sizes strip]
-    set ru [expr {[dict get $strip unit_ohm] * [composed [dict get $strip compositions ru segments]]}]
+    set ru [expr {[dict get $strip unit_ohm] * [composed [dict get $strip compositions ru segments]]
+        + [dict get $sizes switch nominal]}]
+    set rin [expr {[dict get $strip unit_ohm] * [composed [dict get $strip compositions rin segments]]}]
     set rl [expr {[dict get $strip unit_ohm] * [composed [dict get $strip compositions rl segments]]}]
     set requirements [dict get $sizes requirements]
     set text "* generated by bin/warpipe size, do not edit\n"
     foreach {name value} [list \
         source_ohm [dict get $spec source_ohm] \
         lattice_ohm $rl \
+        input_ohm $rin \
         dac_unit_ohm $ru \
         dac_units [expr {2 ** [dict get $spec flash_bits] - 1}] \
         load_pf [dict get $spec load_pf] \

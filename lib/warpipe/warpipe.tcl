@@ -4,7 +4,7 @@ namespace eval ::warpipe {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
-foreach part {files spec gmid opamp bias filter xschem magic} {
+foreach part {files spec gmid opamp bias filter stage xschem magic} {
     set path [file join [file dirname [info script]] $part.tcl]
     if {[file exists $path]} {
         source $path

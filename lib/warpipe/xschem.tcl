@@ -143,12 +143,100 @@ namespace eval ::warpipe::xschem {
         dummies    dummies
     }
 
+    # lattice ports: inputs on the left, outputs on the right
+    variable lattice_ports {
+        vss   {iopin inout {0 90} {0 65}}
+        inp   {ipin in {-100 -20} {-80 -20}}
+        inn   {ipin in {-100 20} {-80 20}}
+        outp  {opin out {100 -20} {80 -20}}
+        outn  {opin out {100 20} {80 20}}
+    }
+    variable lattice_rows {arms cross dummies}
+    variable lattice_row_of {rl arms cl cross dummy dummies}
+    variable lattice_titles {
+        arms    {series arms R_L}
+        cross   {cross arms C_L}
+        dummies dummies
+    }
+
+    # DAC switch ports: supplies and references on the left, the drive in
+    # and the unit output out
+    variable switch_ports {
+        vdd   {iopin inout {-100 -60} {-80 -60}}
+        vss   {iopin inout {-100 60} {-80 60}}
+        vrefp {ipin in {-100 -20} {-80 -20}}
+        vrefn {ipin in {-100 20} {-80 20}}
+        in    {ipin in {100 -20} {80 -20}}
+        out   {opin out {100 20} {80 20}}
+    }
+    variable switch_rows {switch}
+    variable switch_row_of {switch switch}
+    variable switch_titles {switch {inverter from vrefp to vrefn}}
+
+    # DAC ports: supplies, references and the unit drives on the left, the
+    # virtual grounds on the right
+    variable dac_ports {
+        vdd   {iopin inout {-100 -80} {-80 -80}}
+        vss   {iopin inout {-100 -60} {-80 -60}}
+        vrefp {ipin in {-100 -40} {-80 -40}}
+        vrefn {ipin in {-100 -20} {-80 -20}}
+        sump  {iopin inout {100 -80} {80 -80}}
+        sumn  {iopin inout {100 -60} {80 -60}}
+    }
+    variable dac_rows {switches units dummies}
+    variable dac_row_of {switch switches ru units dummy dummies}
+    variable dac_titles {
+        switches {unit switches}
+        units    {unit resistors R_u}
+        dummies  dummies
+    }
+
+    # stage ports: inputs, references and bias on the left, outputs and
+    # unit drives on the right
+    variable stage_ports {
+        vdd   {iopin inout {-100 -120} {-80 -120}}
+        vss   {iopin inout {-100 -100} {-80 -100}}
+        inp   {ipin in {-100 -60} {-80 -60}}
+        inn   {ipin in {-100 -40} {-80 -40}}
+        vrefp {ipin in {-100 0} {-80 0}}
+        vrefn {ipin in {-100 20} {-80 20}}
+        vcm   {ipin in {-100 40} {-80 40}}
+        ibias {ipin in {-100 80} {-80 80}}
+        outp  {opin out {100 -120} {80 -120}}
+        outn  {opin out {100 -100} {80 -100}}
+    }
+    variable stage_rows {blocks}
+    variable stage_row_of {lattice blocks filter blocks dac blocks}
+    variable stage_titles {blocks {lattice, residue filter and DAC}}
+
+    # the unit drives of the DAC and of the stage, one row each, q on the
+    # left of the DAC and on the right of the stage
+    apply {{} {
+        variable dac_ports
+        variable stage_ports
+        set ranges $::warpipe::spec::ranges
+        set most [expr {2 ** [lindex $ranges [expr {[lsearch -exact $ranges flash_bits] + 3}]] - 1}]
+        for {set k 1} {$k <= $most} {incr k} {
+            dict set dac_ports q$k [list ipin in [list -100 [expr {20 * $k}]] [list -80 [expr {20 * $k}]]]
+            dict set dac_ports qb$k [list ipin in [list 100 [expr {20 * $k}]] [list 80 [expr {20 * $k}]]]
+            dict set stage_ports q$k [list ipin in [list 100 [expr {20 * $k - 60}]] [list 80 [expr {20 * $k - 60}]]]
+            dict set stage_ports qb$k [list ipin in [list 100 [expr {20 * ($k + $most) - 60}]] \
+                [list 80 [expr {20 * ($k + $most) - 60}]]]
+        }
+    } ::warpipe::xschem}
+
     # drawing tables of each cell by variable name, and the symbol's body
     variable cells {
         opamp {ports ports rows rows row_of row_of titles titles body amplifier}
         bias  {ports bias_ports rows bias_rows row_of bias_row_of titles bias_titles body box}
         residue_filter {ports filter_ports rows filter_rows row_of filter_row_of
             titles filter_titles body box}
+        delay_lattice {ports lattice_ports rows lattice_rows row_of lattice_row_of
+            titles lattice_titles body box}
+        dac_switch {ports switch_ports rows switch_rows row_of switch_row_of
+            titles switch_titles body box}
+        dac {ports dac_ports rows dac_rows row_of dac_row_of titles dac_titles body box}
+        stage1 {ports stage_ports rows stage_rows row_of stage_row_of titles stage_titles body box}
     }
 
     variable name_pattern {^[A-Za-z][A-Za-z0-9_]*$}

@@ -210,7 +210,7 @@ test bias-5.1 {warpipe size writes a bias entry beside opamp and its predictions
     list [dict keys $sizes] [dict get $sizes bias ports] [llength [dict get $sizes bias devices]] \
         [regexp {"bias": \{\n    "current_ua": [0-9.]+,\n    "sigma_pct": [0-9.]+,\n    "systematic_pct": [0-9.]+\n  \},\n} $json] \
         [regexp {bias predictions at tt, 27 C, each output:\n  current_ua +[0-9.]+ uA} $printed]
-} -cleanup restore -result {{opamp bias residue_filter} {vdd vss ibias ib1 ib2} 7 1 1}
+} -cleanup restore -result {{opamp bias residue_filter delay_lattice dac_switch dac stage1} {vdd vss ibias ib1 ib2} 7 1 1}
 
 test bias-5.2 {predictions of two cells are two JSON objects} -body {
     ::warpipe::opamp::predictions_json {opamp {gain_db 60.25} bias {current_ua 19.98 sigma_pct 0.7}}

@@ -389,25 +389,31 @@ proc ::warpipe::filter::choose_unit {values counts targets tolerances mismatch {
             area $area strips $strips compositions $compositions]
     }
 
-    # Of the strips within area_slack of the least area, the one of fewest
-    # strips, because every strip adds its own contacts and wiring.
-    set best ""
-    if {[llength $candidates] > 0} {
-        set least [tcl::mathfunc::min {*}[lmap candidate $candidates {dict get $candidate area}]]
-        foreach candidate $candidates {
-            if {[dict get $candidate area] > $least * (1 + [dict get $plan area_slack])} {
-                continue
-            }
-            if {$best eq "" || [dict get $candidate strips] < [dict get $best strips]
-                    || ([dict get $candidate strips] == [dict get $best strips]
-                        && [dict get $candidate area] < [dict get $best area])} {
-                set best $candidate
-            }
-        }
-    }
+    set best [pick_unit $candidates [dict get $plan area_slack]]
     if {$best eq ""} {
         fail unit [format "no unit strip of %s from %.2f to %.2f um composes every ratioed\
             resistor within its tolerance and sigma target" $model $shortest $longest]
+    }
+    return $best
+}
+
+# Of the strips within slack of the least area, the one of fewest strips,
+# because every strip adds its own contacts and wiring; "" when none.
+proc ::warpipe::filter::pick_unit {candidates slack} {
+    if {[llength $candidates] == 0} {
+        return ""
+    }
+    set least [tcl::mathfunc::min {*}[lmap candidate $candidates {dict get $candidate area}]]
+    set best ""
+    foreach candidate $candidates {
+        if {[dict get $candidate area] > $least * (1 + $slack)} {
+            continue
+        }
+        if {$best eq "" || [dict get $candidate strips] < [dict get $best strips]
+                || ([dict get $candidate strips] == [dict get $best strips]
+                    && [dict get $candidate area] < [dict get $best area])} {
+            set best $candidate
+        }
     }
     return $best
 }

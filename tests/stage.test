@@ -17,7 +17,7 @@ proc restore_probe {} {
 # stands in for the kit probe with given resistances per micron
 proc fake_probe {values} {
     rename ::warpipe::stage::switch_probe ::warpipe::stage::switch_probe_kit
-    proc ::warpipe::stage::switch_probe {spec corner} "dict get [list $values] \[lindex \$corner 0\]"
+    proc ::warpipe::stage::switch_probe {spec corner w nf} "dict get [list $values] \[lindex \$corner 0\]"
 }
 
 set spec [dict create kit sky130A vdd 1.8 vdd_min 1.62 temp_min -40 temp_max 125 \

@@ -15,6 +15,7 @@ namespace eval ::warpipe::stage {
         switch_finger_um    5
         switch_probe_w      5
         switch_probe_mv     1
+        switch_steps        6
         dac_lines           1
         delay_steps         80
     }
@@ -107,7 +108,7 @@ proc ::warpipe::stage::lattice_capacitor {lattice tau f} {
 # probe of the kit's models: the nfet with its gate at vdd and its source
 # at vrefn, the pfet with its gate at 0 V, its source at vrefp and its
 # well at vdd, each with probe_mv across it.
-proc ::warpipe::stage::switch_probe {spec corner} {
+proc ::warpipe::stage::switch_probe {spec corner w nf} {
     variable plan
     lassign $corner name process vdd temp
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
@@ -121,8 +122,13 @@ proc ::warpipe::stage::switch_probe {spec corner} {
     if {$ngspice eq ""} {
         fail switch "ngspice is not on the path"
     }
-    set w [dict get $plan switch_probe_w]
     set l [dict get $plan switch_l]
+    # diffusion areas and contact squares as the kit's schematic symbols
+    # give them, whose source and drain squares add to the resistance
+    set diffusion [join {
+        "ad='int((nf+1)/2) * W/nf * 0.29'" "as='int((nf+2)/2) * W/nf * 0.29'"
+        "pd='2*int((nf+1)/2) * (W/nf + 0.29)'" "ps='2*int((nf+2)/2) * (W/nf + 0.29)'"
+        "nrd='0.29 / W'" "nrs='0.29 / W'"}]
     set across [expr {[dict get $plan switch_probe_mv] * 1e-3}]
     set vrefp [dict get $spec vrefp]
     set vrefn [dict get $spec vrefn]
@@ -131,9 +137,9 @@ proc ::warpipe::stage::switch_probe {spec corner} {
         ".lib $library $process" ".temp $temp" \
         "vsupply vdd 0 $vdd" \
         "vsourcen sn 0 $vrefn" "vdrainn dn 0 [expr {$vrefn + $across}]" \
-        "xn dn vdd sn 0 sky130_fd_pr__nfet_01v8 w=$w l=$l nf=1" \
+        "xn dn vdd sn 0 sky130_fd_pr__nfet_01v8 w=$w l=$l nf=$nf $diffusion" \
         "vsourcep sp 0 $vrefp" "vdrainp dp 0 [expr {$vrefp - $across}]" \
-        "xp dp 0 sp vdd sky130_fd_pr__pfet_01v8 w=$w l=$l nf=1" \
+        "xp dp 0 sp vdd sky130_fd_pr__pfet_01v8 w=$w l=$l nf=$nf $diffusion" \
         .control "set num_threads=1" op \
         "let nfet = $w * $across / abs(i(vdrainn))" \
         "let pfet = $w * $across / abs(i(vdrainp))" \
@@ -157,33 +163,44 @@ proc ::warpipe::stage::switch_probe {spec corner} {
 }
 
 # The DAC unit switch, an inverter from vrefp to vrefn. Both devices are
-# sized for switch_share of R_u at the worst corner, against the limit of
-# switch_limit there, and the mean of their tt resistances is taken off
-# the unit's strips.
+# sized for switch_share of R_u at the worse slow corner, against the limit
+# of switch_limit there, and the mean of their tt resistances is taken off
+# the unit's strips. The kit's models are binned by finger width, so each
+# width is probed again as drawn, and widened until it meets the share.
 proc ::warpipe::stage::switch_design {spec ru} {
     variable plan
     set corners [list \
         [list tt tt [dict get $spec vdd] 27] \
         [list ss_hot ss [dict get $spec vdd_min] [dict get $spec temp_max]] \
         [list ss_cold ss [dict get $spec vdd_min] [dict get $spec temp_min]]]
-    set probes {}
-    foreach corner $corners {
-        dict set probes [lindex $corner 0] [switch_probe $spec $corner]
-    }
     set target [expr {[dict get $plan switch_share] * $ru}]
+    set finger [dict get $plan switch_finger_um]
     set sizes {}
     set resistance {}
     foreach device {nfet pfet} model {nfet_01v8 pfet_01v8} {
-        set worst 0.0
-        foreach corner {ss_hot ss_cold} {
-            set worst [expr {max($worst, [dict get $probes $corner $device])}]
+        set w [dict get $plan switch_probe_w]
+        set nf 1
+        set drawn {}
+        for {set step 0} {$step < [dict get $plan switch_steps]} {incr step} {
+            set probes {}
+            foreach corner $corners {
+                dict set probes [lindex $corner 0] [dict get [switch_probe $spec $corner $w $nf] $device]
+            }
+            set worst [expr {max([dict get $probes ss_hot], [dict get $probes ss_cold])}]
+            if {$drawn ne "" && $worst / $w <= $target} {
+                break
+            }
+            set wanted [expr {max($worst / $target, $drawn eq "" ? 0 : $w + 0.01)}]
+            set nf [expr {int(ceil($wanted / $finger))}]
+            set w [expr {$nf * ceil(100.0 * $wanted / $nf) / 100.0}]
+            set drawn [list $w $nf]
         }
-        set w [expr {$worst / $target}]
-        set nf [expr {int(ceil($w / [dict get $plan switch_finger_um]))}]
-        set w [expr {$nf * ceil(100.0 * $w / $nf) / 100.0}]
+        if {$step == [dict get $plan switch_steps]} {
+            fail switch "the DAC $device switch does not settle in [dict get $plan switch_steps] probes"
+        }
         dict set sizes $device [dict create model $model w [format %.2f $w] l [dict get $plan switch_l] nf $nf mult 1]
         foreach corner {tt ss_hot ss_cold} {
-            dict set resistance $device $corner [expr {[dict get $probes $corner $device] / $w}]
+            dict set resistance $device $corner [expr {[dict get $probes $corner] / $w}]
         }
     }
     set nominal [expr {([dict get $resistance nfet tt] + [dict get $resistance pfet tt]) / 2}]

@@ -65,12 +65,16 @@ def response_figures(frequency, response):
     }
 
 
-def ac_figures(folder):
-    path = Path(folder) / "filter_ac.txt"
+def low_pass_figures(path):
+    """The figures of response_figures from a file of the differential gain over the whole AC sweep."""
     frequency, (gain,) = read_response(path, ["gain"])
     check_whole(path)
     check_sweep(path, frequency, AC_SWEEP)
     return response_figures(frequency, gain)
+
+
+def ac_figures(folder):
+    return low_pass_figures(Path(folder) / "filter_ac.txt")
 
 
 def input_uvrms(path):
@@ -123,13 +127,18 @@ def thd_dbc(path, fundamental=THD_FREQUENCY, harmonics=THD_HARMONICS, periods=TH
     return 20.0 * math.log10(distortion)
 
 
-def offset_mv(path):
-    """The differential output at the operating point in mV."""
-    table = read_columns(path, [None, "output"])
+def operating_point(path, names):
+    """The named values of a file written at the operating point, whose one row follows the scale."""
+    table = read_columns(path, [None, *names])
     check_whole(path)
     if len(table) != 1:
         raise FigureError(f"{path}: {len(table)} rows, expected the operating point alone")
-    return float(table[0, 1]) * 1e3
+    return {name: float(value) for name, value in zip(names, table[0, 1:])}
+
+
+def offset_mv(path):
+    """The differential output at the operating point in mV."""
+    return operating_point(path, ["output"])["output"] * 1e3
 
 
 BENCHES = {

@@ -19,26 +19,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
 
 import filter_figures as figures  # noqa: E402
-from spice_cases import parameters  # noqa: E402
-from opamp_cm_loops import SPICE_ERROR  # noqa: E402
+from spice_cases import (BOLTZMANN, DAMAGE, KELVIN, SPICE_INIT, biquad_noise_density, biquad_stand_in,  # noqa: E402
+                         damage, hand_f3db, parameters, run_ngspice, second_order, write_wrdata)
 
 BENCHES = ["filter_ac", "filter_noise", "filter_thd", "filter_offset"]
-# the lines that signoff writes into its .spiceinit
-SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-BOLTZMANN = 1.380649e-23
-KELVIN = 300.15
 SWEEP = numpy.logspace(3, 9, 601)
-
-
-def run_ngspice(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICE_INIT)
-    (folder / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)},
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert not SPICE_ERROR.search(done.stdout + done.stderr), done.stdout + done.stderr
-    return done.stdout
 
 
 def bench_text(bench):
@@ -58,31 +43,8 @@ def runs(tmp_path_factory):
     return {bench: run_bench(tmp_path_factory.mktemp(bench), bench) for bench in BENCHES}
 
 
-def write_wrdata(path, names, columns):
-    """A file as wrdata writes it with wr_vecnames and wr_singlescale."""
-    rows = numpy.column_stack(columns)
-    lines = [" " + "".join(f"{name:<18}" for name in names)]
-    lines += [" " + " ".join(f"{value: .10e}" for value in row) + " " for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def stand_in():
-    values = parameters(STAND_IN) | parameters(PARAMETERS)
-    series = values["source_ohm"] + values["lattice_ohm"] + values["rinput"]
-    f0 = 1 / (2 * math.pi * math.sqrt(values["rfeedback"] * values["rsecond"] * values["cfirst"] * values["csecond"]))
-    q = 2 * math.pi * f0 * values["rdamping"] * values["cfirst"]
-    return values, series, f0, q
-
-
-def second_order(frequency, gain, f0, q):
-    s = 1j * numpy.asarray(frequency) / f0
-    return gain / (s * s + s / q + 1)
-
-
-def hand_f3db(function):
-    reference = abs(function(1e3))
-    return brentq(lambda exponent: abs(function(10**exponent)) / reference - 1 / math.sqrt(2), 6, 8, xtol=1e-12)
+    return biquad_stand_in(STAND_IN, PARAMETERS)
 
 
 def hand_peaking_db(q):
@@ -143,15 +105,9 @@ def test_stand_in_cancels_the_input_at_code_8(runs):
 
 
 def test_stand_in_noise_at_1_khz_is_that_of_its_resistors(runs):
-    # Each current into a virtual ground is referred to the source through the
-    # series arm. The noise of R_2 reaches the first virtual ground through
-    # R_q, because the second integrator holds its input current at zero.
     values, series, f0, q = stand_in()
-    units = 15 / values["dac_unit_ohm"]
-    conductance = units + 1 / values["rfeedback"] + 1 / values["rdamping"] + values["rsecond"] / values["rdamping"] ** 2
-    power = 4 * BOLTZMANN * KELVIN * 2 * (values["lattice_ohm"] + values["rinput"] + series**2 * conductance)
     table = figures.read_columns(runs["filter_noise"] / "filter_noise.txt", ["frequency", "inoise_spectrum"])
-    assert table[0, 1] == pytest.approx(math.sqrt(power), rel=0.01)
+    assert table[0, 1] == pytest.approx(biquad_noise_density(values, series), rel=0.01)
 
 
 def test_stand_in_distortion_is_the_floor_of_the_method(runs):
@@ -389,23 +345,8 @@ def test_an_offset_of_two_rows_fails(tmp_path):
 
 # damaged bench output
 
-def damage(text, kind):
-    lines = text.splitlines(keepends=True)
-    return {
-        "empty": "",
-        "header_only": lines[0],
-        "cut_inside_a_number": text.rstrip()[:-5],
-        "last_line_dropped": "".join(lines[:-1]),
-        "half_the_rows": "".join(lines[:1 + (len(lines) - 1) // 2]),
-        "nan": "".join(lines[:-1]) + re.sub(r"\S+(\s*)$", r"nan\1", lines[-1]),
-        "letters": "".join(lines[:-1]) + re.sub(r"e([-+]\d+)(\s*)$", r"x\1\2", lines[-1]),
-        "renamed_column": lines[0].replace(lines[0].split()[-1], "other") + "".join(lines[1:]),
-    }[kind]
-
-
 @pytest.mark.parametrize("bench", BENCHES)
-@pytest.mark.parametrize("kind", ["missing", "empty", "header_only", "cut_inside_a_number", "last_line_dropped",
-                                  "half_the_rows", "nan", "letters", "renamed_column"])
+@pytest.mark.parametrize("kind", DAMAGE)
 def test_damaged_output_fails(runs, tmp_path, capsys, bench, kind):
     name = f"{bench}.txt"
     if kind != "missing":

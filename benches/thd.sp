@@ -35,7 +35,7 @@ cloadn outn 0 {load_pf * 1e-12}
 * of the extracted cell needs gmin stepping, which takes twice as long.
 .nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.sump)=0.9 v(xdut.sumn)=0.9
 + v(xdut.xfilter.o1p)=0.9 v(xdut.xfilter.o1n)=0.9 v(xdut.xfilter.s2p)=0.9 v(xdut.xfilter.s2n)=0.9
-.save v(outp) v(outn) v(vrefp) v(vrefn) v(xdut.latticep) v(xdut.latticen)
+.save v(outp) v(outn) v(vrefp) v(vrefn) v(xdut.latp) v(xdut.latn)
 + v(xdut.xdac.up1) v(xdut.xdac.up2) v(xdut.xdac.up3) v(xdut.xdac.up4) v(xdut.xdac.up5)
 + v(xdut.xdac.up6) v(xdut.xdac.up7) v(xdut.xdac.up8) v(xdut.xdac.up9) v(xdut.xdac.up10)
 + v(xdut.xdac.up11) v(xdut.xdac.up12) v(xdut.xdac.up13) v(xdut.xdac.up14) v(xdut.xdac.up15)

@@ -1,5 +1,4 @@
-* bench parameters as the sizing writes them to build/size/benches.spice, with
-* the lattice's figures that the sizing is about to add
+* bench parameters as the sizing writes them to build/size/benches.spice
 .param source_ohm=50 lattice_ohm=500 dac_unit_ohm=145600 dac_units=15 load_pf=0.5
 .param strip_tc1=0.00047315 strip_tc2=1.12304e-06
 .param vrefp=1.4 vrefn=0.4 vcm=0.9 lsb_v=0.0625

@@ -3,7 +3,7 @@
 
 * Unit k of each side switches between the references as comparator k has
 * decided, and drives R_u into the virtual ground of its side.
-.subckt dac vrefp vrefn sump sumn
+.subckt dac vdd vss vrefp vrefn sump sumn
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15
 xunit1 vrefp vrefn q1 qb1 up1 un1 sump sumn dac_unit
@@ -33,9 +33,9 @@ run un sumn {dac_unit_ohm}
 .subckt stage1 vdd vss inp inn vrefp vrefn vcm ibias outp outn
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15
-xlattice vss inp inn latticep latticen delay_lattice
-xfilter vdd vss latticep latticen sump sumn outp outn vcm ibias residue_filter
-xdac vrefp vrefn sump sumn
+xlattice vss inp inn latp latn delay_lattice
+xfilter vdd vss latp latn sump sumn outp outn vcm ibias residue_filter
+xdac vdd vss vrefp vrefn sump sumn
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 dac
 .ends

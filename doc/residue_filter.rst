@@ -191,6 +191,16 @@ dummy column at each end, which brought the coupling of sump to o1n and of
 sumn to o1p within 0.04 fF of each other (11.54 and 11.50 fF). Every port is
 labelled in the top cell, and LVS runs on the whole layout with no black box.
 
+Stage1 places the filter whole and reaches it from below. Each port has a
+metal4 pin from its track down to the bottom edge of the cell, in the free
+column nearest the track's left end for sump and sumn, which face the DAC,
+and nearest its right end for the other ports, which face the lattice. A pin
+that finds no free column within its track takes the track on along its
+row. The pins of the resistor terminal nets are 1.2 um wide and the others
+0.4 um. The vss rail reaches the bottom edge through two legs 3 um wide near
+its ends, outside the channel and the bottom row. Each signal port is
+labelled at the lower end of its pin.
+
 The gain is a ratio of strips, so the wiring in series with them is held to a
 few ohms. Each end of a composed resistor leaves its outer strip from
 whichever head it lies on through arrays of 12 via1, 12 via2 and 12 via3 cuts,

@@ -2217,9 +2217,17 @@ proc ::warpipe::magic::outline {placed shapes reached rails} {
 # cells, the capacitor pair of each array, the units in a column of an
 # array, the resistor roles in their order along the line, and the twins
 # and quiet nets of the channel.
+#
+# An assembly with no placed cells has an empty top row and no vdd rail, and
+# its vss rail is its top edge. An assembly that another one places gives
+# each port a metal4 pin from its track to its bottom edge, or to its top
+# edge when its top row is empty, on the side of the track that the
+# placement names for the port, and vss two wide legs from its rail to that
+# edge. The bottom row of an assembly may hold such a cell with pins along
+# its top edge, and the top row one with pins along its bottom edge.
 proc ::warpipe::magic::assembly {cell body} {
-    register $cell $body {rows mirrored arrays array_rows resistors twins quiet} \
-        {rows arrays resistors} {mirrored {} array_rows 2 twins {} quiet {}} {kind assembly}
+    register $cell $body {rows mirrored arrays array_rows resistors twins quiet pins} \
+        {rows} {mirrored {} arrays {} array_rows 2 resistors {} twins {} quiet {} pins {}} {kind assembly}
 }
 
 proc ::warpipe::magic::overlaps {a b} {
@@ -2857,15 +2865,25 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
         }
     }
     foreach name [dict keys $placed] {
-        if {$name ni [dict get $rows top]} {
-            fail "cell '$name' has no place in the top row"
+        if {$name ni [dict get $rows top] && $name ni [dict get $rows bottom]} {
+            fail "cell '$name' has no place in the top row or the bottom row"
         }
     }
     set arrays [setting arrays]
     set bottom [dict get $rows bottom]
     foreach name $bottom {
-        if {$name ne "resistors" && ![dict exists $arrays $name]} {
-            fail "block '$name' of the bottom row is neither the resistors nor an array"
+        if {[dict exists $placed $name]} {
+            if {[pin_edge [dict get $plans [dict get $placed $name model]]] ne "top"} {
+                fail "cell '$name' of the bottom row has no pins along its top edge"
+            }
+        } elseif {$name ne "resistors" && ![dict exists $arrays $name]} {
+            fail "block '$name' of the bottom row is neither the resistors, an array nor a placed cell"
+        }
+    }
+    foreach name [dict get $rows top] {
+        if {[dict exists $placed $name]
+                && [pin_edge [dict get $plans [dict get $placed $name model]]] eq "top"} {
+            fail "cell '$name' of the top row has its pins along its top edge"
         }
     }
     foreach capacitor [dict keys $units] {
@@ -2905,11 +2923,26 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
     set spots {}
     foreach entry $top {
         set sign [expr {[dict get $entry mirrored] ? -1 : 1}]
-        foreach strap [dict get $plans [dict get $entry model] straps] {
+        set plan [dict get $plans [dict get $entry model]]
+        foreach strap [concat [dict get $plan straps] [pin_list $plan]] {
             lassign $strap net x
-            if {[dict exists $entry pins $net]} {
+            if {[dict exists $entry pins $net] && $net ni $supplies} {
                 dict lappend spots [dict get $entry pins $net] [expr {[dict get $entry x] + $sign * $x}]
             }
+        }
+    }
+
+    # the pins of the placed cells of the top row, as net, x and half width
+    set drops {}
+    foreach entry $top {
+        set sign [expr {[dict get $entry mirrored] ? -1 : 1}]
+        foreach pin [pin_list [dict get $plans [dict get $entry model]]] {
+            lassign $pin port x width
+            if {[dict get $entry pins $port] in $supplies} {
+                continue
+            }
+            lappend drops [list [dict get $entry pins $port] [expr {[dict get $entry x] + $sign * $x}] \
+                [expr {$width / 2}]]
         }
     }
     dict for {net xs} $spots {
@@ -2924,6 +2957,21 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
     foreach name $bottom {
         if {$name eq "resistors"} {
             lappend blocks [list $name [resistor_line_width [lindex $strips 0] [llength $strips]] {}]
+            continue
+        }
+        if {[dict exists $placed $name]} {
+            set device [dict get $placed $name]
+            set block [placed_block $device [dict get $plans [dict get $device model]] \
+                [expr {$name in [setting mirrored]}]]
+            set wanted {}
+            foreach pin [dict get $block pins] {
+                lassign $pin net x
+                if {$net ni $supplies && [dict exists $targets $net]} {
+                    lappend wanted [expr {[dict get $targets $net] - $x}]
+                }
+            }
+            lassign [dict get $block bbox] x0 y0 x1 y1
+            lappend blocks [list $name [expr {$x1 - $x0}] $block [expr {[llength $wanted] ? [mean $wanted] : ""}]]
             continue
         }
         set pair [dict get $arrays $name]
@@ -2957,10 +3005,14 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
     set places {}
     set edge {}
     foreach entry $blocks want $wants {
-        set width [lindex $entry 1]
+        lassign $entry name width block
         set x [expr {int(round($want))}]
-        if {$edge ne "" && $x - $width / 2 < $edge + $gap} {
-            set x [expr {$edge + $gap + $width / 2}]
+        set least [expr {$edge eq "" ? "" : $edge + $gap + $width / 2}]
+        if {$least ne "" && $x < $least} {
+            set x $least
+        }
+        if {[dict exists $placed $name]} {
+            set x [clear_place $block $x $least $drops]
         }
         lappend places $x
         set edge [expr {$x + $width - $width / 2}]
@@ -2980,24 +3032,40 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
     set terminal_nets {}
     foreach block $lower {
         foreach pin [dict get $block pins] {
-            lassign $pin net x width
+            lassign $pin net x width from
             if {$width eq ""} {
                 set width [units $wire_width]
             }
-            if {[dict get $block name] eq "resistors" && $net ni $supplies && $net ni $terminal_nets} {
+            if {([dict get $block name] eq "resistors" || $width > [units $wire_width])
+                    && $net ni $supplies && $net ni $terminal_nets} {
                 lappend terminal_nets $net
             }
-            lappend pins [list $net $x $width]
+            lappend pins [list $net $x $width $from]
         }
     }
     set columns [lmap pin $pins {list [lindex $pin 1] [expr {[lindex $pin 2] / 2}]}]
 
-    # reaches of the ports of each placed cell
+    # Reaches of the ports of each placed cell, each as its net, the x of its
+    # landing and of its column, the track in the cell and the cell's name.
+    # The pins of a placed assembly are reached straight down from its
+    # bottom edge, and carry their width.
     set reaches {}
     foreach entry $top {
         set plan [dict get $plans [dict get $entry model]]
         set sign [expr {[dict get $entry mirrored] ? -1 : 1}]
         set origin [dict get $entry x]
+        if {[pin_edge $plan] eq "bottom"} {
+            foreach pin [dict get $plan pins] {
+                lassign $pin port x width
+                set net [dict get $entry pins $port]
+                if {$net in $supplies} {
+                    continue
+                }
+                set x [expr {$origin + $sign * $x}]
+                lappend reaches [list $net $x $x [lindex [dict get $plan bbox] 1] [dict get $entry name] $width]
+            }
+            continue
+        }
         set forbidden [lmap column $columns {
             lassign $column x column_half
             list [expr {$sign * ($x - $origin)}] $column_half
@@ -3030,7 +3098,15 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
         }
     }
     foreach reach $reaches {
-        lappend straps [list [lindex $reach 0] [lindex $reach 2] top]
+        lassign $reach net strap column track name width
+        if {$width eq ""} {
+            lappend straps [list $net $column top]
+        } else {
+            lappend straps [list $net $column top [expr {$width / 2}]]
+            if {$width > [units $wire_width] && $net ni $terminal_nets} {
+                lappend terminal_nets $net
+            }
+        }
     }
     set heights {}
     foreach net $terminal_nets {
@@ -3045,7 +3121,9 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
     set half [expr {[units $wire_width] / 2}]
     set y [units $channel_margin]
     set track_y {}
+    set track_ends {}
     set track_half {}
+    set row_items {}
     foreach track_row $tracks {
         lassign $track_row height items
         set middle [expr {$y + $height / 2}]
@@ -3053,12 +3131,14 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
             lassign $item net lo hi
             set half_height [expr {([dict exists $heights $net] ? [dict get $heights $net] : [units $track_width]) / 2}]
             dict set track_half $net $half_height
+            lappend row_items [list $net $lo $hi $middle]
             lappend shapes [list metal3 $lo [expr {$middle - $half_height}] $hi [expr {$middle + $half_height}]]
             if {$net eq $vss} {
                 lappend shields [list $lo $hi $middle]
                 continue
             }
             dict set track_y $net $middle
+            dict set track_ends $net [list $lo $hi]
             dict set places_of $net [list metal3 $lo [expr {$middle - $half_height}] \
                 [expr {min($hi, $lo + [units 0.4])}] [expr {$middle + $half_height}]]
         }
@@ -3081,14 +3161,22 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
     }
     set vdd_low [expr {$row_top + [units $rail_spacing]}]
     set vdd_high [expr {$vdd_low + [units $rail_width]}]
-    lappend shapes [list metal3 $left $vss_low $right $vss_high] [list metal3 $left $vdd_low $right $vdd_high]
     set middle [expr {($left + $right) / 2}]
-    dict set places_of $vss [list metal3 [expr {$middle - [units 0.2]}] $vss_low [expr {$middle + [units 0.2]}] $vss_high]
-    dict set places_of $vdd [list metal3 [expr {$middle - [units 0.2]}] $vdd_low [expr {$middle + [units 0.2]}] $vdd_high]
+    set rail_boxes [dict create $vss [list $left $vss_low $right $vss_high]]
+    if {[llength $top] > 0} {
+        dict set rail_boxes $vdd [list $left $vdd_low $right $vdd_high]
+    }
+    dict for {net box} $rail_boxes {
+        lassign $box x0 y0 x1 y1
+        lappend shapes [list metal3 {*}$box]
+        dict set places_of $net [list metal3 [expr {$middle - [units 0.2]}] $y0 [expr {$middle + [units 0.2]}] $y1]
+    }
 
     # placed cells and their rails joined to the rails of this cell
     set instances {}
     set subcells {}
+    set overlap [units 0.5]
+    set inset [units 0.04]
     set top [lmap entry $top {
         lassign [dict get $plans [dict get $entry model] bbox] x0 y0 x1 y1
         dict set entry dy [expr {$base - $y0}]
@@ -3103,14 +3191,43 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
             lappend subcells $model
         }
         lassign [dict get $plans $model bbox] x0 y0 x1 y1
+        set pinned [expr {[pin_edge [dict get $plans $model]] eq "bottom"}]
         foreach supply $supplies edge [list $y1 $y0] side {top bottom} {
             set port [lsearch -inline -exact [dict keys [dict get $entry pins]] $supply]
+            if {$port eq "" && $pinned && $supply eq $vdd} {
+                continue
+            }
             if {$port eq "" || [dict get $entry pins $port] ne $supply} {
                 fail "cell '[dict get $entry name]' has no port $supply on $supply"
+            }
+            if {$pinned && $supply eq $vss} {
+                continue
             }
             if {![dict exists $plans $model rails $supply]
                     || [lindex [dict get $plans $model rails $supply] [expr {$side eq "top" ? 3 : 1}]] != $edge} {
                 fail "cell '[dict get $entry name]' has no $supply rail along its $side edge"
+            }
+        }
+
+        # The vss legs of a placed assembly go down to the vss rail, whose
+        # via3 regions hold arrays of cuts, because they carry the supply
+        # current of the cell.
+        if {$pinned} {
+            set legs 0
+            foreach pin [dict get $plans $model pins] {
+                lassign $pin port x width
+                if {[dict get $entry pins $port] ne $vss} {
+                    continue
+                }
+                set x [expr {$dx + $sign * $x}]
+                set leg_half [expr {$width / 2}]
+                lappend shapes [list metal4 [expr {$x - $leg_half}] $vss_low [expr {$x + $leg_half}] [expr {$dy + $y0 + $overlap}]] \
+                    [list via3 [expr {$x - $leg_half + $inset}] [expr {$vss_low + $inset}] \
+                        [expr {$x + $leg_half - $inset}] [expr {$vss_high - $inset}]]
+                incr legs
+            }
+            if {$legs == 0} {
+                fail "cell '[dict get $entry name]' has no $vss leg along its bottom edge"
             }
         }
         dict for {net box} [dict get $plans $model rails] {
@@ -3119,7 +3236,9 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
             set rx0 [expr {$dx + $sign * $rx0}]
             set rx1 [expr {$dx + $sign * $rx1}]
             if {$filter_net eq $vss} {
-                lappend shapes [list metal3 [expr {min($rx0, $rx1)}] $vss_high [expr {max($rx0, $rx1)}] [expr {$dy + $ry0}]]
+                if {!$pinned} {
+                    lappend shapes [list metal3 [expr {min($rx0, $rx1)}] $vss_high [expr {max($rx0, $rx1)}] [expr {$dy + $ry0}]]
+                }
             } elseif {$filter_net eq $vdd} {
                 lappend shapes [list metal3 [expr {min($rx0, $rx1)}] [expr {$dy + $ry1}] [expr {max($rx0, $rx1)}] $vdd_low]
             } else {
@@ -3127,11 +3246,16 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
             }
         }
     }
+    foreach name $bottom {
+        if {[dict exists $placed $name] && [dict get $placed $name model] ni $subcells} {
+            lappend subcells [dict get $placed $name model]
+        }
+    }
 
     # reaches, each down from its cell's track to its track here
     set size [units 0.28]
     foreach reach $reaches {
-        lassign $reach net strap column track name
+        lassign $reach net strap column track name width
         foreach candidate $top {
             if {[dict get $candidate name] eq $name} {
                 set entry $candidate
@@ -3139,6 +3263,15 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
         }
         set y [expr {[dict get $entry dy] + $track}]
         set end [dict get $track_y $net]
+        if {$width ne ""} {
+            set pin_half [expr {$width / 2}]
+            set track_half_height [dict get $track_half $net]
+            lappend shapes [list metal4 [expr {$column - $pin_half}] [expr {$end - $track_half_height}] \
+                    [expr {$column + $pin_half}] [expr {$y + $overlap}]] \
+                [list via3 [expr {$column - $pin_half + $inset}] [expr {$end - $track_half_height + $inset}] \
+                    [expr {$column + $pin_half - $inset}] [expr {$end + $track_half_height - $inset}]]
+            continue
+        }
         lappend shapes [list via3 [expr {$strap - [units 0.16]}] [expr {$y - [units 0.16]}] \
                 [expr {$strap + [units 0.16]}] [expr {$y + [units 0.16]}]] \
             [list metal4 [expr {min($strap, $column) - $half}] [expr {$y - $half}] \
@@ -3148,8 +3281,25 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
                 [expr {$column + [units 0.16]}] [expr {$end + [units 0.16]}]]
     }
 
+    # A pin that comes down from the top row must not cross the strap of
+    # another net that rises from the bottom row.
+    foreach reach $reaches {
+        lassign $reach net strap column track name width
+        if {$width eq ""} {
+            continue
+        }
+        foreach pin $pins {
+            lassign $pin other x other_width
+            if {$other ne $net && abs($x - $column) < ($width + $other_width) / 2 + [units $wire_spacing]} {
+                fail "the pin of '$net' from cell '$name' meets the strap of '$other' from the bottom row at x = [microns $x] um"
+            }
+        }
+    }
+
     # shields up to the vss rail near both ends, in columns that no strap takes
-    set taken [concat $columns [lmap reach $reaches {list [lindex $reach 2] $half}]]
+    set taken [concat $columns [lmap reach $reaches {
+        list [lindex $reach 2] [expr {[lindex $reach 5] eq "" ? $half : [lindex $reach 5] / 2}]
+    }]]
     foreach shield $shields {
         lassign $shield lo hi y
         set found 0
@@ -3179,7 +3329,10 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
     # Straps of the bottom row and of the shields, the supplies up to their
     # rail. The others land on their tracks through via3 regions over the
     # whole overlap, which hold arrays of cuts where strap and track are
-    # wide.
+    # wide. The straps of a placed cell start inside its pins. Each net owns
+    # the columns of its straps down through the bottom row, where a pin
+    # of its own may run.
+    set owned {}
     foreach pin $pins {
         lassign $pin net x width from
         if {$from eq ""} {
@@ -3203,24 +3356,298 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
         set end [dict get $track_y $net]
         set strap_half [expr {$width / 2}]
         set track_half_height [dict get $track_half $net]
-        set inset [units 0.04]
-        lappend shapes [list metal4 [expr {$x - $strap_half}] 0 [expr {$x + $strap_half}] [expr {$end + $track_half_height}]] \
+        dict lappend owned $net [list [expr {$x - $strap_half}] [expr {-[units 1000]}] \
+            [expr {$x + $strap_half}] [expr {$end + $track_half_height}]]
+        lappend shapes [list metal4 [expr {$x - $strap_half}] [expr {min($from, 0)}] [expr {$x + $strap_half}] [expr {$end + $track_half_height}]] \
             [list via3 [expr {$x - $strap_half + $inset}] [expr {$end - $track_half_height + $inset}] \
                 [expr {$x + $strap_half - $inset}] [expr {$end + $track_half_height - $inset}]]
     }
 
     # bottom row blocks, the kit devices of each a cell of their own
     set cells {}
+    set blocked {}
     foreach block $lower {
+        if {[dict exists $placed [dict get $block name]]} {
+            lappend blocked [dict get $block bbox]
+        }
         dict for {device_cell generator} [dict get $block cells] {
             dict set cells $device_cell $generator
+            if {[lindex $generator 0] eq "sky130_fd_pr__cap_mim_m3_1"} {
+                lappend blocked [dict get $block bbox]
+            }
         }
         lappend instances {*}[dict get $block instances]
         lappend shapes {*}[dict get $block shapes]
     }
 
-    dict create cell $cell cells $cells instances $instances shapes $shapes \
-        labels [port_labels $ports $places_of] subcells $subcells
+    # outline, metal4 and MIM boxes, and the pins for a cell that places this one
+    set boxes [concat [lmap block $lower {dict get $block bbox}] [lmap entry $top {
+        lassign [cell_box $plans $entry] x0 y0 x1 y1
+        list [expr {[dict get $entry x] + $x0}] [expr {[dict get $entry dy] + $y0}] \
+            [expr {[dict get $entry x] + $x1}] [expr {[dict get $entry dy] + $y1}]
+    }]]
+    lappend boxes {*}[lmap shape $shapes {lrange $shape 1 4}]
+    set bbox [lindex $boxes 0]
+    foreach box $boxes {
+        lassign $bbox x0 y0 x1 y1
+        lassign $box bx0 by0 bx1 by1
+        set bbox [list [expr {min($x0, $bx0)}] [expr {min($y0, $by0)}] [expr {max($x1, $bx1)}] [expr {max($y1, $by1)}]]
+    }
+    foreach shape $shapes {
+        if {[lindex $shape 0] eq "metal4"} {
+            lappend blocked [lrange $shape 1 4]
+        }
+    }
+    foreach entry $top {
+        set plan [dict get $plans [dict get $entry model]]
+        set sign [expr {[dict get $entry mirrored] ? -1 : 1}]
+        foreach box [dict get $plan metal4] {
+            lassign $box x0 y0 x1 y1
+            set x0 [expr {[dict get $entry x] + $sign * $x0}]
+            set x1 [expr {[dict get $entry x] + $sign * $x1}]
+            lappend blocked [list [expr {min($x0, $x1)}] [expr {[dict get $entry dy] + $y0}] \
+                [expr {max($x0, $x1)}] [expr {[dict get $entry dy] + $y1}]]
+        }
+    }
+    set plan [dict create cell $cell cells $cells instances $instances shapes $shapes \
+        labels [port_labels $ports $places_of] subcells $subcells \
+        bbox $bbox metal4 $blocked straps {} rails $rail_boxes]
+    if {[dict size [setting pins]] > 0} {
+        set edge [expr {[llength $top] > 0 ? "bottom" : "top"}]
+        set spans {}
+        dict for {net y} $track_y {
+            dict set spans $net [list {*}[dict get $track_ends $net] $y [dict get $track_half $net]]
+        }
+        lassign [edge_pins $ports [setting pins] $edge $bbox $spans $row_items \
+            [dict get $rail_boxes $vss] $blocked $owned] edge_pins edge_shapes
+        dict lappend plan shapes {*}$edge_shapes
+        dict set plan pins $edge_pins
+        dict set plan pin_edge $edge
+
+        # Each signal port is labelled at the end of its pin, where the cell
+        # that places this one meets it, so that the resistance of the
+        # wiring in an extraction of this cell alone is counted from there.
+        set limit [lindex $bbox [expr {$edge eq "bottom" ? 1 : 3}]]
+        set depth [expr {$edge eq "bottom" ? [units 0.4] : -[units 0.4]}]
+        foreach pin $edge_pins {
+            lassign $pin port x width
+            if {$port ni $supplies} {
+                dict set places_of $port [list metal4 [expr {$x - $width / 2}] [expr {min($limit, $limit + $depth)}] \
+                    [expr {$x + $width / 2}] [expr {max($limit, $limit + $depth)}]]
+            }
+        }
+        dict set plan labels [port_labels $ports $places_of]
+    }
+    return $plan
+}
+
+# the pins of a plan, empty for a cell reached along its straps
+proc ::warpipe::magic::pin_list {plan} {
+    expr {[dict exists $plan pins] ? [dict get $plan pins] : {}}
+}
+
+proc ::warpipe::magic::pin_edge {plan} {
+    expr {[dict exists $plan pin_edge] ? [dict get $plan pin_edge] : ""}
+}
+
+# A placed cell of the bottom row as a block, centred on x = 0 with its top
+# edge at y = 0. Its pins are given as net, x, width and the depth at which
+# the straps start inside them.
+proc ::warpipe::magic::placed_block {device plan mirrored} {
+    lassign [dict get $plan bbox] x0 y0 x1 y1
+    set sign [expr {$mirrored ? -1 : 1}]
+    set dx [expr {-$sign * (($x0 + $x1) / 2)}]
+    set dy [expr {-$y1}]
+    set pins [lmap pin [dict get $plan pins] {
+        lassign $pin port x width
+        list [dict get $device pins $port] [expr {$dx + $sign * $x}] $width [units -0.5]
+    }]
+    set left [expr {min($dx + $sign * $x0, $dx + $sign * $x1)}]
+    set right [expr {max($dx + $sign * $x0, $dx + $sign * $x1)}]
+    dict create name [dict get $device name] bbox [list $left [expr {$y0 - $y1}] $right 0] \
+        shapes {} cells {} pins $pins \
+        instances [list [list [dict get $device model] [dict get $device name] $dx $dy [expr {$mirrored ? "h" : ""}]]]
+}
+
+# The x nearest to the given one, and not left of least, at which the pins
+# of a placed block keep clear of the pins of other nets that come down
+# from the top row, each given as net, x and half width.
+proc ::warpipe::magic::clear_place {block x least drops} {
+    variable wire_spacing
+    set space [units $wire_spacing]
+    set step [units 0.05]
+    set limit [units 200]
+    for {set k 0} {$k * $step <= 2 * $limit} {incr k} {
+        set candidate [expr {$x + ($k + 1) / 2 * $step * ($k % 2 ? 1 : -1)}]
+        if {$least ne "" && $candidate < $least} {
+            continue
+        }
+        set clear 1
+        foreach pin [dict get $block pins] {
+            lassign $pin net pin_x width
+            foreach drop $drops {
+                lassign $drop other drop_x drop_half
+                if {$other ne $net && abs($candidate + $pin_x - $drop_x) < $width / 2 + $drop_half + $space} {
+                    set clear 0
+                    break
+                }
+            }
+        }
+        if {$clear} {
+            return $candidate
+        }
+    }
+    fail "block '[dict get $block name]' finds no place within [microns $limit] um where its pins keep clear of the pins above"
+}
+
+# Metal4 pins of the ports of an assembly, each from its track to the edge
+# in the free column nearest the end of the track that sides names, as wide
+# as a resistor terminal where the track is wide, and two vss legs as wide
+# as the rail from the rail to the edge in the free columns nearest its
+# ends. A column beyond the end of a track takes the track on to it, as far
+# as the other tracks of its row allow. The columns keep the wire spacing
+# from the blocked boxes and from each other, but for the boxes that lie
+# within the columns that the port's own net owns. The tracks are given by
+# net as their ends, middle and half height, and rows holds every track and
+# shield as net, ends and middle. Returns the pins as port, x and width,
+# and their shapes.
+proc ::warpipe::magic::edge_pins {ports sides edge bbox tracks rows rail blocked owned} {
+    variable supplies
+    variable wire_width
+    variable terminal_width
+    variable rail_width
+    variable track_spacing
+    lassign $supplies vdd vss
+    foreach port [dict keys $sides] {
+        if {$port ni $ports || $port in $supplies} {
+            fail "a pin side is given for '$port', which is no signal port"
+        }
+    }
+    lassign $bbox left bottom right top
+    set limit [expr {$edge eq "bottom" ? $bottom : $top}]
+    set space [units $track_spacing]
+    set inset [units 0.04]
+    set pins {}
+    set shapes {}
+    foreach port $ports {
+        if {$port in $supplies} {
+            continue
+        }
+        if {![dict exists $sides $port] || [dict get $sides $port] ni {left right}} {
+            fail "port '$port' has no side, left or right, for its pin"
+        }
+        lassign [dict get $tracks $port] lo hi y half_height
+        set width [units [expr {2 * $half_height > [units $wire_width] ? $terminal_width : $wire_width}]]
+        set half [expr {$width / 2}]
+        set least [expr {$left + $half}]
+        set most [expr {$right - $half}]
+        foreach item $rows {
+            lassign $item net item_lo item_hi item_y
+            if {$net eq $port || $item_y != $y} {
+                continue
+            }
+            if {$item_hi <= $lo} {
+                set least [expr {max($least, $item_hi + $space + $half)}]
+            } elseif {$item_lo >= $hi} {
+                set most [expr {min($most, $item_lo - $space - $half)}]
+            }
+        }
+        set low [expr {$edge eq "bottom" ? $limit : $y - $half_height}]
+        set high [expr {$edge eq "bottom" ? $y + $half_height : $limit}]
+        set anchor [expr {[dict get $sides $port] eq "left" ? $lo + $half : $hi - $half}]
+        set others $blocked
+        if {[dict exists $owned $port]} {
+            set others [lmap box $blocked {
+                expr {[within $box [dict get $owned $port]] ? [continue] : $box}
+            }]
+        }
+        set x [free_column $least $most $anchor $half $low $high $others]
+        if {$x eq ""} {
+            fail "port '$port' finds no free column along its track row for a pin to the $edge edge"
+        }
+        lappend blocked [list [expr {$x - $half}] $low [expr {$x + $half}] $high]
+        lappend shapes [list metal4 [expr {$x - $half}] $low [expr {$x + $half}] $high] \
+            [list via3 [expr {$x - $half + $inset}] [expr {$y - $half_height + $inset}] \
+                [expr {$x + $half - $inset}] [expr {$y + $half_height - $inset}]]
+        if {$x - $half < $lo || $x + $half > $hi} {
+            set lo [expr {min($lo, $x - $half)}]
+            set hi [expr {max($hi, $x + $half)}]
+            lappend shapes [list metal3 $lo [expr {$y - $half_height}] $hi [expr {$y + $half_height}]]
+            lappend rows [list $port $lo $hi $y]
+        }
+        lappend pins [list $port $x $width]
+    }
+    lassign $rail rx0 ry0 rx1 ry1
+    set width [units $rail_width]
+    set half [expr {$width / 2}]
+    set low [expr {$edge eq "bottom" ? $limit : $ry0}]
+    foreach anchor [list [expr {$rx0 + $half}] [expr {$rx1 - $half}]] {
+        set x [free_column [expr {$rx0 + $half}] [expr {$rx1 - $half}] $anchor $half $low $ry1 $blocked]
+        if {$x eq ""} {
+            fail "the $vss rail finds no free column for a leg to the $edge edge"
+        }
+        lappend blocked [list [expr {$x - $half}] $low [expr {$x + $half}] $ry1]
+        lappend shapes [list metal4 [expr {$x - $half}] $low [expr {$x + $half}] $ry1] \
+            [list via3 [expr {$x - $half + $inset}] [expr {$ry0 + $inset}] [expr {$x + $half - $inset}] [expr {$ry1 - $inset}]]
+        lappend pins [list $vss $x $width]
+    }
+    list $pins $shapes
+}
+
+# true when a box lies within one of the given boxes
+proc ::warpipe::magic::within {box boxes} {
+    lassign $box x0 y0 x1 y1
+    foreach outer $boxes {
+        lassign $outer ox0 oy0 ox1 oy1
+        if {$ox0 <= $x0 && $x1 <= $ox1 && $oy0 <= $y0 && $y1 <= $oy1} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# The x on a 0.05 um grid from least to most nearest the anchor at which a
+# metal4 column of the given half width from low to high keeps the wire
+# spacing from every blocked box, or empty when there is none.
+proc ::warpipe::magic::free_column {least most anchor half low high blocked} {
+    variable wire_spacing
+    set space [units $wire_spacing]
+    set step [units 0.05]
+    set least [expr {($least + $step - 1) / $step * $step}]
+    set most [expr {$most / $step * $step}]
+    set taken {}
+    foreach box $blocked {
+        lassign $box x0 y0 x1 y1
+        if {$y0 < $high + $space && $y1 > $low - $space} {
+            lappend taken [list [expr {$x0 - $space - $half}] [expr {$x1 + $space + $half}]]
+        }
+    }
+    set candidates [list [expr {($anchor + $step / 2) / $step * $step}]]
+    foreach interval $taken {
+        lassign $interval a b
+        lappend candidates [expr {$a / $step * $step}] [expr {($b + $step - 1) / $step * $step}]
+    }
+    set best ""
+    foreach x $candidates {
+        if {$x < $least || $x > $most} {
+            continue
+        }
+        if {$best ne "" && abs($x - $anchor) >= abs($best - $anchor)} {
+            continue
+        }
+        set clear 1
+        foreach interval $taken {
+            lassign $interval a b
+            if {$x > $a && $x < $b} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {
+            set best $x
+        }
+    }
+    return $best
 }
 
 # Free rows beside quiet rows turned into shield tracks on the given net,

@@ -20,4 +20,5 @@
     resistors {rin rfb rq r2}
     twins {o1p o1n o1n o1p outp outn outn outp inp inn inn inp}
     quiet {sump sumn s2p s2n}
+    pins {sump left sumn left inp right inn right outp right outn right vcm right ibias right}
 }

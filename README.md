@@ -17,10 +17,10 @@ The blocks built so far are the residue filter (cell `residue_filter`), a fully 
 | sizing | `bin/warpipe size spec/stage1.spec` | build/size/stage1.tcl, build/size/predictions.json, build/size/benches.spice (bench parameters), printed predictions and resistor compositions |
 | schematic | `bin/warpipe schematic` | build/xschem/CELL.sch and CELL.sym for each cell of the size file (opamp, bias, residue_filter) |
 | netlist | `tclsh scripts/netlist.tcl` | build/netlist/CELL.spice for each cell, with the cells it instances |
-| layout | `bin/warpipe layout` | build/layout/CELL.tcl for each cell with a placement (opamp, bias, residue_filter) |
+| layout | `bin/warpipe layout` | build/layout/CELL.tcl for each cell with a placement (opamp, bias, residue_filter, delay_lattice) |
 | GDS | Magic runs build/layout/CELL.tcl | build/gds/CELL.gds |
 
-The drawing procedures of the layout generator are in lib/warpipe/magic.tcl, and the placement of each cell (its block rows, centre blocks, common-centroid arrays, twins, quiet nets and rails, or for an assembly such as the residue filter its subcells, resistor line and capacitor arrays) is in lib/warpipe/CELL_layout.tcl, which lib/warpipe/warpipe.tcl loads. The residue filter's GDS is built after the op-amp's and the bias cell's, which it places as subcells. `bin/warpipe layout` writes build/layout/CELL.tcl for every cell of the size file that has such a placement, so a cell is laid out by adding its placement file.
+The drawing procedures of the layout generator are in lib/warpipe/magic.tcl, and the placement of each cell (its block rows, centre blocks, common-centroid arrays, twins, quiet nets and rails, or for an assembly such as the residue filter its subcells, resistor line and capacitor arrays) is in lib/warpipe/CELL_layout.tcl, which lib/warpipe/warpipe.tcl loads. The residue filter's GDS is built after the op-amp's and the bias cell's, which it places as subcells. An assembly that another one places (the residue filter and the delay lattice) names a side for the pin of each port, and gets a metal4 pin from each port's track to its bottom edge, or to its top edge when it places no cells, and two vss legs, where the placing cell reaches it. `bin/warpipe layout` writes build/layout/CELL.tcl for every cell of the size file that has such a placement, so a cell is laid out by adding its placement file.
 
 The schematics in xschem/ and the layout scripts in layout/ are generated, committed copies of build/xschem and build/layout. After a change that moves them, `make views` copies the new ones, and sign-off fails while the committed and the built views differ.
 

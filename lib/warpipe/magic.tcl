@@ -2881,9 +2881,15 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
         }
     }
     foreach name [dict get $rows top] {
-        if {[dict exists $placed $name]
-                && [pin_edge [dict get $plans [dict get $placed $name model]]] eq "top"} {
+        if {![dict exists $placed $name]} {
+            continue
+        }
+        set plan [dict get $plans [dict get $placed $name model]]
+        if {[pin_edge $plan] eq "top"} {
             fail "cell '$name' of the top row has its pins along its top edge"
+        }
+        if {[dict exists $plan kind] && [pin_edge $plan] eq ""} {
+            fail "cell '$name' of the top row is an assembly with no pins along its bottom edge"
         }
     }
     foreach capacitor [dict keys $units] {
@@ -3339,7 +3345,8 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
             set from 0
         }
         if {$net eq $vss} {
-            lappend shapes [list metal4 [expr {$x - $half}] [expr {$from - $half}] [expr {$x + $half}] [expr {$vss_high - [units 0.2]}]]
+            set strap_half [expr {$width / 2}]
+            lappend shapes [list metal4 [expr {$x - $strap_half}] [expr {$from - $half}] [expr {$x + $strap_half}] [expr {$vss_high - [units 0.2]}]]
             set cuts [list [expr {$vss_low + [units 0.6]}] [expr {($vss_low + $vss_high) / 2}] [expr {$vss_high - [units 0.6]}]]
             if {$from > 0} {
                 lappend cuts $from
@@ -3411,7 +3418,7 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
     }
     set plan [dict create cell $cell cells $cells instances $instances shapes $shapes \
         labels [port_labels $ports $places_of] subcells $subcells \
-        bbox $bbox metal4 $blocked straps {} rails $rail_boxes]
+        bbox $bbox metal4 $blocked straps {} rails $rail_boxes kind assembly]
     if {[dict size [setting pins]] > 0} {
         set edge [expr {[llength $top] > 0 ? "bottom" : "top"}]
         set spans {}

@@ -30,6 +30,7 @@ cloadn outn 0 {load_pf * 1e-12}
 
 .options klu
 .csparam residue_hz = {residue_mhz * 1e6}
+.csparam delay_target = {delay_target_ns}
 
 * Both op-amps start at the common mode. Without this the operating point
 * of the extracted cell needs gmin stepping, which takes twice as long.
@@ -60,6 +61,8 @@ end
 wrdata operating_point.txt output referencep referencen
 + up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15
 + un1 un2 un3 un4 un5 un6 un7 un8 un9 un10 un11 un12 un13 un14 un15
+let target_ns = delay_target
+wrdata delay_target.txt target_ns
 
 ac dec 100 1k 1g
 let gain = v(outp) - v(outn)

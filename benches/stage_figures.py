@@ -99,13 +99,16 @@ def ac_figures(folder):
     if point is None:
         return [("code_ok", 0)]
     response = low_pass_figures(folder / "ac.txt")
+    target_ns = operating_point(folder / "delay_target.txt", ["target_ns"])["target_ns"]
+    delay_ns = group_delay_ns(folder / "delay.txt")
     return [
         ("code_ok", 1),
         ("dc_gain", response["dc_gain"]),
         ("f3db_mhz", response["f3db_mhz"]),
         ("dc_output_mv", point["output"] * 1e3),
         ("lattice_delay_dc_ns", group_delay_ns(folder / "delay_dc.txt", DC_FREQUENCY)),
-        ("lattice_delay_ns", group_delay_ns(folder / "delay.txt")),
+        ("lattice_delay_ns", delay_ns),
+        ("lattice_delay_error_ns", delay_ns - target_ns),
     ]
 
 

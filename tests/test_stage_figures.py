@@ -28,13 +28,14 @@ STAGE_BENCHES = ["ac", "noise", "thd"]
 BENCHES = STAGE_BENCHES + ["lattice_delay"]
 INCLUDES = {bench: (FILTER, LATTICE, STAND_IN) for bench in STAGE_BENCHES} | {"lattice_delay": (LATTICE,)}
 FILES = {
-    "ac": ["operating_point.txt", "ac.txt", "delay_dc.txt", "delay.txt"],
+    "ac": ["operating_point.txt", "delay_target.txt", "ac.txt", "delay_dc.txt", "delay.txt"],
     "noise": ["operating_point.txt", "noise.txt"],
     "thd": ["operating_point.txt", "thd.txt"],
     "lattice_delay": ["delay_target.txt", "delay_dc.txt", "delay.txt"],
 }
 FIGURES = {
-    "ac": ["code_ok", "dc_gain", "f3db_mhz", "dc_output_mv", "lattice_delay_dc_ns", "lattice_delay_ns"],
+    "ac": ["code_ok", "dc_gain", "f3db_mhz", "dc_output_mv", "lattice_delay_dc_ns", "lattice_delay_ns",
+           "lattice_delay_error_ns"],
     "noise": ["code_ok", "input_uvrms"],
     "thd": ["code_ok", "thd_dbc"],
     "lattice_delay": ["dc_gain", "delay_dc_ns", "delay_ns", "delay_error_ns"],
@@ -166,6 +167,8 @@ def test_stand_in_lattice_delay_inside_the_stage(runs):
     residue_hz = parameters(PARAMETERS)["residue_mhz"] * 1e6
     assert measured["lattice_delay_dc_ns"] == pytest.approx(lattice_delay_ns(1e3, *lattice_values()), rel=1e-4)
     assert measured["lattice_delay_ns"] == pytest.approx(lattice_delay_ns(residue_hz, *lattice_values()), rel=1e-4)
+    target_ns = parameters(PARAMETERS)["delay_target_ns"]
+    assert measured["lattice_delay_error_ns"] == pytest.approx(measured["lattice_delay_ns"] - target_ns, abs=1e-9)
 
 
 def test_stand_in_cancels_the_input_at_code_8(runs):

@@ -50,27 +50,40 @@ proc ::warpipe::stage::stage_ports {units} {
 
 # The symmetric lattice's half circuit, the source through rs into the
 # input pin a, R_L from a to the output x, C_L from the other input (-a)
-# to x, and x loaded by R_in into a virtual ground. Returns v_x over the
+# to x, and x loaded by R_in into a virtual ground, ideal or, given the
+# filter's half circuit, that of its first op-amp. Returns v_x over the
 # source voltage.
-proc ::warpipe::stage::lattice_response {lattice f} {
+proc ::warpipe::stage::lattice_response {lattice f {circuit {}}} {
     dict with lattice {}
     set w [expr {2 * 3.141592653589793 * $f}]
     set gl [expr {1.0 / $rl}]
     set b [expr {$w * $cl}]
+    set load [list [expr {1.0 / $rin}] 0.0]
+    if {$circuit ne ""} {
+        set load [::warpipe::filter::cdiv {1.0 0.0} \
+            [::warpipe::filter::cadd [list $rin 0.0] [virtual_ground $circuit $f]]]
+    }
     # [a11 a12; a21 a22] [va; vx] = [1/rs; 0]
     set a11 [list [expr {1.0 / $rs + $gl}] $b]
     set a12 [list [expr {-$gl}] $b]
     set a21 [list $gl [expr {-$b}]]
-    set a22 [list [expr {-$gl - 1.0 / $rin}] [expr {-$b}]]
+    set a22 [::warpipe::filter::csub [list [expr {-$gl}] [expr {-$b}]] $load]
     set det [::warpipe::filter::csub [::warpipe::filter::cmul $a11 $a22] [::warpipe::filter::cmul $a12 $a21]]
     ::warpipe::filter::cdiv [::warpipe::filter::cmul [list [expr {-1.0 / $rs}] 0.0] $a21] $det
 }
 
+# impedance of the first op-amp's virtual ground, the input path taken out,
+# as the voltage of node x1 per unit of current into it
+proc ::warpipe::stage::virtual_ground {circuit f} {
+    dict set circuit rsource 1e30
+    lindex [::warpipe::filter::nodes $circuit $f 0.0 1.0] 0
+}
+
 # group delay in seconds from the phase at f (1 +/- 1e-4)
-proc ::warpipe::stage::group_delay {lattice f} {
+proc ::warpipe::stage::group_delay {lattice f {circuit {}}} {
     set step [expr {1e-4 * $f}]
-    set low [lattice_response $lattice [expr {$f - $step}]]
-    set high [lattice_response $lattice [expr {$f + $step}]]
+    set low [lattice_response $lattice [expr {$f - $step}] $circuit]
+    set high [lattice_response $lattice [expr {$f + $step}] $circuit]
     set turn [expr {atan2([lindex $high 1], [lindex $high 0]) - atan2([lindex $low 1], [lindex $low 0])}]
     set pi 3.141592653589793
     while {$turn > $pi} {
@@ -84,18 +97,18 @@ proc ::warpipe::stage::group_delay {lattice f} {
 
 # C_L for a group delay of tau at f, by bisection between a delay of zero
 # and ten times tau over R_L
-proc ::warpipe::stage::lattice_capacitor {lattice tau f} {
+proc ::warpipe::stage::lattice_capacitor {lattice tau f {circuit {}}} {
     variable plan
     set low 0.0
     set high [expr {10.0 * $tau / [dict get $lattice rl]}]
     dict set lattice cl $high
-    if {[group_delay $lattice $f] < $tau} {
+    if {[group_delay $lattice $f $circuit] < $tau} {
         fail lattice [format "no lattice capacitor gives %.3g ns at %.3g MHz" [expr {$tau * 1e9}] [expr {$f / 1e6}]]
     }
     for {set i 0} {$i < [dict get $plan delay_steps]} {incr i} {
         set middle [expr {($low + $high) / 2}]
         dict set lattice cl $middle
-        if {[group_delay $lattice $f] < $tau} {
+        if {[group_delay $lattice $f $circuit] < $tau} {
             set low $middle
         } else {
             set high $middle
@@ -216,16 +229,29 @@ proc ::warpipe::stage::switch_design {spec ru} {
     dict create sizes $sizes resistance $resistance nominal $nominal
 }
 
-# lattice sizes from the realised R_L and R_in and the source
-proc ::warpipe::stage::lattice_design {spec rl rin cu} {
+# A square MIM unit of the given capacitance on a 0.02 um grid, finer than
+# the filter's units, because the delay follows C_L.
+proc ::warpipe::stage::capacitor_unit {farads} {
+    set a [dict get $::warpipe::opamp::mim area]
+    set e [dict get $::warpipe::opamp::mim edge]
+    set side [expr {(-4 * $e + sqrt(16 * $e * $e + 4 * $a * $farads)) / (2 * $a)}]
+    set side [expr {0.02 * round($side / 0.02)}]
+    dict create w [format %.2f $side] l [format %.2f $side] mult 1
+}
+
+# Lattice sizes from the realised R_L and R_in and the source, for the
+# target delay at the residue frequency into the first op-amp's virtual
+# ground as the filter's model gives it, which lowers the delay there by
+# about 0.12 ns against an ideal one.
+proc ::warpipe::stage::lattice_design {spec rl rin circuit} {
     variable plan
     set period [expr {1e-6 / [dict get $spec f_clk_mhz]}]
     set tau [expr {$period / 2 + ([dict get $plan latch_dac_ns] + [dict get $plan preamplifier_lag_ns]) * 1e-9}]
     set f [expr {[dict get $plan residue_mhz] * 1e6}]
     set lattice [dict create rs [dict get $spec source_ohm] rl $rl rin $rin cl 0.0]
-    set cl [lattice_capacitor $lattice $tau $f]
+    set cl [lattice_capacitor $lattice $tau $f $circuit]
     set units [dict get $plan lattice_units]
-    set unit [::warpipe::opamp::capacitor [expr {$cl / $units}]]
+    set unit [capacitor_unit [expr {$cl / $units}]]
     dict set lattice cl [expr {$units * [::warpipe::opamp::capacitance $unit]}]
     set gain [lindex [lattice_response $lattice 0.0] 0]
     dict create tau $tau frequency $f unit $unit units $units target_cl $cl lattice $lattice \
@@ -234,7 +260,9 @@ proc ::warpipe::stage::lattice_design {spec rl rin cu} {
             c_l_pf [expr {[dict get $lattice cl] * 1e12}] \
             dc_gain $gain \
             delay_dc_ns [expr {[group_delay $lattice 1e3] * 1e9}] \
-            delay_ns [expr {[group_delay $lattice $f] * 1e9}]]
+            delay_ns [expr {[group_delay $lattice $f] * 1e9}] \
+            stage_delay_dc_ns [expr {[group_delay $lattice 1e3 $circuit] * 1e9}] \
+            stage_delay_ns [expr {[group_delay $lattice $f $circuit] * 1e9}]]
 }
 
 # the stage's response as the filter's times the lattice's against its DC
@@ -342,8 +370,8 @@ proc ::warpipe::stage::design {spec filter filter_predictions switch} {
     set rl [expr {$unit_ohm * [::warpipe::filter::composed [dict get $strip compositions rl segments]]}]
     set rin [expr {$unit_ohm * [::warpipe::filter::composed [dict get $strip compositions rin segments]]}]
     set ru [expr {$unit_ohm * [::warpipe::filter::composed [dict get $strip compositions ru segments]]}]
-    set lattice [lattice_design $spec $rl $rin [dict get $filter unit]]
     set circuit [dict get $filter circuit]
+    set lattice [lattice_design $spec $rl $rin $circuit]
     set r_u [dict get $filter ru_target]
     set predictions [dict create lattice [dict get $lattice predictions] \
         dac [dict create \
@@ -363,7 +391,8 @@ proc ::warpipe::stage::design {spec filter filter_predictions switch} {
 
 proc ::warpipe::stage::print_predictions {predictions} {
     variable plan
-    set units {target_ns ns c_l_pf pF dc_gain V/V delay_dc_ns ns delay_ns ns r_u_kohm kohm
+    set units {target_ns ns c_l_pf pF dc_gain V/V delay_dc_ns ns delay_ns ns stage_delay_dc_ns ns
+        stage_delay_ns ns r_u_kohm kohm
         strips_kohm kohm switch_tt_ohm ohm nfet_ss_hot_pct % nfet_ss_cold_pct % pfet_ss_hot_pct %
         pfet_ss_cold_pct % f3db_mhz MHz noise_uvrms uVrms}
     puts [format "delay_lattice predictions at tt, 27 C (t_d and preamplifier lag provisional, %.2f ns):" \

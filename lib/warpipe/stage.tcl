@@ -378,6 +378,8 @@ proc ::warpipe::stage::design {spec filter filter_predictions switch} {
             r_u_kohm [expr {$r_u / 1e3}] \
             strips_kohm [expr {$ru / 1e3}] \
             switch_tt_ohm [dict get $switch nominal] \
+            nfet_tt_pct [expr {100 * [dict get $switch resistance nfet tt] / $r_u}] \
+            pfet_tt_pct [expr {100 * [dict get $switch resistance pfet tt] / $r_u}] \
             nfet_ss_hot_pct [expr {100 * [dict get $switch resistance nfet ss_hot] / $r_u}] \
             nfet_ss_cold_pct [expr {100 * [dict get $switch resistance nfet ss_cold] / $r_u}] \
             pfet_ss_hot_pct [expr {100 * [dict get $switch resistance pfet ss_hot] / $r_u}] \
@@ -393,7 +395,7 @@ proc ::warpipe::stage::print_predictions {predictions} {
     variable plan
     set units {target_ns ns c_l_pf pF dc_gain V/V delay_dc_ns ns delay_ns ns stage_delay_dc_ns ns
         stage_delay_ns ns r_u_kohm kohm
-        strips_kohm kohm switch_tt_ohm ohm nfet_ss_hot_pct % nfet_ss_cold_pct % pfet_ss_hot_pct %
+        strips_kohm kohm switch_tt_ohm ohm nfet_tt_pct % pfet_tt_pct % nfet_ss_hot_pct % nfet_ss_cold_pct % pfet_ss_hot_pct %
         pfet_ss_cold_pct % f3db_mhz MHz noise_uvrms uVrms}
     puts [format "delay_lattice predictions at tt, 27 C (t_d and preamplifier lag provisional, %.2f ns):" \
         [expr {[dict get $plan latch_dac_ns] + [dict get $plan preamplifier_lag_ns]}]]

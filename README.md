@@ -2,7 +2,7 @@
 
 Warpipe is a sizing tool in Tcl 8.6. It reads a converter specification and writes sized xschem schematics and Magic layout scripts for the continuous-time first stage of a pipeline ADC on SKY130: a 4-bit flash sub-ADC, a 16-level unary DAC, an RC-lattice delay and an active-RC residue filter with a gain of 8, for an 80 MHz clock, a 10 MHz band and 1 Vppd full scale. Every block it builds is laid out, checked in DRC and LVS, extracted and simulated again over corners and mismatch by the sign-off command.
 
-The blocks built so far are the residue filter (cell `residue_filter`), a fully differential Tow-Thomas biquad with a gain of 8 from the source, its two-stage Miller op-amp (cell `opamp`) and the bias cell that mirrors the stage's one bias current into each op-amp (cell `bias`). The sizing derives the op-amp's load and unity-gain requirement from the filter, so a specification with another band or gain gives another filter and another op-amp. The other cells of the stage are not built yet; signoff/pending lists them.
+The blocks built so far are the stage without its flash (cell `stage1`): the RC lattice (cell `delay_lattice`), the residue filter (cell `residue_filter`), a fully differential Tow-Thomas biquad with a gain of 8 from the source, its two-stage Miller op-amp (cell `opamp`), the bias cell that mirrors the stage's one bias current into each op-amp (cell `bias`), and the 16-level unary DAC (cell `dac`) of thirty unit switches (cell `dac_switch`) and unit resistors. Until the flash exists, the DAC unit drives are ports of the stage. The sizing derives the op-amp's load and unity-gain requirement from the filter, so a specification with another band or gain gives another filter and another op-amp. The cells not built yet stand in signoff/pending.
 
 ## Use
 
@@ -14,10 +14,10 @@ The blocks built so far are the residue filter (cell `residue_filter`), a fully 
 | step | command | writes |
 |---|---|---|
 | gm/ID tables | `bin/warpipe tables` | build/tables/nfet_01v8.csv, pfet_01v8.csv |
-| sizing | `bin/warpipe size spec/stage1.spec` | build/size/stage1.tcl, build/size/predictions.json, build/size/benches.spice (bench parameters), printed predictions and resistor compositions |
-| schematic | `bin/warpipe schematic` | build/xschem/CELL.sch and CELL.sym for each cell of the size file (opamp, bias, residue_filter) |
+| sizing | `bin/warpipe size spec/stage1.spec` | build/size/stage1.tcl, build/size/predictions.json, build/size/benches.spice (bench parameters), build/size/switch/ (the DAC switch probes), printed predictions and resistor compositions |
+| schematic | `bin/warpipe schematic` | build/xschem/CELL.sch and CELL.sym for each cell of the size file (opamp, bias, residue_filter, delay_lattice, dac_switch, dac, stage1) |
 | netlist | `tclsh scripts/netlist.tcl` | build/netlist/CELL.spice for each cell, with the cells it instances |
-| layout | `bin/warpipe layout` | build/layout/CELL.tcl for each cell with a placement (opamp, bias, residue_filter) |
+| layout | `bin/warpipe layout` | build/layout/CELL.tcl for each cell with a placement |
 | GDS | Magic runs build/layout/CELL.tcl | build/gds/CELL.gds |
 
 The drawing procedures of the layout generator are in lib/warpipe/magic.tcl, and the placement of each cell (its block rows, centre blocks, common-centroid arrays, twins, quiet nets and rails, or for an assembly such as the residue filter its subcells, resistor line and capacitor arrays) is in lib/warpipe/CELL_layout.tcl, which lib/warpipe/warpipe.tcl loads. The residue filter's GDS is built after the op-amp's and the bias cell's, which it places as subcells. `bin/warpipe layout` writes build/layout/CELL.tcl for every cell of the size file that has such a placement, so a cell is laid out by adding its placement file.
@@ -48,6 +48,7 @@ The SKY130 kit is read from $PDK_ROOT/sky130A. `.ci/run` installs the Python pac
 
 | document | contents |
 |---|---|
+| doc/stage1.rst | the stage: lattice, DAC, benches, figures and faults |
 | doc/residue_filter.rst | the residue filter: circuit, sizing, unit strips, layout, benches, figures and faults |
 | doc/opamp.rst | the op-amp cell: circuit, sizing, layout, benches and signed-off figures |
 | doc/bias.rst | the bias cell: circuit, sizing, layout, bench and figures |

@@ -4,8 +4,8 @@ stage residue response from the source with the DAC held at code 8 and the input
 vsupply vdd 0 {vdd}
 vground vss 0 0
 vcommon vcm 0 {vcm}
-vreferencep vrefp 0 {vrefp}
-vreferencen vrefn 0 {vrefn}
+vreferencep vrefp 0 dc {vrefp} ac 0
+vreferencen vrefn 0 dc {vrefn} ac 0 180
 ibias vdd ibias 20u
 
 * DAC drives at code 8
@@ -77,6 +77,19 @@ let high = residue_hz * 1.01
 ac lin 3 $&low $&high
 let lattice = v(xdut.latp) - v(xdut.latn)
 wrdata delay.txt lattice
+let output = v(outp) - v(outn)
+wrdata input_delay.txt output
+
+* The references move in opposite directions, which at code 8 moves one
+* DAC unit on each side, so the output follows the DAC path alone.
+alter vsource acmag = 0
+alter vreferencep acmag = 1
+alter vreferencen acmag = 1
+let low = residue_hz * 0.99
+let high = residue_hz * 1.01
+ac lin 3 $&low $&high
+let output = v(outp) - v(outn)
+wrdata unit_delay.txt output
 .endc
 
 .end

@@ -18,17 +18,11 @@ rinputp outp vcm {input_ohm} tc1={strip_tc1} tc2={strip_tc2}
 rinputn outn vcm {input_ohm} tc1={strip_tc1} tc2={strip_tc2}
 
 .csparam residue_hz = {residue_mhz * 1e6}
-.csparam delay_target = {delay_target_ns}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* delay target for the post, written at the operating point
-op
-let target_ns = delay_target
-wrdata delay_target.txt target_ns
 
 * three points 1 % either side of 1 kHz and of the residue frequency
 ac lin 3 990 1010

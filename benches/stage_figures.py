@@ -51,8 +51,8 @@ def stage_point(folder):
     return None if faults else point
 
 
-def read_delay_sweep(path):
-    frequency, (response,) = read_response(path, ["lattice"])
+def read_delay_sweep(path, column="lattice"):
+    frequency, (response,) = read_response(path, [column])
     check_whole(path)
     if len(frequency) != 3:
         raise FigureError(f"{path}: {len(frequency)} frequencies, expected a sweep of three")
@@ -61,7 +61,7 @@ def read_delay_sweep(path):
     return frequency, response
 
 
-def group_delay_ns(path, centre=None):
+def group_delay_ns(path, centre=None, column="lattice"):
     """Group delay -d(phase)/d(omega) in ns at the middle of a three-point linear sweep.
 
     The deck sweeps the response H at f (1 - h), f and f (1 + h), with h at most 5 %. The
@@ -70,9 +70,9 @@ def group_delay_ns(path, centre=None):
     because each half of the sweep must turn the phase by less than a quarter turn. The error
     of the central difference is of order h^2. For a first-order all-pass it stays below h^2
     of the delay at every frequency, 1e-4 for the decks' h of 1 %. Where centre is given, the
-    middle frequency must be centre.
+    middle frequency must be centre. column names the response in the file.
     """
-    frequency, response = read_delay_sweep(path)
+    frequency, response = read_delay_sweep(path, column)
     low, middle, high = frequency
     if centre is not None and abs(middle / centre - 1.0) > TOLERANCE:
         raise FigureError(f"{path}: the sweep is centred on {middle:g} Hz, expected {centre:g} Hz")
@@ -100,15 +100,18 @@ def ac_figures(folder):
         return [("code_ok", 0)]
     response = low_pass_figures(folder / "ac.txt")
     target_ns = operating_point(folder / "delay_target.txt", ["target_ns"])["target_ns"]
-    delay_ns = group_delay_ns(folder / "delay.txt")
+    input_ns = group_delay_ns(folder / "input_delay.txt", column="output")
+    unit_ns = group_delay_ns(folder / "unit_delay.txt", column="output")
     return [
         ("code_ok", 1),
         ("dc_gain", response["dc_gain"]),
         ("f3db_mhz", response["f3db_mhz"]),
         ("dc_output_mv", point["output"] * 1e3),
         ("lattice_delay_dc_ns", group_delay_ns(folder / "delay_dc.txt", DC_FREQUENCY)),
-        ("lattice_delay_ns", delay_ns),
-        ("lattice_delay_error_ns", delay_ns - target_ns),
+        ("lattice_delay_ns", group_delay_ns(folder / "delay.txt")),
+        ("input_delay_ns", input_ns),
+        ("unit_delay_ns", unit_ns),
+        ("delay_error_ns", input_ns - unit_ns - target_ns),
     ]
 
 
@@ -127,13 +130,10 @@ def thd_figures(folder):
 def lattice_figures(folder):
     """DC gain as the differential voltage across the R_in loads over the source, and the group delays in ns."""
     folder = Path(folder)
-    target_ns = operating_point(folder / "delay_target.txt", ["target_ns"])["target_ns"]
-    delay_ns = group_delay_ns(folder / "delay.txt")
     return [
         ("dc_gain", signed_gain(folder / "delay_dc.txt")),
         ("delay_dc_ns", group_delay_ns(folder / "delay_dc.txt", DC_FREQUENCY)),
-        ("delay_ns", delay_ns),
-        ("delay_error_ns", delay_ns - target_ns),
+        ("delay_ns", group_delay_ns(folder / "delay.txt")),
     ]
 
 

@@ -53,20 +53,105 @@ test stage-1.4 {the 50 ohm source adds delay, so a lattice of the same C_L is sl
     expr {[::warpipe::stage::group_delay $driven 2.3e6] > [::warpipe::stage::group_delay $bare 2.3e6]}
 } -result 1
 
-test stage-1.5 {the capacitor found gives the target delay at the frequency asked} -body {
-    set lattice [dict create rs 50.0 rl 500.0 rin 4000.0 cl 0.0]
-    set cl [::warpipe::stage::lattice_capacitor $lattice 7.35e-9 2.3e6]
-    dict set lattice cl $cl
-    near [::warpipe::stage::group_delay $lattice 2.3e6] 7.35e-9 1e-6
+proc path_of {cl} {
+    dict create rs 50.0 rl 500.0 rin 4000.0 cl $cl \
+        strip {unit_ohm 5000.0 unit_f 3.4e-15} \
+        rl_segments {{2 20}} rin_segments {{4 5}} ru_segments {{29 1}} switch_ohm 230.0
+}
+
+test stage-1.5 {the lead found gives the target at the frequency asked} -body {
+    set path [path_of 0.0]
+    set cl [::warpipe::stage::lattice_capacitor $path 7.35e-9 2.3e6]
+    dict set path cl $cl
+    near [::warpipe::stage::path_lead $path 2.3e6] 7.35e-9 1e-6
 } -result 1
 
-test stage-1.6 {a delay that no capacitor reaches is refused} -body {
+test stage-1.6 {a lead that no capacitor reaches is refused} -body {
     # beyond 1 / (2 pi f) of phase the lattice cannot turn, so a delay far
     # above that at 100 MHz is out of reach
-    set lattice [dict create rs 50.0 rl 500.0 rin 4000.0 cl 0.0]
-    catch {::warpipe::stage::lattice_capacitor $lattice 1e-6 100e6} message options
+    catch {::warpipe::stage::lattice_capacitor [path_of 0.0] 1e-6 100e6} message options
     list [dict get $options -errorcode] [string match "*no lattice capacitor gives*" $message]
 } -result {{WARPIPE SIZE lattice} 1}
+
+# strip chains
+test stage-1.7 {a chain of 29 strips delays its current by C R (N^2 - 1) / 6 at low frequency, by hand} -body {
+    # each inner node holds C, with i strips on one side and N - i on the
+    # other, so the Elmore sum over i of C i (N - i) R / N is C R (N^2 - 1) / 6
+    set strip {unit_ohm 5000.0 unit_f 3.4e-15}
+    set response [list apply {{strip f} {
+        lindex [::warpipe::stage::chain $strip {{29 1}} $f] 1
+    }} $strip]
+    set delay [expr {-[::warpipe::stage::delay_of $response 1e3]}]
+    near $delay [expr {3.4e-15 * 5000 * (29 * 29 - 1) / 6}] 1e-6
+} -result 1
+
+test stage-1.8 {strips in parallel keep the delay of one strip's R C, by hand} -body {
+    set strip {unit_ohm 5000.0 unit_f 3.4e-15}
+    set response [list apply {{strip f} {
+        lindex [::warpipe::stage::chain $strip {{3 20}} $f] 1
+    }} $strip]
+    list [near [lindex [::warpipe::stage::chain $strip {{3 20}} 0.0] 1 0] 750.0 1e-12] \
+        [near [expr {-[::warpipe::stage::delay_of $response 1e3]}] [expr {3.4e-15 * 5000 * 8 / 6}] 1e-6]
+} -result {1 1}
+
+test stage-1.9 {the switch in front of two strips adds its own share of the delay, by hand} -body {
+    # Elmore over the nodes: C/2 at the input with R_s against 2R, C in the
+    # middle with R_s + R against R, over R_s + 2R
+    set path [path_of 0.0]
+    dict set path ru_segments {{2 1}}
+    set rs 230.0
+    set r 5000.0
+    set c 3.4e-15
+    set hand [expr {($c / 2 * $rs * 2 * $r + $c * ($rs + $r) * $r) / ($rs + 2 * $r)}]
+    near [::warpipe::stage::delay_of [list ::warpipe::stage::unit_current $path] 1e3] $hand 1e-5
+} -result 1
+
+test stage-1.10 {without strip capacitance the input current is the lattice output over R_in} -body {
+    set path [dict create rs 50.0 rl 500.0 rin 4000.0 cl 6.5e-12 \
+        strip {unit_ohm 500.0 unit_f 0.0} rl_segments {{1 1}} rin_segments {{8 1}}]
+    set lattice [dict create rs 50.0 rl 500.0 rin 4000.0 cl 6.5e-12]
+    set current [::warpipe::stage::input_current $path 2.3e6]
+    set voltage [::warpipe::stage::lattice_response $lattice 2.3e6]
+    list [near [lindex $current 0] [expr {[lindex $voltage 0] / 4000}] 1e-9] \
+        [near [lindex $current 1] [expr {[lindex $voltage 1] / 4000}] 1e-9]
+} -result {1 1}
+
+test stage-1.11 {a strip of the kit holds 0.106 fF per square micron over its body and heads, by hand} -body {
+    # 1.06e-4 F/m^2 over 1.41 um by 20.59 um plus 2.08 um of heads
+    near [::warpipe::stage::strip_capacitance {kit sky130A} {w 1.41 l 20.59}] \
+        [expr {1.06e-4 * 1.41e-6 * 22.67e-6}] 1e-9
+} -result 1
+
+test stage-1.12 {a kit without its capacitor models is refused with the file named} -setup {
+    set kept $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [makeDirectory nokit]
+} -body {
+    catch {::warpipe::stage::strip_capacitance {kit sky130A} {w 1.41 l 20.59}} message options
+    list [dict get $options -errorcode] [string match "*no model file*models_capacitors.spice" $message]
+} -cleanup {
+    set ::env(PDK_ROOT) $kept
+    removeDirectory nokit
+} -result {{WARPIPE SIZE strip} 1}
+
+test stage-1.13 {a garbled capacitor model is refused} -setup {
+    set kept $::env(PDK_ROOT)
+    set root [makeDirectory garbled]
+    set folder [file join $root sky130A libs.tech combined continuous]
+    file mkdir $folder
+    foreach name {models_capacitors.spice models_resistors.spice} {
+        file copy [file join $kept sky130A libs.tech combined continuous $name] $folder
+    }
+    set path [file join $folder models_capacitors.spice]
+    set text [::warpipe::files::read $path]
+    ::warpipe::files::write_all [list $path [string map {"crpf_precision = 1.06e-04" "crpf_precision = x"} $text]]
+    set ::env(PDK_ROOT) $root
+} -body {
+    catch {::warpipe::stage::strip_capacitance {kit sky130A} {w 1.41 l 20.59}} message options
+    list [dict get $options -errorcode] [string match "*gives no number for the strip's area capacitance" $message]
+} -cleanup {
+    set ::env(PDK_ROOT) $kept
+    removeDirectory garbled
+} -result {{WARPIPE SIZE strip} 1}
 
 # DAC switch
 test stage-2.1 {the switch is sized from the worse slow corner, ss_hot the worse} -setup {

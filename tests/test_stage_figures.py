@@ -28,17 +28,18 @@ STAGE_BENCHES = ["ac", "noise", "thd"]
 BENCHES = STAGE_BENCHES + ["lattice_delay"]
 INCLUDES = {bench: (FILTER, LATTICE, STAND_IN) for bench in STAGE_BENCHES} | {"lattice_delay": (LATTICE,)}
 FILES = {
-    "ac": ["operating_point.txt", "delay_target.txt", "ac.txt", "delay_dc.txt", "delay.txt"],
+    "ac": ["operating_point.txt", "delay_target.txt", "ac.txt", "delay_dc.txt", "delay.txt", "input_delay.txt",
+           "unit_delay.txt"],
     "noise": ["operating_point.txt", "noise.txt"],
     "thd": ["operating_point.txt", "thd.txt"],
-    "lattice_delay": ["delay_target.txt", "delay_dc.txt", "delay.txt"],
+    "lattice_delay": ["delay_dc.txt", "delay.txt"],
 }
 FIGURES = {
     "ac": ["code_ok", "dc_gain", "f3db_mhz", "dc_output_mv", "lattice_delay_dc_ns", "lattice_delay_ns",
-           "lattice_delay_error_ns"],
+           "input_delay_ns", "unit_delay_ns", "delay_error_ns"],
     "noise": ["code_ok", "input_uvrms"],
     "thd": ["code_ok", "thd_dbc"],
-    "lattice_delay": ["dc_gain", "delay_dc_ns", "delay_ns", "delay_error_ns"],
+    "lattice_delay": ["dc_gain", "delay_dc_ns", "delay_ns"],
 }
 CODE_8 = "high " * 8 + "low " * 7 + "low " * 8 + "high " * 7
 
@@ -168,7 +169,11 @@ def test_stand_in_lattice_delay_inside_the_stage(runs):
     assert measured["lattice_delay_dc_ns"] == pytest.approx(lattice_delay_ns(1e3, *lattice_values()), rel=1e-4)
     assert measured["lattice_delay_ns"] == pytest.approx(lattice_delay_ns(residue_hz, *lattice_values()), rel=1e-4)
     target_ns = parameters(PARAMETERS)["delay_target_ns"]
-    assert measured["lattice_delay_error_ns"] == pytest.approx(measured["lattice_delay_ns"] - target_ns, abs=1e-9)
+    lead_ns = measured["input_delay_ns"] - measured["unit_delay_ns"]
+    assert measured["delay_error_ns"] == pytest.approx(lead_ns - target_ns, abs=1e-9)
+    # the stand-in's R_in and R_u are plain resistors, so the filter's delay
+    # cancels and the lead is the lattice's own delay into R_in
+    assert lead_ns == pytest.approx(lattice_delay_ns(residue_hz, *lattice_values()), rel=1e-3)
 
 
 def test_stand_in_cancels_the_input_at_code_8(runs):
@@ -195,7 +200,6 @@ def test_lattice_gain_and_delay_match_the_hand_formula(runs):
     assert measured["delay_dc_ns"] == pytest.approx(lattice_delay_ns(1e3, *lattice_values()), rel=1e-4)
     hand = lattice_delay_ns(values["residue_mhz"] * 1e6, *lattice_values())
     assert measured["delay_ns"] == pytest.approx(hand, rel=1e-4)
-    assert measured["delay_error_ns"] == pytest.approx(measured["delay_ns"] - values["delay_target_ns"], abs=1e-9)
 
 
 def test_lattice_without_a_source_resistance_has_the_delay_of_the_architecture(tmp_path):

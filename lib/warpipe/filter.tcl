@@ -67,11 +67,6 @@ proc ::warpipe::filter::cabs {a} {
 # x2 and as voltages in series with each op-amp input. The result is the
 # output voltage.
 proc ::warpipe::filter::solve {circuit f {source 1.0} {i1 0.0} {i2 0.0} {e1 0.0} {e2 0.0}} {
-    lindex [nodes $circuit $f $source $i1 $i2 $e1 $e2] 2
-}
-
-# the virtual ground x1, node x2 and the output of the half circuit
-proc ::warpipe::filter::nodes {circuit f {source 1.0} {i1 0.0} {i2 0.0} {e1 0.0} {e2 0.0}} {
     dict with circuit {}
     set s [list 0.0 [expr {2 * 3.141592653589793 * $f}]]
     set a [cdiv [list $a0 0.0] [list 1.0 [expr {[lindex $s 1] * $a0 / $wt}]]]
@@ -90,9 +85,8 @@ proc ::warpipe::filter::nodes {circuit f {source 1.0} {i1 0.0} {i2 0.0} {e1 0.0}
         [cdiv $ae2 [list $rfb 0.0]]] [cmul $ae1 $g1]]
     set b2 [csub [csub [list [expr {-$i2}] 0.0] [cdiv $ae1 [list $r2 0.0]]] [cmul $ae2 $sc2]]
     set det [csub [cmul $m11 $m22] [cmul $m12 $m21]]
-    set vx1 [cdiv [csub [cmul $m22 $b1] [cmul $m12 $b2]] $det]
     set vx2 [cdiv [csub [cmul $m11 $b2] [cmul $m21 $b1]] $det]
-    list $vx1 $vx2 [csub $ae2 [cmul $a $vx2]]
+    csub $ae2 [cmul $a $vx2]
 }
 
 # DC gain, f0 where the phase has turned by 90 degrees, Q as the magnitude

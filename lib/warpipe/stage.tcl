@@ -50,40 +50,91 @@ proc ::warpipe::stage::stage_ports {units} {
 
 # The symmetric lattice's half circuit, the source through rs into the
 # input pin a, R_L from a to the output x, C_L from the other input (-a)
-# to x, and x loaded by R_in into a virtual ground, ideal or, given the
-# filter's half circuit, that of its first op-amp. Returns v_x over the
-# source voltage.
-proc ::warpipe::stage::lattice_response {lattice f {circuit {}}} {
+# to x, and x loaded by R_in into an ideal virtual ground, all lumped.
+# Returns v_x over the source voltage.
+proc ::warpipe::stage::lattice_response {lattice f} {
     dict with lattice {}
     set w [expr {2 * 3.141592653589793 * $f}]
     set gl [expr {1.0 / $rl}]
     set b [expr {$w * $cl}]
-    set load [list [expr {1.0 / $rin}] 0.0]
-    if {$circuit ne ""} {
-        set load [::warpipe::filter::cdiv {1.0 0.0} \
-            [::warpipe::filter::cadd [list $rin 0.0] [virtual_ground $circuit $f]]]
-    }
     # [a11 a12; a21 a22] [va; vx] = [1/rs; 0]
     set a11 [list [expr {1.0 / $rs + $gl}] $b]
     set a12 [list [expr {-$gl}] $b]
     set a21 [list $gl [expr {-$b}]]
-    set a22 [::warpipe::filter::csub [list [expr {-$gl}] [expr {-$b}]] $load]
-    set det [::warpipe::filter::csub [::warpipe::filter::cmul $a11 $a22] [::warpipe::filter::cmul $a12 $a21]]
-    ::warpipe::filter::cdiv [::warpipe::filter::cmul [list [expr {-1.0 / $rs}] 0.0] $a21] $det
+    set a22 [list [expr {-$gl - 1.0 / $rin}] [expr {-$b}]]
+    set det [csub [cmul $a11 $a22] [cmul $a12 $a21]]
+    cdiv [cmul [list [expr {-1.0 / $rs}] 0.0] $a21] $det
 }
 
-# impedance of the first op-amp's virtual ground, the input path taken out,
-# as the voltage of node x1 per unit of current into it
-proc ::warpipe::stage::virtual_ground {circuit f} {
-    dict set circuit rsource 1e30
-    lindex [::warpipe::filter::nodes $circuit $f 0.0 1.0] 0
+foreach name {cadd csub cmul cdiv cabs} {
+    interp alias {} ::warpipe::stage::$name {} ::warpipe::filter::$name
+}
+unset name
+
+# ABCD matrix of a composed resistor of unit strips at f, each strip as the
+# kit models it, its resistance between halves of its substrate capacitance
+proc ::warpipe::stage::chain {strip segments f} {
+    set w [expr {2 * 3.141592653589793 * $f}]
+    set r [dict get $strip unit_ohm]
+    set c [dict get $strip unit_f]
+    set matrix {{1.0 0.0} {0.0 0.0} {0.0 0.0} {1.0 0.0}}
+    foreach segment $segments {
+        lassign $segment n k
+        set half [list 0.0 [expr {$w * $k * $c / 2}]]
+        set series [list [expr {$r / $k}] 0.0]
+        for {set i 0} {$i < $n} {incr i} {
+            foreach step [list [list shunt $half] [list series $series] [list shunt $half]] {
+                lassign $step kind value
+                lassign $matrix a b cc d
+                if {$kind eq "series"} {
+                    set matrix [list $a [cadd [cmul $a $value] $b] $cc [cadd [cmul $cc $value] $d]]
+                } else {
+                    set matrix [list [cadd $a [cmul $b $value]] $b [cadd $cc [cmul $d $value]] $d]
+                }
+            }
+        }
+    }
+    return $matrix
 }
 
-# group delay in seconds from the phase at f (1 +/- 1e-4)
-proc ::warpipe::stage::group_delay {lattice f {circuit {}}} {
+# Current into an ideal virtual ground per volt of the source, through the
+# lattice and the R_in strips. Half circuit as lattice_response, with R_L
+# and R_in as strip chains in Y parameters and C_L lumped.
+proc ::warpipe::stage::input_current {path f} {
+    dict with path {}
+    set w [expr {2 * 3.141592653589793 * $f}]
+    lassign [chain $strip $rl_segments $f] a b cc d
+    set y11 [cdiv $d $b]
+    set y12 [cdiv {-1.0 0.0} $b]
+    set y22 [cdiv $a $b]
+    lassign [chain $strip $rin_segments $f] ia ib ic id
+    set load [cdiv $id $ib]
+    set sc [list 0.0 [expr {$w * $cl}]]
+    # node a: (vs - va) / rs = y11 va + y12 vx + sC (va + vx)
+    # node x: -(y12 va + y22 vx) - sC (va + vx) - load vx = 0
+    set a11 [cadd [cadd [list [expr {1.0 / $rs}] 0.0] $y11] $sc]
+    set a12 [cadd $y12 $sc]
+    set a21 [cadd $y12 $sc]
+    set a22 [cadd [cadd $y22 $sc] $load]
+    set det [csub [cmul $a11 $a22] [cmul $a12 $a21]]
+    set vx [cdiv [cmul [list [expr {-1.0 / $rs}] 0.0] $a21] $det]
+    cdiv $vx $ib
+}
+
+# current of one DAC unit into an ideal virtual ground per volt of its
+# reference, through the switch's resistance and the R_u strips
+proc ::warpipe::stage::unit_current {path f} {
+    dict with path {}
+    lassign [chain $strip $ru_segments $f] a b cc d
+    cdiv {1.0 0.0} [cadd $b [cmul [list $switch_ohm 0.0] $d]]
+}
+
+# group delay in seconds at f (1 +/- 1e-4) of a response given as a command
+# prefix that takes the frequency
+proc ::warpipe::stage::delay_of {response f} {
     set step [expr {1e-4 * $f}]
-    set low [lattice_response $lattice [expr {$f - $step}] $circuit]
-    set high [lattice_response $lattice [expr {$f + $step}] $circuit]
+    set low [{*}$response [expr {$f - $step}]]
+    set high [{*}$response [expr {$f + $step}]]
     set turn [expr {atan2([lindex $high 1], [lindex $high 0]) - atan2([lindex $low 1], [lindex $low 0])}]
     set pi 3.141592653589793
     while {$turn > $pi} {
@@ -95,20 +146,32 @@ proc ::warpipe::stage::group_delay {lattice f {circuit {}}} {
     expr {-$turn / (2 * $pi * 2 * $step)}
 }
 
-# C_L for a group delay of tau at f, by bisection between a delay of zero
-# and ten times tau over R_L
-proc ::warpipe::stage::lattice_capacitor {lattice tau f {circuit {}}} {
+proc ::warpipe::stage::group_delay {lattice f} {
+    delay_of [list ::warpipe::stage::lattice_response $lattice] $f
+}
+
+# The lead of the input path over one DAC unit at f: the delay from the
+# source to the current into the virtual ground less that from a reference
+# through the switch and R_u.
+proc ::warpipe::stage::path_lead {path f} {
+    expr {[delay_of [list ::warpipe::stage::input_current $path] $f]
+        - [delay_of [list ::warpipe::stage::unit_current $path] $f]}
+}
+
+# C_L for a lead of tau at f, by bisection between no capacitance and ten
+# times tau over R_L
+proc ::warpipe::stage::lattice_capacitor {path tau f} {
     variable plan
     set low 0.0
-    set high [expr {10.0 * $tau / [dict get $lattice rl]}]
-    dict set lattice cl $high
-    if {[group_delay $lattice $f $circuit] < $tau} {
+    set high [expr {10.0 * $tau / [dict get $path rl]}]
+    dict set path cl $high
+    if {[path_lead $path $f] < $tau} {
         fail lattice [format "no lattice capacitor gives %.3g ns at %.3g MHz" [expr {$tau * 1e9}] [expr {$f / 1e6}]]
     }
     for {set i 0} {$i < [dict get $plan delay_steps]} {incr i} {
         set middle [expr {($low + $high) / 2}]
-        dict set lattice cl $middle
-        if {[group_delay $lattice $f $circuit] < $tau} {
+        dict set path cl $middle
+        if {[path_lead $path $f] < $tau} {
             set low $middle
         } else {
             set high $middle
@@ -239,30 +302,33 @@ proc ::warpipe::stage::capacitor_unit {farads} {
     dict create w [format %.2f $side] l [format %.2f $side] mult 1
 }
 
-# Lattice sizes from the realised R_L and R_in and the source, for the
-# target delay at the residue frequency into the first op-amp's virtual
-# ground as the filter's model gives it, which lowers the delay there by
-# about 0.12 ns against an ideal one.
-proc ::warpipe::stage::lattice_design {spec rl rin circuit} {
+# Lattice sizes for the delay that the DAC path adds to one unit's own:
+# the current of the input path into the virtual ground must lag the
+# source by T/2 + t_d + the preamplifier lag more than a unit's current
+# lags its reference at the residue frequency. The R_u strips' substrate
+# capacitance delays a unit by some 2.4 ns, so the lattice makes up that
+# too.
+proc ::warpipe::stage::lattice_design {spec path} {
     variable plan
     set period [expr {1e-6 / [dict get $spec f_clk_mhz]}]
     set tau [expr {$period / 2 + ([dict get $plan latch_dac_ns] + [dict get $plan preamplifier_lag_ns]) * 1e-9}]
     set f [expr {[dict get $plan residue_mhz] * 1e6}]
-    set lattice [dict create rs [dict get $spec source_ohm] rl $rl rin $rin cl 0.0]
-    set cl [lattice_capacitor $lattice $tau $f $circuit]
+    set cl [lattice_capacitor $path $tau $f]
     set units [dict get $plan lattice_units]
     set unit [capacitor_unit [expr {$cl / $units}]]
-    dict set lattice cl [expr {$units * [::warpipe::opamp::capacitance $unit]}]
-    set gain [lindex [lattice_response $lattice 0.0] 0]
-    dict create tau $tau frequency $f unit $unit units $units target_cl $cl lattice $lattice \
+    dict set path cl [expr {$units * [::warpipe::opamp::capacitance $unit]}]
+    set lattice [dict create rs [dict get $path rs] rl [dict get $path rl] rin [dict get $path rin] \
+        cl [dict get $path cl]]
+    dict create tau $tau frequency $f unit $unit units $units lattice $lattice path $path \
         predictions [dict create \
             target_ns [expr {$tau * 1e9}] \
             c_l_pf [expr {[dict get $lattice cl] * 1e12}] \
-            dc_gain $gain \
+            dc_gain [lindex [lattice_response $lattice 0.0] 0] \
             delay_dc_ns [expr {[group_delay $lattice 1e3] * 1e9}] \
             delay_ns [expr {[group_delay $lattice $f] * 1e9}] \
-            stage_delay_dc_ns [expr {[group_delay $lattice 1e3 $circuit] * 1e9}] \
-            stage_delay_ns [expr {[group_delay $lattice $f $circuit] * 1e9}]]
+            input_delay_ns [expr {[delay_of [list ::warpipe::stage::input_current $path] $f] * 1e9}] \
+            unit_delay_ns [expr {[delay_of [list ::warpipe::stage::unit_current $path] $f] * 1e9}] \
+            lead_ns [expr {[path_lead $path $f] * 1e9}]]
 }
 
 # the stage's response as the filter's times the lattice's against its DC
@@ -363,6 +429,31 @@ proc ::warpipe::stage::stage_devices {units} {
             pins [concat {vdd vdd vss vss vrefp vrefp vrefn vrefn sump sump sumn sumn} $drives]]
 }
 
+# Substrate capacitance of one unit strip as the kit models it, poly over
+# field oxide under the body and its heads, read from the kit's models.
+proc ::warpipe::stage::strip_capacitance {spec strip} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        fail strip "PDK_ROOT is not set, so the strip capacitance cannot be read"
+    }
+    set folder [file join $::env(PDK_ROOT) [dict get $spec kit] libs.tech combined continuous]
+    set number {([-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?)}
+    set values {}
+    foreach {key file pattern} [list \
+        area models_capacitors.spice "crpf_precision\\s*=\\s*$number" \
+        heads models_resistors.spice "cap_p2ps w = \\x7bweff\\x7d l = \\x7bl\\+$number\\x7d m = 0.5"] {
+        set path [file join $folder $file]
+        if {![file isfile $path]} {
+            fail strip "no model file $path"
+        }
+        if {![regexp $pattern [::warpipe::files::read $path] -> value] || ![string is double -strict $value]} {
+            fail strip "$path gives no number for the strip's $key capacitance"
+        }
+        dict set values $key $value
+    }
+    # F per um^2 from the kit's 1e-12 scale of w l in um
+    expr {[dict get $values area] * 1e-12 * [dict get $strip w] * ([dict get $strip l] + [dict get $values heads])}
+}
+
 # sizes and predictions of the lattice, the DAC and the stage
 proc ::warpipe::stage::design {spec filter filter_predictions switch} {
     set strip [dict get $filter strip]
@@ -371,7 +462,13 @@ proc ::warpipe::stage::design {spec filter filter_predictions switch} {
     set rin [expr {$unit_ohm * [::warpipe::filter::composed [dict get $strip compositions rin segments]]}]
     set ru [expr {$unit_ohm * [::warpipe::filter::composed [dict get $strip compositions ru segments]]}]
     set circuit [dict get $filter circuit]
-    set lattice [lattice_design $spec $rl $rin $circuit]
+    set path [dict create rs [dict get $spec source_ohm] rl $rl rin $rin cl 0.0 \
+        strip [dict create unit_ohm $unit_ohm unit_f [strip_capacitance $spec $strip]] \
+        rl_segments [dict get $strip compositions rl segments] \
+        rin_segments [dict get $strip compositions rin segments] \
+        ru_segments [dict get $strip compositions ru segments] \
+        switch_ohm [dict get $switch nominal]]
+    set lattice [lattice_design $spec $path]
     set r_u [dict get $filter ru_target]
     set predictions [dict create lattice [dict get $lattice predictions] \
         dac [dict create \
@@ -393,8 +490,8 @@ proc ::warpipe::stage::design {spec filter filter_predictions switch} {
 
 proc ::warpipe::stage::print_predictions {predictions} {
     variable plan
-    set units {target_ns ns c_l_pf pF dc_gain V/V delay_dc_ns ns delay_ns ns stage_delay_dc_ns ns
-        stage_delay_ns ns r_u_kohm kohm
+    set units {target_ns ns c_l_pf pF dc_gain V/V delay_dc_ns ns delay_ns ns input_delay_ns ns
+        unit_delay_ns ns lead_ns ns r_u_kohm kohm
         strips_kohm kohm switch_tt_ohm ohm nfet_tt_pct % pfet_tt_pct % nfet_ss_hot_pct % nfet_ss_cold_pct % pfet_ss_hot_pct %
         pfet_ss_cold_pct % f3db_mhz MHz noise_uvrms uVrms}
     puts [format "delay_lattice predictions at tt, 27 C (t_d and preamplifier lag provisional, %.2f ns):" \

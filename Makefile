@@ -48,8 +48,10 @@ build/gds/%.gds: build/layout/%.tcl
 	$(MAGIC) $< </dev/null
 	test -s $@
 
-# the filter reads the op-amp and bias cells from their own GDS
+# the filter reads the op-amp and bias cells from their own GDS, and the
+# DAC its unit switch
 build/gds/residue_filter.gds: build/gds/opamp.gds build/gds/bias.gds
+build/gds/dac.gds: build/gds/dac_switch.gds
 
 # committed copies of the generated views
 views: schematic layout

@@ -30,6 +30,7 @@ namespace eval ::warpipe::magic {
     variable ring_clearance 0.8
     variable terminal_width 1.2
     variable terminal_track_width 2.0
+    variable line_gap 1.0
 
     # placements by cell, each given in a CELL_layout.tcl of its own, and
     # the one of the cell being drawn
@@ -75,11 +76,12 @@ proc ::warpipe::magic::fail {text} {
 # pair_order (the input pair) or of one of the stacks. The supply of each
 # row's rail, the roles whose devices are railed and the roles drawn with
 # full column metal are the cell's own, as are the twins, nets that share a
-# track row where they can, and the quiet nets, whose tracks run beside no
-# other net.
+# track row where they can, the quiet nets, whose tracks run beside no
+# other net, and the wide nets, which carry a precision current and land
+# on rows of cuts on tracks as wide as a supply's.
 proc ::warpipe::magic::placement {cell body} {
-    register $cell $body {rows centres rails pair_order stacks twins quiet rail_roles full_column_roles} \
-        {rows centres rails} {pair_order {} stacks {} twins {} quiet {} rail_roles {} full_column_roles {}} {}
+    register $cell $body {rows centres rails pair_order stacks twins quiet wide rail_roles full_column_roles} \
+        {rows centres rails} {pair_order {} stacks {} twins {} quiet {} wide {} rail_roles {} full_column_roles {}} {}
 }
 
 # checks a placement's keys and keeps it with its defaults
@@ -293,13 +295,22 @@ proc ::warpipe::magic::mos_geometry {device polarity {ends {top bottom}} {column
     set nf [expr {int($nf)}]
     set width [even [expr {[size $device w] / $nf}]]
     set length [even [size $device l]]
-    if {$nf > 1 && $length < [units 0.185]} {
-        fail "device '[dict get $device name]': gate length below 0.185 um with several fingers is not drawn"
-    }
     if {$width < [units 0.42] || $length < [units 0.15]} {
         fail "device '[dict get $device name]': finger below the kit's 0.42 um by 0.15 um"
     }
-    set pitch [expr {$length + [units 0.29]}]
+
+    # The kit spaces the fingers of a gate shorter than 0.185 um as if the
+    # gate were 0.185 um long, which Magic draws as 0.19 um on its grid.
+    # Odd columns would then fall between grid points, so such a device
+    # needs an even finger count.
+    set stretched $length
+    if {$nf > 1 && $length < [units 0.185]} {
+        if {$nf % 2 != 0} {
+            fail "device '[dict get $device name]': gate length below 0.185 um needs an even finger count, not $nf"
+        }
+        set stretched [units 0.19]
+    }
+    set pitch [expr {$stretched + [units 0.29]}]
     set half_width [expr {$width / 2}]
 
     # The kit alternates gate contacts between the ends below 0.26 um. They
@@ -518,9 +529,23 @@ proc ::warpipe::magic::mos_block {device phase options} {
     # The supply bar of a device on the row's rail goes up to the rail
     # alone. The ring keeps its strap when the supply also has a track, and
     # otherwise reaches the rail through the far side. The bar runs 0.2 um
-    # past its end columns, where the plate vias need 0.085 um of cover.
+    # past its end columns, where the plate vias need 0.085 um of cover. A
+    # device whose body alone is on the rail, such as a switch with its
+    # source on a reference, reaches it from the far side of its ring.
     set rail [option $options rail]
-    if {$rail ne ""} {
+    set body_rail [expr {$rail ne "" && $rail ni $nets && [dict get $pins b] eq $rail}]
+    if {$body_rail} {
+        dict unset attaches $rail
+        if {[option $options track] == 1} {
+            dict lappend attaches $rail [list ring [expr {$ry + $band / 2}]]
+        }
+        set far [expr {-($ry + $band / 2)}]
+        set ring_columns [list [units -0.4] [units 0.4]]
+        foreach x $ring_columns {
+            via1 $x $far
+            square metal2 $x $far 0.4
+        }
+    } elseif {$rail ne ""} {
         if {$rail ne [lindex $nets 0] || [llength $nets] != 2} {
             fail "device '$name': no bar of its own on $rail for the rail to reach"
         }
@@ -544,7 +569,9 @@ proc ::warpipe::magic::mos_block {device phase options} {
     # The plate of a railed device, metal3 from the far edge to the supply
     # bar and clear of every other strap, with vias on the bar and on the
     # far side of the ring when the ring is on the supply too.
-    if {$rail ne ""} {
+    if {$body_rail} {
+        set block [rail_plate $block "device '$name'" $rail $far $ring_columns ""]
+    } elseif {$rail ne ""} {
         set ring [expr {[dict get $pins b] eq $rail ? -($ry + $band / 2) : ""}]
         set block [rail_plate $block "device '$name'" $rail \
             [dict get $rows $rail] [dict get $bar_columns $rail] $ring]
@@ -849,7 +876,7 @@ proc ::warpipe::magic::pair_block {devices phase options} {
         cells $cells instances $instances]
     set order [list [dict get $a_pins g] [dict get $a_pins d] [dict get $a_pins s] \
         $vss [dict get $b_pins d] [dict get $b_pins g]]
-    finish $block $attaches $order $phase [dict merge $options [list wide $wide]]
+    finish $block $attaches $order $phase [dict merge $options [list wide [concat [option $options wide] $wide]]]
 }
 
 # Lines of common-centroid arrays, each dummy, A half, B, B, A half, dummy,
@@ -1625,6 +1652,7 @@ proc ::warpipe::magic::plan {sizes cell} {
     variable block_gap
     variable slot_pitch
     variable supplies
+    variable supply_track_width
     variable current
 
     select $cell
@@ -1794,7 +1822,11 @@ proc ::warpipe::magic::plan {sizes cell} {
             }
         }
     }
-    return [dict merge [assemble $blocks [tracks $straps] $ports] [list cell $cell]]
+    set heights {}
+    foreach net [setting wide] {
+        dict set heights $net [units $supply_track_width]
+    }
+    return [dict merge [assemble $blocks [tracks $straps $heights] $ports] [list cell $cell wide [setting wide]]]
 }
 
 # exits of a block as it is built, before any mirroring, and its rail
@@ -1808,7 +1840,7 @@ proc ::warpipe::magic::block_options {exits railed name mirrored} {
             dict set sides $net $side
         }
     }
-    set options [list exits $sides]
+    set options [list exits $sides wide [setting wide]]
     if {[dict exists $railed $name]} {
         lassign [dict get $railed $name] net track
         lappend options rail $net track $track
@@ -1990,6 +2022,7 @@ proc ::warpipe::magic::assemble {blocks tracks ports} {
     variable rail_spacing
 
     set rails [setting rails]
+    set wide [setting wide]
     set half [expr {[units $strap_width] / 2}]
     set cells {}
     set instances {}
@@ -2005,7 +2038,7 @@ proc ::warpipe::magic::assemble {blocks tracks ports} {
         set centre [expr {$y + $height / 2}]
         foreach item $items {
             lassign $item net lo hi
-            set width [expr {$net in $supplies ? [units $supply_track_width] : [units $track_width]}]
+            set width [expr {$net in $supplies || $net in $wide ? [units $supply_track_width] : [units $track_width]}]
             lappend shapes [list metal2 $lo [expr {$centre - $width / 2}] $hi [expr {$centre + $width / 2}]]
             dict set track_y $net $centre
             dict set track_span $net [list $lo [expr {$centre - $width / 2}] $hi [expr {$centre + $width / 2}]]
@@ -2048,12 +2081,13 @@ proc ::warpipe::magic::assemble {blocks tracks ports} {
                 set start [expr {$dy + $sign * $low}]
                 set track [dict get $track_y $net]
                 set size [units 0.28]
-                set reach [expr {$net in $supplies ? [units $supply_track_width] / 2 : $half}]
+                set broad [expr {$net in $supplies || $net in $wide}]
+                set reach [expr {$broad ? [units $supply_track_width] / 2 : $half}]
                 set end [expr {$track + $sign * $reach}]
                 lappend shapes [list metal3 [expr {$x - $half}] [expr {min($start, $end)}] \
                     [expr {$x + $half}] [expr {max($start, $end)}]]
-                lappend reached [list $net $x $track]
-                set reach [expr {$net in $supplies ? $reach - [units 0.06] : $size / 2}]
+                lappend reached [list $net $x $track $start $end]
+                set reach [expr {$broad ? $reach - [units 0.06] : $size / 2}]
                 lappend shapes [list via2 [expr {$x - $size / 2}] [expr {$track - $reach}] \
                     [expr {$x + $size / 2}] [expr {$track + $reach}]]
             }
@@ -2216,10 +2250,18 @@ proc ::warpipe::magic::outline {placed shapes reached rails} {
 # between vss shield tracks. The placement names the rows, the mirrored
 # cells, the capacitor pair of each array, the units in a column of an
 # array, the resistor roles in their order along the line, and the twins
-# and quiet nets of the channel.
+# and quiet nets of the channel. With unit_lines the composed resistors lie
+# whole in stacked lines of a resistor array instead of in halves along one
+# line. Where follow names a port of the placed cells, the top row lists
+# none of them. They all stand in it, each over the bottom-row pins on the
+# net of that port, at least cell_gap apart. A port that the placed cell's
+# own placement gives as wide is reached by a metal4 strap as wide as a
+# resistor terminal, on arrays of cuts at both ends.
 proc ::warpipe::magic::assembly {cell body} {
-    register $cell $body {rows mirrored arrays array_rows resistors twins quiet} \
-        {rows arrays resistors} {mirrored {} array_rows 2 twins {} quiet {}} {kind assembly}
+    variable cell_gap
+    register $cell $body {rows mirrored arrays array_rows resistors unit_lines follow cell_gap twins quiet} \
+        {rows arrays resistors} [list mirrored {} array_rows 2 unit_lines 0 follow {} cell_gap $cell_gap \
+            twins {} quiet {}] {kind assembly}
 }
 
 proc ::warpipe::magic::overlaps {a b} {
@@ -2272,14 +2314,23 @@ proc ::warpipe::magic::via_stack {x y top} {
 # some 15 ohm to a resistor with the landing on the track. The via regions
 # keep 0.04 um inside their pads, as the kit's smallest contacts do.
 proc ::warpipe::magic::terminal_stack {x y half top} {
+    head_stack $x $y $half via3
+    paint metal4 [expr {$x - $half}] [expr {$y - [units 0.8]}] [expr {$x + $half}] $top
+}
+
+# the arrays of cuts and pads of a terminal stack from a strip head up to
+# the given layer
+proc ::warpipe::magic::head_stack {x y half last} {
     set rise [units 0.8]
     set inset [units 0.04]
     foreach layer {via1 metal2 via2 metal3 via3} {
         set margin [expr {[string match via* $layer] ? $inset : 0}]
         paint $layer [expr {$x - $half + $margin}] [expr {$y - $rise + $margin}] \
             [expr {$x + $half - $margin}] [expr {$y + $rise - $margin}]
+        if {$layer eq $last} {
+            break
+        }
     }
-    paint metal4 [expr {$x - $half}] [expr {$y - $rise}] [expr {$x + $half}] $top
 }
 
 # The segments of a composed resistor from one end to the other, each as
@@ -2368,28 +2419,11 @@ proc ::warpipe::magic::mean {values} {
     expr {[tcl::mathop::+ 0.0 {*}$values] / [llength $values]}
 }
 
-# Lines of equal res_high_po strips, one kit cell of all of them, in a p+
-# tap ring on the net of the dummies. Each composed resistor lies in two
-# halves, one either side of the middle of the line at mirrored places, so
-# that both halves share one centroid, and its two sides (the resistor of
-# each half of the differential circuit) lie next to each other. The roles
-# follow each other outwards in the given order, and the dummies stand at
-# the ends. Within a half the segments run in series from strip to strip,
-# joined in metal1 at alternate heads, the end of the resistor on the outer
-# strip and the node between the halves on the inner one. Each end node
-# rises over its own strip in a metal4 strap as wide as a terminal, from
-# either head, and on a strip that holds both ends of a half the two take
-# lanes either side of its middle. Returns the block, centred on x = 0 with
-# its top edge at y = 0, and its pins as net, x and strap width.
-proc ::warpipe::magic::resistor_line {strips roles centre targets} {
-    variable shapes {}
-    variable ring_width
-    variable riser_offset
-    variable ring_clearance
-    variable supplies
-    variable terminal_width
-
-    uniform $strips {model w l} "a resistor line holds equal strips"
+# The strips of resistor lines checked, with their model, their drawn
+# length, the dummies, the strips of each composed resistor and the names
+# of the composed resistors of each role.
+proc ::warpipe::magic::line_strips {strips roles what} {
+    uniform $strips {model w l} $what
     set first [lindex $strips 0]
     set info [model $first]
     set width [dict get $info width]
@@ -2399,7 +2433,6 @@ proc ::warpipe::magic::resistor_line {strips roles centre targets} {
     if {[size $first l] < [dict get $info shortest] - 1e-9} {
         fail "device '[dict get $first name]': length [dict get $first l] um is below [dict get $info shortest] um"
     }
-    set length [even [size $first l]]
 
     # composed resistors by role, dummies apart
     set dummies {}
@@ -2425,11 +2458,13 @@ proc ::warpipe::magic::resistor_line {strips roles centre targets} {
             fail "resistor role '$role' has no place in the lines"
         }
     }
-    foreach role $roles {
-        if {![dict exists $sides $role] || [llength [dict get $sides $role]] != 2} {
-            fail "resistor role '$role' does not have exactly two composed resistors, one for each side"
-        }
-    }
+    dict create first $first info $info width $width length [even [size $first l]] \
+        dummies $dummies composed $composed sides $sides
+}
+
+# the supply that the strips and every pin of the dummies lie on
+proc ::warpipe::magic::line_tie {strips dummies} {
+    variable supplies
     set nets [lsort -unique [concat {*}[lmap strip $strips {dict get $strip pins b}]]]
     set ties [lsort -unique [concat {*}[lmap strip $dummies {dict values [dict get $strip pins]}]]]
     if {[llength $nets] != 1 || [lindex $nets 0] ni $supplies} {
@@ -2439,9 +2474,94 @@ proc ::warpipe::magic::resistor_line {strips roles centre targets} {
     if {[llength $dummies] == 0 || [llength $dummies] % 2 != 0 || $ties ne [list $tie]} {
         fail "the resistor lines need an even number of dummy strips with every pin on $tie"
     }
+    return $tie
+}
+
+# Segments in series from strip k on, joined in metal1 at alternate heads,
+# the first node on the top head. Returns the strips of each segment as
+# first and last, and the head of the last node.
+proc ::warpipe::magic::chain_heads {xs head k segments} {
+    set spans {}
+    foreach segment $segments {
+        set n [llength [lindex $segment 2]]
+        lappend spans [list $k [expr {$k + $n - 1}]]
+        incr k $n
+    }
+    head_bar $xs $head {*}[lindex $spans 0] top
+    set side top
+    for {set i 1} {$i < [llength $spans]} {incr i} {
+        set side [expr {$side eq "top" ? "bottom" : "top"}]
+        head_bar $xs $head [lindex $spans $i-1 0] [lindex $spans $i 1] $side
+    }
+    set side [expr {$side eq "top" ? "bottom" : "top"}]
+    head_bar $xs $head {*}[lindex $spans end] $side
+    list $spans $side
+}
+
+# The dummies at each end of a line tied to the sides of its ring, which
+# rises at the outer dummies by via stacks to metal4 up to top. Returns the
+# x of the two stacks.
+proc ::warpipe::magic::line_ends {xs head half rx ry top} {
+    variable ring_width
+    set band [units $ring_width]
+    set metal_half [units 0.655]
+    set bar_half [units 0.2]
+    set count [llength $xs]
+    set stacks {}
+    set ends [list 0 [expr {$half - 1}] [expr {$count - 1}] [expr {$count - $half}]]
+    foreach {outer inner} $ends sign {-1 1} {
+        foreach y [list $head -$head] {
+            set x0 [expr {$sign < 0 ? -$rx - $band / 2 : [lindex $xs $inner] - $metal_half}]
+            set x1 [expr {$sign < 0 ? [lindex $xs $inner] + $metal_half : $rx + $band / 2}]
+            paint metal1 $x0 [expr {$y - $bar_half}] $x1 [expr {$y + $bar_half}]
+        }
+        set x [lindex $xs $outer]
+        via_stack $x [expr {$ry + $band / 2}] $top
+        lappend stacks $x
+    }
+    ring $rx $ry n
+    return $stacks
+}
+
+# strip centres of a line of a count of strips of the given width, about x = 0
+proc ::warpipe::magic::strip_places {width count} {
+    set pitch [expr {[units $width] + [units 0.48]}]
+    set xs {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend xs [expr {int(round(($k - ($count - 1) / 2.0) * $pitch))}]
+    }
+    return $xs
+}
+
+# Lines of equal res_high_po strips, one kit cell of all of them, in a p+
+# tap ring on the net of the dummies. Each composed resistor lies in two
+# halves, one either side of the middle of the line at mirrored places, so
+# that both halves share one centroid, and its two sides (the resistor of
+# each half of the differential circuit) lie next to each other. The roles
+# follow each other outwards in the given order, and the dummies stand at
+# the ends. Within a half the segments run in series from strip to strip,
+# joined in metal1 at alternate heads, the end of the resistor on the outer
+# strip and the node between the halves on the inner one. Each end node
+# rises over its own strip in a metal4 strap as wide as a terminal, from
+# either head, and on a strip that holds both ends of a half the two take
+# lanes either side of its middle. Returns the block, centred on x = 0 with
+# its top edge at y = 0, and its pins as net, x and strap width.
+proc ::warpipe::magic::resistor_line {strips roles centre targets} {
+    variable shapes {}
+    variable ring_width
+    variable riser_offset
+    variable terminal_width
+
+    set parts [line_strips $strips $roles "a resistor line holds equal strips"]
+    dict with parts {}
+    foreach role $roles {
+        if {![dict exists $sides $role] || [llength [dict get $sides $role]] != 2} {
+            fail "resistor role '$role' does not have exactly two composed resistors, one for each side"
+        }
+    }
+    set tie [line_tie $strips $dummies]
 
     # halves, each end turned towards its net
-    set pitch [expr {[units $width] + [units 0.48]}]
     set count [llength $strips]
     set halves {}
     foreach role $roles {
@@ -2478,13 +2598,8 @@ proc ::warpipe::magic::resistor_line {strips roles centre targets} {
         lappend order [list dummy $dummy]
     }
 
-    set xs {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend xs [expr {int(round(($k - ($count - 1) / 2.0) * $pitch))}]
-    }
+    set xs [strip_places $width $count]
     set head [expr {($length - [units 0.16]) / 2 + [units 1.08]}]
-    set metal_half [units 0.655]
-    set bar_half [units 0.2]
     set riser [units $riser_offset]
     set band [units $ring_width]
     lassign [line_ring $first $count] rx ry
@@ -2500,20 +2615,8 @@ proc ::warpipe::magic::resistor_line {strips roles centre targets} {
         }
 
         # strips of each segment, the nodes at alternate heads
-        set spans {}
-        foreach segment $segments {
-            set n [llength [lindex $segment 2]]
-            lappend spans [list $k [expr {$k + $n - 1}]]
-            incr k $n
-        }
-        head_bar $xs $head {*}[lindex $spans 0] top
-        set side top
-        for {set i 1} {$i < [llength $spans]} {incr i} {
-            set side [expr {$side eq "top" ? "bottom" : "top"}]
-            head_bar $xs $head [lindex $spans $i-1 0] [lindex $spans $i 1] $side
-        }
-        set side [expr {$side eq "top" ? "bottom" : "top"}]
-        head_bar $xs $head {*}[lindex $spans end] $side
+        lassign [chain_heads $xs $head $k $segments] spans side
+        set k [expr {[lindex $spans end 1] + 1}]
 
         # the end nodes reach the channel from the outer strips
         set terminals [list [list [lindex $segments 0 0] [lindex $spans 0 0] $head] \
@@ -2533,18 +2636,9 @@ proc ::warpipe::magic::resistor_line {strips roles centre targets} {
     }
 
     # dummies tied to the ring sides, the ring reached at both ends
-    set ends [list 0 [expr {$half - 1}] [expr {$count - 1}] [expr {$count - $half}]]
-    foreach {outer inner} $ends sign {-1 1} {
-        foreach y [list $head -$head] {
-            set x0 [expr {$sign < 0 ? -$rx - $band / 2 : [lindex $xs $inner] - $metal_half}]
-            set x1 [expr {$sign < 0 ? [lindex $xs $inner] + $metal_half : $rx + $band / 2}]
-            paint metal1 $x0 [expr {$y - $bar_half}] $x1 [expr {$y + $bar_half}]
-        }
-        set x [lindex $xs $outer]
-        via_stack $x [expr {$ry + $band / 2}] $top
+    foreach x [line_ends $xs $head $half $rx $ry $top] {
         lappend pins [list $tie $x]
     }
-    ring $rx $ry n
 
     set outer_x [expr {$rx + $band + [units 0.6]}]
     set cell [setting cell]_resistors
@@ -2554,6 +2648,182 @@ proc ::warpipe::magic::resistor_line {strips roles centre targets} {
             [list w [format %.3f $width] l [microns $length] nx $count m 1 guard 0]]] \
         instances [list [list $cell lines 0 0]]]
     shifted $block 0 [expr {-$top}]
+}
+
+# Stacked lines of equal res_high_po strips for the unit resistors of a DAC,
+# one line under the other from y = 0 down, each a kit cell of its own in a
+# p+ tap ring on the net of the dummies, with one dummy at each end. Every
+# composed resistor lies whole in one place of a line, its segments in
+# series from strip to strip, and the resistors named NAME_p and NAME_n take
+# places mirrored through the centre of the array, so that a linear gradient
+# in either direction moves their sum by nothing. Along each line the two
+# sides alternate. The pairs take their places in the order of their names,
+# each in the place that keeps the running sum of the squared distances from
+# the centre nearest its mean, so that a bowl-shaped gradient bends the
+# thermometer code as little as it can. Each end node rises from its head
+# through arrays of cuts to metal3, which runs along the head to a metal4
+# strap of its own that climbs over the lines above to the top. The straps
+# lie in lanes spread evenly across the array, in each place the first ends
+# of the lines from the top down in every other lane and the shared ends
+# between them, so that no two straps of the array meet and the straps of a
+# mirrored pair run as far in sum as any other pair's. Returns the block,
+# centred on x = 0 with its top edge at y = 0, its pins as net, x and strap
+# width, and the places as line, place and resistor.
+proc ::warpipe::magic::resistor_array {strips roles} {
+    variable shapes {}
+    variable ring_width
+    variable terminal_width
+    variable wire_spacing
+    variable line_gap
+
+    set parts [line_strips $strips $roles "a resistor array holds equal strips"]
+    dict with parts {}
+    set tie [line_tie $strips $dummies]
+
+    # units, each turned to end on the net that it shares with others
+    set names [lsort -dictionary [dict keys $composed]]
+    set chains {}
+    set sharing {}
+    foreach name $names {
+        set segments [chain $name [dict get $composed $name]]
+        dict set chains $name $segments
+        dict incr sharing [lindex $segments 0 0]
+        dict incr sharing [lindex $segments end 1]
+    }
+    set per [llength [dict get $composed [lindex $names 0]]]
+    foreach name $names {
+        set count [llength [dict get $composed $name]]
+        if {$count != $per} {
+            fail "composed resistors '[lindex $names 0]' and '$name' have $per and $count strips, and the units of an array must be equal"
+        }
+        set segments [dict get $chains $name]
+        if {[dict get $sharing [lindex $segments 0 0]] > [dict get $sharing [lindex $segments end 1]]} {
+            dict set chains $name [reversed_chain $segments]
+        }
+    }
+
+    # pairs of sides, by name
+    set pairs {}
+    foreach name $names {
+        if {![regexp {^(.+)_([pn])$} $name -> base side]} {
+            fail "composed resistor '$name' is not named for a side, NAME_p or NAME_n"
+        }
+        set other ${base}_[expr {$side eq "p" ? "n" : "p"}]
+        if {$other ni $names} {
+            fail "composed resistor '$name' has no '$other' on the other side"
+        }
+        if {$side eq "p"} {
+            lappend pairs $base
+        }
+    }
+    set lines [expr {[llength $dummies] / 2}]
+    set units [llength $names]
+    if {$units % $lines != 0 || ($units / $lines) % 2 != 0 && $lines % 2 != 0} {
+        fail "$units composed resistors do not fill $lines lines in mirrored pairs"
+    }
+    set across [expr {$units / $lines}]
+
+    # places, the p side where line and place add up to an even number,
+    # turned over in the lower half when both counts are even
+    set count [expr {$across * $per + 2}]
+    set xs [strip_places $width $count]
+    set pitch [expr {[units $width] + [units 0.48]}]
+    set span [expr {$per * $pitch}]
+    set band [units $ring_width]
+    lassign [line_ring $first $count] rx ry
+    set step [expr {2 * ($ry + $band) + [units $line_gap]}]
+    set least [expr {[units $terminal_width] + [units $wire_spacing]}]
+    if {$span < 2 * $lines * $least} {
+        fail "a unit of $per strips is [microns $span] um wide, too narrow for the [expr {2 * $lines}] straps\
+            of $lines lines, which need [microns [expr {2 * $lines * $least}]] um"
+    }
+    set flip [expr {($lines + $across) % 2 == 0}]
+    set free {}
+    for {set i 0} {$i < $lines} {incr i} {
+        for {set j 0} {$j < $across} {incr j} {
+            if {($i + $j + ($flip && 2 * $i >= $lines)) % 2 == 0} {
+                set x [expr {($j - ($across - 1) / 2.0) * $span}]
+                set y [expr {($i - ($lines - 1) / 2.0) * $step}]
+                lappend free [list $i $j [expr {$x * $x + $y * $y}]]
+            }
+        }
+    }
+    set mean [mean [lmap place $free {lindex $place 2}]]
+    set sum 0.0
+    set grid {}
+    foreach base $pairs {
+        set best {}
+        foreach place $free {
+            set error [expr {abs($sum + [lindex $place 2] - $mean)}]
+            if {$best eq "" || $error < [lindex $best 0] - 1e-6} {
+                set best [list $error $place]
+            }
+        }
+        set place [lindex $best 1]
+        set free [lsearch -all -inline -exact -not $free $place]
+        set sum [expr {$sum + [lindex $place 2] - $mean}]
+        lassign $place i j
+        dict set grid [list $i $j] ${base}_p
+        dict set grid [list [expr {$lines - 1 - $i}] [expr {$across - 1 - $j}]] ${base}_n
+    }
+
+    # lines from the top down, each drawn about its own middle and moved
+    set head [expr {($length - [units 0.16]) / 2 + [units 1.08]}]
+    set top [expr {$ry + $band + [units 0.6]}]
+    set half [expr {[units $terminal_width] / 2}]
+    set rise [units 0.8]
+    set inset [units 0.04]
+    set lanes [expr {2 * $lines}]
+    set pins {}
+    set places {}
+    set instances {}
+    set cell [setting cell]_resistors
+    for {set i 0} {$i < $lines} {incr i} {
+        set y [expr {-$top - $i * $step}]
+        set drawn [llength $shapes]
+        for {set j 0} {$j < $across} {incr j} {
+            set name [dict get $grid [list $i $j]]
+            lappend places [list $i $j $name]
+            set segments [dict get $chains $name]
+            set k [expr {1 + $j * $per}]
+            lassign [chain_heads $xs $head $k $segments] spans side
+            set left [expr {[lindex $xs $k] - $pitch / 2}]
+            set terminals [list \
+                [list [lindex $segments 0 0] [lindex $spans 0 0] $head [expr {2 * $i}]] \
+                [list [lindex $segments end 1] [lindex $spans end 1] \
+                    [expr {$side eq "top" ? $head : -$head}] [expr {2 * $i + 1}]]]
+            foreach terminal $terminals {
+                lassign $terminal net strip at lane
+                set x [lindex $xs $strip]
+                set column [expr {2 * int(round(($left + ($lane + 0.5) * $span / double($lanes)) / 2.0))}]
+                head_stack $x $at $half metal3
+                paint metal3 [expr {min($x, $column) - $half}] [expr {$at - $rise}] \
+                    [expr {max($x, $column) + $half}] [expr {$at + $rise}]
+                paint via3 [expr {$column - $half + $inset}] [expr {$at - $rise + $inset}] \
+                    [expr {$column + $half - $inset}] [expr {$at + $rise - $inset}]
+                paint metal4 [expr {$column - $half}] [expr {$at - $rise}] [expr {$column + $half}] [expr {-$y}]
+                lappend pins [list $net $column [expr {2 * $half}]]
+            }
+        }
+        set stacks [line_ends $xs $head 1 $rx $ry [expr {-$y}]]
+        if {$i == 0} {
+            foreach x $stacks {
+                lappend pins [list $tie $x]
+            }
+        }
+        set shapes [concat [lrange $shapes 0 $drawn-1] [lmap shape [lrange $shapes $drawn end] {
+            lassign $shape layer x0 y0 x1 y1
+            list $layer $x0 [expr {$y0 + $y}] $x1 [expr {$y1 + $y}]
+        }]]
+        lappend instances [list $cell line[expr {$i + 1}] 0 $y]
+    }
+
+    set outer_x [expr {$rx + $band + [units 0.6]}]
+    set bottom [expr {-$top - ($lines - 1) * $step - $top}]
+    dict create name resistors bbox [list -$outer_x $bottom $outer_x 0] \
+        shapes $shapes pins $pins places $places instances $instances \
+        cells [list $cell [list [dict get $info generator] \
+            [list w [format %.3f $width] l [microns $length] nx $count m 1 guard 0]]]
 }
 
 # True when a composed resistor must run from its last node to its first
@@ -2716,23 +2986,29 @@ proc ::warpipe::magic::capacitor_array {name pair units dummies rows} {
     shifted $block 0 [expr {-$top}]
 }
 
-# A metal4 way from a port's track in a placed cell down to the cell's bottom
-# edge, in the cell's own coordinates. A via3 lands on one of the net's
-# straps where it meets its track, and metal4 runs along the track to a free
-# column and down from there. The column is the nearest to a strap that keeps clear of the given
-# metal4 boxes and of the forbidden columns, each given as its x and the
-# half width of its strap. Returns the strap's x, the column and the track.
-proc ::warpipe::magic::reach {plan net blocked forbidden} {
+# A metal4 way from a port's track in a placed cell down to the cell's
+# bottom edge, in the cell's own coordinates. A via3 lands on one of the
+# net's straps where it meets its track, and metal4 runs along the track to
+# a free column and down from there. The column is the nearest to a strap
+# that keeps clear of the given metal4 boxes and of the forbidden columns,
+# each given as its x, the half width of its strap and its net. A column on
+# the way's own net is no obstacle. A wide way is as wide as a resistor
+# terminal, and where its column stands on the strap it runs along the whole
+# strap, so that its via3 region takes an array of cuts over their overlap.
+# Returns the strap's x, the column, the track, the top of the column and
+# the via3 region.
+proc ::warpipe::magic::reach {plan net blocked forbidden {broad 0} {outer ""}} {
     variable wire_width
     variable wire_spacing
-    set half [expr {[units $wire_width] / 2}]
+    variable terminal_width
+    set half [expr {[units [expr {$broad ? $terminal_width : $wire_width}]] / 2}]
     set space [units $wire_spacing]
     set bottom [expr {[lindex [dict get $plan bbox] 1] - $space}]
     set step [units 0.05]
     set limit [units 80]
     set best {}
     foreach strap [dict get $plan straps] {
-        lassign $strap strap_net x track
+        lassign $strap strap_net x track start end
         if {$strap_net ne $net} {
             continue
         }
@@ -2742,8 +3018,12 @@ proc ::warpipe::magic::reach {plan net blocked forbidden} {
                 break
             }
             set column [expr {$x + $offset}]
+            set top [expr {$track + $half}]
+            if {$broad && $offset == 0} {
+                set top [expr {max($top, $start, $end)}]
+            }
             set ways [list \
-                [list [expr {$column - $half}] $bottom [expr {$column + $half}] [expr {$track + $half}]] \
+                [list [expr {$column - $half}] $bottom [expr {$column + $half}] $top] \
                 [list [expr {min($x, $column) - $half}] [expr {$track - $half}] \
                     [expr {max($x, $column) + $half}] [expr {$track + $half}]]]
             set clear 1
@@ -2756,21 +3036,195 @@ proc ::warpipe::magic::reach {plan net blocked forbidden} {
                 }
             }
             foreach taken $forbidden {
-                lassign $taken column_taken taken_half
-                if {abs($column - $column_taken) < $half + $taken_half + $space} {
+                lassign $taken column_taken taken_half taken_net
+                if {abs($column - $column_taken) < $half + $taken_half + $space
+                        && ($outer eq "" || $taken_net ne $outer)} {
                     set clear 0
                 }
             }
-            if {$clear} {
-                set best [list [expr {abs($offset)}] $x $column $track]
-                break
+            if {!$clear} {
+                continue
             }
+            set via [list [expr {$x - [units 0.16]}] [expr {$track - [units 0.16]}] \
+                [expr {$x + [units 0.16]}] [expr {$track + [units 0.16]}]]
+            if {$broad} {
+                set low [expr {$offset == 0 ? $bottom : $track - $half}]
+                set high [expr {$offset == 0 ? $top : $track + $half}]
+                set low [expr {max($low, min($start, $end)) + [units 0.06]}]
+                set high [expr {min($high, max($start, $end)) - [units 0.06]}]
+                set via [list [expr {$x - [units 0.16]}] $low [expr {$x + [units 0.16]}] $high]
+            }
+            set best [list [expr {abs($offset)}] $x $column $track $top $via]
+            break
         }
     }
     if {$best eq ""} {
         fail "net '$net' finds no metal4 way down within [microns $limit] um of its straps"
     }
     lrange $best 1 end
+}
+
+# The placed cells in the top row, bottoms aligned, each with its model,
+# mirroring, origin and pins. They stand side by side centred on x = 0, or
+# where the port they follow is given with the names, each with the lowest
+# strap of that port over the x given with its name, at least the cell gap
+# from the cell before it.
+proc ::warpipe::magic::top_row {names placed plans {port ""}} {
+    set gap [units [setting cell_gap]]
+    set x 0
+    set top {}
+    foreach name $names {
+        set target ""
+        if {$port ne ""} {
+            lassign $name name target
+        }
+        if {![dict exists $placed $name]} {
+            fail "cell '$name' of the top row is not in the sizes"
+        }
+        set device [dict get $placed $name]
+        set model [dict get $device model]
+        set mirrored [expr {$name in [setting mirrored]}]
+        lassign [dict get $plans $model bbox] x0 y0 x1 y1
+        if {$mirrored} {
+            lassign [list [expr {-$x1}] [expr {-$x0}]] x0 x1
+        }
+        set origin [expr {$x - $x0}]
+        if {$target ne ""} {
+            set low {}
+            foreach strap [dict get $plans $model straps] {
+                lassign $strap net strap_x track start
+                if {$net eq $port && ($low eq "" || $start < [lindex $low 1])} {
+                    set low [list [expr {$mirrored ? -$strap_x : $strap_x}] $start]
+                }
+            }
+            set wanted [expr {int(round($target)) - [lindex $low 0]}]
+            if {[llength $top] && $wanted < $origin} {
+                fail "cell '$name' cannot stand over its pin on '[dict get $device pins $port]',\
+                    [microns [expr {$origin - $wanted}]] um short of room after the cell before it"
+            }
+            set origin $wanted
+        }
+        lappend top [dict create name $name model $model mirrored $mirrored x $origin \
+            pins [dict get $device pins]]
+        set x [expr {$origin + $x1 + $gap}]
+    }
+    if {$port ne ""} {
+        return $top
+    }
+    set shift [expr {($x - $gap) / 2}]
+    lmap entry $top {dict set entry x [expr {[dict get $entry x] - $shift}]}
+}
+
+# where each net meets the placed cells, as the mean x of its straps
+proc ::warpipe::magic::top_targets {top plans} {
+    set targets {}
+    set spots {}
+    foreach entry $top {
+        set sign [expr {[dict get $entry mirrored] ? -1 : 1}]
+        foreach strap [dict get $plans [dict get $entry model] straps] {
+            lassign $strap net x
+            if {[dict exists $entry pins $net]} {
+                dict lappend spots [dict get $entry pins $net] [expr {[dict get $entry x] + $sign * $x}]
+            }
+        }
+    }
+    dict for {net xs} $spots {
+        dict set targets $net [mean $xs]
+    }
+    return $targets
+}
+
+# the placed cells in the order of the mean x of the bottom-row pins on
+# the net of the given port of each, each with that x
+proc ::warpipe::magic::followed {placed lower port} {
+    set spots {}
+    foreach block $lower {
+        foreach pin [dict get $block pins] {
+            dict lappend spots [lindex $pin 0] [lindex $pin 1]
+        }
+    }
+    set order {}
+    dict for {name device} $placed {
+        if {![dict exists $device pins $port]} {
+            fail "cell '$name' has no port '$port' for the top row to follow"
+        }
+        set net [dict get $device pins $port]
+        if {![dict exists $spots $net]} {
+            fail "cell '$name' meets no pin of the bottom row on '$net'"
+        }
+        lappend order [list $name [mean [dict get $spots $net]]]
+    }
+    lsort -real -index 1 $order
+}
+
+# The bottom row, each block as near the mean of its top plates' nets as
+# the blocks before it allow, the resistors between their neighbours.
+# Returns the blocks as placed.
+proc ::warpipe::magic::bottom_row {bottom units unit_dummies strips targets} {
+    variable array_gap
+    set arrays [setting arrays]
+    set dummies $unit_dummies
+    set rows_per [setting array_rows]
+    set blocks {}
+    foreach name $bottom {
+        if {$name eq "resistors" && [setting unit_lines]} {
+            set block [resistor_array $strips [setting resistors]]
+            lassign [dict get $block bbox] x0 y0 x1 y1
+            lappend blocks [list $name [expr {$x1 - $x0}] $block {}]
+            continue
+        }
+        if {$name eq "resistors"} {
+            lappend blocks [list $name [resistor_line_width [lindex $strips 0] [llength $strips]] {}]
+            continue
+        }
+        set pair [dict get $arrays $name]
+        set taken [lrange $dummies 0 [expr {2 * $rows_per - 1}]]
+        set dummies [lrange $dummies [expr {2 * $rows_per}] end]
+        foreach capacitor $pair {
+            if {![dict exists $units $capacitor]} {
+                fail "array '$name': capacitor '$capacitor' is not in the sizes"
+            }
+        }
+        set block [capacitor_array $name $pair $units $taken $rows_per]
+        lassign [dict get $block bbox] x0 y0 x1 y1
+        set nets [lmap capacitor $pair {dict get [lindex [dict get $units $capacitor] 0] pins c0}]
+        set wanted [lmap net $nets {expr {[dict exists $targets $net] ? [dict get $targets $net] : [continue]}}]
+        lappend blocks [list $name [expr {$x1 - $x0}] $block [expr {[llength $wanted] ? [mean $wanted] : ""}]]
+    }
+    if {[llength $dummies] > 0} {
+        fail "[llength $dummies] dummy capacitor units are left over, the arrays take [expr {2 * $rows_per}] each"
+    }
+    set gap [units $array_gap]
+    set count [llength $blocks]
+    set wants {}
+    for {set i 0} {$i < $count} {incr i} {
+        set want [lindex $blocks $i 3]
+        if {$want eq ""} {
+            set near [lmap other $blocks {expr {[lindex $other 3] ne "" ? [lindex $other 3] : [continue]}}]
+            set want [expr {[llength $near] ? [mean $near] : 0}]
+        }
+        lappend wants $want
+    }
+    set places {}
+    set edge {}
+    foreach entry $blocks want $wants {
+        set width [lindex $entry 1]
+        set x [expr {int(round($want))}]
+        if {$edge ne "" && $x - $width / 2 < $edge + $gap} {
+            set x [expr {$edge + $gap + $width / 2}]
+        }
+        lappend places $x
+        set edge [expr {$x + $width - $width / 2}]
+    }
+    set lower {}
+    foreach entry $blocks x $places {
+        lassign $entry name width block
+        if {$name eq "resistors" && ![setting unit_lines]} {
+            set block [resistor_line $strips [setting resistors] $x $targets]
+        }
+        lappend lower [shifted $block $x 0]
+    }
+    return $lower
 }
 
 proc ::warpipe::magic::assembly_plan {sizes cell} {
@@ -2785,6 +3239,7 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
     variable supply_track_width
     variable rail_width
     variable rail_spacing
+    variable terminal_width
     variable terminal_track_width
 
     if {![dict exists $sizes $cell ports] || ![dict exists $sizes $cell devices]} {
@@ -2856,9 +3311,15 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
             fail "the placement of '$cell' has no $row row"
         }
     }
-    foreach name [dict keys $placed] {
-        if {$name ni [dict get $rows top]} {
-            fail "cell '$name' has no place in the top row"
+    set follow [setting follow]
+    if {$follow ne "" && [llength [dict get $rows top]] > 0} {
+        fail "the placement of '$cell' orders its top row by its port '$follow' and lists no cells in it"
+    }
+    if {$follow eq ""} {
+        foreach name [dict keys $placed] {
+            if {$name ni [dict get $rows top]} {
+                fail "cell '$name' has no place in the top row"
+            }
         }
     }
     set arrays [setting arrays]
@@ -2877,101 +3338,14 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
         fail "the resistor strips have no place in the bottom row"
     }
 
-    # top row, bottoms aligned, centred on x = 0
-    set gap [units $cell_gap]
-    set x 0
-    set top {}
-    foreach name [dict get $rows top] {
-        if {![dict exists $placed $name]} {
-            fail "cell '$name' of the top row is not in the sizes"
-        }
-        set device [dict get $placed $name]
-        set model [dict get $device model]
-        set mirrored [expr {$name in [setting mirrored]}]
-        lassign [dict get $plans $model bbox] x0 y0 x1 y1
-        if {$mirrored} {
-            lassign [list [expr {-$x1}] [expr {-$x0}]] x0 x1
-        }
-        set origin [expr {$x - $x0}]
-        lappend top [dict create name $name model $model mirrored $mirrored x $origin \
-            pins [dict get $device pins]]
-        set x [expr {$origin + $x1 + $gap}]
-    }
-    set shift [expr {($x - $gap) / 2}]
-    set top [lmap entry $top {dict set entry x [expr {[dict get $entry x] - $shift}]}]
-
-    # where each net meets the placed cells
-    set targets {}
-    set spots {}
-    foreach entry $top {
-        set sign [expr {[dict get $entry mirrored] ? -1 : 1}]
-        foreach strap [dict get $plans [dict get $entry model] straps] {
-            lassign $strap net x
-            if {[dict exists $entry pins $net]} {
-                dict lappend spots [dict get $entry pins $net] [expr {[dict get $entry x] + $sign * $x}]
-            }
-        }
-    }
-    dict for {net xs} $spots {
-        dict set targets $net [mean $xs]
-    }
-
-    # bottom row blocks, each as near the mean of its top plates' nets as
-    # the blocks before it allow, the resistors between their neighbours
-    set dummies $unit_dummies
-    set rows_per [setting array_rows]
-    set blocks {}
-    foreach name $bottom {
-        if {$name eq "resistors"} {
-            lappend blocks [list $name [resistor_line_width [lindex $strips 0] [llength $strips]] {}]
-            continue
-        }
-        set pair [dict get $arrays $name]
-        set taken [lrange $dummies 0 [expr {2 * $rows_per - 1}]]
-        set dummies [lrange $dummies [expr {2 * $rows_per}] end]
-        foreach capacitor $pair {
-            if {![dict exists $units $capacitor]} {
-                fail "array '$name': capacitor '$capacitor' is not in the sizes"
-            }
-        }
-        set block [capacitor_array $name $pair $units $taken $rows_per]
-        lassign [dict get $block bbox] x0 y0 x1 y1
-        set nets [lmap capacitor $pair {dict get [lindex [dict get $units $capacitor] 0] pins c0}]
-        set wanted [lmap net $nets {expr {[dict exists $targets $net] ? [dict get $targets $net] : [continue]}}]
-        lappend blocks [list $name [expr {$x1 - $x0}] $block [expr {[llength $wanted] ? [mean $wanted] : ""}]]
-    }
-    if {[llength $dummies] > 0} {
-        fail "[llength $dummies] dummy capacitor units are left over, the arrays take [expr {2 * $rows_per}] each"
-    }
-    set gap [units $array_gap]
-    set count [llength $blocks]
-    set wants {}
-    for {set i 0} {$i < $count} {incr i} {
-        set want [lindex $blocks $i 3]
-        if {$want eq ""} {
-            set near [lmap other $blocks {expr {[lindex $other 3] ne "" ? [lindex $other 3] : [continue]}}]
-            set want [expr {[llength $near] ? [mean $near] : 0}]
-        }
-        lappend wants $want
-    }
-    set places {}
-    set edge {}
-    foreach entry $blocks want $wants {
-        set width [lindex $entry 1]
-        set x [expr {int(round($want))}]
-        if {$edge ne "" && $x - $width / 2 < $edge + $gap} {
-            set x [expr {$edge + $gap + $width / 2}]
-        }
-        lappend places $x
-        set edge [expr {$x + $width - $width / 2}]
-    }
-    set lower {}
-    foreach entry $blocks x $places {
-        lassign $entry name width block
-        if {$name eq "resistors"} {
-            set block [resistor_line $strips [setting resistors] $x $targets]
-        }
-        lappend lower [shifted $block $x 0]
+    # The top row stands first and the bottom row under the nets it meets,
+    # or where the top row follows the pins below, the other way round.
+    if {$follow eq ""} {
+        set top [top_row [dict get $rows top] $placed $plans]
+        set lower [bottom_row $bottom $units $unit_dummies $strips [top_targets $top $plans]]
+    } else {
+        set lower [bottom_row $bottom $units $unit_dummies $strips {}]
+        set top [top_row [followed $placed $lower $follow] $placed $plans $follow]
     }
 
     # pins of the bottom row as net, x and strap width, where no reach may
@@ -2990,31 +3364,60 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
             lappend pins [list $net $x $width]
         }
     }
-    set columns [lmap pin $pins {list [lindex $pin 1] [expr {[lindex $pin 2] / 2}]}]
+    set columns [lmap pin $pins {list [lindex $pin 1] [expr {[lindex $pin 2] / 2}] [lindex $pin 0]}]
 
     # reaches of the ports of each placed cell
     set reaches {}
+    set broad_nets {}
     foreach entry $top {
         set plan [dict get $plans [dict get $entry model]]
         set sign [expr {[dict get $entry mirrored] ? -1 : 1}]
         set origin [dict get $entry x]
         set forbidden [lmap column $columns {
-            lassign $column x column_half
-            list [expr {$sign * ($x - $origin)}] $column_half
+            lassign $column x column_half net
+            list [expr {$sign * ($x - $origin)}] $column_half $net
         }]
         set blocked [dict get $plan metal4]
-        dict for {port net} [dict get $entry pins] {
+        set wide [expr {[dict exists $plan wide] ? [dict get $plan wide] : {}}]
+
+        # The ways of a cell with wide ports are found from the track
+        # nearest its bottom edge up, because a way from a higher track
+        # must pass down beside those below it.
+        set port_order [dict keys [dict get $entry pins]]
+        if {[llength $wide] > 0} {
+            set lowest {}
+            foreach strap [dict get $plan straps] {
+                lassign $strap net x track
+                if {![dict exists $lowest $net] || $track < [dict get $lowest $net]} {
+                    dict set lowest $net $track
+                }
+            }
+            set port_order [lsort -command [list apply {{lowest a b} {
+                expr {([dict exists $lowest $a] ? [dict get $lowest $a] : 0)
+                    - ([dict exists $lowest $b] ? [dict get $lowest $b] : 0)}
+            }} $lowest] $port_order]
+        }
+        foreach port $port_order {
+            set net [dict get $entry pins $port]
             if {$port in $supplies} {
                 continue
             }
-            lassign [reach $plan $port $blocked $forbidden] strap column track
-            set half [expr {[units $wire_width] / 2}]
+            set broad [expr {$port in $wide}]
+            lassign [reach $plan $port $blocked $forbidden $broad $net] strap column track column_top via
+            set half [expr {[units [expr {$broad ? $terminal_width : $wire_width}]] / 2}]
             lappend blocked [list [expr {min($strap, $column) - $half}] [expr {$track - $half}] \
                 [expr {max($strap, $column) + $half}] [expr {$track + $half}]] \
-                [list [expr {$column - $half}] [lindex [dict get $plan bbox] 1] [expr {$column + $half}] $track]
-            lappend forbidden [list $column $half]
+                [list [expr {$column - $half}] [lindex [dict get $plan bbox] 1] [expr {$column + $half}] \
+                    [expr {$broad ? $column_top : $track}]]
+            lappend forbidden [list $column $half $net]
+            lassign $via vx0 vy0 vx1 vy1
             lappend reaches [list $net [expr {$origin + $sign * $strap}] [expr {$origin + $sign * $column}] \
-                $track [dict get $entry name]]
+                $track [dict get $entry name] $half $column_top \
+                [list [expr {$origin + min($sign * $vx0, $sign * $vx1)}] $vy0 \
+                    [expr {$origin + max($sign * $vx0, $sign * $vx1)}] $vy1]]
+            if {$broad && $net ni $broad_nets} {
+                lappend broad_nets $net
+            }
         }
     }
 
@@ -3030,10 +3433,10 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
         }
     }
     foreach reach $reaches {
-        lappend straps [list [lindex $reach 0] [lindex $reach 2] top]
+        lappend straps [list [lindex $reach 0] [lindex $reach 2] top [lindex $reach 5]]
     }
     set heights {}
-    foreach net $terminal_nets {
+    foreach net [concat $terminal_nets $broad_nets] {
         dict set heights $net [units $terminal_track_width]
     }
     lassign $supplies vdd vss
@@ -3131,25 +3534,34 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
     # reaches, each down from its cell's track to its track here
     set size [units 0.28]
     foreach reach $reaches {
-        lassign $reach net strap column track name
+        lassign $reach net strap column track name reach_half column_top via
         foreach candidate $top {
             if {[dict get $candidate name] eq $name} {
                 set entry $candidate
             }
         }
-        set y [expr {[dict get $entry dy] + $track}]
+        set dy [dict get $entry dy]
+        set y [expr {$dy + $track}]
         set end [dict get $track_y $net]
-        lappend shapes [list via3 [expr {$strap - [units 0.16]}] [expr {$y - [units 0.16]}] \
-                [expr {$strap + [units 0.16]}] [expr {$y + [units 0.16]}]] \
-            [list metal4 [expr {min($strap, $column) - $half}] [expr {$y - $half}] \
-                [expr {max($strap, $column) + $half}] [expr {$y + $half}]] \
-            [list metal4 [expr {$column - $half}] [expr {$end - $half}] [expr {$column + $half}] [expr {$y + $half}]] \
-            [list via3 [expr {$column - [units 0.16]}] [expr {$end - [units 0.16]}] \
+        lassign $via vx0 vy0 vx1 vy1
+        set land [expr {$reach_half > $half ? [dict get $track_half $net] : $reach_half}]
+        lappend shapes [list via3 $vx0 [expr {$dy + $vy0}] $vx1 [expr {$dy + $vy1}]] \
+            [list metal4 [expr {min($strap, $column) - $reach_half}] [expr {$y - $reach_half}] \
+                [expr {max($strap, $column) + $reach_half}] [expr {$y + $reach_half}]] \
+            [list metal4 [expr {$column - $reach_half}] [expr {$end - $land}] \
+                [expr {$column + $reach_half}] [expr {$dy + $column_top}]]
+        if {$reach_half > $half} {
+            set inset [units 0.04]
+            lappend shapes [list via3 [expr {$column - $reach_half + $inset}] [expr {$end - $land + $inset}] \
+                [expr {$column + $reach_half - $inset}] [expr {$end + $land - $inset}]]
+        } else {
+            lappend shapes [list via3 [expr {$column - [units 0.16]}] [expr {$end - [units 0.16]}] \
                 [expr {$column + [units 0.16]}] [expr {$end + [units 0.16]}]]
+        }
     }
 
     # shields up to the vss rail near both ends, in columns that no strap takes
-    set taken [concat $columns [lmap reach $reaches {list [lindex $reach 2] $half}]]
+    set taken [concat $columns [lmap reach $reaches {list [lindex $reach 2] [lindex $reach 5]}]]
     foreach shield $shields {
         lassign $shield lo hi y
         set found 0

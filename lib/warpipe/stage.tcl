@@ -16,7 +16,7 @@ namespace eval ::warpipe::stage {
         switch_probe_w      5
         switch_probe_mv     1
         switch_steps        6
-        dac_lines           1
+        dac_lines           5
         delay_steps         80
     }
 }

@@ -115,6 +115,135 @@ prediction. Without the contact squares in the probe the prediction was 8 % to
 grounds alike and cancels in the differential output, so only their mean is
 taken off R_u.
 
+DAC layout
+----------
+
+The unit switch (``lib/warpipe/dac_switch_layout.tcl``) is a placement of two
+rows, the pfet above a routing channel and the nfet below it, each in a tap
+ring of its own. Both sources lie on the references, so each ring reaches its
+rail (vdd above the cell, vss below it) from its far side through a metal3
+plate, and the channel holds the tracks of in, out, vrefp and vrefn. The
+output and both references carry the unit current. Their straps land on rows
+of cuts, their tracks are 1.2 um high, and every source and drain column
+carries metal1 along its whole length. The kit spaces the fingers of a 0.15
+um gate as if the gate were 0.185 um long, which Magic draws at a pitch of
+0.48 um, and the generator follows it. It refuses an odd finger count at such
+a length, whose columns would fall between grid points. The cell is 7.6 um
+wide and 25.13 um high.
+
+The DAC (``lib/warpipe/dac_layout.tcl``) is an assembly. The thirty switches
+stand in the top row between a vdd rail above and a vss rail below, a channel
+of metal3 tracks runs under the vss rail, and the unit resistors lie below the
+channel in five stacked lines (``dac_lines`` of the plan), each a kit device
+of 176 res_high_po_1p41 strips in a p+ ring on vss with one dummy strip at
+each end. Each line holds six units whole, 29 strips in series joined at
+alternate heads, so that every unit has the same heads, bends and
+neighbours.
+
+The two resistors of unit k (ru{k}_p to sump and ru{k}_n to sumn) lie at
+places mirrored through the centre of the array, and along each line the two
+sides alternate. At code c the differential output depends only on the sum of
+the two resistors of each unit, and a linear gradient in either direction
+adds to one of them what it takes from the other, so it moves no step of the
+DAC. The units take their places in the order of their index, each at the
+free place that keeps the running sum of the squared distances from the
+centre nearest its mean. Under a bowl-shaped gradient the largest running
+error of the thermometer code is then 0.93 times the mean squared distance,
+against 1.35 for the places taken line by line. The p side's centroid lies
+0.1 of a place (5.5 um) left of the centre and the n side's as far right,
+which moves only the common mode. The places, line 1 next to the channel:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Place 1
+     - Place 2
+     - Place 3
+     - Place 4
+     - Place 5
+     - Place 6
+   * - 1
+     - ru12_p
+     - ru2_n
+     - ru9_p
+     - ru11_n
+     - ru1_p
+     - ru14_n
+   * - 2
+     - ru10_n
+     - ru3_p
+     - ru13_n
+     - ru8_p
+     - ru6_n
+     - ru7_p
+   * - 3
+     - ru4_p
+     - ru5_n
+     - ru15_p
+     - ru15_n
+     - ru5_p
+     - ru4_n
+   * - 4
+     - ru7_n
+     - ru6_p
+     - ru8_n
+     - ru13_p
+     - ru3_n
+     - ru10_p
+   * - 5
+     - ru14_p
+     - ru1_n
+     - ru11_p
+     - ru9_n
+     - ru2_p
+     - ru12_n
+
+Each end of a unit rises from its head through arrays of via1, via2 and via3
+cuts to metal3, runs along the head to a lane of its own and climbs in a
+metal4 strap 1.2 um wide over the lines above it to the channel. The lanes lie
+5.48 um apart across the whole array, the switch ends and the sum ends in
+turn, and in each place the lines take the lanes from the top down, so that
+the straps of the two resistors of a unit are as long in sum as those of any
+other unit. Each switch stands with the lower strap of its output over the
+lane of its own unit, so its output drops straight in metal4 through the
+channel to its unit. Its other ports come down beside it, vrefp and vrefn 1.2
+um wide onto 2 um tracks, each on arrays of via3 cuts at both ends. The sums
+run between vss shield tracks. The DAC is 335.8 um by 187.5 um.
+
+The table gives the effective resistance between the named nodes, from
+extractions with parasitics = "rc" of the switch and of the DAC. The figures
+of the switch are mostly Magic's model of the diffusion contacts (185 ohm for
+each n+ contact cut and 585 ohm for each p+ cut), and about 3 ohm is metal.
+Those of the DAC include the switch's and about 10.6 ohm of the strip's own
+head. The 5.7 ohm spread between units follows the depth of the line and
+cancels in the sum of the two resistors of each unit (92.5 ohm to the pfet
+drains for every unit). The DAC itself is signed off with capacitances only,
+because Magic's resistance extraction puts about 10.6 ohm on each strip head,
+which the kit's model of the strip already holds, and so gives a full scale
+0.42 % below the schematic's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Resistance (ohm)
+   * - switch, out to the pfet drains and to the nfet drains
+     - 28.9, 30.4
+   * - switch, vrefp to the pfet sources, vrefn to the nfet sources
+     - 36.9, 49.3
+   * - DAC, unit strip end to its switch's pfet drains
+     - 43.4 to 49.1
+   * - DAC, unit strip end to its switch's nfet drains
+     - 41.8 to 47.5
+   * - DAC, sump and sumn ports to the strip ends
+     - 14.2 to 24.6
+
+At tt the extracted switch gives 350.5 ohm through the pfet and 233.2 ohm
+through the nfet (0.241 % and 0.160 % of R_u), against 299.1 ohm and 167.5
+ohm on the schematic and 281.6 ohm and 153.5 ohm with the extracted wire
+resistors shorted.
+
 Benches
 -------
 

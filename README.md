@@ -20,7 +20,7 @@ The blocks built so far are the stage without its flash (cell `stage1`): the RC 
 | layout | `bin/warpipe layout` | build/layout/CELL.tcl for each cell with a placement |
 | GDS | Magic runs build/layout/CELL.tcl | build/gds/CELL.gds |
 
-The drawing procedures of the layout generator are in lib/warpipe/magic.tcl, and the placement of each cell (its block rows, centre blocks, common-centroid arrays, twins, quiet nets and rails, or for an assembly such as the residue filter its subcells, resistor line and capacitor arrays) is in lib/warpipe/CELL_layout.tcl, which lib/warpipe/warpipe.tcl loads. The residue filter's GDS is built after the op-amp's and the bias cell's, which it places as subcells. `bin/warpipe layout` writes build/layout/CELL.tcl for every cell of the size file that has such a placement, so a cell is laid out by adding its placement file.
+The drawing procedures of the layout generator are in lib/warpipe/magic.tcl, and the placement of each cell (its block rows, centre blocks, common-centroid arrays, twins, quiet nets, wide nets and rails, or for an assembly such as the residue filter or the DAC its subcells, resistor line or stacked lines of unit resistors and capacitor arrays) is in lib/warpipe/CELL_layout.tcl, which lib/warpipe/warpipe.tcl loads. The residue filter's GDS is built after the op-amp's and the bias cell's, and the DAC's after the unit switch's, which they place as subcells. `bin/warpipe layout` writes build/layout/CELL.tcl for every cell of the size file that has such a placement, so a cell is laid out by adding its placement file.
 
 The schematics in xschem/ and the layout scripts in layout/ are generated, committed copies of build/xschem and build/layout. After a change that moves them, `make views` copies the new ones, and sign-off fails while the committed and the built views differ.
 
@@ -48,7 +48,7 @@ The SKY130 kit is read from $PDK_ROOT/sky130A. `.ci/run` installs the Python pac
 
 | document | contents |
 |---|---|
-| doc/stage1.rst | the stage: lattice, DAC, benches, figures and faults |
+| doc/stage1.rst | the stage: lattice, DAC, DAC layout, benches, figures and faults |
 | doc/residue_filter.rst | the residue filter: circuit, sizing, unit strips, layout, benches, figures and faults |
 | doc/opamp.rst | the op-amp cell: circuit, sizing, layout, benches and signed-off figures |
 | doc/bias.rst | the bias cell: circuit, sizing, layout, bench and figures |

@@ -4,8 +4,8 @@ stage residue response from the source with the DAC held at code 8 and the input
 vsupply vdd 0 {vdd}
 vground vss 0 0
 vcommon vcm 0 {vcm}
-vreferencep vrefp 0 {vrefp}
-vreferencen vrefn 0 {vrefn}
+vreferencep vrefp 0 dc {vrefp} ac 0
+vreferencen vrefn 0 dc {vrefn} ac 0 180
 ibias vdd ibias 20u
 
 * DAC drives at code 8
@@ -30,6 +30,7 @@ cloadn outn 0 {load_pf * 1e-12}
 
 .options klu
 .csparam residue_hz = {residue_mhz * 1e6}
+.csparam delay_target = {delay_target_ns}
 
 * Both op-amps start at the common mode. Without this the operating point
 * of the extracted cell needs gmin stepping, which takes twice as long.
@@ -60,6 +61,8 @@ end
 wrdata operating_point.txt output referencep referencen
 + up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15
 + un1 un2 un3 un4 un5 un6 un7 un8 un9 un10 un11 un12 un13 un14 un15
+let target_ns = delay_target
+wrdata delay_target.txt target_ns
 
 ac dec 100 1k 1g
 let gain = v(outp) - v(outn)
@@ -74,6 +77,19 @@ let high = residue_hz * 1.01
 ac lin 3 $&low $&high
 let lattice = v(xdut.latp) - v(xdut.latn)
 wrdata delay.txt lattice
+let output = v(outp) - v(outn)
+wrdata input_delay.txt output
+
+* The references move in opposite directions, which at code 8 moves one
+* DAC unit on each side, so the output follows the DAC path alone.
+alter vsource acmag = 0
+alter vreferencep acmag = 1
+alter vreferencen acmag = 1
+let low = residue_hz * 0.99
+let high = residue_hz * 1.01
+ac lin 3 $&low $&high
+let output = v(outp) - v(outn)
+wrdata unit_delay.txt output
 .endc
 
 .end

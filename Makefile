@@ -48,10 +48,11 @@ build/gds/%.gds: build/layout/%.tcl
 	$(MAGIC) $< </dev/null
 	test -s $@
 
-# the filter reads the op-amp and bias cells from their own GDS, and the
-# DAC its unit switch
+# the filter reads the op-amp and bias cells from their own GDS, the DAC
+# its unit switch, and the stage the lattice, the filter and the DAC
 build/gds/residue_filter.gds: build/gds/opamp.gds build/gds/bias.gds
 build/gds/dac.gds: build/gds/dac_switch.gds
+build/gds/stage1.gds: build/gds/residue_filter.gds build/gds/delay_lattice.gds build/gds/dac.gds
 
 # committed copies of the generated views
 views: schematic layout

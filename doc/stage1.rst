@@ -244,6 +244,77 @@ through the nfet (0.241 % and 0.160 % of R_u), against 299.1 ohm and 167.5
 ohm on the schematic and 281.6 ohm and 153.5 ohm with the extracted wire
 resistors shorted.
 
+Lattice layout
+--------------
+
+The lattice (``lib/warpipe/delay_lattice_layout.tcl``) is an assembly that
+places no cells. Its bottom row holds the C_L array beside one resistor line,
+under a channel of metal3 tracks whose vss rail is the top edge of the cell,
+and it has no vdd rail. The array is built as the filter's: columns of two
+units, a dummy column at each end and the columns of cl_p and cl_n in facing
+pairs (A B, then B A), so that both capacitors share one centroid. The bottom
+plates lie on inp and inn, so the inputs, which a 50 ohm source drives,
+carry the plates' substrate capacitance, and the top plates on the outputs.
+The line holds the 80 strips of R_L and two dummy strips in a p+ ring on vss.
+Each arm lies in two halves of 20 strips in parallel either side of the
+middle of the line, with the two arms next to each other. Every port rises
+to the top edge in a metal4 pin 1.2 um wide at the resistor end of its
+track, where stage1 meets it, and is labelled there. The cell is 419.6 um by
+62.5 um.
+
+The wiring of each series arm adds resistance. In an extraction with
+parasitics = "rc", R_L between the pins is 516.6 ohm on the p side and 515.1
+ohm on the n side against 502.0 ohm on the schematic. About 2.1 ohm of that
+is Magic's head resistance, which the kit's model of the strip already holds
+(DAC layout). Most of the rest lies in the metal1 bars over the heads, the
+terminal stacks and the link of about 80 um between the two halves of each
+arm, which is longer on the p side, whose halves lie outside those of the n
+side. Into R_in and an ideal virtual ground (the circuit of
+``benches/lattice_delay.sp``), the extracted lattice delays 9.96 ns at 2.3 MHz
+against 9.63 ns on the schematic, and its DC gain is 0.8760 against 0.8787.
+A probe with each arm whole in one place of the line (the DAC's stacked
+lines) gave 511.3 ohm on both sides and 9.88 ns, but puts the two arms 80 um
+apart, where a gradient along the line separates them.
+
+Stage layout
+------------
+
+``lib/warpipe/stage1_layout.tcl`` places the three cells as an assembly,
+each read from its own GDS. The DAC and the residue filter stand in the top
+row with their bottoms aligned, the DAC on the left, where the flash will
+join it, and the filter on the right. A metal3 vdd rail runs over the row and
+joins the vdd rails along the top edges of both cells, and a vss rail runs
+under the row. Under the vss rail lies the stage's channel of metal3 tracks,
+and under the channel the lattice, placed so that its output pins rise near
+the filter's input pins and clear of the filter's other pins. The space under
+the DAC is left free. The stage is 922.8 um by 267.3 um.
+
+The filter and the DAC reach the stage through metal4 pins from their own
+tracks down to their bottom edges, which continue down to the stage's tracks,
+and the lattice through pins up to its top edge. Each of the three cells
+also brings two vss legs to the stage's vss rail. The filter's pins of sump
+and sumn lie near its left end and the DAC's near its right end, so the
+virtual grounds cross about 100 um of channel between vss shield tracks. The
+DAC's references and drives have no pins. Their ports are labelled over the
+DAC's own tracks, so the drives stay in the DAC's channel beside their
+switches. In the extraction with capacitances only, sump couples 16.3 fF and
+sumn 14.3 fF to the op-amp outputs, the same as in the filter alone, and at
+most 0.07 fF to the drives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Labelled on
+   * - vdd, vss
+     - the stage's metal3 rails
+   * - inp, inn
+     - the stage's tracks under the lattice's input pins
+   * - outp, outn, vcm, ibias
+     - the stage's tracks under the filter's pins
+   * - vrefp, vrefn, q1 to q15, qb1 to qb15
+     - metal3 of the stage over the DAC's own tracks
+
 Benches
 -------
 

@@ -2373,14 +2373,24 @@ proc draw {} {
     paint_box viali 167.005 -140.080 167.175 -113.920
     paint_box viali -166.780 -140.475 166.780 -140.305
     paint_box viali -167.175 -140.080 -167.005 -113.920
+    paint_box metal4 150.250 -141.200 151.450 2.600
+    paint_box via3 150.290 0.640 151.410 2.560
+    paint_box metal3 -156.910 0.600 151.450 2.600
+    paint_box metal4 161.200 -141.200 162.400 5.800
+    paint_box via3 161.240 3.840 162.360 5.760
+    paint_box metal3 -145.950 3.800 162.400 5.800
+    paint_box metal4 -167.900 -141.200 -166.700 17.400
+    paint_box via3 -167.860 14.440 -166.740 17.360
+    paint_box metal4 166.700 -141.200 167.900 17.400
+    paint_box via3 166.740 14.440 167.860 17.360
 
     # net names and ports
     net_label vdd 1 metal3 -0.200 43.730 0.200 46.730
     net_label vss 2 metal3 -0.200 14.400 0.200 17.400
     net_label vrefp 3 metal3 -159.190 9.400 -158.790 11.400
     net_label vrefn 4 metal3 -160.790 11.800 -160.390 13.800
-    net_label sump 5 metal3 -156.910 0.600 -156.510 2.600
-    net_label sumn 6 metal3 -145.950 3.800 -145.550 5.800
+    net_label sump 5 metal4 150.250 -141.200 151.450 -140.800
+    net_label sumn 6 metal4 161.200 -141.200 162.400 -140.800
     net_label q1 7 metal3 -64.930 7.800 -64.530 8.200
     net_label q2 8 metal3 -108.780 7.800 -108.380 8.200
     net_label q3 9 metal3 88.540 7.800 88.940 8.200

@@ -1,7 +1,9 @@
 # The thirty switches stand in one row over the channel, each above the
 # terminal of its own unit resistor, and the unit resistors lie whole in
 # five stacked lines below, the two sides of each unit mirrored through
-# the centre of the array. The sums are quiet nets between vss shields.
+# the centre of the array. The sums are quiet nets between vss shields,
+# and reach the bottom edge for stage1 in pins at the right, where the
+# filter stands. The references and the drives stay inside.
 ::warpipe::magic::assembly dac {
     rows {
         top    {}
@@ -14,4 +16,5 @@
     cell_gap 2.0
     twins {sump sumn}
     quiet {sump sumn}
+    pins {sump right sumn right}
 }

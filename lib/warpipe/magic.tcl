@@ -2259,12 +2259,13 @@ proc ::warpipe::magic::outline {placed shapes reached rails} {
 # resistor terminal, on arrays of cuts at both ends.
 #
 # An assembly with no placed cells has no vdd rail, and its vss rail is its
-# top edge. An assembly that another one places gives each port a metal4
-# pin from its track to its bottom edge, or to its top edge when it places
-# no cells, on the side of the track that the placement names for the port,
-# and vss two wide legs from its rail to that edge. The bottom row of an
-# assembly may hold such a cell with pins along its top edge, and the top
-# row one with pins along its bottom edge.
+# top edge. An assembly that another one places gives each port that pins
+# names a metal4 pin from its track to its bottom edge, or to its top edge
+# when it places no cells, on the side of the track that pins gives, and
+# vss two wide legs from its rail to that edge. Its other ports stay
+# inside, and the placing cell labels them over their own labels, as its
+# own ports. The bottom row of an assembly may hold such a cell with pins
+# along its top edge, and the top row one with pins along its bottom edge.
 proc ::warpipe::magic::assembly {cell body} {
     variable cell_gap
     register $cell $body {rows mirrored arrays array_rows resistors unit_lines follow cell_gap twins quiet pins} \
@@ -3673,6 +3674,44 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
         }
     }
 
+    # The ports that a placed assembly keeps inside are labelled here over
+    # its own label, on metal of this cell, each a port here that meets no
+    # other cell and no track.
+    set instances_of {}
+    foreach instance $instances {
+        dict set instances_of [lindex $instance 1] $instance
+    }
+    foreach block $lower {
+        foreach instance [dict get $block instances] {
+            dict set instances_of [lindex $instance 1] $instance
+        }
+    }
+    dict for {name device} $placed {
+        set plan [dict get $plans [dict get $device model]]
+        if {![dict exists $plan inside]} {
+            continue
+        }
+        lassign [dict get $instances_of $name] model instance dx dy orientation
+        set sign [expr {$orientation eq "h" ? -1 : 1}]
+        dict for {port place} [dict get $plan inside] {
+            set net [dict get $device pins $port]
+            if {$net ni $ports} {
+                fail "port '$port' of cell '$name' has no pin, and '$net' is no port of $cell"
+            }
+            set others [dict keys [dict filter $placed script {other entry} {
+                expr {$other ne $name && $net in [dict values [dict get $entry pins]]}
+            }]]
+            if {[dict exists $track_y $net] || [llength $others] > 0} {
+                fail "port '$port' of cell '$name' has no pin, and '$net' meets other cells of $cell"
+            }
+            lassign $place layer x0 y0 x1 y1
+            set place [list $layer [expr {$dx + min($sign * $x0, $sign * $x1)}] [expr {$dy + $y0}] \
+                [expr {$dx + max($sign * $x0, $sign * $x1)}] [expr {$dy + $y1}]]
+            lappend shapes $place
+            dict set places_of $net $place
+        }
+    }
+
     # reaches, each down from its cell's track to its track here
     set size [units 0.28]
     foreach reach $reaches {
@@ -3865,6 +3904,13 @@ proc ::warpipe::magic::assembly_plan {sizes cell} {
             }
         }
         dict set plan labels [port_labels $ports $places_of]
+        set inside {}
+        foreach port $ports {
+            if {$port ni $supplies && ![dict exists [setting pins] $port]} {
+                dict set inside $port [dict get $places_of $port]
+            }
+        }
+        dict set plan inside $inside
     }
     return $plan
 }
@@ -3930,13 +3976,14 @@ proc ::warpipe::magic::clear_place {block x least drops} {
 
 # Metal4 pins of the ports of an assembly, each from its track to the edge
 # in the free column nearest the end of the track that sides names, as wide
-# as a resistor terminal where the track is wide, and two vss legs as wide
-# as the rail from the rail to the edge in the free columns nearest its
-# ends. A column beyond the end of a track takes the track on to it, as far
-# as the other tracks of its row allow. The columns keep the wire spacing
-# from the blocked boxes and from each other, but for the boxes that lie
-# within the columns that the port's own net owns. The tracks are given by
-# net as their ends, middle and half height, and rows holds every track and
+# as a resistor terminal where the track is wide, and two vss legs from the
+# rail to the edge in the free columns nearest its ends, as wide as the
+# rail where there is room, or else as a terminal or a wire. A column
+# beyond the end of a track takes the track on to it, as far as the other
+# tracks of its row allow. The columns keep the wire spacing from the
+# blocked boxes and from each other, but for the boxes that lie within the
+# columns that the port's own net owns. The tracks are given by net as
+# their ends, middle and half height, and rows holds every track and
 # shield as net, ends and middle. Returns the pins as port, x and width,
 # and their shapes.
 proc ::warpipe::magic::edge_pins {ports sides edge bbox tracks rows rail blocked owned} {
@@ -3961,8 +4008,11 @@ proc ::warpipe::magic::edge_pins {ports sides edge bbox tracks rows rail blocked
         if {$port in $supplies} {
             continue
         }
-        if {![dict exists $sides $port] || [dict get $sides $port] ni {left right}} {
-            fail "port '$port' has no side, left or right, for its pin"
+        if {![dict exists $sides $port]} {
+            continue
+        }
+        if {[dict get $sides $port] ni {left right}} {
+            fail "port '$port' has the pin side '[dict get $sides $port]', neither left nor right"
         }
         lassign [dict get $tracks $port] lo hi y half_height
         set width [units [expr {2 * $half_height > [units $wire_width] ? $terminal_width : $wire_width}]]
@@ -4006,11 +4056,17 @@ proc ::warpipe::magic::edge_pins {ports sides edge bbox tracks rows rail blocked
         lappend pins [list $port $x $width]
     }
     lassign $rail rx0 ry0 rx1 ry1
-    set width [units $rail_width]
-    set half [expr {$width / 2}]
     set low [expr {$edge eq "bottom" ? $limit : $ry0}]
-    foreach anchor [list [expr {$rx0 + $half}] [expr {$rx1 - $half}]] {
-        set x [free_column [expr {$rx0 + $half}] [expr {$rx1 - $half}] $anchor $half $low $ry1 $blocked]
+    foreach end {left right} {
+        set x ""
+        foreach width [list [units $rail_width] [units $terminal_width] [units $wire_width]] {
+            set half [expr {$width / 2}]
+            set anchor [expr {$end eq "left" ? $rx0 + $half : $rx1 - $half}]
+            set x [free_column [expr {$rx0 + $half}] [expr {$rx1 - $half}] $anchor $half $low $ry1 $blocked]
+            if {$x ne ""} {
+                break
+            }
+        }
         if {$x eq ""} {
             fail "the $vss rail finds no free column for a leg to the $edge edge"
         }

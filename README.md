@@ -20,7 +20,7 @@ The blocks built so far are the stage without its flash (cell `stage1`): the RC 
 | layout | `bin/warpipe layout` | build/layout/CELL.tcl for each cell with a placement |
 | GDS | Magic runs build/layout/CELL.tcl | build/gds/CELL.gds |
 
-The drawing procedures of the layout generator are in lib/warpipe/magic.tcl, and the placement of each cell (its block rows, centre blocks, common-centroid arrays, twins, quiet nets, wide nets and rails, or for an assembly such as the residue filter or the DAC its subcells, resistor line or stacked lines of unit resistors and capacitor arrays) is in lib/warpipe/CELL_layout.tcl, which lib/warpipe/warpipe.tcl loads. The residue filter's GDS is built after the op-amp's and the bias cell's, and the DAC's after the unit switch's, which they place as subcells. An assembly that another one places (the residue filter, the delay lattice and the DAC in stage1) gets a metal4 pin from the track of each port that its placement names down to its bottom edge, or up to its top edge when it places no cells, and two vss legs, where the placing cell reaches it; its other ports are labelled by the placing cell in place. `bin/warpipe layout` writes build/layout/CELL.tcl for every cell of the size file that has such a placement, so a cell is laid out by adding its placement file.
+The drawing procedures of the layout generator are in lib/warpipe/magic.tcl, and the placement of each cell (its block rows, centre blocks, common-centroid arrays, twins, quiet nets, wide nets and rails, or for an assembly such as the residue filter or the DAC its subcells, resistor line or stacked lines of unit resistors and capacitor arrays) is in lib/warpipe/CELL_layout.tcl, which lib/warpipe/warpipe.tcl loads. The residue filter's GDS is built after the op-amp's and the bias cell's, and the DAC's after the unit switch's, which they place as subcells. An assembly that another one places (the residue filter, the delay lattice and the DAC in stage1) gets a metal4 pin from the track of each port that its placement names down to its bottom edge, or up to its top edge when it places no cells, and two vss legs, where the placing cell reaches it. The placing cell labels its other ports in place. `bin/warpipe layout` writes build/layout/CELL.tcl for every cell of the size file that has such a placement, so a cell is laid out by adding its placement file.
 
 The schematics in xschem/ and the layout scripts in layout/ are generated, committed copies of build/xschem and build/layout. After a change that moves them, `make views` copies the new ones, and sign-off fails while the committed and the built views differ.
 

@@ -209,7 +209,7 @@ other unit. Each switch stands with the lower strap of its output over the
 lane of its own unit, so its output drops straight in metal4 through the
 channel to its unit. Its other ports come down beside it, vrefp and vrefn 1.2
 um wide onto 2 um tracks, each on arrays of via3 cuts at both ends. The sums
-run between vss shield tracks. The DAC is 335.8 um by 187.5 um.
+run between vss shield tracks. The DAC is 335.8 um by 187.9 um.
 
 The table gives the effective resistance between the named nodes, from
 extractions with parasitics = "rc" of the switch and of the DAC. The figures

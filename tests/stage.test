@@ -242,6 +242,52 @@ test stage-2.6 {a lattice arm off its value moves R_fb and R_u with the path} -b
     list [format %.0f $rl] [near $rfb [expr {36320.0 * 4550 / 4530}] 0.002] [near $rfb 36320.0 0.002]
 } -result {500 1 0}
 
+test stage-2.7 {a kit without the MOS models is refused with the file named} -setup {
+    set kept $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [makeDirectory nokit]
+    set ::env(WARPIPE_BUILD) [makeDirectory probe]
+} -body {
+    catch {::warpipe::stage::switch_probe $spec {ss_hot ss 1.62 125} 5 1} message options
+    list [dict get $options -errorcode] [string match "*kit model file *parameters_fet_ss.spice is missing" $message]
+} -cleanup {
+    set ::env(PDK_ROOT) $kept
+    unset ::env(WARPIPE_BUILD)
+    removeDirectory nokit
+    removeDirectory probe
+} -result {{WARPIPE SIZE switch} 1}
+
+test stage-2.8 {a probe whose output holds no resistance is refused} -setup {
+    set kept $::env(PATH)
+    set bin [makeDirectory fakebin]
+    set fake [file join $bin ngspice]
+    ::warpipe::files::write_all [list $fake "#!/bin/sh\necho 'nfet = x'\necho 'pfet = 1e3'\n"]
+    file attributes $fake -permissions 0755
+    set ::env(PATH) $bin:$kept
+    auto_reset
+    set ::env(WARPIPE_BUILD) [makeDirectory probe]
+} -body {
+    catch {::warpipe::stage::switch_probe $spec {ss_hot ss 1.62 125} 5 1} message options
+    list [dict get $options -errorcode] [string match "*ngspice printed no nfet resistance*" $message]
+} -cleanup {
+    set ::env(PATH) $kept
+    auto_reset
+    unset ::env(WARPIPE_BUILD)
+    removeDirectory fakebin
+    removeDirectory probe
+} -result {{WARPIPE SIZE switch} 1}
+
+test stage-2.9 {the kit probe gives the nfet's resistance times width at ss_hot, as a second run of the full library} -setup {
+    set ::env(WARPIPE_BUILD) [makeDirectory probe]
+} -body {
+    # 2098.7 ohm um from the kit's library section ss, which also reads the
+    # legacy models, for 5 / 0.15 um with 1 mV across at 1.62 V and 125 C
+    set probe [::warpipe::stage::switch_probe $spec {ss_hot ss 1.62 125} 5 1]
+    list [near [dict get $probe nfet] 2098.672 1e-5] [near [dict get $probe pfet] 5794.031 1e-5]
+} -cleanup {
+    unset ::env(WARPIPE_BUILD)
+    removeDirectory probe
+} -result {1 1}
+
 # unit strip choice
 test stage-3.1 {within the slack the strip of fewer strips wins, in either order} -body {
     set small {area 100.0 strips 300 l 10}

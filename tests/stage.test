@@ -279,10 +279,11 @@ test stage-2.8 {a probe whose output holds no resistance is refused} -setup {
 test stage-2.9 {the kit probe gives the nfet's resistance times width at ss_hot, as a second run of the full library} -setup {
     set ::env(WARPIPE_BUILD) [makeDirectory probe]
 } -body {
-    # 2098.7 ohm um from the kit's library section ss, which also reads the
-    # legacy models, for 5 / 0.15 um with 1 mV across at 1.62 V and 125 C
+    # 2105.2 and 5925.8 ohm um from the probe deck run on the kit's whole
+    # library section ss, legacy models included, for 5 / 0.15 um with 1 mV
+    # across at 1.62 V and 125 C
     set probe [::warpipe::stage::switch_probe $spec {ss_hot ss 1.62 125} 5 1]
-    list [near [dict get $probe nfet] 2098.672 1e-5] [near [dict get $probe pfet] 5794.031 1e-5]
+    list [near [dict get $probe nfet] 2105.178 1e-5] [near [dict get $probe pfet] 5925.762 1e-5]
 } -cleanup {
     unset ::env(WARPIPE_BUILD)
     removeDirectory probe

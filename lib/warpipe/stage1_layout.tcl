@@ -9,6 +9,6 @@
         top    {xdac xfilter}
         bottom {xlattice}
     }
-    twins {inp inn inn inp latp latn latn latp outp outn outn outp vrefp vrefn vrefn vrefp}
+    twins {inp inn inn inp latp latn latn latp outp outn outn outp}
     quiet {sump sumn}
 }

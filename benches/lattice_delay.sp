@@ -18,11 +18,17 @@ rinputp outp vcm {input_ohm} tc1={strip_tc1} tc2={strip_tc2}
 rinputn outn vcm {input_ohm} tc1={strip_tc1} tc2={strip_tc2}
 
 .csparam residue_hz = {residue_mhz * 1e6}
+.csparam alone = {lattice_alone_ns}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* the sizing's prediction for the post, written at the operating point
+op
+let predicted_ns = alone
+wrdata predicted.txt predicted_ns
 
 * three points 1 % either side of 1 kHz and of the residue frequency
 ac lin 3 990 1010

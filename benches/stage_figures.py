@@ -128,12 +128,16 @@ def thd_figures(folder):
 
 
 def lattice_figures(folder):
-    """DC gain as the differential voltage across the R_in loads over the source, and the group delays in ns."""
+    """DC gain as the differential voltage across the R_in loads over the source, the group delays in ns, and the
+    delay at the residue frequency less the sizing's prediction for the lattice without wiring."""
     folder = Path(folder)
+    predicted_ns = operating_point(folder / "predicted.txt", ["predicted_ns"])["predicted_ns"]
+    delay_ns = group_delay_ns(folder / "delay.txt")
     return [
         ("dc_gain", signed_gain(folder / "delay_dc.txt")),
         ("delay_dc_ns", group_delay_ns(folder / "delay_dc.txt", DC_FREQUENCY)),
-        ("delay_ns", group_delay_ns(folder / "delay.txt")),
+        ("delay_ns", delay_ns),
+        ("delay_error_ns", delay_ns - predicted_ns),
     ]
 
 

@@ -32,14 +32,14 @@ FILES = {
            "unit_delay.txt"],
     "noise": ["operating_point.txt", "noise.txt"],
     "thd": ["operating_point.txt", "thd.txt"],
-    "lattice_delay": ["delay_dc.txt", "delay.txt"],
+    "lattice_delay": ["predicted.txt", "delay_dc.txt", "delay.txt"],
 }
 FIGURES = {
     "ac": ["code_ok", "dc_gain", "f3db_mhz", "dc_output_mv", "lattice_delay_dc_ns", "lattice_delay_ns",
            "input_delay_ns", "unit_delay_ns", "delay_error_ns"],
     "noise": ["code_ok", "input_uvrms"],
     "thd": ["code_ok", "thd_dbc"],
-    "lattice_delay": ["dc_gain", "delay_dc_ns", "delay_ns"],
+    "lattice_delay": ["dc_gain", "delay_dc_ns", "delay_ns", "delay_error_ns"],
 }
 CODE_8 = "high " * 8 + "low " * 7 + "low " * 8 + "high " * 7
 
@@ -200,6 +200,7 @@ def test_lattice_gain_and_delay_match_the_hand_formula(runs):
     assert measured["delay_dc_ns"] == pytest.approx(lattice_delay_ns(1e3, *lattice_values()), rel=1e-4)
     hand = lattice_delay_ns(values["residue_mhz"] * 1e6, *lattice_values())
     assert measured["delay_ns"] == pytest.approx(hand, rel=1e-4)
+    assert measured["delay_error_ns"] == pytest.approx(measured["delay_ns"] - values["lattice_alone_ns"], abs=1e-9)
 
 
 def test_lattice_without_a_source_resistance_has_the_delay_of_the_architecture(tmp_path):
@@ -222,7 +223,7 @@ def test_group_delay_of_a_known_all_pass(tmp_path, residue_mhz):
     csparams = "".join(re.findall(r"(?m)^\.csparam .*\n", text))
     control = text[text.index(".control"):text.index(".endc")]
     run_ngspice(tmp_path, f"""first-order all-pass lattice
-.param residue_mhz={residue_mhz} delay_target_ns=7.35
+.param residue_mhz={residue_mhz} delay_target_ns=7.35 lattice_alone_ns=9.6
 vsource differential 0 dc 0 ac 1
 esourcep inp 0 differential 0 0.5
 esourcen inn 0 differential 0 -0.5

@@ -99,7 +99,8 @@ proc ::warpipe::stage::chain {strip segments f} {
 
 # Current into an ideal virtual ground per volt of the source, through the
 # lattice and the R_in strips. Half circuit as lattice_response, with R_L
-# and R_in as strip chains in Y parameters and C_L lumped.
+# and R_in as strip chains in Y parameters and C_L lumped, or R_in a plain
+# resistor where the path holds rin_lumped, as in the lattice's own bench.
 proc ::warpipe::stage::input_current {path f} {
     dict with path {}
     set w [expr {2 * 3.141592653589793 * $f}]
@@ -107,8 +108,13 @@ proc ::warpipe::stage::input_current {path f} {
     set y11 [cdiv $d $b]
     set y12 [cdiv {-1.0 0.0} $b]
     set y22 [cdiv $a $b]
-    lassign [chain $strip $rin_segments $f] ia ib ic id
-    set load [cdiv $id $ib]
+    if {[dict exists $path rin_lumped]} {
+        set ib [list $rin 0.0]
+        set load [list [expr {1.0 / $rin}] 0.0]
+    } else {
+        lassign [chain $strip $rin_segments $f] ia ib ic id
+        set load [cdiv $id $ib]
+    }
     set sc [list 0.0 [expr {$w * $cl}]]
     # node a: (vs - va) / rs = y11 va + y12 vx + sC (va + vx)
     # node x: -(y12 va + y22 vx) - sC (va + vx) - load vx = 0
@@ -335,7 +341,8 @@ proc ::warpipe::stage::lattice_design {spec path} {
             c_l_pf [expr {[dict get $lattice cl] * 1e12}] \
             dc_gain [lindex [lattice_response $lattice 0.0] 0] \
             delay_dc_ns [expr {[group_delay $lattice 1e3] * 1e9}] \
-            delay_ns [expr {[group_delay $lattice $f] * 1e9}] \
+            delay_ns [expr {[delay_of [list ::warpipe::stage::input_current \
+                [dict replace $path rin_lumped 1]] $f] * 1e9}] \
             input_delay_ns [expr {[delay_of [list ::warpipe::stage::input_current $path] $f] * 1e9}] \
             unit_delay_ns [expr {[delay_of [list ::warpipe::stage::unit_current $path] $f] * 1e9}] \
             lead_ns [expr {[path_lead $path $f] * 1e9}]]
@@ -520,6 +527,7 @@ proc ::warpipe::stage::bench_parameters {lattice} {
     set text ""
     foreach {name value} [list \
         delay_target_ns [expr {[dict get $lattice tau] * 1e9}] \
+        lattice_alone_ns [dict get $lattice predictions delay_ns] \
         residue_mhz [expr {[dict get $lattice frequency] / 1e6}]] {
         append text [format ".param %s=%.6g\n" $name $value]
     }

@@ -670,3 +670,87 @@ capacitances (Residue filter, section Results).
        document.
      - The op-amp's rows, all met: 61.27 dB, 207.2 MHz, 62.0 degrees and
        0.784 mA at their worst points.
+
+Stage 1
+-------
+
+The stage as built in this step (lattice, residue filter and DAC, with the
+DAC drives as ports) covers R2, R3 and L1 of the plan's review, P1 and F4
+in part, and adds T1 to T4. T1 to T3 come from a reviewer who saw only the
+plan, the specification and the change that sized the lattice, the DAC
+switch and the unit strip, and who simulated the schematic netlists of
+commit 7b76db7 in decks of its own. T4 came from the extraction of the
+lattice as laid out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 7 31 24 18
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - T1
+     - The DAC unit's strips delay its current by about 2.4 ns, and the
+       lattice did not count it.
+     - high
+     - Each res_high_po_1p41 strip carries 3.4 fF to the substrate in the
+       kit's model, so the 29 strips of R_u (145 kohm, 98 fF) delay the
+       unit's current by about R C / 6. With code 8 held and the references
+       driven in opposite directions, the unit path lagged an ideal current
+       by 2.32 to 2.54 ns over the five corners, and the input path led the
+       DAC path by 1.75 to 2.66 ns too little, 12.6 to 19.2 mV against the
+       4 mV line of the overrange budget.
+     - C_L is sized for the lead of the input path's current into the
+       virtual ground over one unit's current, with every strip modelled as
+       the kit draws it (its resistance between halves of its substrate
+       capacitance) in chains of two-ports, so C_L grew from 6.67 to 8.58
+       pF. The extraction then showed 1.2 fF of wiring per strip more
+       (section Stage 1 of this document, T5 below).
+     - Row lattice_delay, the ac bench's lead of the input path over the DAC
+       references at the five corners. Tests stage-1.5 and stage-1.7 to
+       stage-1.10.
+   * - T2
+     - The lattice was sized for the delay into the first op-amp's virtual
+       ground as its model gives it, which is the wrong way round.
+     - high
+     - In operation the virtual ground carries only the residue, the
+       difference of the input and DAC currents, so it loads both paths
+       alike. The change took 0.12 ns off the input path that the DAC path
+       does not lose, and the model left out another 0.17 ns of R_in's own
+       capacitance; with T1 set aside the input path missed its target by
+       +0.29 ns at tt and +0.78 ns at ff_hot.
+     - Both paths are modelled into an ideal virtual ground, and R_in as a
+       strip chain.
+     - Row lattice_delay. A stand-in test of the ac bench in which the lead
+       equals the lattice's own delay into a plain R_in.
+   * - T3
+     - The lattice's own delay row could see neither T1 nor T2.
+     - medium
+     - It compared the lattice alone, into an ideal R_in, with one target
+       and reported the row met (0.36 ns at ss_hot, 0.45 ns at ff_hot) while
+       the alignment was -1.75 to -2.66 ns.
+     - The delay row is the stage's lead of the input path over the DAC
+       path at 2.3 MHz, measured with the input and then the references
+       driven, against T/2 + t_d + the lag. t_d and the lag are the plan's
+       provisional 1.1 ns at every corner until the comparator exists; then
+       the row takes the comparator's t_d at each corner, and the lattice is
+       set at the centre of their spread (F4 of the plan's review).
+     - Row lattice_delay. The per-corner t_d is not measured yet.
+   * - T4
+     - The lattice's wiring lengthens its delay by 0.33 ns, and the stage is
+       extracted without wire resistance.
+     - medium
+     - In the extraction of the lattice with wire resistance, R_L between
+       the pins is 516.6 and 515.1 ohm against 502 ohm of strips, from the
+       metal1 bars over the heads, the via stacks and an 80 um link between
+       the two halves of each arm, about 2 ohm of it the strip heads that
+       Magic counts again. The delay at 2.3 MHz rose from 9.63 to 9.96 ns.
+       The stage's rows run on its extraction with capacitances only, which
+       cannot see it.
+     - None yet. The lattice's own bench holds its wired delay to the
+       sizing's prediction within 0.1 ns in row lattice_wiring, which fails
+       and stands in signoff/pending with its figure.
+     - Row lattice_wiring.

@@ -97,7 +97,7 @@ predistorted R_q and R_2 set the op-amp's load. The open-loop and offset
 benches of the op-amp read this load from the bench parameter file.
 
 Unit strip. Every ratioed resistor (R_in, R_fb, R_q, R_2, and the lattice's
-R_L and the DAC's R_u of the later cells) is made of one unit strip of
+R_L and the DAC's R_u) is made of one unit strip of
 res_high_po_1p41, so that contact heads and bodies keep the same share in
 every ratio over temperature. A composition is segments in series, each of
 one or more strips in parallel, with at least two segments so that the layout
@@ -113,14 +113,27 @@ The targets come from the two matching budgets of the stage. The DAC ratio
 (0.21 % sigma) is split evenly between the fifteen DAC units and the signal
 path, each side, so R_in and R_L hold 0.21 % each and one DAC unit 0.81 %.
 The gain ratio (1 % at 3 sigma) leaves R_fb 0.42 % after the path's share.
-The two sides of the differential path average. R_in and R_L must lie within
-0.1 % of their values, R_fb within 0.3 %, R_u within 0.05 %, and R_q and R_2
-within 0.5 %. The tool tries unit lengths from 2 um to 40 um in 0.25 um
-steps, takes for each resistor the composition of fewest strips that meets
-its tolerance and target, and keeps the length of least total footprint, each
-strip counted with 1.2 um of spacing and 3 um of heads. The unit is 22 um long
-(5.34 kohm, 0.41 % sigma). The DAC units, thirty of them, weigh most in that
-choice.
+The two sides of the differential path average.
+
+R_L and R_in are composed first, R_L within 5 % of its value, because the
+lattice's C_L is sized from the realised R_L (Stage 1, section Lattice), and
+R_in within 0.1 %. R_fb and R_u then follow the realised R_s + R_L + R_in, so
+that the gain and the DAC's cancellation hold the ratios of the strips as
+built: R_fb is composed within 0.3 % of 8 times that sum, and R_u within
+0.05 % of 2 (vrefp - vrefn) times it over the LSB, less the nominal
+resistance of the DAC unit's switch (233 ohm). R_q and R_2 must lie within
+0.5 %.
+
+The tool tries unit lengths from 2 um to 40 um in 0.25 um steps, and the
+lengths on a 0.01 um grid that make R_u a whole number of strips in series.
+For each length it takes for each resistor the composition of fewest strips
+that meets its tolerance and target, and sums the footprint, each strip
+counted with 1.2 um of spacing and 3 um of heads. Of the lengths within 2 %
+of the least footprint it keeps the one of fewest strips in all, because
+every strip brings its own contacts and wiring, and the thirty DAC units
+weigh most in that count. The unit is 20.59 um long (5.01 kohm, 0.43 % sigma),
+0.7 % above the least footprint, with 1120 strips in the stage against 1912
+for the least footprint.
 
 .. list-table::
    :header-rows: 1
@@ -131,38 +144,39 @@ choice.
      - Error
      - Sigma
    * - R_in
-     - 1 x (2 in parallel) + 1 x (4 in parallel)
-     - 6
-     - +0.087 %
-     - 0.205 %
+     - 5 x (7 in parallel) + 1 x (12 in parallel)
+     - 47
+     - -0.024 %
+     - 0.066 %
    * - R_fb
-     - 6 in series + 4 x (5 in parallel)
-     - 26
-     - -0.279 %
-     - 0.148 %
+     - 7 in series + 1 x (4 in parallel)
+     - 11
+     - -0.148 %
+     - 0.155 %
    * - R_q
-     - 3 in series + 2 x (7 in parallel)
-     - 17
-     - -0.170 %
-     - 0.216 %
+     - 3 in series + 1 x (2 in parallel)
+     - 5
+     - -0.120 %
+     - 0.215 %
    * - R_2
-     - 11 in series + 2 x (3 in parallel)
-     - 17
-     - +0.222 %
-     - 0.117 %
+     - 12 in series + 1 x (3 in parallel)
+     - 15
+     - -0.488 %
+     - 0.120 %
    * - R_L (lattice)
-     - 3 x (32 in parallel)
-     - 96
-     - +0.087 %
-     - 0.042 %
+     - 2 x (20 in parallel)
+     - 40
+     - +0.274 %
+     - 0.067 %
    * - R_u (DAC unit)
-     - 27 in series + 2 x (7 in parallel)
-     - 41
-     - +0.035 %
-     - 0.078 %
+     - 29 in series
+     - 29
+     - +0.012 %
+     - 0.079 %
 
-The predicted gain spread is 0.49 % at 3 sigma and the DAC ratio 0.128 %
-sigma. ``bin/warpipe size`` prints the compositions and writes
+The errors of R_fb and R_u are against the values that follow the realised
+path. The predicted gain spread is 0.35 % at 3 sigma and the DAC ratio 0.044
+% sigma. ``bin/warpipe size`` prints the compositions and writes
 ``build/size/benches.spice``, the bench parameters (source and lattice
 resistance, DAC unit, references, loads and the strips' temperature drift).
 

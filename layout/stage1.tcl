@@ -73,7 +73,7 @@ proc draw {} {
     # placement
     place dac xdac -293.520 154.400 {}
     place residue_filter xfilter 169.900 41.600 {}
-    place delay_lattice xlattice 45.850 -13.400 {}
+    place delay_lattice xlattice 41.050 -13.400 {}
 
     # wiring, rings and wells
     paint_box metal3 169.600 1.400 170.200 1.800
@@ -160,10 +160,10 @@ proc draw {} {
     paint_box via3 331.890 0.640 333.010 2.560
     paint_box metal4 294.050 -0.500 295.250 2.600
     paint_box via3 294.090 0.640 295.210 2.560
-    paint_box metal4 -81.400 -0.700 -78.400 12.400
-    paint_box via3 -80.060 10.040 -79.740 10.360
-    paint_box via3 -80.060 10.940 -79.740 11.260
-    paint_box via3 -80.060 11.840 -79.740 12.160
+    paint_box metal4 -91.000 -0.700 -88.000 12.400
+    paint_box via3 -89.660 10.040 -89.340 10.360
+    paint_box via3 -89.660 10.940 -89.340 11.260
+    paint_box via3 -89.660 11.840 -89.340 12.160
     paint_box metal4 328.450 -0.700 331.450 12.400
     paint_box via3 329.790 10.040 330.110 10.360
     paint_box via3 329.790 10.940 330.110 11.260

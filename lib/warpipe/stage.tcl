@@ -18,6 +18,7 @@ namespace eval ::warpipe::stage {
         switch_steps        6
         dac_lines           5
         delay_steps         80
+        strip_wiring_ff     1.2
     }
 }
 
@@ -473,14 +474,21 @@ proc ::warpipe::stage::strip_capacitance {spec strip} {
 
 # sizes and predictions of the lattice, the DAC and the stage
 proc ::warpipe::stage::design {spec filter filter_predictions switch} {
+    variable plan
     set strip [dict get $filter strip]
     set unit_ohm [dict get $strip unit_ohm]
     set rl [expr {$unit_ohm * [::warpipe::filter::composed [dict get $strip compositions rl segments]]}]
     set rin [expr {$unit_ohm * [::warpipe::filter::composed [dict get $strip compositions rin segments]]}]
     set ru [expr {$unit_ohm * [::warpipe::filter::composed [dict get $strip compositions ru segments]]}]
+    # Each strip carries the kit's substrate capacitance and strip_wiring_ff
+    # of the layout's head bars and neighbours, fitted to the lead of the
+    # extracted stage of commit c984795 at tt, which came 0.79 ns short of
+    # the model with the kit's capacitance alone. The DAC's extraction holds
+    # 1.65 fF on each node between strips, 0.56 fF of it to the neighbours.
     set circuit [dict get $filter circuit]
     set path [dict create rs [dict get $spec source_ohm] rl $rl rin $rin cl 0.0 \
-        strip [dict create unit_ohm $unit_ohm unit_f [strip_capacitance $spec $strip]] \
+        strip [dict create unit_ohm $unit_ohm \
+            unit_f [expr {[strip_capacitance $spec $strip] + [dict get $plan strip_wiring_ff] * 1e-15}]] \
         rl_segments [dict get $strip compositions rl segments] \
         rin_segments [dict get $strip compositions rin segments] \
         ru_segments [dict get $strip compositions ru segments] \

@@ -6,11 +6,12 @@ the failing case behind each, its severity, the change it made to the design and
 the test or run that covers it. The design as it stands after these changes is
 described in the architecture of the stage.
 
-The op-amp, the bias cell and the residue filter are built and signed off with
-their own benches, the op-amp's guard-ring check and the specification reader.
-L2 and L4 are covered by the op-amp's rows and tests, and L3, B3 and A8 by the
-residue filter's faults. No bench, fault or run that covers any other finding
-of the plan has run yet. The findings of a review of
+The op-amp, the bias cell, the residue filter, the lattice, the DAC and the
+stage without its flash are built and signed off with their own benches, the
+op-amp's guard-ring check and the specification reader. L2 and L4 are covered
+by the op-amp's rows and tests, L3, B3 and A8 by the residue filter's faults,
+and R2, R3, L1, P1 and F4 in part by the stage (section Stage 1). No bench,
+fault or run that covers any other finding of the plan has run yet. The findings of a review of
 the op-amp as built, and of a second reading of the plan, follow the plan's
 findings.
 
@@ -542,11 +543,13 @@ Second reading of the plan
        7 mV, but a full-scale 10 MHz tone would raise the filtered error from
        about 11 to 27 mV. Nothing was simulated, because the comparator is
        not built.
-     - The rule is written into the pending row of the delay lattice: its
-       target is T/2 + t_d + the preamplifier delay measured with a ramp, and
-       a project row must hold the delay mismatch between the flash-DAC path
-       and the lattice within 0.55 ns at every corner.
-     - The delay lattice and comparator benches. Not run yet.
+     - The lattice's target is T/2 + t_d + the preamplifier lag, with the
+       plan's provisional 1.1 ns until the comparator exists, and the row
+       lattice_delay holds the lead of the input path over the DAC path
+       within 0.55 ns at every corner. The comparator's lag, measured with a
+       ramp, replaces the provisional figure when the comparator is built.
+     - Row lattice_delay, -0.20 to +0.41 ns with the provisional lag (run of
+       commit a12b125). The comparator bench is not built yet.
 
 Residue filter
 --------------
@@ -707,8 +710,7 @@ lattice as laid out.
        virtual ground over one unit's current, with every strip modelled as
        the kit draws it (its resistance between halves of its substrate
        capacitance) in chains of two-ports, so C_L grew from 6.67 to 8.58
-       pF. The extraction then showed 1.2 fF of wiring per strip more
-       (section Stage 1 of this document, T5 below).
+       pF. The extraction then showed 1.2 fF of wiring per strip more (T5).
      - Row lattice_delay, the ac bench's lead of the input path over the DAC
        references at the five corners. Tests stage-1.5 and stage-1.7 to
        stage-1.10.
@@ -754,3 +756,40 @@ lattice as laid out.
        sizing's prediction within 0.1 ns in row lattice_wiring, which fails
        and stands in signoff/pending with its figure.
      - Row lattice_wiring.
+   * - T5
+     - The layout's wiring capacitance on the unit strips delays the DAC
+       path further.
+     - high
+     - The first extraction of the stage (commit c984795, C_L 8.58 pF) gave a
+       lead 0.79 ns short of the model at tt and delay errors of -0.99 to
+       -0.44 ns over the corners, against 0.55 ns. The DAC's extraction holds
+       1.65 fF on each node between two strips: 0.88 fF to vss through the
+       head bars and the ring, 0.56 fF to neighbouring strips, 0.11 fF to the
+       sums.
+     - The model adds 1.2 fF of wiring to every strip (``strip_wiring_ff``),
+       fitted to that lead, and C_L grew to 9.30 pF. The fit holds while the
+       generator draws the strips as now.
+     - Row lattice_delay: +0.015 ns at tt and -0.20 to +0.41 ns over the
+       five corners in the run of commit a12b125.
+
+The other findings that this step covers:
+
+- R2 (unit strip matching): the stage's gain over 30 samples lies between
+  7.960 and 7.999 (row gain_mc, run of commit a12b125). The unit strip is now
+  20.59 um (Residue filter, section Sizing).
+- R3 (the source in R_fb and R_u): the gain from the source is 7.978 to 7.986
+  at the five corners, and the ac bench's DC output at code 8 with the input
+  at +LSB/2 is 0.006 mV at tt and at most 0.23 mV over the corners.
+- L1 (the latch state in .ac and .noise): every stage bench prints code_ok
+  and voids its figures unless every DAC unit output lies within 20 mV of the
+  reference that code 8 asks for. The drives are ideal sources while the
+  flash is missing, so no .nodeset on latch outputs is needed yet, and the
+  test deck without the .nodeset waits for the flash. The tests plant a unit
+  25 mV off, units at codes 0, 7, 9 and 15, and mid-rail units, each of which
+  gives code_ok = 0.
+- P1 and F4 of the plan's review (the preamplifier lag and the corner spread
+  of t_d): the target holds the provisional lag and the row lattice_delay
+  holds the lead at every corner. The comparator's own t_d and lag, measured
+  with a ramp at each corner, and the setting of the lattice at the centre
+  of their spread wait for the comparator.
+

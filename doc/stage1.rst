@@ -53,22 +53,30 @@ Lattice
 -------
 
 The lattice has series arms R_L (inp to latp, inn to latn) and cross arms C_L
-(inp to latn, inn to latp). Its half circuit is solved with the 50 ohm source
-and with R_in into the first op-amp's virtual ground, whose impedance comes
-from the filter's one-pole model of its op-amps (-44 + j18 ohm at 2.3 MHz). C_L
-is found by bisection so that the group delay at 2.3 MHz, the frequency of
-the residue bench, equals T/2 + t_d + the preamplifier lag. Until the
-comparator exists, t_d and the lag are the plan's provisional 0.5 ns and
-0.6 ns, and the tool prints them as provisional, so the target is 7.35 ns. An
-ideal virtual ground would give 0.12 ns more delay at 2.3 MHz for the same
-C_L. The bench ``lattice_delay`` measures the lattice alone into an ideal
-virtual ground.
+(inp to latn, inn to latp). The DAC must cancel the input as it stood T/2 +
+t_d + the preamplifier lag before the centre of each held DAC pulse, so the
+current that the input path drives into the first op-amp's virtual ground
+must lag the source by that much more than a DAC unit's current lags its
+reference. The virtual ground carries only the residue, so both paths are
+modelled into an ideal one. The tool solves the lattice's half circuit with
+the 50 ohm source, R_L and R_in as chains of unit strips and C_L lumped, and
+one DAC unit as its switch's resistance in front of its chain of strips. Each
+strip is modelled as the kit draws it, its resistance between two halves of
+its substrate capacitance (3.39 fF for the 20.59 um strip), plus 1.2 fF of
+the layout's head bars and neighbours (section Predictions). C_L is found by
+bisection so that the lead of the input path over the unit path at 2.3 MHz,
+the frequency of the residue bench, equals the target. Until the comparator
+exists, t_d and the lag are the plan's provisional 0.5 ns and 0.6 ns, and the
+tool prints them as provisional, so the target is 7.35 ns.
 
-R_L is two segments of 20 unit strips in parallel (501.4 ohm, 0.27 % above
-500 ohm). Its value may lie within 5 % of 500 ohm, because C_L is sized from
-the realised R_L, and R_fb and R_u are composed for the realised R_s + R_L +
-R_in (Residue filter, section Sizing). C_L is 8 square MIM units of 20.26 um
-per side, 6.67 pF, on a 0.02 um grid, because the delay follows C_L.
+The strips of R_u alone delay a unit's current by 3.23 ns at 2.3 MHz in this
+model, so the input path must lag by 10.59 ns, and the lattice alone (into a
+plain R_in) delays 10.44 ns. R_L is two segments of 20 unit strips in parallel
+(501.4 ohm, 0.27 % above 500 ohm). Its value may lie within 5 % of 500 ohm,
+because C_L is sized from the realised R_L, and R_fb and R_u are composed for
+the realised R_s + R_L + R_in (Residue filter, section Sizing). C_L is 8
+square MIM units of 23.96 um per side, 9.30 pF, on a 0.02 um grid, because
+the delay follows C_L.
 
 DAC
 ---
@@ -263,18 +271,20 @@ track, where stage1 meets it, and is labelled there. The cell is 419.6 um by
 62.5 um.
 
 The wiring of each series arm adds resistance. In an extraction with
-parasitics = "rc", R_L between the pins is 516.6 ohm on the p side and 515.1
-ohm on the n side against 502.0 ohm on the schematic. About 2.1 ohm of that
-is Magic's head resistance, which the kit's model of the strip already holds
+parasitics = "rc" of the lattice with C_L of 6.67 pF (an earlier sizing of
+this step), R_L between the pins was 516.6 ohm on the p side and 515.1 ohm on
+the n side against 502.0 ohm on the schematic. About 2.1 ohm of that is
+Magic's head resistance, which the kit's model of the strip already holds
 (DAC layout). Most of the rest lies in the metal1 bars over the heads, the
 terminal stacks and the link of about 80 um between the two halves of each
 arm, which is longer on the p side, whose halves lie outside those of the n
-side. Into R_in and an ideal virtual ground (the circuit of
-``benches/lattice_delay.sp``), the extracted lattice delays 9.96 ns at 2.3 MHz
-against 9.63 ns on the schematic, and its DC gain is 0.8760 against 0.8787.
-A probe with each arm whole in one place of the line (the DAC's stacked
-lines) gave 511.3 ohm on both sides and 9.88 ns, but puts the two arms 80 um
-apart, where a gradient along the line separates them.
+side. A probe with each arm whole in one place of the line (the DAC's stacked
+lines) gave 511.3 ohm on both sides, but puts the two arms 80 um apart, where
+a gradient along the line separates them. With the present C_L the extracted
+lattice delays 10.78 ns at 2.3 MHz into R_in and an ideal virtual ground,
+0.35 ns more than the sizing's 10.44 ns (row lattice_wiring, section
+Results). The stage is extracted with capacitances only, so its rows do not
+see this delay. The cell measures 27411 um2.
 
 Stage layout
 ------------
@@ -287,7 +297,7 @@ joins the vdd rails along the top edges of both cells, and a vss rail runs
 under the row. Under the vss rail lies the stage's channel of metal3 tracks,
 and under the channel the lattice, placed so that its output pins rise near
 the filter's input pins and clear of the filter's other pins. The space under
-the DAC is left free. The stage is 922.8 um by 267.3 um.
+the DAC is left free. The stage measures 247899 um2, about 923 um by 269 um.
 
 The filter and the DAC reach the stage through metal4 pins from their own
 tracks down to their bottom edges, which continue down to the stage's tracks,
@@ -333,11 +343,16 @@ only when every DAC unit output lies within 20 mV of the reference that code
      - Stimulus
      - Figures
    * - ``benches/ac.sp``
-     - .ac from 1 kHz to 1 GHz, 100 points per decade, and two sweeps of
-       three points 1 % either side of 1 kHz and 2.3 MHz
+     - .ac from 1 kHz to 1 GHz, 100 points per decade, sweeps of three
+       points 1 % either side of 1 kHz and 2.3 MHz, and the 2.3 MHz sweep
+       again with the source at rest and vrefp and vrefn driven in opposite
+       directions, which at code 8 moves one DAC unit on each side
      - ``dc_gain`` at 1 kHz from the source, ``f3db_mhz``, ``dc_output_mv``
-       at the operating point, the lattice's group delay at 1 kHz and 2.3
-       MHz in the stage, and its error against the target
+       at the operating point, the group delay of the lattice outputs in the
+       stage at 1 kHz and 2.3 MHz, the group delays from the source and from
+       the references to the output at 2.3 MHz (``input_delay_ns``,
+       ``unit_delay_ns``), and ``delay_error_ns``, their difference less the
+       target
    * - ``benches/noise.sp``
      - .noise from 1 kHz to 10 MHz, the source noiseless
      - ``input_uvrms`` referred to the source
@@ -350,10 +365,213 @@ only when every DAC unit output lies within 20 mV of the reference that code
      - ``pfet_pct``, ``nfet_pct``
    * - ``benches/lattice_delay.sp``
      - the lattice alone into R_in and an ideal virtual ground
-     - ``dc_gain``, ``delay_dc_ns``, ``delay_ns``, ``delay_error_ns``
+     - ``dc_gain``, ``delay_dc_ns``, ``delay_ns``, and ``delay_error_ns``
+       against the sizing's prediction for the lattice alone
 
 ``benches/stage_figures.py`` reads what each deck writes. The group delay is
 the angle of H(f (1 + h)) over H(f (1 - h)) divided by the step in angular
 frequency. A known-answer deck of a first-order all-pass checks it within
 2e-4 in the tests, and a deck of the lattice with and without the source
 checks it against the hand formula.
+
+The filter's delay is common to both paths at the output, so
+``delay_error_ns`` is the lead of the input path's current over a unit's
+current less the target, as the sizing defines it. Both paths share the
+operating point of code 8, and the references are driven with opposite signs
+so that the unit's common mode does not move.
+
+Results
+-------
+
+The figures below come from ``signoff run signoff/stage1.toml`` at commit
+a12b125, on the stage extracted with capacitances and typical R and C, at the
+five corners of the specification (tt 1.8 V 27 °C, ss_hot 1.62 V 125 °C,
+ff_cold 1.98 V -40 °C, ss_cold 1.62 V -40 °C, ff_hot 1.98 V 125 °C).
+code_ok was 1 in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - ff_hot
+   * - gain (V/V)
+     - 7.76 to 8.24
+     - 7.982
+     - 7.984
+     - 7.981
+     - 7.978
+     - 7.986
+   * - bandwidth (MHz)
+     - 8.5 to 11.5
+     - 10.90
+     - 10.37
+     - 11.07
+     - 11.29
+     - 10.21
+   * - thd (dBc)
+     - at most -55, stretch -65
+     - -107.8
+     - -97.1
+     - -114.9
+     - -103.8
+     - -106.9
+   * - noise (uVrms)
+     - at most 200
+     - 133.9
+     - 149.2
+     - 126.3
+     - 121.6
+     - 151.9
+   * - lattice_delay (ns)
+     - -0.55 to 0.55
+     - +0.015
+     - +0.276
+     - -0.075
+     - -0.202
+     - +0.414
+   * - dac_switch_high (% of R_u)
+     - at most 0.5
+     - 0.241
+     - 0.244
+     - 0.232
+     - 0.281
+     - 0.207
+   * - dac_switch_low (% of R_u)
+     - at most 0.5
+     - 0.160
+     - 0.248
+     - 0.119
+     - 0.192
+     - 0.152
+
+Over 30 mismatch samples at tt the gain lies between 7.960 and 7.999, f3db
+between 10.84 and 10.95 MHz, THD between -107.9 and -103.9 dBc and the noise
+between 133.3 and 134.3 uVrms. The DC output at code 8 is 0.006 mV at tt and
+at most 0.23 mV at the five corners. The row lattice_wiring, the lattice alone
+with its wiring against the sizing's prediction at tt, is +0.35 ns against 0.1
+ns and stands in signoff/pending (section Lattice layout). The stage measures
+247899 um2 with 6400 fF of extracted wiring capacitance.
+
+f3db rises by 0.4 MHz against the residue filter alone (10.52 MHz at tt),
+because the DAC's and the stage's wiring add capacitance on the virtual
+grounds, and it comes within 1.8 % of the upper limit at ss_cold. The delay
+error follows the strips' temperature coefficient: the lattice lengthens by
+about 6 % at 125 °C and shortens by about 3 % at -40 °C, while T/2 and the
+provisional t_d stay fixed. THD has more than 40 dB of margin, so the stretch
+row is met.
+
+Predictions
+-----------
+
+``bin/warpipe size`` prints its predictions at tt. Against the extracted
+stage at tt in the run of commit a12b125:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Predicted
+     - Extracted, tt
+     - Ratio
+   * - DC gain
+     - 7.980 V/V
+     - 7.982 V/V
+     - 1.00
+   * - f3db
+     - 9.86 MHz
+     - 10.90 MHz
+     - 1.11
+   * - Input-referred noise
+     - 129.8 uVrms
+     - 133.9 uVrms
+     - 1.03
+   * - Lead of the input path over a unit
+     - 7.358 ns
+     - 7.365 ns
+     - 1.00
+   * - Lattice alone into R_in, 2.3 MHz
+     - 10.44 ns
+     - 10.78 ns (wire resistance extracted)
+     - 1.03
+   * - pfet switch, ss_cold
+     - 0.244 %
+     - 0.281 %
+     - 1.15
+   * - nfet switch, ss_hot
+     - 0.201 %
+     - 0.248 %
+     - 1.23
+
+The lead agrees because the wiring capacitance per strip was fitted to it.
+The first extraction of the stage (commit c984795), with the kit's strip
+capacitance alone in the model, gave a lead 0.79 ns short of the prediction
+at tt, and -0.99 to -0.44 ns of delay error over the corners. The DAC's
+extraction holds 1.65 fF on each node between two strips, 0.88 fF of it to
+vss through the head bars and ring, 0.56 fF to the neighbouring strips and
+0.11 fF to the sums. A wiring capacitance of 1.2 fF per strip, half at each
+end, brings the model's lead to that extraction, and it is the plan's
+``strip_wiring_ff``. With it C_L grew from 8.58 to 9.30 pF, and the next
+extraction (commit a12b125) gave the delay errors above. The fit holds while
+the generator draws the strips as it does now.
+
+The switch's extracted resistance is 15 % to 23 % above the prediction,
+which comes from a probe of the schematic devices. Magic's extraction adds
+the resistance of the diffusion contacts, about 50 to 70 ohm, and the mean
+taken off R_u (233 ohm) is then about 60 ohm, 0.04 % of R_u, short. The f3db
+prediction is the filter's model times the lattice's magnitude, with no
+wiring capacitance on the virtual grounds.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Row or check
+     - Result in the run of commit a12b125
+   * - double_feedback_resistor
+     - R_fb sized twice as large in the sizing
+     - gain
+     - caught: 15.95 to 15.96 V/V at the five corners
+   * - quarter_input_pair_noise
+     - the op-amp input pair a quarter as wide in the sizing
+     - noise
+     - caught: 207 to 243 uVrms at the five corners
+   * - quarter_input_pair_thd
+     - the same patch
+     - thd
+     - caught at ss_cold only: -40.3 dBc; the other four corners stay
+       inside the row
+   * - dac_unit_short
+     - the layout runs the metal4 reach of up1 on up to the vdd rail
+     - lvs of dac
+     - caught: LVS finds vdd and vrefp shorted
+   * - open_biquad_resistor
+     - the layout leaves the end of R_2 at s2n unconnected
+     - lvs of residue_filter
+     - caught
+
+The quartered pair fails the THD row at one corner only, as it does in the
+filter alone (Residue filter, section Faults).
+
+Limits of this sign-off
+-----------------------
+
+The flash is not built, so the DAC drives are ideal sources at code 8 and
+no bench moves the code. t_d and the preamplifier lag are the plan's
+provisional 1.1 ns at every corner, so the row lattice_delay holds the lattice
+against a fixed target, and the lattice is set at tt rather than at the
+centre of the corner spread of t_d plus lag. The stage is extracted with
+capacitances only, so its rows see neither the lattice's wiring resistance
+(row lattice_wiring, not met) nor the DAC's. Resistors and capacitors are at
+their typical models. The process spread of the strips' substrate
+capacitance moves the DAC unit's delay, and that of the MIM capacitors moves
+the lattice's, independently of each other, and neither is signed off.
+

@@ -3,12 +3,13 @@ CI budget
 
 CI runs ``.ci/run``, which installs numpy, scipy and pytest into build/venv,
 runs ``make test`` and prints signoff/pending. The machine has 8 cores. The
-whole-run lines below were measured in fresh clones with an empty HOME, the
-8-core run on commit 307b84f and the 2-core run, restricted with ``taskset -c
-0,1``, on commit f534905, which adds seven Tcl tests. The single steps were
-timed with ``/usr/bin/time`` on cores 4 to 7 of a clone of commit f534905
-while the 2-core run used cores 0 and 1, and each bench's run was repeated
-alone on core 2 from the run folders of the 8-core run.
+whole-run lines below were measured with ``/usr/bin/time`` in fresh clones
+with an empty HOME: the 8-core run on commit 454ce08 and the 2-core run,
+restricted with ``taskset -c 0,1``, on commit cebcdfd, which changes only
+documents. The runs of each stage bench were repeated alone on core 3 with
+ngspice from the run folders of ``signoff run`` at commit a12b125; the other
+benches' figures and the single steps come from commit f534905, before the
+stage was built.
 
 Whole run
 ---------
@@ -21,19 +22,19 @@ Whole run
      - CPU time (user and system)
      - Verdict
    * - 8
-     - 9 min 40 s
-     - 2832 s
+     - 18 min 33 s
+     - 5683 s
      - SIGNOFF OPEN, exit 0
    * - 2
-     - 22 min 21 s
-     - 2445 s
-     - SIGNOFF OPEN, exit 0
+     - TWO_CORE_WALL
+     - TWO_CORE_CPU
+     - TWO_CORE_VERDICT
 
-Both lines are inside the 60-minute limit. The op-amp, the bias cell and the
-residue filter are built; the stage-level transients that the plan expects to
-dominate are not in the run yet. The residue filter is extracted with
-capacitances only, because with wire resistance one of its THD runs did not
-finish in 30 minutes (Residue filter, section Benches).
+Inside the 8-core run signoff reported 78 s for drc, 21 s for lvs, 21 s for
+pex, 605 s for the spec check and 295 s for the faults. The stage's benches
+hold most of the added time. Each of their runs also spends about 12 s
+reading the kit's models and the extracted stage before its analysis starts,
+and signoff adds some 15 s of its own to each run of the stage.
 
 Steps
 -----
@@ -101,8 +102,8 @@ Inside the sign-off run, signoff reported these wall times per check:
 Benches
 -------
 
-The count is the number of runs in one sign-off; the faults add five runs
-each of filter_ac, filter_noise and filter_thd on their patched copies.
+The count is the number of runs in one sign-off, the faults' runs on their
+patched copies included. The CPU time of one run is that of ngspice alone.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +144,26 @@ each of filter_ac, filter_noise and filter_thd on their patched copies.
      - 30
      - 5.9 s
      - 177 s
+   * - ac (5 corners, 30 samples, 5 of the fault double_feedback_resistor)
+     - 40
+     - 23.3 s
+     - 932 s
+   * - noise (5 corners, 30 samples, 5 of the fault quarter_input_pair_noise)
+     - 40
+     - 21.9 s
+     - 876 s
+   * - thd (5 corners, 30 samples, 5 of the fault quarter_input_pair_thd)
+     - 40
+     - 46.5 s
+     - 1860 s
+   * - lattice_delay (tt)
+     - 1
+     - 0.9 s
+     - 1 s
+   * - dac_switch (5 corners)
+     - 5
+     - 0.7 s
+     - 3 s
 
-The spec check holds almost all of the CPU time. The open-loop bench of the
-op-amp is the largest share, and the residue filter's benches together take
-about a quarter of it.
+The spec check holds almost all of the CPU time, and the stage's three
+benches are now its largest share, thd the largest of them.

@@ -337,7 +337,7 @@ Results
 -------
 
 The figures below come from ``signoff run signoff/stage1.toml`` at commit
-aea1fe4, on the cell extracted with capacitances and typical R and C, at the
+a12b125, on the cell extracted with capacitances and typical R and C, at the
 five corners of the specification (tt 1.8 V 27 °C, ss_hot 1.62 V 125 °C,
 ff_cold 1.98 V -40 °C, ss_cold 1.62 V -40 °C, ff_hot 1.98 V 125 °C).
 
@@ -353,56 +353,57 @@ ff_cold 1.98 V -40 °C, ss_cold 1.62 V -40 °C, ff_hot 1.98 V 125 °C).
      - ff_hot
    * - filter_gain (V/V)
      - 7.76 to 8.24
-     - 7.966
-     - 7.961
+     - 7.983
+     - 7.978
+     - 7.989
      - 7.972
-     - 7.955
-     - 7.977
+     - 7.994
    * - filter_f3db (MHz)
      - 8.5 to 11.5
-     - 10.57
-     - 10.00
-     - 10.80
-     - 10.95
-     - 9.86
+     - 10.52
+     - 9.95
+     - 10.75
+     - 10.90
+     - 9.81
    * - filter_peaking (dB)
      - at most 0.5
-     - 0.087
-     - 0.191
-     - 0.030
-     - 0.095
-     - 0.130
+     - 0.076
+     - 0.172
+     - 0.024
+     - 0.083
+     - 0.115
    * - filter_thd (dBc)
      - at most -55, stretch -65
-     - -107.7
+     - -107.8
      - -97.1
-     - -114.8
+     - -114.9
      - -103.8
      - -106.8
    * - filter_noise (uVrms)
      - at most 200
-     - 132.9
-     - 147.9
-     - 125.6
-     - 120.6
-     - 150.8
+     - 132.7
+     - 147.7
+     - 125.4
+     - 120.5
+     - 150.7
 
-Over 30 mismatch samples at tt the gain lies between 7.937 and 7.993 and
-f3db between 10.53 and 10.59 MHz. The output offset is 118 mV at 3 sigma
-about the mean against 64 mV (section Offset). The cell measures 78671 um2,
-with 2330 fF of extracted wiring capacitance.
+Over 30 mismatch samples at tt the gain lies between 7.962 and 8.002 and
+f3db between 10.48 and 10.55 MHz. The output offset is 152 mV at 3 sigma
+about the mean against 64 mV (section Offset). The cell measures 79065 um2,
+with 2382 fF of extracted wiring capacitance. The run of commit aea1fe4,
+with the 22 um unit strip, gave the same figures within 0.02 V/V, 0.05 MHz, 0.2 uVrms
+and 0.1 dB, and an offset of 118 mV.
 
-The gain sits 0.4 % below 8: R_fb is composed 0.28 % short and R_in 0.09 %
-long, and the op-amps' finite gain takes about 0.1 %. f3db rises at the cold
-corners, where the op-amps are fastest, and falls at the hot ones, within
-+4 % and -7 % of the tt figure, and 4.8 % below the upper limit at ss_cold.
-THD has more than 40 dB of margin, so the stretch row is met too.
+The gain sits 0.2 % below 8, which the op-amps' finite gain takes. f3db rises
+at the cold corners, where the op-amps are fastest, and falls at the hot
+ones, within +4 % and -7 % of the tt figure. THD has more than 40 dB of
+margin, so the stretch row is met too.
 
 Predictions
 -----------
 
 ``bin/warpipe size`` prints its predictions at tt. Against the extracted
-cell at tt in the run of commit aea1fe4:
+cell at tt in the run of commit a12b125:
 
 .. list-table::
    :header-rows: 1
@@ -412,20 +413,20 @@ cell at tt in the run of commit aea1fe4:
      - Extracted, tt
      - Ratio
    * - DC gain
-     - 7.962 V/V
-     - 7.966 V/V
+     - 7.980 V/V
+     - 7.983 V/V
      - 1.00
    * - f3db
-     - 9.99 MHz
-     - 10.57 MHz
-     - 1.06
+     - 10.05 MHz
+     - 10.52 MHz
+     - 1.05
    * - Peaking
      - 0 dB
-     - 0.087 dB
+     - 0.076 dB
      - n/a
    * - Input-referred noise
-     - 129.9 uVrms
-     - 132.9 uVrms
+     - 129.8 uVrms
+     - 132.7 uVrms
      - 1.02
 
 The noise prediction integrates the modelled half circuit's noise from 1 kHz
@@ -448,43 +449,25 @@ The first op-amp's input offset reaches the output through the noise gain of
 the first integrator at DC, about 15 including the DAC units' load on the
 virtual ground. Over 30 samples at tt the op-amp's offset sigma is 2.33 mV
 (row opamp_offset, 1.5 mV), and the filter's output offset is 118 mV at 3
-sigma about the mean against 64 mV, two of the 30 samples beyond it (-113
-and +118 mV at their extremes). Both rows stand in signoff/pending with these figures.
+sigma about the mean against 64 mV in the run of commit aea1fe4, two of the
+30 samples beyond it (-113 and +118 mV at their extremes), and 152 mV in the
+run of commit a12b125 with the present unit strip. Both rows stand in
+signoff/pending with their figures.
 The sizings tried for a lower offset are in the op-amp's document (Op-amp,
 section Offset).
 
 Faults
 ------
 
-.. list-table::
-   :header-rows: 1
+The faults of the filter's sizing (double_feedback_resistor,
+quarter_input_pair_noise and quarter_input_pair_thd) are judged on the
+stage's gain, noise and thd rows since the stage was built (Stage 1, section
+Faults). open_biquad_resistor leaves the end of R_2 at s2n unconnected in the
+layout, and LVS of residue_filter catches it.
 
-   * - Fault
-     - Patch
-     - Row
-     - Result
-   * - double_feedback_resistor
-     - R_fb sized twice as large in the sizing
-     - filter_gain
-     - caught: 15.98 to 16.02 V/V at the five corners
-   * - open_biquad_resistor
-     - the layout leaves the end of R_2 at s2n unconnected
-     - lvs of residue_filter
-     - caught: s2n and s2p unmatched
-   * - quarter_input_pair_noise
-     - the op-amp input pair a quarter as wide in the sizing
-     - filter_noise
-     - caught: 205 to 241 uVrms at the five corners
-   * - quarter_input_pair_thd
-     - the same patch
-     - filter_thd
-     - caught at ss_cold only: -45.4 dBc; the other corners stay at -95.3
-       dBc or better
-
-All four are caught in the run of commit aea1fe4. The quartered pair fails
-the THD row at one corner only, so that catch is narrow; at the other four
-THD stays 40 dB inside the row. Why ss_cold alone distorts with the
-quartered pair was not examined.
+Before the stage existed, in the run of commit aea1fe4, the same patches
+failed the filter's own rows: filter_gain at 15.98 to 16.02 V/V, filter_noise
+at 205 to 241 uVrms, and filter_thd at ss_cold only (-45.4 dBc).
 
 Limits of this sign-off
 -----------------------

@@ -2669,8 +2669,9 @@ proc ::warpipe::magic::resistor_line {strips roles centre targets} {
 # sides alternate. The pairs take their places in the order of their names,
 # each in the place that keeps the running sum of the squared distances from
 # the centre nearest its mean, so that a bowl-shaped gradient bends the
-# thermometer code as little as it can. Each end node rises from its head
-# through arrays of cuts to metal3, which runs along the head to a metal4
+# thermometer code little. That greedy order is not the best one, which a
+# search of every order would find for a few units. Each end node rises from
+# its head through arrays of cuts to metal3, which runs along the head to a metal4
 # strap of its own that climbs over the lines above to the top. The straps
 # lie in lanes spread evenly across the array, in each place the first ends
 # of the lines from the top down in every other lane and the shared ends

@@ -26,12 +26,14 @@ Whole run
      - 5683 s
      - SIGNOFF OPEN, exit 0
    * - 2
-     - TWO_CORE_WALL
-     - TWO_CORE_CPU
-     - TWO_CORE_VERDICT
+     - 47 min 57 s
+     - 5403 s
+     - SIGNOFF OPEN, exit 0
 
+Both lines are inside the 60-minute limit, the 2-core one by 12 minutes.
 Inside the 8-core run signoff reported 78 s for drc, 21 s for lvs, 21 s for
-pex, 605 s for the spec check and 295 s for the faults. The stage's benches
+pex, 605 s for the spec check and 295 s for the faults, and inside the 2-core
+run 83 s, 96 s, 104 s, 2254 s and 439 s. The stage's benches
 hold most of the added time. Each of their runs also spends about 12 s
 reading the kit's models and the extracted stage before its analysis starts,
 and signoff adds some 15 s of its own to each run of the stage.

@@ -52,6 +52,12 @@ test opamp-3.1 {a 0.8 pF MIM comes out 19.8 um square} -body {
     list [expr {abs($side - 19.8) < 1e-9}] [expr {$side == [dict get $c l]}]
 } -result {1 1}
 
+test opamp-3.2 {on a 0.02 um grid the same MIM comes out 19.84 um square} -body {
+    # s = 19.849 um as above, the nearest 0.02 um step below it
+    set c [::warpipe::opamp::capacitor 0.8e-12 0.02]
+    expr {abs([dict get $c w] - 19.84) < 1e-9}
+} -result 1
+
 test opamp-4.1 {a missing size file fails and names it} -body {
     catch {::warpipe::opamp::load_sizes /nonexistent/stage1.tcl} message options
     list [lindex [dict get $options -errorcode] 1] [string match */nonexistent/stage1.tcl* $message]

@@ -147,7 +147,7 @@ test stage-1.13 {a garbled capacitor model is refused} -setup {
     set ::env(PDK_ROOT) $root
 } -body {
     catch {::warpipe::stage::strip_capacitance {kit sky130A} {w 1.41 l 20.59}} message options
-    list [dict get $options -errorcode] [string match "*gives no number for the strip's area capacitance" $message]
+    list [dict get $options -errorcode] [string match "*gives no number for area_capacitance" $message]
 } -cleanup {
     set ::env(PDK_ROOT) $kept
     removeDirectory garbled

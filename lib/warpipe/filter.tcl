@@ -192,14 +192,9 @@ proc ::warpipe::filter::predistort {circuit f0 q} {
 # coefficients, the sheet and head resistances, the body's temperature
 # coefficients, and the offsets that give the effective width and length.
 proc ::warpipe::filter::kit_mismatch {kit} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        fail mismatch "PDK_ROOT is not set, so the res_high_po mismatch model cannot be read"
-    }
-    set folder [file join $::env(PDK_ROOT) $kit libs.tech combined continuous]
     set number {([-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?)}
     set end {(?=[\s;]|$)}
-    set values {}
-    foreach {key file pattern} [list \
+    kit_values $kit mismatch "the res_high_po mismatch model" [list \
         body_mm models_global.spice "sw_mm_sky130_fd_pr__res_high_po\\s*=\\s*$number$end" \
         head_mm models_global.spice "sw_mm_sky130_fd_pr__res_generic_po_head\\s*=\\s*$number$end" \
         rsheet parameters_res_nom.spice "sw_sky130_fd_pr__res_high_po_rs\\s*=\\s*\\x7b$number\\+" \
@@ -208,13 +203,26 @@ proc ::warpipe::filter::kit_mismatch {kit} {
         length_offset models_resistors.spice "leff\\s*=\\s*\\x7bl\\+$number\\x7d" \
         head_width_offset models_resistors.spice "rhead r0 rb rhead_model w\\s*=\\s*\\x7bweff\\+$number\\x7d" \
         tc1 models_resistors.spice "tc1sky130_fd_pr__res_generic_pobody\\s*=\\s*$number$end" \
-        tc2 models_resistors.spice "tc2sky130_fd_pr__res_generic_pobody\\s*=\\s*$number$end"] {
+        tc2 models_resistors.spice "tc2sky130_fd_pr__res_generic_pobody\\s*=\\s*$number$end"]
+}
+
+# Numbers read from the kit's combined continuous models, each given as its
+# key, its file and a pattern whose first group is the number. A missing
+# file or a pattern that finds no number stops the sizing in the role given.
+proc ::warpipe::filter::kit_values {kit role what entries} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        return -code error -errorcode [list WARPIPE SIZE $role] \
+            "sizing: PDK_ROOT is not set, so $what cannot be read"
+    }
+    set folder [file join $::env(PDK_ROOT) $kit libs.tech combined continuous]
+    set values {}
+    foreach {key file pattern} $entries {
         set path [file join $folder $file]
         if {![file isfile $path]} {
-            fail mismatch "no model file $path"
+            return -code error -errorcode [list WARPIPE SIZE $role] "sizing: no model file $path"
         }
         if {![regexp $pattern [::warpipe::files::read $path] -> value] || ![string is double -strict $value]} {
-            fail mismatch "$path gives no number for $key"
+            return -code error -errorcode [list WARPIPE SIZE $role] "sizing: $path gives no number for $key"
         }
         dict set values $key $value
     }

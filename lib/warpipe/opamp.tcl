@@ -168,13 +168,13 @@ proc ::warpipe::opamp::resistance {device} {
     expr {[dict get $r heads] + [dict get $r per_um] * [dict get $device l]}
 }
 
-proc ::warpipe::opamp::capacitor {farads} {
+proc ::warpipe::opamp::capacitor {farads {grid 0.1}} {
     variable mim
     set a [dict get $mim area]
     set e [dict get $mim edge]
     # square side from a s^2 + 4 e s = C
     set side [expr {(-4 * $e + sqrt(16 * $e * $e + 4 * $a * $farads)) / (2 * $a)}]
-    set side [round_to $side 0.1]
+    set side [round_to $side $grid]
     dict create w $side l $side mult 1
 }
 

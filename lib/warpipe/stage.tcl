@@ -309,15 +309,6 @@ proc ::warpipe::stage::switch_design {spec ru} {
     dict create sizes $sizes resistance $resistance nominal $nominal
 }
 
-# A square MIM unit of the given capacitance on a 0.02 um grid, finer than
-# the filter's units, because the delay follows C_L.
-proc ::warpipe::stage::capacitor_unit {farads} {
-    set a [dict get $::warpipe::opamp::mim area]
-    set e [dict get $::warpipe::opamp::mim edge]
-    set side [expr {(-4 * $e + sqrt(16 * $e * $e + 4 * $a * $farads)) / (2 * $a)}]
-    set side [expr {0.02 * round($side / 0.02)}]
-    dict create w [format %.2f $side] l [format %.2f $side] mult 1
-}
 
 # Lattice sizes for the delay that the DAC path adds to one unit's own:
 # the current of the input path into the virtual ground must lag the
@@ -332,7 +323,8 @@ proc ::warpipe::stage::lattice_design {spec path} {
     set f [expr {[dict get $plan residue_mhz] * 1e6}]
     set cl [lattice_capacitor $path $tau $f]
     set units [dict get $plan lattice_units]
-    set unit [capacitor_unit [expr {$cl / $units}]]
+    # a finer grid than the filter's units, because the delay follows C_L
+    set unit [::warpipe::opamp::capacitor [expr {$cl / $units}] 0.02]
     dict set path cl [expr {$units * [::warpipe::opamp::capacitance $unit]}]
     set lattice [dict create rs [dict get $path rs] rl [dict get $path rl] rin [dict get $path rin] \
         cl [dict get $path cl]]
@@ -450,26 +442,13 @@ proc ::warpipe::stage::stage_devices {units} {
 # Substrate capacitance of one unit strip as the kit models it, poly over
 # field oxide under the body and its heads, read from the kit's models.
 proc ::warpipe::stage::strip_capacitance {spec strip} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        fail strip "PDK_ROOT is not set, so the strip capacitance cannot be read"
-    }
-    set folder [file join $::env(PDK_ROOT) [dict get $spec kit] libs.tech combined continuous]
     set number {([-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?)}
-    set values {}
-    foreach {key file pattern} [list \
-        area models_capacitors.spice "crpf_precision\\s*=\\s*$number" \
-        heads models_resistors.spice "cap_p2ps w = \\x7bweff\\x7d l = \\x7bl\\+$number\\x7d m = 0.5"] {
-        set path [file join $folder $file]
-        if {![file isfile $path]} {
-            fail strip "no model file $path"
-        }
-        if {![regexp $pattern [::warpipe::files::read $path] -> value] || ![string is double -strict $value]} {
-            fail strip "$path gives no number for the strip's $key capacitance"
-        }
-        dict set values $key $value
-    }
+    set values [::warpipe::filter::kit_values [dict get $spec kit] strip "the strip capacitance" [list \
+        area_capacitance models_capacitors.spice "crpf_precision\\s*=\\s*$number" \
+        head_length models_resistors.spice "cap_p2ps w = \\x7bweff\\x7d l = \\x7bl\\+$number\\x7d m = 0.5"]]
     # F per um^2 from the kit's 1e-12 scale of w l in um
-    expr {[dict get $values area] * 1e-12 * [dict get $strip w] * ([dict get $strip l] + [dict get $values heads])}
+    expr {[dict get $values area_capacitance] * 1e-12 * [dict get $strip w]
+        * ([dict get $strip l] + [dict get $values head_length])}
 }
 
 # sizes and predictions of the lattice, the DAC and the stage

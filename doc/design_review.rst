@@ -548,8 +548,9 @@ Second reading of the plan
        lattice_delay holds the lead of the input path over the DAC path
        within 0.55 ns at every corner. The comparator's lag, measured with a
        ramp, replaces the provisional figure when the comparator is built.
-     - Row lattice_delay, -0.20 to +0.41 ns with the provisional lag (run of
-       commit a12b125). The comparator bench is not built yet.
+     - Row lattice_delay holds the lead over the net response of code 8, not
+       over a unit, and gave -0.20 to +0.41 ns with the provisional lag (run
+       of commit a12b125). The comparator bench is not built yet.
 
 Residue filter
 --------------

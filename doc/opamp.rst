@@ -177,7 +177,9 @@ after a sharp resonance near 4 MHz swung its phase the other way round.
 first-stage common-mode loop at the gates of m3 and m4 and the output loop at
 the gates of m7 and m8, and measures each return ratio by double injection
 (a probe voltage source in series and a probe current source into the gate
-side, two AC runs). The probes are test equipment in the copy only.
+side, two AC runs), with the inputs held at AC ground through large
+capacitors and the outputs fed back to the inputs at DC only, as in the
+open-loop bench. The probes are test equipment in the copy only.
 
 ``benches/opamp_offset.sp`` ties each output to the opposite input through a
 0 V source, which is unity feedback at DC, and loads each output with the
@@ -504,4 +506,8 @@ not signed off. The nulling zero depends on the nulling resistor, so a
 resistor 15 % off would move the unity-gain frequency by about a quarter. The
 open-loop bench breaks the loop with unity feedback; in the biquad both op-amps
 see a smaller feedback factor, and the residue filter's own bench must cover
-it, with its in-situ loop margin. The offset row is not met.
+it, with its in-situ loop margin. The common-mode loop margins hold with the
+inputs held at AC ground. With the outputs fed back to the inputs at all
+frequencies, the op-amp alone falls below 45 degrees at every corner, and the
+common-mode loops of the op-amps in the stage are not signed off. The offset
+row is not met.

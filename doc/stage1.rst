@@ -346,7 +346,8 @@ only when every DAC unit output lies within 20 mV of the reference that code
      - .ac from 1 kHz to 1 GHz, 100 points per decade, sweeps of three
        points 1 % either side of 1 kHz and 2.3 MHz, and the 2.3 MHz sweep
        again with the source at rest and vrefp and vrefn driven in opposite
-       directions, which at code 8 moves one DAC unit on each side
+       directions, which at code 8 drives eight units of each side against
+       seven
      - ``dc_gain`` at 1 kHz from the source, ``f3db_mhz``, ``dc_output_mv``
        at the operating point, the group delay of the lattice outputs in the
        stage at 1 kHz and 2.3 MHz, the group delays from the source and from
@@ -375,10 +376,15 @@ frequency. A known-answer deck of a first-order all-pass checks it within
 checks it against the hand formula.
 
 The filter's delay is common to both paths at the output, so
-``delay_error_ns`` is the lead of the input path's current over a unit's
-current less the target, as the sizing defines it. Both paths share the
-operating point of code 8, and the references are driven with opposite signs
-so that the unit's common mode does not move.
+``delay_error_ns`` is the lead of the input path's current over the net
+response of code 8 to the references, less the target. That net response is
+not a unit's. Eight units of each side follow one reference and seven the
+other, and in the difference of the two groups a small gap between their mean
+delays appears about seven times larger. Against the mean of all units,
+with every unit of a side on one reference, the lead error falls outside
+-0.55 to +0.55 ns at ss_hot and ff_hot. Both paths share the operating point
+of code 8, and the references are driven with opposite signs so that the
+units' common mode does not move.
 
 Results
 -------
@@ -387,7 +393,8 @@ The figures below come from ``signoff run signoff/stage1.toml`` at commit
 a12b125, on the stage extracted with capacitances and typical R and C, at the
 five corners of the specification (tt 1.8 V 27 °C, ss_hot 1.62 V 125 °C,
 ff_cold 1.98 V -40 °C, ss_cold 1.62 V -40 °C, ff_hot 1.98 V 125 °C).
-code_ok was 1 in every run.
+code_ok was 1 in every run. The lattice_delay figures are the lead over the
+net response of code 8 (section Benches), not over a unit.
 
 .. list-table::
    :header-rows: 1
@@ -490,7 +497,7 @@ stage at tt in the run of commit a12b125:
      - 129.8 uVrms
      - 133.9 uVrms
      - 1.03
-   * - Lead of the input path over a unit
+   * - Lead of the input path over the net response of code 8
      - 7.358 ns
      - 7.365 ns
      - 1.00
@@ -507,7 +514,10 @@ stage at tt in the run of commit a12b125:
      - 0.248 %
      - 1.23
 
-The lead agrees because the wiring capacitance per strip was fitted to it.
+The sizing predicts the lead over one unit, and the bench measures it over
+the net response of code 8. The two agree because the wiring capacitance per
+strip was fitted to the net response of code 8 in the first extraction, so
+the agreement does not extend to the lead over a unit.
 The first extraction of the stage (commit c984795), with the kit's strip
 capacitance alone in the model, gave a lead 0.79 ns short of the prediction
 at tt, and -0.99 to -0.44 ns of delay error over the corners. The DAC's

@@ -80,8 +80,9 @@ wrdata delay.txt lattice
 let output = v(outp) - v(outn)
 wrdata input_delay.txt output
 
-* The references move in opposite directions, which at code 8 drives eight
-* units of each side against seven, so the output follows the DAC path alone.
+* The source rests and the references move in opposite directions, so the
+* output follows the DAC path alone. At code 8 that drives eight units of
+* each side against seven.
 alter vsource acmag = 0
 alter vreferencep acmag = 1
 alter vreferencen acmag = 1

@@ -394,7 +394,7 @@ a12b125, on the stage extracted with capacitances and typical R and C, at the
 five corners of the specification (tt 1.8 V 27 °C, ss_hot 1.62 V 125 °C,
 ff_cold 1.98 V -40 °C, ss_cold 1.62 V -40 °C, ff_hot 1.98 V 125 °C).
 code_ok was 1 in every run. The lattice_delay figures are the lead over the
-net response of code 8 (section Benches), not over a unit.
+net response of code 8 (section Benches).
 
 .. list-table::
    :header-rows: 1
@@ -514,10 +514,10 @@ stage at tt in the run of commit a12b125:
      - 0.248 %
      - 1.23
 
-The sizing predicts the lead over one unit, and the bench measures it over
-the net response of code 8. The two agree because the wiring capacitance per
-strip was fitted to the net response of code 8 in the first extraction, so
-the agreement does not extend to the lead over a unit.
+The sizing predicts the lead over one unit. It agrees with the net response
+of code 8 because the wiring capacitance per strip was fitted to that figure
+in the first extraction, so the agreement does not extend to the lead over a
+unit.
 The first extraction of the stage (commit c984795), with the kit's strip
 capacitance alone in the model, gave a lead 0.79 ns short of the prediction
 at tt, and -0.99 to -0.44 ns of delay error over the corners. The DAC's
